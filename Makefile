@@ -1,0 +1,43 @@
+# jinsettle views, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CELLS := mdac_ota
+SIZING := design/mdac.toml
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all views netlists layouts test pytest signoff characterise pending clean
+
+all: views signoff
+
+views: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+build/cells/%.spice: jinsettle/templates/%.spice.j2 jinsettle/cells.py $(SIZING)
+	$(PYTHON) -m jinsettle.cells $* $@
+
+build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/$*.py $@
+
+test: views pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	$(SIGNOFF) run signoff/mdac.toml
+
+characterise: build/cells/mdac_ota.spice
+	$(PYTHON) -m jinsettle.ota --doc doc/ota.md
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+mdac_ota open-loop AC into 1.1 pF per side
+* The switched-capacitor CMFB node has no DC path, so an ideal loop in the
+* testbench drives it for the operating point and the AC run. A 1 GH servo
+* closes the differential loop at DC only. P2 is held high, so the CMFB
+* capacitors load the outputs as in the amplification phase.
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.6
+vcmi vcmi 0 0.4
+ib vdd ibias 20u
+vp1 p1 0 0
+vp2 p2 0 {vdd}
+xdut inp inn outp outn vcm ibias p1 p2 vdd 0 mdac_ota
+cl1 outp 0 1.1p
+cl2 outn 0 1.1p
+
+* ideal common-mode loop on the CMFB node
+bcm xdut.cmfb 0 v = v(xdut.vbl) + 10*((v(outp)+v(outn))/2 - v(vcm))
+
+* differential servo, open above 1 Hz
+esense sense 0 outp outn 1
+lservo sense servo 1g
+cservo servo 0 1
+vac ac 0 dc 0 ac 1
+binp inp 0 v = v(vcmi) + v(ac)/2 - v(servo)/2
+binn inn 0 v = v(vcmi) - v(ac)/2 + v(servo)/2
+
+.control
+op
+let idd = vdd#branch
+echo idd = $&idd
+echo vout_cm = $&v(outp)
+
+* print drain-source and saturation voltages
+foreach dev mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b
+  let vds = @n.xdut.x{$dev}.nsg13_lv_nmos[vds]
+  let vdsat = @n.xdut.x{$dev}.nsg13_lv_nmos[vdss]
+  echo vds_$dev = $&vds
+  echo vdsat_$dev = $&vdsat
+end
+foreach dev mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b
+  let vds = @n.xdut.x{$dev}.nsg13_lv_pmos[vds]
+  let vdsat = @n.xdut.x{$dev}.nsg13_lv_pmos[vdss]
+  echo vds_$dev = $&vds
+  echo vdsat_$dev = $&vdsat
+end
+
+ac dec 50 1k 10g
+let gain = v(outp) - v(outn)
+wrdata ota_ac.dat gain
+.endc
+.end

@@ -1,0 +1,38 @@
+# Testbench decks with a corner header
+
+from pathlib import Path
+
+from . import corners as corners_module
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+
+class BenchError(ValueError):
+    pass
+
+
+def read(name):
+    path = BENCHES / name
+    try:
+        text = path.read_text()
+    except OSError:
+        raise BenchError(f"bench deck missing: {path}") from None
+    title = text.split("\n", 1)[0].strip()
+    if not title or title.startswith((".", "*", "+")):
+        raise BenchError(f"{path}: the first line must be the deck's title")
+    return path, text
+
+
+def prepare(name, corner, netlist, params=None):
+    """Deck text with models, temperature, supply and the cell netlist after its title."""
+    path, text = read(name)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"cell netlist missing: {netlist} (run make first)")
+    title, _, body = text.partition("\n")
+    lines = [title, corners_module.header(corner).rstrip("\n")]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    lines.append(f".include {netlist.resolve()}")
+    return "\n".join(lines) + "\n" + body

@@ -1,0 +1,107 @@
+# Cell netlists from templates
+
+import math
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+SIZING = ROOT / "design" / "mdac.toml"
+
+# cap_cmim area and perimeter capacitance at the typical corner (capacitors_mod.lib)
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_EDGE_F_PER_UM = 40e-18
+GRID_UM = 0.01
+
+DEVICE_KEYS = ("w", "l", "ng", "m")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def load_sizing(path=SIZING):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: sizing file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def cmim_side_um(capacitance):
+    """Side of a square cap_cmim that gives the capacitance, on the layout grid."""
+    if not capacitance > 0:
+        raise SizingError(f"cap_cmim of {capacitance} F is not positive")
+    a, b, c = CMIM_AREA_F_PER_UM2, 4 * CMIM_EDGE_F_PER_UM, -capacitance
+    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return round(round(side / GRID_UM) * GRID_UM, 2)
+
+
+def cmim_capacitance(side_um):
+    return CMIM_AREA_F_PER_UM2 * side_um ** 2 + 4 * CMIM_EDGE_F_PER_UM * side_um
+
+
+def _section(sizing, key, path):
+    try:
+        return sizing[key]
+    except KeyError:
+        raise SizingError(f"{path}: missing sizing key '{key}'") from None
+
+
+def ota_context(sizing, path=SIZING):
+    ota = _section(sizing, "ota", path)
+    devices = _section(ota, "device", f"{path} [ota]")
+    for name, size in devices.items():
+        for key in DEVICE_KEYS:
+            if key not in size:
+                raise SizingError(f"{path}: missing sizing key 'ota.device.{name}.{key}'")
+    for key in ("cc", "cmfb_cc", "cmfb_cs", "ibias"):
+        if key not in ota:
+            raise SizingError(f"{path}: missing sizing key 'ota.{key}'")
+    return {
+        "dev": devices,
+        "cc_side": cmim_side_um(ota["cc"]),
+        "cmfb_cc_side": cmim_side_um(ota["cmfb_cc"]),
+        "cmfb_cs_side": cmim_side_um(ota["cmfb_cs"]),
+    }
+
+
+def render(cell, sizing_path=SIZING):
+    sizing_path = Path(sizing_path)
+    sizing = load_sizing(sizing_path)
+    contexts = {"mdac_ota": ota_context}
+    if cell not in contexts:
+        raise SizingError(f"no template for cell '{cell}'")
+    context = contexts[cell](sizing, sizing_path)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    try:
+        return environment.get_template(f"{cell}.spice.j2").render(**context)
+    except jinja2.UndefinedError as error:
+        raise SizingError(f"{sizing_path}: {error} (template {cell}.spice.j2)") from None
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="render a cell netlist")
+    parser.add_argument("cell")
+    parser.add_argument("output")
+    parser.add_argument("--sizing", default=str(SIZING))
+    args = parser.parse_args(argv)
+    text = render(args.cell, args.sizing)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()

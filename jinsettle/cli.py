@@ -1,0 +1,25 @@
+# jinsettle command line
+
+import sys
+
+from . import cells, ota
+
+COMMANDS = {
+    "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
+    "ota": (ota.main, "characterise mdac_ota at the schematic corners"),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print("usage: jinsettle COMMAND [ARGS]\n")
+        for name, (_, about) in COMMANDS.items():
+            print(f"  {name:6s} {about}")
+        return 2
+    function, _ = COMMANDS[argv[0]]
+    return function(argv[1:]) or 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,203 @@
+"""OTA measurements."""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+# The first AC point must sit this far below the unity-gain frequency to count as DC.
+DC_SPAN = 100.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Verdict(NamedTuple):
+    passed: bool
+    message: str
+
+
+def _response(freq, h):
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.ndim != 1 or h.ndim != 1:
+        raise MeasureError("frequency and response must be one-dimensional")
+    if freq.size == 0 or h.size == 0:
+        raise MeasureError("empty frequency response")
+    if freq.size != h.size:
+        raise MeasureError(f"{freq.size} frequencies against {h.size} response points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise MeasureError("frequency response holds non-finite values")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and strictly increasing")
+    if np.any(h == 0):
+        raise MeasureError("response magnitude is zero, so it has no dB value")
+    return freq, h
+
+
+def _unity_crossing(freq, h):
+    """Return (index, log10 f) of the first fall of |h| through 1."""
+    db = 20 * np.log10(np.abs(h))
+    falls = np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]
+    if falls.size == 0:
+        if np.all(db >= 0):
+            raise MeasureError(f"|h| stays at or above 1 up to {freq[-1]:.4g} Hz")
+        if np.all(db < 0):
+            raise MeasureError(f"|h| stays below 1 from {freq[0]:.4g} Hz")
+        raise MeasureError("|h| never falls through 1")
+    index = int(falls[0])
+
+    # interpolate in log f and dB
+    x = np.log10(freq[index:index + 2])
+    y = db[index:index + 2]
+    return index, x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])
+
+
+def unity_gain_frequency(freq, h):
+    freq, h = _response(freq, h)
+    _, log_unity = _unity_crossing(freq, h)
+    return float(10 ** log_unity)
+
+
+def dc_gain_db(freq, h):
+    """Return the gain in dB at the lowest frequency.
+
+    The first point must lie more than 100x below the unity-gain frequency.
+    A response that never reaches 1 within the sweep uses the top of the
+    sweep as a lower bound on the unity-gain frequency.
+    """
+    freq, h = _response(freq, h)
+    magnitude = np.abs(h)
+    if np.all(magnitude >= 1):
+        unity = freq[-1]
+    else:
+        unity = unity_gain_frequency(freq, h)
+    if freq[0] * DC_SPAN > unity:
+        raise MeasureError(
+            f"first point {freq[0]:.4g} Hz is not {DC_SPAN:g}x below the unity-gain frequency {unity:.4g} Hz"
+        )
+    return float(20 * np.log10(magnitude[0]))
+
+
+def phase_margin(freq, loop_gain):
+    """Return 180 degrees plus the unwrapped loop phase at the unity-gain frequency."""
+    freq, loop_gain = _response(freq, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+
+    # reject an inverted loop
+    if abs(phase[0]) >= 90:
+        raise MeasureError(
+            f"loop phase starts at {phase[0]:.1f} degrees, so the loop gain is not positive at DC"
+        )
+
+    # interpolate phase at the crossing
+    index, log_unity = _unity_crossing(freq, loop_gain)
+    x = np.log10(freq[index:index + 2])
+    y = phase[index:index + 2]
+    at_unity = y[0] + (log_unity - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    return float(180 + at_unity)
+
+
+def settling_time(t, v, final, band, start):
+    """Return the time after start at which v last leaves final +/- band.
+
+    The exit is interpolated linearly between samples. A waveform that never
+    leaves the band after start settles in 0.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise MeasureError("time and waveform must be one-dimensional")
+    if t.size == 0 or v.size == 0:
+        raise MeasureError("empty waveform")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points against {v.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds non-finite values")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    for name, value in (("final", final), ("band", band), ("start", start)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is undecided: {value}")
+    if band <= 0:
+        raise MeasureError(f"band must be positive, got {band}")
+    if not t[0] <= start <= t[-1]:
+        raise MeasureError(f"start {start:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
+
+    # trim the waveform to start
+    later = t > start
+    v_start = np.interp(start, t, v)
+    t = np.concatenate(([start], t[later]))
+    v = np.concatenate(([v_start], v[later]))
+
+    outside = np.abs(v - final) > band
+    if outside[-1]:
+        raise MeasureError(
+            f"waveform is still {v[-1] - final:+.4g} from its final value at {t[-1]:.4g}, outside the band {band:.4g}"
+        )
+    if not np.any(outside):
+        return 0.0
+
+    # interpolate the last exit
+    last = int(np.nonzero(outside)[0][-1])
+    edge = final + math.copysign(band, v[last] - final)
+    if t[last + 1] == t[last]:
+        crossing = t[last]
+    else:
+        crossing = t[last] + (edge - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
+    return float(crossing - start)
+
+
+def saturation_margin(devices):
+    """Return (device, margin) for the device with the least |vds| - |vdsat| in volts."""
+    if not devices:
+        raise MeasureError("no devices given")
+    margins = {}
+    for name, pair in devices.items():
+        try:
+            vds, vdsat = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name}: expected (vds, vdsat), got {pair!r}") from None
+        if vds is None or vdsat is None or not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise MeasureError(f"{name}: undecided operating point vds={vds} vdsat={vdsat}")
+        margins[name] = abs(vds) - abs(vdsat)
+    return worst(margins, "min")
+
+
+def worst(values, sense):
+    """Return (corner, value) with the least value for sense "min" or the greatest for "max"."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense must be 'min' or 'max', got {sense!r}")
+    if not values:
+        raise MeasureError("no values given")
+    for corner, value in values.items():
+        if value is None or math.isnan(value):
+            raise MeasureError(f"{corner}: undecided value {value}")
+    pick = min if sense == "min" else max
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+def check(name, value, minimum=None, maximum=None):
+    """Return a Verdict for value against inclusive limits. NaN or None fails."""
+    if minimum is None and maximum is None:
+        raise ValueError(f"{name}: no limit given")
+    limits = []
+    if minimum is not None:
+        limits.append(f"min {minimum:g}")
+    if maximum is not None:
+        limits.append(f"max {maximum:g}")
+    limits = ", ".join(limits)
+
+    # fail an undecided value
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        return Verdict(False, f"{name} = {value!r} is undecided ({limits}) FAIL")
+    if math.isnan(number):
+        return Verdict(False, f"{name} = {value} is undecided ({limits}) FAIL")
+
+    passed = (minimum is None or number >= minimum) and (maximum is None or number <= maximum)
+    state = "pass" if passed else "FAIL"
+    return Verdict(passed, f"{name} = {number:.6g} ({limits}) {state}")

@@ -1,0 +1,87 @@
+* mdac_ota: fully differential two-stage OTA
+{%- macro mos(name, kind, d, g, s, b, size) -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ size.w }}u l={{ size.l }}u ng={{ size.ng }} m={{ size.m }}
+{%- endmacro %}
+
+.subckt mdac_ota INP INN OUTP OUTN VCM IBIAS P1 P2 VDD VSS
+
+* bias from IBIAS
+{{ mos("MB1", "nmos", "IBIAS", "IBIAS", "VSS", "VSS", dev.mb1) }}
+{{ mos("MB2", "nmos", "VBP", "IBIAS", "VSS", "VSS", dev.mb2) }}
+{{ mos("MB3", "pmos", "VBP", "VBP", "VDD", "VDD", dev.mb3) }}
+
+* NMOS cascode bias
+{{ mos("MB4", "pmos", "VCN", "VBP", "VDD", "VDD", dev.mb4) }}
+{{ mos("MB5", "nmos", "VCN", "VCN", "NB5", "VSS", dev.mb5) }}
+{{ mos("MB6", "nmos", "NB5", "VCN", "VSS", "VSS", dev.mb6) }}
+
+* PMOS cascode bias
+{{ mos("MB7", "nmos", "VCP", "IBIAS", "VSS", "VSS", dev.mb7) }}
+{{ mos("MB8", "pmos", "NB8", "VCP", "VDD", "VDD", dev.mb8) }}
+{{ mos("MB9", "pmos", "VCP", "VCP", "NB8", "VDD", dev.mb9) }}
+
+* CMFB refresh level, the gate bias of the output loads
+{{ mos("MB10", "pmos", "VBL", "VBL", "VDD", "VDD", dev.mb10) }}
+{{ mos("MB11", "nmos", "VBL", "IBIAS", "VSS", "VSS", dev.mb11) }}
+
+* input pair and tail
+{{ mos("M0", "pmos", "TAIL", "VBP", "VDD", "VDD", dev.m0) }}
+{{ mos("M1A", "pmos", "FA", "INP", "TAIL", "TAIL", dev.m1) }}
+{{ mos("M1B", "pmos", "FB", "INN", "TAIL", "TAIL", dev.m1) }}
+
+* folding sources, half driven from each first-stage output
+{{ mos("M3A1", "nmos", "FA", "X1A", "VSS", "VSS", dev.m3) }}
+{{ mos("M3A2", "nmos", "FA", "X1B", "VSS", "VSS", dev.m3) }}
+{{ mos("M3B1", "nmos", "FB", "X1A", "VSS", "VSS", dev.m3) }}
+{{ mos("M3B2", "nmos", "FB", "X1B", "VSS", "VSS", dev.m3) }}
+
+* cascodes and top sources
+{{ mos("M4A", "nmos", "X1A", "VCN", "FA", "VSS", dev.m4) }}
+{{ mos("M4B", "nmos", "X1B", "VCN", "FB", "VSS", dev.m4) }}
+{{ mos("M5A", "pmos", "X1A", "VCP", "PA", "VDD", dev.m5) }}
+{{ mos("M5B", "pmos", "X1B", "VCP", "PB", "VDD", dev.m5) }}
+{{ mos("M6A", "pmos", "PA", "VBP", "VDD", "VDD", dev.m6) }}
+{{ mos("M6B", "pmos", "PB", "VBP", "VDD", "VDD", dev.m6) }}
+
+* second stage
+{{ mos("M7A", "nmos", "OUTP", "X1A", "VSS", "VSS", dev.m7) }}
+{{ mos("M7B", "nmos", "OUTN", "X1B", "VSS", "VSS", dev.m7) }}
+{{ mos("M8A", "pmos", "OUTP", "CMFB", "VDD", "VDD", dev.m8) }}
+{{ mos("M8B", "pmos", "OUTN", "CMFB", "VDD", "VDD", dev.m8) }}
+
+* Miller compensation with nulling device
+{{ mos("MZA", "nmos", "ZA", "VDD", "X1A", "VSS", dev.mz) }}
+{{ mos("MZB", "nmos", "ZB", "VDD", "X1B", "VSS", dev.mz) }}
+XCCA ZA OUTP cap_cmim w={{ cc_side }}u l={{ cc_side }}u
+XCCB ZB OUTN cap_cmim w={{ cc_side }}u l={{ cc_side }}u
+
+* first-stage outputs shorted in P1, which clears the Miller capacitors
+{{ mos("MXN", "nmos", "X1A", "P1D", "X1B", "VSS", dev.x1n) }}
+{{ mos("MXP", "pmos", "X1A", "P1B", "X1B", "VDD", dev.x1p) }}
+
+* clock buffers
+{{ mos("MI1N", "nmos", "P1B", "P1", "VSS", "VSS", dev.invn) }}
+{{ mos("MI1P", "pmos", "P1B", "P1", "VDD", "VDD", dev.invp) }}
+{{ mos("MI2N", "nmos", "P1D", "P1B", "VSS", "VSS", dev.invn) }}
+{{ mos("MI2P", "pmos", "P1D", "P1B", "VDD", "VDD", dev.invp) }}
+{{ mos("MI3N", "nmos", "P2B", "P2", "VSS", "VSS", dev.invn) }}
+{{ mos("MI3P", "pmos", "P2B", "P2", "VDD", "VDD", dev.invp) }}
+{{ mos("MI4N", "nmos", "P2D", "P2B", "VSS", "VSS", dev.invn) }}
+{{ mos("MI4P", "pmos", "P2D", "P2B", "VDD", "VDD", dev.invp) }}
+
+* switched-capacitor CMFB
+XCSA CMFB OUTP cap_cmim w={{ cmfb_cc_side }}u l={{ cmfb_cc_side }}u
+XCSB CMFB OUTN cap_cmim w={{ cmfb_cc_side }}u l={{ cmfb_cc_side }}u
+XCRA RTA RBA cap_cmim w={{ cmfb_cs_side }}u l={{ cmfb_cs_side }}u
+XCRB RTB RBB cap_cmim w={{ cmfb_cs_side }}u l={{ cmfb_cs_side }}u
+{%- for side, out in (("A", "OUTP"), ("B", "OUTN")) %}
+{%- for name, a, b, on, off in (("1", "RB" ~ side, "VCM", "P1D", "P1B"),
+                                  ("2", "RT" ~ side, "VBL", "P1D", "P1B"),
+                                  ("3", "RB" ~ side, out, "P2D", "P2B"),
+                                  ("4", "RT" ~ side, "CMFB", "P2D", "P2B")) %}
+{{ mos("MS" ~ side ~ name ~ "N", "nmos", a, on, b, "VSS", dev.swn) }}
+{{ mos("MS" ~ side ~ name ~ "P", "pmos", a, off, b, "VDD", dev.swp) }}
+{%- endfor %}
+{%- endfor %}
+
+.ends mdac_ota

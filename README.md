@@ -1,0 +1,44 @@
+# jinsettle
+
+jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA is drawn and taken through sign-off, and the capacitor array, the switches and the MDAC testbenches stand as open items in `signoff/pending`.
+
+The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in `doc/ota.md`, and the findings of the design review with what covers each are in `doc/design_review.rst`.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+    make          # builds every view and runs the sign-off
+    make test     # runs the tests and the sign-off, as CI does
+
+`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`. `make pending` prints the open items.
+
+## Tools
+
+You need these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: the PDK's DRC and LVS, extraction, and the specification table over corners |
+| ngspice 45 | Every simulation, with the PDK's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
+| KLayout (Python module) | Layout generators |
+| Magic and Netgen | Used by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | Models, PCells and rule decks |
+
+The Python dependencies are listed in `pyproject.toml` (`pip install -e .`).
+
+## Sign-off
+
+`signoff run signoff/mdac.toml` judges what `make` has built against the locked specification in `signoff/mdac.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows, cells, faults and views that are not built or not met yet, each with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `jinsettle/` | The Python package: netlist templates, corners, ngspice runner, measurements, OTA characterisation |
+| `design/` | Sizing files |
+| `layout/` | klayout.db generators |
+| `benches/` | ngspice testbenches |
+| `signoff/` | `mdac.toml`, the locked `mdac.limits.toml` and `pending` |
+| `doc/` | Cell documents and the design review table |
+| `tests/` | pytest tests, with `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted-fault patches |

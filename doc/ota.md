@@ -1,0 +1,74 @@
+# mdac_ota
+
+`mdac_ota` is the fully differential two-stage OTA of the gain-4 MDAC. The first stage is a folded cascode with a PMOS input pair, the second an NMOS common-source stage with PMOS current-source loads, and Miller capacitors with NMOS nulling devices compensate the pair. The netlist is rendered from `jinsettle/templates/mdac_ota.spice.j2` and the sizes in `design/mdac.toml`, and `layout/ota.py` draws the layout from the same file.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | Differential input, the MDAC's summing nodes (VCMI, 0.35 V to 0.45 V) |
+| OUTP, OUTN | output | Differential output, OUTP follows INP |
+| VCM | input | Output common mode, 0.6 V |
+| IBIAS | input | Bias current, 20 µA sunk by the cell |
+| P1, P2 | input | Non-overlapping clock phases, active high, at CMOS levels |
+| VDD, VSS | supply | 1.2 V and ground |
+
+## Circuit
+
+The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B.
+
+Two common-mode loops hold the operating point, and each has one inversion:
+
+- The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has the same length and nearly the same current density, so the second stage's current follows the first stage's.
+- The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
+
+During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the last residue stays on the Miller capacitors and pushes X1A and X1B apart, so the next P2 first drives towards the old residue (see `doc/design_review.rst`).
+
+The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
+
+## First-cut sizing
+
+The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the benches below.
+
+| Item | Working | Value |
+|---|---|---|
+| First stage | tail 330 µA, cascode branches 165 µA per side | 0.66 mA |
+| Second stage | M7 and M8 at 440 µA per side | 0.88 mA |
+| Bias | five branches of 20 µA | 0.10 mA |
+| gm1 | 165 µA at gm/ID of 15 /V | 2.5 mS |
+| Gain-bandwidth | gm1 / (2π · 0.5 pF) | 0.80 GHz |
+| Closed-loop bandwidth at β = 0.23 | 0.23 · 0.80 GHz | 183 MHz, τ = 0.87 ns |
+| Second pole | gm7 / (2π · 1.3 pF), gm7 = 3.4 mS | 416 MHz, 2.3 times the closed-loop bandwidth |
+| First-stage gain | gm1 · (gm4 ro4 (ro3 ∥ ro1) ∥ gm5 ro5 ro6) | about 45 dB |
+| Second-stage gain | gm7 / (gds7 + gds8) | about 24 dB |
+| Headroom of M3 and M4 | X1 ≈ VGS3 ≈ 0.5 V, shared between VDS3 and VDS4 | 0.1 V above both saturation voltages |
+
+The Miller capacitors are 0.5 pF, above the 0.3 pF that the noise row needs. The nulling device is an NMOS with its gate at VDD. Its length is 0.5 µm rather than the minimum, because the longer device has a lower threshold and its resistance then moves less between ss_cold and ff_cold. Its width was chosen by a sweep at tt, ss_hot and ff_cold.
+
+## Characterisation
+
+`make characterise` (or `python3 -m jinsettle.ota --doc doc/ota.md`) renders the schematic and runs four testbenches at the six schematic corners, the five locked corners and ss_cold:
+
+| Testbench | Stimulus | Figures |
+|---|---|---|
+| `benches/ota_ac.sp` | Open-loop AC into 1.1 pF per side, P2 held high. An ideal loop in the testbench drives CMFB for the operating point, because that node has no DC path, and a 1 GH servo closes the differential loop at DC only. | DC gain, unity-gain frequency, phase margin of 0.23 times the open-loop gain, supply current, and the saturation margin VDS − VDSAT of every device meant to be saturated |
+| `benches/ota_cm.sp` | Capacitive feedback at β = 0.23 with the clock running. The outputs are held at VDD (and in a second run at VSS) until 40 ns and then released. | Time for the output common mode to enter ±20 mV of VCM, and its error at the end of P2 in the tenth cycle after release |
+| `benches/ota_memory.sp` | The same loop after 15 cycles. One P2 leaves a −0.5 V residue, and the P2 after the next P1 should read zero. | First-stage differential voltage at the end of P1, and the output at the end of the next P2 |
+
+Devices meant to be in triode or off are left out of the saturation margin: MB6, MB8, MZA, MZB, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, and a common-mode step that settles from both rails. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
+
+The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin) and of a single RC (settling time), in `tests/test_measure.py`.
+
+## Results
+
+<!-- ota table start -->
+<!-- ota table end -->
+
+## Saturation margin of M4
+
+M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and ground, so the sum of their margins is fixed by the sizing, and VCN only moves it between them. At ss_hot that sum is about 113 mV, so both can hold 50 mV only in a window about 1 mV wide, and the bias stack puts the folding node about 14 mV too high there. Two other sizings were tried on the schematic in this work:
+
+| Attempt | Result |
+|---|---|
+| M4 made wider (8 instances) | The sum rose by about 15 mV, and the margin went to M3 at ff_cold. Kept. |
+| M3 at 0.5 µm instead of 0.8 µm | The sum at ss_hot rose to 156 mV and every margin passed, but the gain at tt fell to 69.8 dB, the phase margin at ss_cold fell to 32°, and the output common-mode offset grew to −48 mV, because the second stage's current moved with the M3 density. Not kept. |
+
+The miss is listed in `signoff/pending` until the optimiser sizes the first stage with the margin as a constraint.
