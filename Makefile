@@ -8,7 +8,7 @@ SIZING := design/mdac.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest signoff characterise pending clean
+.PHONY: all views netlists layouts test pytest signoff characterise characterise-extracted pending clean
 
 all: views signoff
 
@@ -35,6 +35,12 @@ signoff: views
 
 characterise: build/cells/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --doc doc/ota.md
+
+build/extracted/mdac_ota.spice: build/cells/mdac_ota.spice build/gds/mdac_ota.gds
+	$(SIGNOFF) extract signoff/mdac.toml mdac_ota
+
+characterise-extracted: build/extracted/mdac_ota.spice
+	$(PYTHON) -m jinsettle.ota --extracted --netlist $< --workdir build/ota_extracted --doc doc/ota.md
 
 pending:
 	@cat signoff/pending

@@ -2,7 +2,9 @@ mdac_ota open-loop AC into 1.1 pF per side
 * The switched-capacitor CMFB node has no DC path, so an ideal loop in the
 * testbench drives it for the operating point and the AC run. A 1 GH servo
 * closes the differential loop at DC only. P2 is held high, so the CMFB
-* capacitors load the outputs as in the amplification phase.
+* capacitors load the outputs as in the amplification phase. With probes = 0
+* the device probes are skipped, because an extracted netlist renames the
+* devices.
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
@@ -15,6 +17,7 @@ cl1 outp 0 1.1p
 cl2 outn 0 1.1p
 
 * ideal common-mode loop on the CMFB node
+.csparam probes={probes}
 bcm xdut.cmfb 0 v = v(xdut.vbl) + 10*((v(outp)+v(outn))/2 - v(vcm))
 
 * differential servo, open above 1 Hz
@@ -29,9 +32,9 @@ binn inn 0 v = v(vcmi) - v(ac)/2 + v(servo)/2
 op
 let idd = vdd#branch
 echo idd = $&idd
-echo vout_cm = $&v(outp)
 
 * print drain-source and saturation voltages
+if probes > 0
 foreach dev mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b
   let vds = @n.xdut.x{$dev}.nsg13_lv_nmos[vds]
   let vdsat = @n.xdut.x{$dev}.nsg13_lv_nmos[vdss]
@@ -43,6 +46,7 @@ foreach dev mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b
   let vdsat = @n.xdut.x{$dev}.nsg13_lv_pmos[vdss]
   echo vds_$dev = $&vds
   echo vdsat_$dev = $&vdsat
+end
 end
 
 ac dec 50 1k 10g

@@ -2,6 +2,7 @@
 
 import argparse
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -37,18 +38,20 @@ SATURATED = ("mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b "
 MEMORY_FIGURES = ("residue", "stage1_after_p1", "memory")
 BENCHES_PER_CORNER = 4
 
-TABLE_START = "<!-- ota table start -->"
-TABLE_END = "<!-- ota table end -->"
+MARKERS = {"schematic": ("<!-- ota table start -->", "<!-- ota table end -->"),
+           "extracted": ("<!-- ota extracted table start -->", "<!-- ota extracted table end -->")}
 
 
 class CharacterisationError(RuntimeError):
     pass
 
 
-def jobs_for(corner, workdir, netlist=NETLIST):
-    figures = ["idd"] + [f"{kind}_{device}" for device in SATURATED for kind in ("vds", "vdsat")]
-    jobs = [spice.Job(f"{corner.name} ac", benches.prepare("ota_ac.sp", corner, netlist),
-                      Path(workdir) / f"{corner.name}_ac", figures)]
+def jobs_for(corner, workdir, netlist=NETLIST, probes=True):
+    figures = ["idd"]
+    if probes:
+        figures += [f"{kind}_{device}" for device in SATURATED for kind in ("vds", "vdsat")]
+    text = benches.prepare("ota_ac.sp", corner, netlist, {"probes": int(probes)})
+    jobs = [spice.Job(f"{corner.name} ac", text, Path(workdir) / f"{corner.name}_ac", figures)]
     for rail, label in ((1, "vdd"), (0, "vss")):
         text = benches.prepare("ota_cm.sp", corner, netlist, {"rail": rail})
         jobs.append(spice.Job(f"{corner.name} cm from {label}", text,
@@ -64,11 +67,13 @@ def memory_figures(run):
             "memory_mv": run.figures["memory"] * 1e3}
 
 
-def ac_figures(run):
+def ac_figures(run, probes=True):
     freq, (gain,) = spice.read_wrdata(run.folder / "ota_ac.dat", vectors=1, complex=True)
-    devices = {device: (run.figures[f"vds_{device}"], run.figures[f"vdsat_{device}"])
-               for device in SATURATED}
-    device, margin = measure.saturation_margin(devices)
+    device, margin = "", float("nan")
+    if probes:
+        devices = {device: (run.figures[f"vds_{device}"], run.figures[f"vdsat_{device}"])
+                   for device in SATURATED}
+        device, margin = measure.saturation_margin(devices)
     return {
         "gain_db": measure.dc_gain_db(freq, gain),
         "ugf_hz": measure.unity_gain_frequency(freq, gain),
@@ -95,19 +100,19 @@ def cm_figures(run):
             "stage1_cm_v": float(np.interp(CM_SAMPLE, time, stage1))}
 
 
-def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None):
+def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None, probes=True):
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
     jobs = []
     for corner in corner_list:
-        jobs += jobs_for(corner, workdir, netlist)
+        jobs += jobs_for(corner, workdir, netlist, probes)
     runs = spice.run_many(jobs, workers=workers)
 
     results = {}
     for index, corner in enumerate(corner_list):
         ac, from_vdd, from_vss, memory = runs[BENCHES_PER_CORNER * index:BENCHES_PER_CORNER * (index + 1)]
-        row = ac_figures(ac)
+        row = ac_figures(ac, probes)
         row.update(memory_figures(memory))
         for label, run in (("vdd", from_vdd), ("vss", from_vss)):
             for key, value in cm_figures(run).items():
@@ -116,27 +121,28 @@ def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None):
     return results
 
 
-def misses(results):
+def misses(results, probes=True):
     """Budget misses as (name, text), one per figure, each with its worst corner."""
     found = []
 
-    def note(name, corner, sense, values, limit, unit):
+    def note(name, sense, values, limit, unit):
         where, value = measure.worst(values, sense)
         verdict = measure.check(name, value, **{("minimum" if sense == "min" else "maximum"): limit})
         if not verdict.passed:
             found.append((name, f"worst {value:.3g} {unit} at {where} against {limit:g} {unit}"))
 
     if "tt" in results:
-        note("ota_gain_tt", "tt", "min", {"tt": results["tt"]["gain_db"]}, GAIN_TT_DB, "dB")
-    note("ota_gain_corners", None, "min", {c: r["gain_db"] for c, r in results.items()}, GAIN_DB, "dB")
-    note("ota_phase_margin", None, "min", {c: r["phase_margin_deg"] for c, r in results.items()},
+        note("ota_gain_tt", "min", {"tt": results["tt"]["gain_db"]}, GAIN_TT_DB, "dB")
+    note("ota_gain_corners", "min", {c: r["gain_db"] for c, r in results.items()}, GAIN_DB, "dB")
+    note("ota_phase_margin", "min", {c: r["phase_margin_deg"] for c, r in results.items()},
          PHASE_MARGIN_DEG, "deg")
-    margins = {c: r["saturation_margin_v"] for c, r in results.items()}
-    where, value = measure.worst(margins, "min")
-    if not measure.check("saturation", value, minimum=SATURATION_MARGIN_V).passed:
-        device = results[where]["saturation_device"]
-        found.append(("ota_saturation_margin",
-                      f"worst {value * 1e3:.0f} mV on {device.upper()} at {where} against 50 mV"))
+    if probes:
+        margins = {c: r["saturation_margin_v"] for c, r in results.items()}
+        where, value = measure.worst(margins, "min")
+        if not measure.check("saturation", value, minimum=SATURATION_MARGIN_V).passed:
+            device = results[where]["saturation_device"]
+            found.append(("ota_saturation_margin",
+                          f"worst {value * 1e3:.0f} mV on {device.upper()} at {where} against 50 mV"))
     for label in ("vdd", "vss"):
         for corner, row in results.items():
             settled = np.isfinite(row[f"cm_settle_ns_{label}"])
@@ -145,6 +151,12 @@ def misses(results):
                 found.append((f"ota_cm_step_{corner}_{label}",
                               f"common mode {row[f'cm_error_mv_{label}']:.1f} mV from VCM after ten cycles"))
     return found
+
+
+def saturation_text(row):
+    if not np.isfinite(row["saturation_margin_v"]):
+        return "not probed"
+    return f"{row['saturation_margin_v'] * 1e3:.0f} ({row['saturation_device'].upper()})"
 
 
 def table(results):
@@ -156,7 +168,7 @@ def table(results):
     for corner, row in results.items():
         lines.append(
             f"| {corner} | {row['gain_db']:.1f} | {row['ugf_hz'] / 1e6:.0f} | {row['phase_margin_deg']:.0f} "
-            f"| {row['idd_ma']:.2f} | {row['saturation_margin_v'] * 1e3:.0f} ({row['saturation_device'].upper()}) |")
+            f"| {row['idd_ma']:.2f} | {saturation_text(row)} |")
     lines += [
         "",
         "| Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) "
@@ -187,15 +199,16 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def write_doc(path, results, command):
+def write_doc(path, results, command, view="schematic"):
     path = Path(path)
     text = path.read_text()
-    if TABLE_START not in text or TABLE_END not in text:
-        raise CharacterisationError(f"{path}: table markers {TABLE_START} and {TABLE_END} missing")
-    head, rest = text.split(TABLE_START, 1)
-    _, tail = rest.split(TABLE_END, 1)
-    found = misses(results)
-    block = [TABLE_START,
+    start, end = MARKERS[view]
+    if start not in text or end not in text:
+        raise CharacterisationError(f"{path}: table markers {start} and {end} missing")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    found = misses(results, probes=view == "schematic")
+    block = [start,
              f"Written by `{command}` at commit {commit()}.",
              "",
              table(results),
@@ -206,7 +219,7 @@ def write_doc(path, results, command):
         block += [f"- `jinsettle:miss:{name}`: {text}" for name, text in found]
     else:
         block.append("Every budget of the plan's OTA table holds in this run.")
-    block.append(TABLE_END)
+    block.append(end)
     path.write_text(head + "\n".join(block) + tail)
 
 
@@ -215,6 +228,8 @@ def main(argv=None):
                                      description="characterise mdac_ota at the schematic corners")
     parser.add_argument("--corner", action="append", help="corner name (default: all six)")
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--extracted", action="store_true",
+                        help="the netlist is extracted from the layout, so devices are not probed")
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--workers", type=int)
     parser.add_argument("--doc", help="rewrite the results table in this document")
@@ -222,14 +237,15 @@ def main(argv=None):
 
     corner_list = ([corners.by_name(name) for name in args.corner] if args.corner
                    else corners.schematic())
-    results = characterise(corner_list, args.workdir, args.netlist, args.workers)
+    view = "extracted" if args.extracted else "schematic"
+    results = characterise(corner_list, args.workdir, args.netlist, args.workers, probes=not args.extracted)
     print(table(results))
-    found = misses(results)
+    found = misses(results, probes=not args.extracted)
     for name, text in found:
         print(f"miss jinsettle:miss:{name}: {text}")
     if args.doc:
-        command = "python3 -m jinsettle.ota --doc " + args.doc
-        write_doc(args.doc, results, command)
+        command = "python3 -m jinsettle.ota " + " ".join(argv if argv is not None else sys.argv[1:])
+        write_doc(args.doc, results, command, view)
         print(f"wrote {args.doc}")
     return 0
 

@@ -60,7 +60,39 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 2a5ceae.
+
+| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
+|---|---|---|---|---|---|
+| tt | 70.8 | 498 | 73 | 1.66 | 64 (M4A) |
+| ss_hot | 68.1 | 507 | 77 | 1.59 | 36 (M4A) |
+| ff_cold | 73.3 | 505 | 61 | 1.72 | 52 (M3A1) |
+| sf | 71.0 | 539 | 75 | 1.65 | 67 (M3A1) |
+| fs | 70.6 | 462 | 70 | 1.66 | 43 (M4A) |
+| ss_cold | 72.8 | 655 | 71 | 1.43 | 55 (M3A1) |
+
+| Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
+|---|---|---|---|---|
+| tt | 170.0, -5.2 | 150.0, -4.0 | -0.00 | -0.00 |
+| ss_hot | 170.1, -6.6 | 170.1, -6.2 | +0.94 | -0.19 |
+| ff_cold | 150.0, -1.0 | 129.9, +0.8 | -0.00 | -0.00 |
+| sf | 150.0, -1.2 | 130.0, +0.1 | +0.01 | -0.00 |
+| fs | 190.0, -9.4 | 190.0, -8.5 | -0.00 | -0.00 |
+| ss_cold | 130.9, +6.1 | 71.3, +9.3 | +0.54 | -0.09 |
+
+Budget misses of this run:
+
+- `jinsettle:miss:ota_saturation_margin`: worst 36 mV on M4A at ss_hot against 50 mV
 <!-- ota table end -->
+
+### After extraction
+
+The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
+
+<!-- ota extracted table start -->
+<!-- ota extracted table end -->
+
+The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about a third of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is about twice that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
 
 ## Saturation margin of M4
 
