@@ -31,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: views
-	$(SIGNOFF) run signoff/mdac.toml
+	$(SIGNOFF) run signoff/mdac.toml -v
 
 characterise: build/cells/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --doc doc/ota.md

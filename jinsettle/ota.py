@@ -78,6 +78,7 @@ def ac_figures(run, probes=True):
         "gain_db": measure.dc_gain_db(freq, gain),
         "ugf_hz": measure.unity_gain_frequency(freq, gain),
         "phase_margin_deg": measure.phase_margin(freq, BETA * gain),
+        "loop_crossing_hz": measure.unity_gain_frequency(freq, BETA * gain),
         "idd_ma": -run.figures["idd"] * 1e3,
         "saturation_margin_v": margin,
         "saturation_device": device,
@@ -161,13 +162,14 @@ def saturation_text(row):
 
 def table(results):
     lines = [
-        "| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin at β = 0.23 (°) "
-        "| Supply (mA) | Least saturation margin (mV) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) "
+        "| Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner, row in results.items():
         lines.append(
-            f"| {corner} | {row['gain_db']:.1f} | {row['ugf_hz'] / 1e6:.0f} | {row['phase_margin_deg']:.0f} "
+            f"| {corner} | {row['gain_db']:.1f} | {row['ugf_hz'] / 1e6:.0f} | {row['loop_crossing_hz'] / 1e6:.0f} "
+            f"| {row['phase_margin_deg']:.0f} "
             f"| {row['idd_ma']:.2f} | {saturation_text(row)} |")
     lines += [
         "",

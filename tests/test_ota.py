@@ -11,7 +11,7 @@ from jinsettle import ota, spice
 
 def row(**changes):
     base = {
-        "gain_db": 72.0, "ugf_hz": 5e8, "phase_margin_deg": 70.0, "idd_ma": 1.6,
+        "gain_db": 72.0, "ugf_hz": 5e8, "loop_crossing_hz": 2e8, "phase_margin_deg": 70.0, "idd_ma": 1.6,
         "saturation_margin_v": 0.080, "saturation_device": "m4a",
         "cm_error_mv_vdd": 1.0, "cm_settle_ns_vdd": 100.0, "stage1_cm_v_vdd": 0.5,
         "cm_error_mv_vss": 1.0, "cm_settle_ns_vss": 100.0, "stage1_cm_v_vss": 0.5,
