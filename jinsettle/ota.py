@@ -219,8 +219,10 @@ def write_doc(path, results, command, view="schematic"):
         block.append("Budget misses of this run:")
         block.append("")
         block += [f"- `jinsettle:miss:{name}`: {text}" for name, text in found]
-    else:
+    elif view == "schematic":
         block.append("Every budget of the plan's OTA table holds in this run.")
+    else:
+        block.append("Every budget that this run measures holds. Saturation margins are not probed here.")
     block.append(end)
     path.write_text(head + "\n".join(block) + tail)
 

@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make          # builds every view and runs the sign-off
     make test     # runs the tests and the sign-off, as CI does
 
-`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`. `make pending` prints the open items.
+`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `make pending` prints the open items.
 
 ## Tools
 

@@ -34,14 +34,14 @@ The sizes in `design/mdac.toml` started from the following hand calculation, wit
 | Second stage | M7 and M8 at 440 µA per side | 0.88 mA |
 | Bias | five branches of 20 µA | 0.10 mA |
 | gm1 | 165 µA at gm/ID of 15 /V | 2.5 mS |
-| Gain-bandwidth | gm1 / (2π · 0.5 pF) | 0.80 GHz |
-| Closed-loop bandwidth at β = 0.23 | 0.23 · 0.80 GHz | 183 MHz, τ = 0.87 ns |
-| Second pole | gm7 / (2π · 1.3 pF), gm7 = 3.4 mS | 416 MHz, 2.3 times the closed-loop bandwidth |
+| Gain-bandwidth | gm1 / (2π · 0.6 pF) | 0.66 GHz |
+| Closed-loop bandwidth at β = 0.23 | 0.23 · 0.66 GHz | 153 MHz, τ = 1.04 ns |
+| Second pole | gm7 / (2π · 1.3 pF), gm7 = 3.4 mS | 416 MHz, 2.7 times the closed-loop bandwidth |
 | First-stage gain | gm1 · (gm4 ro4 (ro3 ∥ ro1) ∥ gm5 ro5 ro6) | about 45 dB |
 | Second-stage gain | gm7 / (gds7 + gds8) | about 24 dB |
 | Headroom of M3 and M4 | X1 ≈ VGS3 ≈ 0.5 V, shared between VDS3 and VDS4 | 0.1 V above both saturation voltages |
 
-The Miller capacitors are 0.5 pF, above the 0.3 pF that the noise row needs. The nulling device is an NMOS with its gate at VDD. Its length is 0.5 µm rather than the minimum, because the longer device has a lower threshold and its resistance then moves less between ss_cold and ff_cold. Its width was chosen by a sweep at tt, ss_hot and ff_cold.
+The Miller capacitors are 0.6 pF, above the 0.3 pF that the noise row needs. At 0.55 pF the phase margin at ff_cold was 61° on the schematic and 60.0° after extraction (`make characterise` and `make characterise-extracted` at commit bc2af6f), so they were made larger. The nulling device is an NMOS with its gate at VDD. Its length is 0.5 µm rather than the minimum, because the longer device has a lower threshold and its resistance then moves less between ss_cold and ff_cold. Its width was chosen by a sweep at tt, ss_hot and ff_cold.
 
 ## Characterisation
 
@@ -60,25 +60,25 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 2a5ceae.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 53aa401.
 
-| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
-|---|---|---|---|---|---|
-| tt | 70.8 | 498 | 73 | 1.66 | 64 (M4A) |
-| ss_hot | 68.1 | 507 | 77 | 1.59 | 36 (M4A) |
-| ff_cold | 73.3 | 505 | 61 | 1.72 | 52 (M3A1) |
-| sf | 71.0 | 539 | 75 | 1.65 | 67 (M3A1) |
-| fs | 70.6 | 462 | 70 | 1.66 | 43 (M4A) |
-| ss_cold | 72.8 | 655 | 71 | 1.43 | 55 (M3A1) |
+| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 70.8 | 518 | 135 | 78 | 1.66 | 64 (M4A) |
+| ss_hot | 68.1 | 515 | 198 | 72 | 1.59 | 36 (M4A) |
+| ff_cold | 73.3 | 509 | 162 | 65 | 1.72 | 52 (M3A1) |
+| sf | 71.0 | 558 | 148 | 80 | 1.65 | 67 (M3A1) |
+| fs | 70.6 | 481 | 128 | 75 | 1.66 | 43 (M4A) |
+| ss_cold | 72.8 | 665 | 277 | 64 | 1.43 | 55 (M3A1) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 170.0, -5.2 | 150.0, -4.0 | -0.00 | -0.00 |
-| ss_hot | 170.1, -6.6 | 170.1, -6.2 | +0.94 | -0.19 |
+| tt | 170.0, -5.2 | 150.0, -4.0 | +0.00 | -0.00 |
+| ss_hot | 170.1, -6.6 | 170.1, -6.2 | +1.67 | -0.43 |
 | ff_cold | 150.0, -1.0 | 129.9, +0.8 | -0.00 | -0.00 |
-| sf | 150.0, -1.2 | 130.0, +0.1 | +0.01 | -0.00 |
+| sf | 150.0, -1.2 | 130.0, +0.1 | +0.03 | -0.01 |
 | fs | 190.0, -9.4 | 190.0, -8.5 | -0.00 | -0.00 |
-| ss_cold | 130.9, +6.1 | 71.3, +9.3 | +0.54 | -0.09 |
+| ss_cold | 130.8, +6.1 | 71.5, +9.3 | +1.12 | -0.23 |
 
 Budget misses of this run:
 
@@ -90,7 +90,30 @@ Budget misses of this run:
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit 53aa401 with uncommitted changes.
+
+| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 70.8 | 496 | 132 | 76 | 1.66 | not probed |
+| ss_hot | 68.1 | 491 | 188 | 72 | 1.59 | not probed |
+| ff_cold | 73.3 | 493 | 159 | 64 | 1.72 | not probed |
+| sf | 71.0 | 532 | 145 | 79 | 1.65 | not probed |
+| fs | 70.6 | 462 | 126 | 74 | 1.66 | not probed |
+| ss_cold | 72.8 | 634 | 264 | 64 | 1.43 | not probed |
+
+| Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
+|---|---|---|---|---|
+| tt | 121.0, -5.5 | 120.7, -5.3 | +0.01 | -0.01 |
+| ss_hot | 130.2, -8.9 | 150.1, -9.3 | +1.81 | -0.51 |
+| ff_cold | 110.1, -0.8 | 109.9, -0.4 | -0.00 | -0.01 |
+| sf | 110.1, -2.2 | 110.1, -1.9 | +0.03 | -0.02 |
+| fs | 140.8, -9.5 | 120.7, -8.7 | +0.00 | -0.01 |
+| ss_cold | 111.1, +7.7 | 70.6, +10.0 | +1.27 | -0.27 |
+
+Every budget that this run measures holds. Saturation margins are not probed here.
 <!-- ota extracted table end -->
+
+The loop crosses at 128 MHz to 277 MHz, a closed-loop time constant of 0.6 ns to 1.25 ns. The plan's settling budget assumes 0.7 ns, so at tt, sf and fs the OTA is 1.5 to 1.8 times slower than that budget, and the MDAC's settling row is at risk until the optimiser trades compensation and current for bandwidth.
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about a third of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is about twice that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
 
