@@ -56,7 +56,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
      - Every device keeps 50 mV of saturation margin at every corner, and the crossings run the gain testbench too.
-     - The saturation margin of the OTA characterisation at six corners (``doc/ota.md``, Results). It shows the case still holding for M4A at ss_hot and fs, listed as ``jinsettle:miss:ota_saturation_margin``. The crossings are not run yet (``jinsettle:study:crossings``).
+     - The saturation margin of the OTA characterisation at six corners (``doc/ota.md``, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (``doc/ota.md``, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``).
    * - R10
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium

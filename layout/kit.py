@@ -122,7 +122,7 @@ def _wire_width(layer):
     return WIDTH[layer] if layer == "TopMetal1" else max(WIDTH[layer], 0.29)
 
 
-def _pad(box, layer, axis=None):
+def padded(box, layer, axis=None):
     """Grow box about its centre to the metal's minimum width and area, along axis (x or y) when given."""
     width, height = max(box.width(), WIDTH[layer]), max(box.height(), WIDTH[layer])
     if width * height < AREA[layer]:
@@ -320,8 +320,8 @@ class Block:
                 self.rect(cut.layer, item)
                 extent += item
             below, above = box + extent.enlarged(cut.below, cut.below), box + extent.enlarged(cut.above, cut.above)
-            self.rect(METALS[level], _pad(below, METALS[level], axis) if alone or level > low else below)
-            pad = self.rect(METALS[level + 1], _pad(above, METALS[level + 1], axis) if alone or level + 1 < high else above)
+            self.rect(METALS[level], padded(below, METALS[level], axis) if alone or level > low else below)
+            pad = self.rect(METALS[level + 1], padded(above, METALS[level + 1], axis) if alone or level + 1 < high else above)
             box = box + extent
         return pad
 
@@ -336,11 +336,11 @@ class Block:
         if axis == "x":
             start = min(item.box.left for item in terminals)
             end = max(item.box.right for item in terminals)
-            trunk = self.rect(layer, _pad(db.DBox(start, low, end, high), layer, "x"))
+            trunk = self.rect(layer, padded(db.DBox(start, low, end, high), layer, "x"))
         else:
             start = min(item.box.bottom for item in terminals)
             end = max(item.box.top for item in terminals)
-            trunk = self.rect(layer, _pad(db.DBox(low, start, high, end), layer, "y"))
+            trunk = self.rect(layer, padded(db.DBox(low, start, high, end), layer, "y"))
 
         for item in terminals:
             if branch and branch != item.layer:

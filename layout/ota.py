@@ -123,7 +123,7 @@ def column(block, x, terminals, layer="Metal3"):
             block.via(db.DBox(low, bottom, high, top), name, layer, alone=False, axis="x")
     bottom = min(item.box.bottom for item in terminals)
     top = max(item.box.top for item in terminals)
-    return block.rect(layer, kit._pad(db.DBox(low, bottom, high, top), layer, "y"))
+    return block.rect(layer, kit.padded(db.DBox(low, bottom, high, top), layer, "y"))
 
 
 def tie(block, trunk, ring):
@@ -135,7 +135,7 @@ def tie(block, trunk, ring):
 def down(block, box, upper, lower):
     """A via stack from upper down to lower over box, returned as its pad on lower."""
     block.via(box, lower, upper)
-    return kit.Terminal(lower, kit._pad(kit.snap_box(box), lower))
+    return kit.Terminal(lower, kit.padded(kit.snap_box(box), lower))
 
 
 def ring_round(block, boxes, kind, margin=MARGIN):
@@ -215,17 +215,28 @@ def first_pmos(block, size, bottom):
     tie(block, m0.trunk("S", 0.25), ring)
 
     # Join M5 sources to M6 drains
+    joins = []
     for row5, row6 in zip(m5, m6):
         source, drain = row5.trunk("S", 0.25), row6.trunk("D", 0.75)
         for fraction in (0.2, 0.5, 0.8):
-            column(block, row5.active.left + fraction * row5.active.width(), [source, drain])
+            joins.append(snap(row5.active.left + fraction * row5.active.width()))
+            column(block, joins[-1], [source, drain])
 
     gate6 = block.route(m6[0].terminals("G") + m6[1].terminals("G"), "Metal2", m6[0].gate_y)
     gate5 = block.route(m5[0].terminals("G") + m5[1].terminals("G"), "Metal2", m5[0].gate_y)
     return {
         "ring": ring, "X1A": m5[0].trunk("D", 0.75), "X1B": m5[1].trunk("D", 0.75),
-        "VBP": [gate6, m0.gate()], "VCP": gate5, "TAIL": m0.trunk("D", 0.75),
+        "VBP": [gate6, m0.gate()], "VCP": gate5, "TAIL": m0.trunk("D", 0.75), "joins": joins,
     }
+
+
+def clear_of(x, taken, space=0.8, step=0.05):
+    """The x nearest to x that keeps space from every column in taken."""
+    for count in range(400):
+        for candidate in (x + count * step, x - count * step):
+            if all(abs(candidate - other) >= space for other in taken):
+                return snap(candidate)
+    raise ValueError(f"no free column near x = {x:.2f}")
 
 
 def input_quad(block, size, bottom, pmos_stage):
@@ -255,8 +266,9 @@ def input_quad(block, size, bottom, pmos_stage):
     def left(fraction):
         return snap(-inner - fraction * narrow)
 
+    # Slide the tail columns clear of the M5 to M6 joins they pass
     for x in (left(0.5), -left(0.5)):
-        column(block, x, [pmos_stage["TAIL"], tail_low, tail_high])
+        column(block, clear_of(x, pmos_stage["joins"]), [pmos_stage["TAIL"], tail_low, tail_high])
 
     # Cross the gates to INP and INN between the rows
     gate_y = upper_left.gate_y
@@ -303,10 +315,10 @@ def first_nmos(block, size, bottom, quad):
     # Join the folding nodes from the quad
     fa_m3 = block.route(a1.terminals("D") + a2.terminals("D"), "Metal2", a1.level(0.25), width=a1.width)
     fb_m3 = block.route(b1.terminals("D") + b2.terminals("D"), "Metal2", b1.level(0.25), width=b1.width)
-    x, terminals = quad["FA"]
-    column(block, x, [*terminals, m4[0].trunk("S", 0.25), fa_m3])
-    x, terminals = quad["FB"]
-    column(block, x, [*terminals, m4[1].trunk("S", 0.25), fb_m3])
+    x_fa, terminals = quad["FA"]
+    column(block, x_fa, [*terminals, m4[0].trunk("S", 0.25), fa_m3])
+    x_fb, terminals = quad["FB"]
+    column(block, x_fb, [*terminals, m4[1].trunk("S", 0.25), fb_m3])
 
     # Cross the M3 gates to X1A and X1B
     base = m4[0].active.top
@@ -314,7 +326,7 @@ def first_nmos(block, size, bottom, quad):
     x1b = track(block, snap(base + 1.55), a2.devices[0]["G"][0].center.x, b2.devices[-1]["G"][0].center.x)
     for row, line in ((a1, x1a), (b1, x1a), (a2, x1b), (b2, x1b)):
         gate = row.gate()
-        column(block, gate.center.x, [gate, line])
+        column(block, clear_of(gate.center.x, (x_fa, x_fb)), [gate, line])
 
     vcn = block.route(m4[0].terminals("G") + m4[1].terminals("G"), "Metal2", m4[0].gate_y)
     return {

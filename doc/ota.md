@@ -117,13 +117,15 @@ The loop crosses at 128 MHz to 277 MHz, a closed-loop time constant of 0.6 ns to
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about a third of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is about twice that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
 
-## Saturation margin of M4
+## Headroom of M3 and M4
 
-M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and ground, so the sum of their margins is fixed by the sizing, and VCN only moves it between them. At ss_hot that sum is about 113 mV, so both can hold 50 mV only in a window about 1 mV wide, and the bias stack puts the folding node about 14 mV too high there. Two other sizings were tried on the schematic in this work:
+M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and ground, so the sum of their saturation margins is set by the M3 sizing, and VCN only moves it between them. The sum is the gate-source voltage of M3 less its own saturation voltage and that of M4, and it grows with the M3 current density. With M3 at 0.8 µm and 12 µm per half, the sum at ss_hot was about 113 mV, which left M4A 36 mV against the 50 mV budget. The sizing was then changed in steps, each run with `python3 -m jinsettle.ota --netlist` on a netlist rendered from a changed copy of the sizing file of commit 1db6f0a:
 
 | Attempt | Result |
 |---|---|
-| M4 made wider (8 instances) | The sum rose by about 15 mV, and the margin went to M3 at ff_cold. Kept. |
-| M3 at 0.5 µm instead of 0.8 µm | The sum at ss_hot rose to 156 mV and every margin passed, but the gain at tt fell to 69.8 dB, the phase margin at ss_cold fell to 32°, and the output common-mode offset grew to −48 mV, because the second stage's current moved with the M3 density. Not kept. |
+| M4 made wider (8 instances), before commit 1db6f0a | The sum rose by about 15 mV and the least margin moved between M3 and M4. Kept. |
+| M3 at 0.5 µm and 7.5 µm per half, VCN raised | Every margin reached 52 mV, but the gain at tt fell to 69.8 dB, the phase margin at ss_cold to 27°, the supply rose to 1.95 mA and the output common mode sat 49 mV low, because the current of M7 follows the M3 density. Not kept. |
+| M3 narrowed to 8 µm per half at 0.8 µm, M7 narrowed | The gain at tt fell to 69.5 dB, the phase margin at ss_cold to 28° and M3A1 kept 20 mV at ff_cold. Not kept. |
+| M3 at 0.5 µm and 7.5 µm per half with M7 narrowed to hold its current, a wider input pair (12 instances), a 5 µm nulling device and VBL re-centred | Every budget holds, as the results above show. Kept. |
 
-The miss is listed in `signoff/pending` until the optimiser sizes the first stage with the margin as a constraint.
+The nulling device had to grow with the change because the smaller M3 gates take capacitance off X1, which moves the third pole out, and at ss_cold the nulling resistance had put the zero low enough to push the loop crossing to 423 MHz with 28° of margin.
