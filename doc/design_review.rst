@@ -76,7 +76,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The MDAC shorts only its outputs in P1, so the Miller capacitors keep the last residue and push the first-stage outputs apart, and the next P2 first drives towards the old residue.
      - medium
      - A transmission gate shorts X1A to X1B in P1. The step testbench precedes each P1 to P2 transition with the opposite full residue and a P1 of normal width.
-     - ``benches/ota_memory.sp`` in the OTA characterisation (``doc/ota.md``, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 239.6 mV between X1A and X1B after P1 and -20.49 mV at the end of the next P2 (run at commit 53aa401 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. The step testbench part is not built yet (``mdac:spec:*``).
+     - ``benches/ota_memory.sp`` in the OTA characterisation (``doc/ota.md``, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 260.5 mV between X1A and X1B after P1 and -21.53 mV at the end of the next P2 (run at commit c04dff9 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. The step testbench part is not built yet (``mdac:spec:*``).
    * - S3
      - The noise testbench sizes its sources from a .noise run of the amplification phase and so leaves out the kT/C noise sampled in P1, 2kT/(4 C_u) = 6.2e-9 V² at 85 °C, 16 % of what 65 dB allows.
      - medium

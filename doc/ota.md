@@ -60,29 +60,27 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 4725e28.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit c04dff9.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.8 | 518 | 135 | 78 | 1.66 | 64 (M4A) |
-| ss_hot | 68.1 | 515 | 198 | 72 | 1.59 | 36 (M4A) |
-| ff_cold | 73.3 | 509 | 162 | 65 | 1.72 | 52 (M3A1) |
-| sf | 71.0 | 558 | 148 | 80 | 1.65 | 67 (M3A1) |
-| fs | 70.6 | 481 | 128 | 75 | 1.66 | 43 (M4A) |
-| ss_cold | 72.8 | 665 | 277 | 64 | 1.43 | 55 (M3A1) |
+| tt | 70.3 | 489 | 133 | 73 | 1.74 | 82 (M4A) |
+| ss_hot | 67.4 | 562 | 148 | 88 | 1.64 | 52 (M4A) |
+| ff_cold | 72.8 | 512 | 170 | 62 | 1.86 | 63 (M3A1) |
+| sf | 70.4 | 562 | 141 | 77 | 1.75 | 86 (M3A1) |
+| fs | 70.2 | 442 | 130 | 70 | 1.74 | 59 (M4A) |
+| ss_cold | 72.2 | 802 | 309 | 71 | 1.60 | 66 (M3A1) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 170.0, -5.2 | 150.0, -4.0 | +0.00 | -0.00 |
-| ss_hot | 170.1, -6.6 | 170.1, -6.2 | +1.67 | -0.43 |
-| ff_cold | 150.0, -1.0 | 129.9, +0.8 | -0.00 | -0.00 |
-| sf | 150.0, -1.2 | 130.0, +0.1 | +0.03 | -0.01 |
-| fs | 190.0, -9.4 | 190.0, -8.5 | -0.00 | -0.00 |
-| ss_cold | 130.8, +6.1 | 71.5, +9.3 | +1.12 | -0.23 |
+| tt | 170.0, -5.1 | 150.0, -4.0 | -0.00 | -0.00 |
+| ss_hot | 150.1, -1.4 | 150.0, -0.9 | +1.28 | -0.22 |
+| ff_cold | 190.0, -7.7 | 189.9, -6.0 | +0.00 | -0.00 |
+| sf | 150.1, -2.4 | 130.1, -1.1 | +0.01 | -0.00 |
+| fs | 190.0, -7.8 | 190.0, -6.9 | -0.00 | -0.00 |
+| ss_cold | 190.1, -8.2 | 170.0, -5.0 | +2.26 | -0.38 |
 
-Budget misses of this run:
-
-- `jinsettle:miss:ota_saturation_margin`: worst 36 mV on M4A at ss_hot against 50 mV
+Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
 
 ### After extraction
@@ -90,32 +88,32 @@ Budget misses of this run:
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit 4725e28.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit c04dff9.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.8 | 496 | 132 | 76 | 1.66 | not probed |
-| ss_hot | 68.1 | 491 | 188 | 72 | 1.59 | not probed |
-| ff_cold | 73.3 | 493 | 159 | 64 | 1.72 | not probed |
-| sf | 71.0 | 532 | 145 | 79 | 1.65 | not probed |
-| fs | 70.6 | 462 | 126 | 74 | 1.66 | not probed |
-| ss_cold | 72.8 | 634 | 264 | 64 | 1.43 | not probed |
+| tt | 70.3 | 469 | 131 | 72 | 1.74 | not probed |
+| ss_hot | 67.4 | 531 | 144 | 87 | 1.64 | not probed |
+| ff_cold | 72.8 | 497 | 167 | 61 | 1.86 | not probed |
+| sf | 70.4 | 535 | 138 | 76 | 1.75 | not probed |
+| fs | 70.2 | 427 | 127 | 69 | 1.74 | not probed |
+| ss_cold | 72.2 | 757 | 294 | 70 | 1.60 | not probed |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 121.0, -5.5 | 120.7, -5.3 | +0.01 | -0.01 |
-| ss_hot | 130.2, -8.9 | 150.1, -9.3 | +1.81 | -0.51 |
-| ff_cold | 110.1, -0.8 | 109.9, -0.4 | -0.00 | -0.01 |
-| sf | 110.1, -2.2 | 110.1, -1.9 | +0.03 | -0.02 |
-| fs | 140.8, -9.5 | 120.7, -8.7 | +0.00 | -0.01 |
-| ss_cold | 111.1, +7.7 | 70.6, +10.0 | +1.27 | -0.27 |
+| tt | 130.0, -4.9 | 111.2, -4.7 | +0.00 | -0.01 |
+| ss_hot | 111.7, -2.8 | 130.2, -3.2 | +1.42 | -0.28 |
+| ff_cold | 140.5, -8.4 | 130.0, -7.9 | -0.00 | -0.01 |
+| sf | 111.1, -3.2 | 110.1, -2.9 | +0.01 | -0.01 |
+| fs | 130.1, -7.2 | 121.0, -6.8 | +0.00 | -0.01 |
+| ss_cold | 151.0, -9.4 | 110.8, -6.9 | +2.60 | -0.45 |
 
 Every budget that this run measures holds. Saturation margins are not probed here.
 <!-- ota extracted table end -->
 
-The loop crosses at 128 MHz to 277 MHz, a closed-loop time constant of 0.6 ns to 1.25 ns. The plan's settling budget assumes 0.7 ns, so at tt, sf and fs the OTA is 1.5 to 1.8 times slower than that budget, and the MDAC's settling row is at risk until the optimiser trades compensation and current for bandwidth.
+The loop crosses at 130 MHz to 309 MHz on the schematic, a closed-loop time constant of 0.5 ns to 1.2 ns. The plan's settling budget assumes 0.7 ns, so at tt, sf and fs the OTA is 1.6 to 1.75 times slower than that budget, and the MDAC's settling row is at risk until the optimiser trades compensation and current for bandwidth.
 
-The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about a third of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is about twice that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
+The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about 38 % of the remaining error in each cycle at tt (the error falls by 0.61 to 0.73 per cycle in the run above), because the gate capacitance of M8A and M8B on the CMFB node is larger than that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
 
 ## Headroom of M3 and M4
 
