@@ -1,6 +1,7 @@
 # Cell netlists from templates
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -53,9 +54,16 @@ def _section(sizing, key, path):
         raise SizingError(f"{path}: missing sizing key '{key}'") from None
 
 
+def _template_devices(cell):
+    return sorted(set(re.findall(r"\bdev\.(\w+)", (TEMPLATES / f"{cell}.spice.j2").read_text())))
+
+
 def ota_context(sizing, path=SIZING):
     ota = _section(sizing, "ota", path)
     devices = _section(ota, "device", f"{path} [ota]")
+    for name in _template_devices("mdac_ota"):
+        if name not in devices:
+            raise SizingError(f"{path}: missing sizing key 'ota.device.{name}'")
     for name, size in devices.items():
         for key in DEVICE_KEYS:
             if key not in size:

@@ -181,6 +181,8 @@ class Power:
 
 
 def sizing(path):
+    # Render the schematic first, so a missing key fails with the file's name
+    cells.render("mdac_ota", path)
     ota = cells.load_sizing(path)["ota"]
     return ota, ota["device"]
 
@@ -611,7 +613,10 @@ def main():
     args = parser.parse_args()
     started = time.time()
     print(f"drawing mdac_ota from {args.sizing}")
-    written = draw(args.output, args.sizing)
+    try:
+        written = draw(args.output, args.sizing)
+    except cells.SizingError as error:
+        raise SystemExit(f"layout/ota.py: {error}")
     print(f"wrote {written} in {time.time() - started:.1f} s")
 
 

@@ -24,6 +24,18 @@ During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its 
 
 The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
 
+The output stage is class A. A class-AB output is left to the optimiser, which can add it where the MDAC's step testbench shows that slewing needs it.
+
+## Layout
+
+`layout/ota.py` draws the cell from the same sizing file with the PDK's SG13_dev PCells. The A half lies on the left and the B half mirrors it on the right. From the bottom up, the cell holds the switches and clock buffers (an NMOS and a PMOS ring with the clock, VCM and output buses between them), the first stage's PMOS devices (M6, M5 and M0), the input pair, the first stage's NMOS devices (M4 and M3), and the bias. The output stages, the nulling devices and the Miller capacitors sit in columns on either side, and the CMFB capacitors in the bottom corners.
+
+The input pair is a common-centroid quad. The upper row holds M1A on the left and M1B on the right, the lower row M1B on the left and M1A on the right, and each side's instances are split evenly between its two cells. The INP and INN tracks and the drain crossings run in the channel between the rows.
+
+Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The output wires keep about 8 µm from the input nets, with the X1A, VBP and VCN spines between them.
+
+The cell is 113 µm × 92 µm, and `signoff run signoff/mdac.toml` at commit e92c170 gives 10,447 µm² (`mdac_ota.area_um2`) and 580 fF of extracted wiring capacitance.
+
 ## First-cut sizing
 
 The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the benches below.
