@@ -34,7 +34,7 @@ The input pair is a common-centroid quad. The upper row holds M1A on the left an
 
 Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The output wires keep about 8 µm from the input nets, with the X1A, VBP and VCN spines between them.
 
-The cell is 113 µm × 92 µm, and `signoff run signoff/mdac.toml` at commit e92c170 gives 10,447 µm² (`mdac_ota.area_um2`) and 580 fF of extracted wiring capacitance.
+The cell is 113 µm × 92 µm, and `signoff run signoff/mdac.toml` at commit 0dbd945 gives 10,447 µm² (`mdac_ota.area_um2`) and 580 fF of extracted wiring capacitance (`mdac_ota.wiring_fF`).
 
 ## First-cut sizing
 
