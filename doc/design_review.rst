@@ -21,12 +21,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its split folding sources M3, whose gates are driven from X1A and X1B.
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (``doc/ota.md``, Results). The MDAC start-up testbench is not built yet (``mdac:spec:*``).
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). The MDAC start-up testbench is not built yet (``mdac:spec:*``).
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (``doc/ota.md``, Results). The Monte Carlo row needs the MDAC and is not built yet (``mdac:spec:*``), and the array's part of the budget comes with the capacitor array (``jinsettle:fault:shorted_feedback_plate`` and the array rows).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The Monte Carlo row needs the MDAC and is not built yet (``mdac:spec:*``), and the mismatch of the array comes with the capacitor array, which is not built yet either.
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -56,17 +56,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
      - Every device keeps 50 mV of saturation margin at every corner, and the crossings run the gain testbench too.
-     - The saturation margin of the OTA characterisation at six corners (``doc/ota.md``, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (``doc/ota.md``, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``).
+     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``).
    * - R10
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
      - ss_cold joins the schematic corners and the on-resistance study, and the crossings run as soon as the schematic is sized.
-     - The OTA characterisation runs ss_cold (``doc/ota.md``, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study and the optimiser are not built yet (``jinsettle:switch:on_resistance_vs_input``, ``jinsettle:optimiser:five_corners``).
+     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study and the optimiser are not built yet (``jinsettle:switch:on_resistance_vs_input``, ``jinsettle:optimiser:five_corners``).
    * - R11
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
      - One budget of 6.5 ns for slewing plus linear settling at ss_hot, Miller capacitors of 0.3 pF or more, and a class-AB output stage where it buys slewing within the current budget.
-     - The step testbench and the noise row. Not built yet (``mdac:spec:*``). The OTA uses 0.5 pF for phase margin at every corner (``doc/ota.md``), which the step testbench must now show within 6.5 ns at ss_hot.
+     - The step testbench and the noise row. Not built yet (``mdac:spec:*``). The OTA uses 0.6 pF for phase margin at every corner (mdac_ota, First-cut sizing), and its loop crosses at 130 MHz at tt (mdac_ota, Results), a 1.2 ns time constant against the 0.7 ns of this budget, which the step testbench must now judge at ss_hot.
    * - S1
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium
@@ -76,7 +76,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The MDAC shorts only its outputs in P1, so the Miller capacitors keep the last residue and push the first-stage outputs apart, and the next P2 first drives towards the old residue.
      - medium
      - A transmission gate shorts X1A to X1B in P1. The step testbench precedes each P1 to P2 transition with the opposite full residue and a P1 of normal width.
-     - ``benches/ota_memory.sp`` in the OTA characterisation (``doc/ota.md``, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 260.5 mV between X1A and X1B after P1 and -21.53 mV at the end of the next P2 (run at commit c04dff9 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. The step testbench part is not built yet (``mdac:spec:*``).
+     - ``benches/ota_memory.sp`` in the OTA characterisation (mdac_ota, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 260.5 mV between X1A and X1B after P1 and -21.53 mV at the end of the next P2 (run at commit c04dff9 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. The step testbench part is not built yet (``mdac:spec:*``).
    * - S3
      - The noise testbench sizes its sources from a .noise run of the amplification phase and so leaves out the kT/C noise sampled in P1, 2kT/(4 C_u) = 6.2e-9 V² at 85 °C, 16 % of what 65 dB allows.
      - medium

@@ -2,7 +2,7 @@
 
 jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA is drawn and taken through sign-off, and the capacitor array, the switches and the MDAC testbenches stand as open items in `signoff/pending`.
 
-The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in `doc/ota.md`, and the findings of the design review with what covers each are in `doc/design_review.rst`.
+The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, and the findings of the design review, with what covers each, in Design review findings. Both are in `doc/`.
 
 ## Getting started
 

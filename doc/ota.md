@@ -20,7 +20,7 @@ Two common-mode loops hold the operating point, and each has one inversion:
 - The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has the same length and nearly the same current density, so the second stage's current follows the first stage's.
 - The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
 
-During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the last residue stays on the Miller capacitors and pushes X1A and X1B apart, so the next P2 first drives towards the old residue (see `doc/design_review.rst`).
+During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the last residue stays on the Miller capacitors and pushes X1A and X1B apart, so the next P2 first drives towards the old residue (Design review findings, S2).
 
 The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
 
