@@ -2,8 +2,8 @@
 
 import argparse
 import shutil
-import sys
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -201,7 +201,7 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def write_doc(path, results, command, view="schematic"):
+def write_doc(path, results, found, command, view="schematic"):
     path = Path(path)
     text = path.read_text()
     start, end = MARKERS[view]
@@ -209,7 +209,6 @@ def write_doc(path, results, command, view="schematic"):
         raise CharacterisationError(f"{path}: table markers {start} and {end} missing")
     head, rest = text.split(start, 1)
     _, tail = rest.split(end, 1)
-    found = misses(results, probes=view == "schematic")
     block = [start,
              f"Written by `{command}` at commit {commit()}.",
              "",
@@ -249,7 +248,7 @@ def main(argv=None):
         print(f"miss jinsettle:miss:{name}: {text}")
     if args.doc:
         command = "python3 -m jinsettle.ota " + " ".join(argv if argv is not None else sys.argv[1:])
-        write_doc(args.doc, results, command, view)
+        write_doc(args.doc, results, found, command, view)
         print(f"wrote {args.doc}")
     return 0
 

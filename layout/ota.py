@@ -181,10 +181,8 @@ class Power:
 
 
 def sizing(path):
-    # Render the schematic first, so a missing key fails with the file's name
-    cells.render("mdac_ota", path)
-    ota = cells.load_sizing(path)["ota"]
-    return ota, ota["device"]
+    data = cells.load_sizing(path)
+    return data["ota"], cells.ota_context(data, path)["dev"]
 
 
 def split(count):
@@ -473,7 +471,7 @@ def capacitor(block, side, inner, bottom, sign):
     return cap, top, low
 
 
-def second_stage(block, size, ota, side, sign, edge, base, switch, power, spine):
+def second_stage(block, size, ota, side, sign, edge, base, switch, power):
     # Keep the output and CMFB spines at the inner edge of the side column
     out_x = sign * (edge + 0.5)
     cmfb_x = sign * (edge + 1.3)
@@ -575,7 +573,7 @@ def draw(path, sizing_path=cells.SIZING):
                 power.join(ring, name, x, side, corner)
 
     # Place the second stage, compensation and CMFB caps on each side
-    sides = [second_stage(block, size, ota, side, sign, edge, pmos_stage["ring"].box.bottom, switch, power, spine)
+    sides = [second_stage(block, size, ota, side, sign, edge, pmos_stage["ring"].box.bottom, switch, power)
              for sign, side in ((-1, "A"), (1, "B"))]
 
     # Run X1A and X1B from the switch band past both stages

@@ -132,4 +132,4 @@ def test_doc_without_markers_raises(tmp_path):
     doc = tmp_path / "ota.md"
     doc.write_text("# OTA\n")
     with pytest.raises(ota.CharacterisationError, match="markers"):
-        ota.write_doc(doc, {"tt": row()}, "test")
+        ota.write_doc(doc, {"tt": row()}, [], "test")

@@ -13,6 +13,7 @@ def documented_tt():
     cells_of_row = [cell.strip() for cell in rows[0].strip("|").split("|")]
     return float(cells_of_row[1]), float(cells_of_row[4]), float(cells_of_row[5])
 
+
 def test_documented_tt_row_matches_the_design(tmp_path):
     print("open-loop AC at tt against the tt row of the OTA document")
     gain, margin, supply = documented_tt()

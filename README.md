@@ -31,6 +31,8 @@ The Python dependencies are listed in `pyproject.toml` (`pip install -e .`).
 
 `signoff run signoff/mdac.toml` judges what `make` has built against the locked specification in `signoff/mdac.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows, cells, faults and views that are not built or not met yet, each with its reason.
 
+The cell `mdac` has no layout yet, so its drc, lvs and pex items and the LEF view are only noted by `signoff`, which refuses a pending row under which nothing fails. Those locked rows (`mdac:drc:mdac`, `mdac:lvs:mdac`, `mdac:pex:mdac`, `mdac:lef`) are therefore not in `signoff/pending` now, and they come back with the MDAC layout.
+
 ## Layout of the repository
 
 | Path | Contents |

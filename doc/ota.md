@@ -133,7 +133,7 @@ M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and groun
 
 | Attempt | Result |
 |---|---|
-| M4 made wider (8 instances), before commit 1db6f0a | The sum rose by about 15 mV and the least margin moved between M3 and M4. Kept. |
+| M4 made wider (8 instances), before the first commit | The probe runs of this step were not kept, so no figure is given. The least margin stayed on M4A at ss_hot. Kept. |
 | M3 at 0.5 µm and 7.5 µm per half, VCN raised | Every margin reached 52 mV, but the gain at tt fell to 69.8 dB, the phase margin at ss_cold to 27°, the supply rose to 1.95 mA and the output common mode sat 49 mV low, because the current of M7 follows the M3 density. Not kept. |
 | M3 narrowed to 8 µm per half at 0.8 µm, M7 narrowed | The gain at tt fell to 69.5 dB, the phase margin at ss_cold to 28° and M3A1 kept 20 mV at ff_cold. Not kept. |
 | M3 at 0.5 µm and 7.5 µm per half with M7 narrowed to hold its current, a wider input pair (12 instances), a 5 µm nulling device and VBL re-centred | Every budget holds, as the results above show. Kept. |
