@@ -72,7 +72,7 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit c04dff9.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit cd763fa.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Every budget of the plan's OTA table holds in this run.
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit c04dff9.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit cd763fa.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
