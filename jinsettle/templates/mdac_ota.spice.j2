@@ -49,11 +49,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ size.w }}u l
 {{ mos("M8A", "pmos", "OUTP", "CMFB", "VDD", "VDD", dev.m8) }}
 {{ mos("M8B", "pmos", "OUTN", "CMFB", "VDD", "VDD", dev.m8) }}
 
-* Miller compensation with nulling device
-{{ mos("MZA", "nmos", "ZA", "VDD", "X1A", "VSS", dev.mz) }}
-{{ mos("MZB", "nmos", "ZB", "VDD", "X1B", "VSS", dev.mz) }}
-XCCA ZA OUTP cap_cmim w={{ cc_side }}u l={{ cc_side }}u
-XCCB ZB OUTN cap_cmim w={{ cc_side }}u l={{ cc_side }}u
+* compensation through the PMOS cascode sources
+XCCA PA OUTP cap_cmim w={{ cc_side }}u l={{ cc_side }}u
+XCCB PB OUTN cap_cmim w={{ cc_side }}u l={{ cc_side }}u
 
 * first-stage outputs shorted in P1, which clears the Miller capacitors
 {{ mos("MXN", "nmos", "X1A", "P1D", "X1B", "VSS", dev.x1n) }}
