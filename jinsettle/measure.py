@@ -8,6 +8,10 @@ import numpy as np
 # The first AC point must sit this far below the unity-gain frequency to count as DC.
 DC_SPAN = 100.0
 
+# A step figure counts only when the step lies this close to its intended size.
+STEP_TOLERANCE = 0.05
+TAIL_DECADE = 10.0
+
 
 class MeasureError(ValueError):
     pass
@@ -99,12 +103,7 @@ def phase_margin(freq, loop_gain):
     return float(180 + at_unity)
 
 
-def settling_time(t, v, final, band, start):
-    """Return the time after start at which v last leaves final +/- band.
-
-    The exit is interpolated linearly between samples. A waveform that never
-    leaves the band after start settles in 0.
-    """
+def _waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1:
@@ -117,6 +116,16 @@ def settling_time(t, v, final, band, start):
         raise MeasureError("waveform holds non-finite values")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time is not monotonic")
+    return t, v
+
+
+def settling_time(t, v, final, band, start):
+    """Return the time after start at which v last leaves final +/- band.
+
+    The exit is interpolated linearly between samples. A waveform that never
+    leaves the band after start settles in 0.
+    """
+    t, v = _waveform(t, v)
     for name, value in (("final", final), ("band", band), ("start", start)):
         if value is None or not math.isfinite(value):
             raise MeasureError(f"{name} is undecided: {value}")
@@ -147,6 +156,46 @@ def settling_time(t, v, final, band, start):
     else:
         crossing = t[last] + (edge - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
     return float(crossing - start)
+
+
+class StepResponse(NamedTuple):
+    settle: float
+    tail: float
+    size: float
+
+
+def step_response(t, v, before, edge, end, intended, band):
+    """Settling time, tail time constant and size of one step of v.
+
+    The step runs from v at before to v at end, which is its final value.
+    Settling is counted from edge to the last exit from final +/- band. The
+    tail time constant is the time taken by the last decade of error,
+    (settle at band - settle at 10 band) / ln 10, so a slow doublet shows
+    even where the step settles in time. A step that is not within 5 % of
+    intended, a dead output among them, raises MeasureError.
+    """
+    for name, value in (("before", before), ("edge", edge), ("end", end), ("intended", intended)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is undecided: {value}")
+    if intended == 0:
+        raise MeasureError("the intended step is zero")
+    if not before <= edge < end:
+        raise MeasureError(f"times out of order: before {before:.4g}, edge {edge:.4g}, end {end:.4g}")
+    t, v = _waveform(t, v)
+    if not (t[0] <= before and end <= t[-1]):
+        raise MeasureError(f"step from {before:.4g} to {end:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
+
+    # check the step against its intended size
+    final = float(np.interp(end, t, v))
+    size = final - float(np.interp(before, t, v))
+    if abs(size - intended) > STEP_TOLERANCE * abs(intended):
+        raise MeasureError(f"step of {size:+.4g} is not within {STEP_TOLERANCE:.0%} of the intended {intended:+.4g}")
+
+    # settle to the band and to ten times the band
+    window = t <= end
+    settle = settling_time(t[window], v[window], final, band, edge)
+    coarse = settling_time(t[window], v[window], final, TAIL_DECADE * band, edge)
+    return StepResponse(settle, (settle - coarse) / math.log(TAIL_DECADE), size)
 
 
 def saturation_margin(devices):

@@ -1,6 +1,7 @@
 # OTA characterisation over the schematic corners
 
 import argparse
+import math
 import shutil
 import subprocess
 import sys
@@ -28,6 +29,25 @@ GAIN_TT_DB = 70.0
 GAIN_DB = 64.0
 PHASE_MARGIN_DEG = 60.0
 SATURATION_MARGIN_V = 0.050
+STEP_BUDGET_NS = 6.5
+SUPPLY_BUDGET_MA = 1.8
+# The next P2 must read zero within the 1 mV settling band of the step testbench.
+MEMORY_LIMIT_MV = 1.0
+SUPPLY_VDD = 1.2
+
+# Step testbench: each run gives a P1 to P2 step of sign * 0.5 V * scale
+# after the opposite residue, then a DAC step of twice that back. The times
+# follow the clock of benches/ota_step.sp.
+STEP_LEVEL = 0.5
+STEP_BAND = 1e-3
+STEP_SIGNS = (1, -1)
+STEP_SCALES = (1.0, 0.01)
+STEP_RESET = 309.5e-9
+STEP_P2 = 310.025e-9
+STEP_P2_END = 369.9e-9
+STEP_DAC = 370.0e-9
+STEP_DAC_END = 429.9e-9
+STEP_CASES = ("to_plus", "to_minus", "dac_up", "dac_down")
 
 # Devices held to the saturation budget. MB6 and MB8 sit in triode at the
 # foot of the cascode bias stacks, and MZA, MZB, the switches and the clock
@@ -36,7 +56,6 @@ SATURATED = ("mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b "
              "mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b").split()
 
 MEMORY_FIGURES = ("residue", "stage1_after_p1", "memory")
-BENCHES_PER_CORNER = 4
 
 MARKERS = {"schematic": ("<!-- ota table start -->", "<!-- ota table end -->"),
            "extracted": ("<!-- ota extracted table start -->", "<!-- ota extracted table end -->")}
@@ -46,19 +65,66 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+def step_label(sign, scale):
+    return ("p" if sign > 0 else "n") + ("" if scale == 1 else "_small")
+
+
 def jobs_for(corner, workdir, netlist=NETLIST, probes=True):
+    """Testbench jobs of one corner, keyed by what they measure."""
+    workdir = Path(workdir)
     figures = ["idd"]
     if probes:
         figures += [f"{kind}_{device}" for device in SATURATED for kind in ("vds", "vdsat")]
+    jobs = {}
     text = benches.prepare("ota_ac.sp", corner, netlist, {"probes": int(probes)})
-    jobs = [spice.Job(f"{corner.name} ac", text, Path(workdir) / f"{corner.name}_ac", figures)]
+    jobs["ac"] = spice.Job(f"{corner.name} ac", text, workdir / f"{corner.name}_ac", figures)
+
+    # supply at 1.2 V, the budget's condition
+    nominal = corner._replace(vdd=SUPPLY_VDD)
+    text = benches.prepare("ota_ac.sp", nominal, netlist, {"probes": 0})
+    jobs["supply"] = spice.Job(f"{corner.name} supply at {SUPPLY_VDD:g} V", text,
+                               workdir / f"{corner.name}_supply", ["idd"])
+
     for rail, label in ((1, "vdd"), (0, "vss")):
         text = benches.prepare("ota_cm.sp", corner, netlist, {"rail": rail})
-        jobs.append(spice.Job(f"{corner.name} cm from {label}", text,
-                              Path(workdir) / f"{corner.name}_cm_{label}"))
-    jobs.append(spice.Job(f"{corner.name} memory", benches.prepare("ota_memory.sp", corner, netlist),
-                          Path(workdir) / f"{corner.name}_memory", MEMORY_FIGURES))
+        jobs[f"cm_{label}"] = spice.Job(f"{corner.name} cm from {label}", text,
+                                        workdir / f"{corner.name}_cm_{label}")
+    jobs["memory"] = spice.Job(f"{corner.name} memory", benches.prepare("ota_memory.sp", corner, netlist),
+                               workdir / f"{corner.name}_memory", MEMORY_FIGURES)
+    for sign in STEP_SIGNS:
+        for scale in STEP_SCALES:
+            label = step_label(sign, scale)
+            text = benches.prepare("ota_step.sp", corner, netlist, {"sign": sign, "scale": scale})
+            jobs[f"step_{label}"] = spice.Job(f"{corner.name} step {label}", text,
+                                              workdir / f"{corner.name}_step_{label}")
     return jobs
+
+
+def step_cases(sign, scale):
+    """(case, before, edge, end, intended step) of one step run."""
+    level = STEP_LEVEL * scale
+    suffix = "" if scale == 1 else "_small"
+    return (
+        (("to_plus" if sign > 0 else "to_minus") + suffix, STEP_RESET, STEP_P2, STEP_P2_END, sign * level),
+        (("dac_down" if sign > 0 else "dac_up") + suffix, STEP_P2_END, STEP_DAC, STEP_DAC_END, -2 * sign * level),
+    )
+
+
+def step_figures(run, corner, sign, scale):
+    """Settling and tail of both cases of one step run, raising with the corner and run folder."""
+    try:
+        time, (out,) = spice.read_wrdata(run.folder / "ota_step.dat")
+    except spice.SpiceError as error:
+        raise CharacterisationError(f"{corner}: {error}") from None
+    found = {}
+    for case, before, edge, end, intended in step_cases(sign, scale):
+        try:
+            response = measure.step_response(time, out, before, edge, end, intended, STEP_BAND * scale)
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{corner} {case}: {error} (run folder {run.folder})") from None
+        found[f"settle_ns_{case}"] = response.settle * 1e9
+        found[f"tail_ns_{case}"] = response.tail * 1e9
+    return found
 
 
 def memory_figures(run):
@@ -105,19 +171,33 @@ def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None, pr
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
-    jobs = []
-    for corner in corner_list:
-        jobs += jobs_for(corner, workdir, netlist, probes)
-    runs = spice.run_many(jobs, workers=workers)
+    keyed = [(corner, key, job) for corner in corner_list for key, job in jobs_for(corner, workdir, netlist, probes).items()]
+    runs = dict(zip(((corner.name, key) for corner, key, _ in keyed),
+                    spice.run_many([job for _, _, job in keyed], workers=workers)))
 
     results = {}
-    for index, corner in enumerate(corner_list):
-        ac, from_vdd, from_vss, memory = runs[BENCHES_PER_CORNER * index:BENCHES_PER_CORNER * (index + 1)]
-        row = ac_figures(ac, probes)
-        row.update(memory_figures(memory))
-        for label, run in (("vdd", from_vdd), ("vss", from_vss)):
-            for key, value in cm_figures(run).items():
+    for corner in corner_list:
+        def run(key):
+            return runs[(corner.name, key)]
+
+        row = ac_figures(run("ac"), probes)
+        row["idd_nominal_ma"] = -run("supply").figures["idd"] * 1e3
+        row.update(memory_figures(run("memory")))
+        for label in ("vdd", "vss"):
+            for key, value in cm_figures(run(f"cm_{label}")).items():
                 row[f"{key}_{label}"] = value
+
+        # a step that misses its size gives no figure and is listed
+        row["step_errors"] = []
+        for sign in STEP_SIGNS:
+            for scale in STEP_SCALES:
+                try:
+                    row.update(step_figures(run(f"step_{step_label(sign, scale)}"), corner.name, sign, scale))
+                except CharacterisationError as error:
+                    print(f"no step figure: {error}", flush=True)
+                    row["step_errors"].append(str(error))
+                    for case, *_ in step_cases(sign, scale):
+                        row[f"settle_ns_{case}"] = row[f"tail_ns_{case}"] = math.nan
         results[corner.name] = row
     return results
 
@@ -151,7 +231,56 @@ def misses(results, probes=True):
             if not (settled and inside):
                 found.append((f"ota_cm_step_{corner}_{label}",
                               f"common mode {row[f'cm_error_mv_{label}']:.1f} mV from VCM after ten cycles"))
+    note("ota_supply", "max", {c: r["idd_nominal_ma"] for c, r in results.items()}, SUPPLY_BUDGET_MA, "mA")
+    note("ota_residue_memory", "max", {c: abs(r["memory_mv"]) for c, r in results.items()}, MEMORY_LIMIT_MV, "mV")
+
+    # every step case against the budget, an undecided one listed apart
+    slowest = {}
+    for corner, row in results.items():
+        for error in row.get("step_errors", []):
+            found.append((f"ota_step_{corner}", f"no figure: {error}"))
+        settled = {case: row[f"settle_ns_{case}"] for case in step_case_names()
+                   if math.isfinite(row[f"settle_ns_{case}"])}
+        if settled:
+            case, value = measure.worst(settled, "max")
+            slowest[f"{corner} ({case_text(case)})"] = value
+    if slowest:
+        note("ota_step_settling", "max", slowest, STEP_BUDGET_NS, "ns")
     return found
+
+
+def step_case_names():
+    return [case + suffix for suffix in ("", "_small") for case in STEP_CASES]
+
+
+def case_text(case):
+    words = {"to_plus": "P1 to P2, to +0.5 V", "to_minus": "P1 to P2, to -0.5 V",
+             "dac_up": "DAC step up", "dac_down": "DAC step down"}
+    if case.endswith("_small"):
+        return words[case[:-len("_small")]] + ", 10 mV copy"
+    return words[case]
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}" if math.isfinite(value) else "no figure"
+
+
+def step_table(results):
+    lines = [
+        "| Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) "
+        "| Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, row in results.items():
+        full = [row[f"settle_ns_{case}"] for case in STEP_CASES]
+        small = [row[f"settle_ns_{case}_small"] for case in STEP_CASES]
+        tails = [row[f"tail_ns_{case}"] for case in STEP_CASES]
+        worst_small = max(small) if all(map(math.isfinite, small)) else math.nan
+        worst_tail = max(tails) if all(map(math.isfinite, tails)) else math.nan
+        crossing = 1e9 / (2 * math.pi * row["loop_crossing_hz"])
+        lines.append(f"| {corner} | " + " | ".join(number(value) for value in full)
+                     + f" | {number(worst_small)} | {number(worst_tail)} | {number(crossing)} |")
+    return "\n".join(lines)
 
 
 def saturation_text(row):
@@ -163,14 +292,14 @@ def saturation_text(row):
 def table(results):
     lines = [
         "| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) "
-        "| Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |",
+        "| Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |",
         "|---|---|---|---|---|---|---|",
     ]
     for corner, row in results.items():
         lines.append(
             f"| {corner} | {row['gain_db']:.1f} | {row['ugf_hz'] / 1e6:.0f} | {row['loop_crossing_hz'] / 1e6:.0f} "
             f"| {row['phase_margin_deg']:.0f} "
-            f"| {row['idd_ma']:.2f} | {saturation_text(row)} |")
+            f"| {row['idd_nominal_ma']:.3f} | {saturation_text(row)} |")
     lines += [
         "",
         "| Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) "
@@ -185,7 +314,7 @@ def table(results):
             cm.append(f"{settle_text}, {row[f'cm_error_mv_{label}']:+.1f}")
         lines.append(f"| {corner} | {cm[0]} | {cm[1]} | {row['stage1_after_p1_mv']:+.2f} "
                      f"| {row['memory_mv']:+.2f} |")
-    return "\n".join(lines)
+    return "\n".join(lines + ["", step_table(results)])
 
 
 def commit():

@@ -12,6 +12,7 @@ from jinsettle.measure import (
     phase_margin,
     saturation_margin,
     settling_time,
+    step_response,
     unity_gain_frequency,
     worst,
 )
@@ -47,6 +48,29 @@ wrdata ac.dat v(out)
 .endc
 .end
 """
+
+# Two gm stages in a loop of beta = 0.25, with a series rz cz on the first
+# stage's node. Its zero at 10 MHz sits below the 40 MHz loop crossing, so
+# the closed loop keeps a slow pole beside it.
+DOUBLET = dict(gm1=1e-3, r1=10e6, c1=1e-12, gm2=1e-3, r2=1e3, c2=0.1e-12, rz=40e3, cz=0.4e-12, beta=0.25)
+DOUBLET_STEP = """* two-pole loop with a doublet
+vin in 0 pulse(0 0.25 1n 1p 1p 1 2)
+eerr err 0 in fb 1
+efb fb 0 out 0 {beta}
+g1 0 mid err 0 {gm1}
+r1 mid 0 {r1}
+c1 mid 0 {c1}
+rz mid z {rz}
+cz z 0 {cz}
+g2 0 out mid 0 {gm2}
+r2 out 0 {r2}
+c2 out 0 {c2}
+.control
+tran 5p 200n 0 10p
+wrdata tran.dat v(out)
+.endc
+.end
+""".format(**DOUBLET)
 
 RC_STEP = """* rc step
 vin in 0 pulse(0 1 1n 1p 1p 1 2)
@@ -113,6 +137,113 @@ def test_rc_settling_against_hand(tmp_path, band):
     tau = 1e3 * 1e-12
     expected = tau * math.log(1 / band)
     assert settling_time(t, v, 1.0, band, 1e-9) == pytest.approx(expected, rel=0.01)
+
+
+def doublet_by_hand():
+    """Final value, closed-loop poles and step residues of the doublet network."""
+    d = DOUBLET
+    numerator = np.poly1d([d["gm1"] * d["gm2"] * d["rz"] * d["cz"], d["gm1"] * d["gm2"]])
+    first = np.poly1d([d["c1"], 1 / d["r1"]]) * np.poly1d([d["rz"] * d["cz"], 1]) + np.poly1d([d["cz"], 0])
+    loop = first * np.poly1d([d["c2"], 1 / d["r2"]]) + d["beta"] * numerator
+    poles = loop.roots
+    residues = [numerator(pole) / (loop.coeffs[0] * pole * np.prod([pole - other for other in poles if other != pole]))
+                for pole in poles]
+    return 0.25 * numerator(0) / loop(0), poles, [0.25 * residue for residue in residues]
+
+
+def test_doublet_tail_against_hand(tmp_path):
+    print("tail time constant of a loop with a doublet against its slow closed-loop pole")
+    final, poles, residues = doublet_by_hand()
+    slow = max(poles, key=lambda pole: pole.real)
+    assert abs(slow.imag) == 0 and -1 / slow.real == pytest.approx(18.04e-9, rel=0.01)
+
+    # settling of the analytic step response
+    t = np.linspace(0, 199e-9, 400001)
+    exact = final + sum((residue * np.exp(pole * t)).real for residue, pole in zip(residues, poles))
+    outside = np.nonzero(np.abs(exact - final) > 1e-3)[0]
+    hand_settle = t[outside[-1]]
+
+    run = run_deck(DOUBLET_STEP, tmp_path / "doublet")
+    time, (v,) = read_wrdata(run.folder / "tran.dat")
+    response = step_response(time, v, 0.5e-9, 1e-9, 200e-9, final, 1e-3)
+    print(f"  hand: slow pole {-1e9 / slow.real:.2f} ns, settling {hand_settle * 1e9:.2f} ns")
+    print(f"  run: tail {response.tail * 1e9:.2f} ns, settling {response.settle * 1e9:.2f} ns")
+    assert response.tail == pytest.approx(-1 / slow.real, rel=0.05)
+    assert response.settle == pytest.approx(hand_settle, rel=0.01)
+
+
+# step response
+
+def exponential_step(tau=1.0, size=1.0, start=1.0, stop=30.0, points=300001):
+    t = np.linspace(0, stop, points)
+    v = np.where(t < start, 0.0, size * (1 - np.exp(-(t - start) / tau)))
+    return t, v
+
+
+def test_step_exponential():
+    print("exponential step: settling and tail against tau")
+    t, v = exponential_step(tau=2.0, stop=60.0)
+    response = step_response(t, v, 0.5, 1.0, 60.0, 1.0, 1e-3)
+    final = 1 - math.exp(-59 / 2)
+    assert response.settle == pytest.approx(2 * math.log(final / 1e-3), rel=1e-4)
+    assert response.tail == pytest.approx(2.0, rel=1e-3)
+    assert response.size == pytest.approx(final)
+
+
+@pytest.mark.parametrize("order", ["upper last", "lower last"])
+def test_step_band_crossings_both_orders(order):
+    print(f"ringing step, the {order.split()[0]} band crossed last")
+    t = np.arange(0, 11.0)
+    over, under = 1 + 0.1 * 1.01, 1 - 0.1 * 1.01
+    late, early = (over, under) if order == "upper last" else (under, over)
+    v = [0, 0, 1.5, early, 1, late, 1, 1, 1, 1, 1]
+    response = step_response(t, v, 0.5, 1.0, 10.0, 1.0, 0.1)
+    assert 4.0 < response.settle < 4.02
+    inside = [0, 0, 1.5, early, 1, 1 + (late - 1) * 0.98 / 1.01, 1, 1, 1, 1, 1]
+    response = step_response(t, inside, 0.5, 1.0, 10.0, 1.0, 0.1)
+    assert 2.0 < response.settle < 3.0
+
+
+def test_step_size_guard():
+    print("a step 6 % short gives no figure, 4.99 % short does, 5.01 % long does not")
+    t, v = exponential_step()
+    for factor, allowed in ((0.94, False), (1 - 0.0499, True), (1 + 0.0501, False), (1 + 0.0499, True)):
+        if allowed:
+            step_response(t, v * factor, 0.5, 1.0, 30.0, 1.0, 1e-3)
+        else:
+            with pytest.raises(MeasureError, match="not within 5%"):
+                step_response(t, v * factor, 0.5, 1.0, 30.0, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="not within 5%"):
+        step_response(t, -v, 0.5, 1.0, 30.0, 1.0, 1e-3)
+
+
+def test_step_dead_output():
+    print("a dead output gives no figure")
+    t = np.linspace(0, 30, 301)
+    with pytest.raises(MeasureError, match="not within 5%"):
+        step_response(t, np.full_like(t, 0.6), 0.5, 1.0, 30.0, 0.5, 1e-3)
+
+
+def test_step_inputs_raise():
+    print("step: garbled, empty, misplaced and undecided inputs")
+    t, v = exponential_step()
+    garbled = v.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        step_response(t, garbled, 0.5, 1.0, 30.0, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="empty"):
+        step_response([], [], 0.5, 1.0, 30.0, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        step_response(t, v, 0.5, 1.0, 31.0, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="out of order"):
+        step_response(t, v, 2.0, 1.0, 30.0, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="zero"):
+        step_response(t, v, 0.5, 1.0, 30.0, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="undecided"):
+        step_response(t, v, 0.5, 1.0, float("nan"), 1.0, 1e-3)
+    ramp = np.arange(0, 10.0)
+    with pytest.raises(MeasureError, match="still"):
+        step_response(ramp, ramp / 8, 0.0, 1.0, 8.5, 1.0625, 1e-3)
 
 
 # dc gain

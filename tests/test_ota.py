@@ -12,10 +12,14 @@ from jinsettle import ota, spice
 def row(**changes):
     base = {
         "gain_db": 72.0, "ugf_hz": 5e8, "loop_crossing_hz": 2e8, "phase_margin_deg": 70.0, "idd_ma": 1.6,
-        "saturation_margin_v": 0.080, "saturation_device": "m4a",
+        "idd_nominal_ma": 1.6, "saturation_margin_v": 0.080, "saturation_device": "m4a",
         "cm_error_mv_vdd": 1.0, "cm_settle_ns_vdd": 100.0, "stage1_cm_v_vdd": 0.5,
         "cm_error_mv_vss": 1.0, "cm_settle_ns_vss": 100.0, "stage1_cm_v_vss": 0.5,
+        "memory_mv": 0.01, "step_errors": [],
     }
+    for case in ota.step_case_names():
+        base[f"settle_ns_{case}"] = 5.0
+        base[f"tail_ns_{case}"] = 0.7
     base.update(changes)
     return base
 
@@ -76,6 +80,91 @@ def test_undecided_gain_misses():
     print("a NaN gain is never a pass")
     with pytest.raises(Exception):
         ota.misses({"tt": row(gain_db=math.nan)})
+
+
+def test_step_budget_just_past_limit_both_orders():
+    print("6.5 ns holds, 6.51 ns misses and names the corner and case, in either order")
+    assert "ota_step_settling" not in names(ota.misses({"tt": row(settle_ns_dac_up=6.5)}))
+    for order in (("tt", "ss_hot"), ("ss_hot", "tt")):
+        results = {name: row(settle_ns_dac_down_small=6.51) if name == "ss_hot" else row(settle_ns_to_plus=6.4)
+                   for name in order}
+        found = dict(ota.misses(results))
+        assert "ss_hot (DAC step down, 10 mV copy)" in found["ota_step_settling"]
+
+
+def test_supply_just_past_limit_both_orders():
+    print("1.8 mA at 1.2 V holds, 1.801 mA misses at the higher corner")
+    assert "ota_supply" not in names(ota.misses({"tt": row(idd_nominal_ma=1.8)}))
+    for order in (("tt", "ff_cold"), ("ff_cold", "tt")):
+        results = {name: row(idd_nominal_ma=1.801 if name == "ff_cold" else 1.7) for name in order}
+        assert "at ff_cold" in dict(ota.misses(results))["ota_supply"]
+
+
+def test_residue_memory_just_past_limit():
+    print("0.99 mV of residue memory holds, -1.01 mV misses")
+    assert "ota_residue_memory" not in names(ota.misses({"tt": row(memory_mv=0.99)}))
+    assert "ota_residue_memory" in names(ota.misses({"tt": row(memory_mv=-1.01)}))
+
+
+def test_undecided_step_is_a_miss():
+    print("a corner whose step gave no figure is listed, never passed")
+    broken = row(step_errors=["ss_hot to_plus: step of +0.1 is not within 5%"], settle_ns_to_plus=math.nan,
+                 tail_ns_to_plus=math.nan)
+    found = dict(ota.misses({"tt": row(), "ss_hot": broken}))
+    assert "no figure" in found["ota_step_ss_hot"]
+    assert "ota_step_settling" not in found
+    assert "no figure" in ota.step_table({"ss_hot": broken})
+
+
+def write_step(folder, sign, scale, tau=1e-9, shrink=1.0):
+    """An ota_step.dat of ideal exponential steps at the testbench's times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.arange(290e-9, 430e-9, 5e-12)
+    level = sign * ota.STEP_LEVEL * scale * shrink
+    out = np.where(time < ota.STEP_P2, -level, level * (1 - np.exp(-(time - ota.STEP_P2) / tau)))
+    out = np.where((time > 300e-9) & (time < ota.STEP_P2), 0.0, out)
+    late = time >= ota.STEP_DAC
+    out[late] = level - 2 * level * (1 - np.exp(-(time[late] - ota.STEP_DAC) / tau))
+    np.savetxt(folder / "ota_step.dat", np.column_stack([time, out]))
+    return spice.Run({}, folder, folder / "deck.log")
+
+
+@pytest.mark.parametrize("sign,scale", [(1, 1.0), (-1, 1.0), (1, 0.01), (-1, 0.01)])
+def test_step_figures_on_ideal_steps(tmp_path, sign, scale):
+    print(f"ideal 1 ns steps, sign {sign:+d}, scale {scale:g}: settling against tau ln(step / band)")
+    figures = ota.step_figures(write_step(tmp_path / "run", sign, scale), "tt", sign, scale)
+    assert len(figures) == 4
+    for (case, *_), size in zip(ota.step_cases(sign, scale), (0.5, 1.0)):
+        assert figures[f"settle_ns_{case}"] == pytest.approx(math.log(size / 1e-3), rel=1e-3)
+        assert figures[f"tail_ns_{case}"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_step_figures_short_step_names_corner_and_folder(tmp_path):
+    print("a step 6 % short raises with the corner and the run folder")
+    folder = tmp_path / "ss_hot_step_p"
+    with pytest.raises(ota.CharacterisationError, match=r"ss_hot to_plus: step .* not within 5%.*ss_hot_step_p"):
+        ota.step_figures(write_step(folder, 1, 1.0, shrink=0.94), "ss_hot", 1, 1.0)
+
+
+def test_step_figures_dead_output(tmp_path):
+    print("a dead output raises")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    time = np.arange(290e-9, 430e-9, 1e-10)
+    np.savetxt(folder / "ota_step.dat", np.column_stack([time, np.zeros_like(time)]))
+    with pytest.raises(ota.CharacterisationError, match="not within 5%"):
+        ota.step_figures(spice.Run({}, folder, folder / "deck.log"), "tt", 1, 1.0)
+
+
+def test_step_figures_garbled_and_missing(tmp_path):
+    print("a garbled or missing step waveform raises with the corner")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "ota_step.dat").write_text("2.9e-07 0.0\n2.91e-07 oops\n")
+    with pytest.raises(ota.CharacterisationError, match="fs: .*ota_step.dat"):
+        ota.step_figures(spice.Run({}, folder, folder / "deck.log"), "fs", 1, 1.0)
+    with pytest.raises(ota.CharacterisationError, match="tt: .*missing"):
+        ota.step_figures(spice.Run({}, tmp_path, tmp_path / "deck.log"), "tt", 1, 1.0)
 
 
 def write_cm(folder, time, common, stage1):

@@ -2,9 +2,6 @@
 
 from jinsettle import benches, cells, corners, ota, spice
 
-# The next P2 must read zero within the 1 mV settling band of the step testbench.
-MEMORY_LIMIT_MV = 1.0
-
 
 def test_residue_memory_at_tt(tmp_path):
     print("a -0.5 V residue, then P1, then a P2 that should read zero, at tt")
@@ -15,6 +12,6 @@ def test_residue_memory_at_tt(tmp_path):
     print(f"  residue {figures['residue_v']:+.3f} V, first stage after P1 {figures['stage1_after_p1_mv']:+.2f} mV, "
           f"next P2 {figures['memory_mv']:+.2f} mV")
     assert abs(figures["residue_v"] + 0.5) < 0.01, "the residue step did not reach -0.5 V"
-    assert abs(figures["memory_mv"]) < MEMORY_LIMIT_MV, (
+    assert abs(figures["memory_mv"]) < ota.MEMORY_LIMIT_MV, (
         f"residue memory: the P2 after a -0.5 V residue reads {figures['memory_mv']:+.2f} mV, "
         f"first stage {figures['stage1_after_p1_mv']:+.1f} mV apart after P1")
