@@ -200,6 +200,11 @@ def track(block, y, left, right, layer="Metal2"):
     return block.rect(layer, db.DBox(left, y - WIRE / 2, max(right, left + 0.5), y + WIRE / 2))
 
 
+def thin(trunk):
+    """A wire-wide strip along the middle of a trunk, for stretching it out to a spine."""
+    return trunk.narrowed(trunk.center.y, WIRE, "y")
+
+
 def first_pmos(block, size, bottom):
     # Stack M6, M5 and M0, the M0 and M5 gates facing
     m6 = mirrored(block, "pmos", size["m6"], size["m6"]["m"], bottom + 2.0, "top", "M6")
@@ -215,9 +220,10 @@ def first_pmos(block, size, bottom):
     tie(block, m0.trunk("S", 0.25), ring)
 
     # Join M5 sources to M6 drains
-    joins = []
+    joins, cascode_sources = [], []
     for row5, row6 in zip(m5, m6):
         source, drain = row5.trunk("S", 0.25), row6.trunk("D", 0.75)
+        cascode_sources.append(thin(drain))
         for fraction in (0.2, 0.5, 0.8):
             joins.append(snap(row5.active.left + fraction * row5.active.width()))
             column(block, joins[-1], [source, drain])
@@ -225,7 +231,8 @@ def first_pmos(block, size, bottom):
     gate6 = block.route(m6[0].terminals("G") + m6[1].terminals("G"), "Metal2", m6[0].gate_y)
     gate5 = block.route(m5[0].terminals("G") + m5[1].terminals("G"), "Metal2", m5[0].gate_y)
     return {
-        "ring": ring, "X1A": m5[0].trunk("D", 0.75), "X1B": m5[1].trunk("D", 0.75),
+        "ring": ring, "X1A": thin(m5[0].trunk("D", 0.75)), "X1B": thin(m5[1].trunk("D", 0.75)),
+        "PA": cascode_sources[0], "PB": cascode_sources[1],
         "VBP": [gate6, m0.gate()], "VCP": gate5, "TAIL": m0.trunk("D", 0.75), "joins": joins,
     }
 
@@ -295,8 +302,8 @@ def input_quad(block, size, bottom, pmos_stage):
 
 
 def first_nmos(block, size, bottom, quad):
-    # Place the M4 cascodes and the cross-coupled M3 row above them
-    m4 = mirrored(block, "nmos", size["m4"], size["m4"]["m"], bottom + 2.0, "top", "M4")
+    # Place the M4 cascodes, gates down to keep VCN clear of the X1 crossings, and the M3 row above them
+    m4 = mirrored(block, "nmos", size["m4"], size["m4"]["m"], bottom + 2.5, "bottom", "M4")
     unit = size["m3"]
     count = unit["m"]
     width = row_width(block, "nmos", unit, count)
@@ -330,7 +337,7 @@ def first_nmos(block, size, bottom, quad):
 
     vcn = block.route(m4[0].terminals("G") + m4[1].terminals("G"), "Metal2", m4[0].gate_y)
     return {
-        "ring": ring, "X1A": m4[0].trunk("D", 0.75), "X1B": m4[1].trunk("D", 0.75),
+        "ring": ring, "X1A": thin(m4[0].trunk("D", 0.75)), "X1B": thin(m4[1].trunk("D", 0.75)),
         "X1A_gate": x1a, "X1B_gate": x1b, "VCN": vcn,
     }
 
@@ -377,8 +384,9 @@ def bias(block, size, bottom):
 
 SWITCH_ORDER = ("MSA4", "MSA3", "MSA2", "MSA1", "MI1", "MI2", "MX", "MI3", "MI4", "MSB1", "MSB2", "MSB3", "MSB4")
 SWITCH_SIZES = {"MS": ("swn", "swp"), "MI": ("invn", "invp"), "MX": ("x1n", "x1p")}
-SWITCH_BUSES = (("P1D",), ("P2D",), ("X1A",), ("X1B",), ("RBA", "RBB"), ("RTA", "RTB"), ("VCM",), ("VBL",),
-                ("OUTP", "OUTN"), ("CMFB",), ("P1",), ("P2",), ("P1B",), ("P2B",))
+# X1A and X1B take the top rows, nearest the first stage, with an empty row between them and the clocks
+SWITCH_BUSES = (("P1D",), ("P2D",), ("RBA", "RBB"), ("RTA", "RTB"), ("VCM",), ("VBL",), ("OUTP", "OUTN"),
+                ("CMFB",), ("P1",), ("P2",), ("P1B",), ("P2B",), (), ("X1A",), ("X1B",))
 
 
 def switch_nets(name):
@@ -471,7 +479,7 @@ def capacitor(block, side, inner, bottom, sign):
     return cap, top, low
 
 
-def second_stage(block, size, ota, side, sign, edge, base, switch, power):
+def second_stage(block, size, ota, side, sign, edge, cascode_source, switch, power):
     # Keep the output and CMFB spines at the inner edge of the side column
     out_x = sign * (edge + 0.5)
     cmfb_x = sign * (edge + 1.3)
@@ -483,27 +491,21 @@ def second_stage(block, size, ota, side, sign, edge, base, switch, power):
         left = -(inner + 1.4) - width if sign < 0 else inner + 1.4
         return Row(block, kind, unit, unit["m"], left, bottom, gate, name)
 
-    # Place M8 level with the first-stage PMOS ring
-    m8 = place_row("pmos", size["m8"], base + 2.0, "top", "M8" + side)
+    # Place the compensation cap with its top plate lead level with the M6 drains
+    cc_side = cells.cmim_side_um(ota["cc"])
+    cc_bottom = cascode_source.center.y - cc_side + 0.8
+    cc, cc_top, cc_low = capacitor(block, cc_side, sign * (inner + 1.4), cc_bottom, sign)
+    column(block, cc_top.center.x, [cc_top, cascode_source])
+
+    # Place M8 above the cap
+    m8 = place_row("pmos", size["m8"], cc.box.top + 2.0, "top", "M8" + side)
     ring8 = ring_round(block, [m8.box], "ntap")
     tie(block, m8.trunk("S", 0.25), ring8)
     drain8 = m8.trunk("D", 0.75)
     column(block, cmfb_x, [m8.gate(), switch["CMFB"]])
 
-    # Place the Miller cap and the nulling device beside it
-    mz_unit = size["mz"]
-    mz_left = -(inner + 1.4) - activ_width(block, "nmos", mz_unit) if sign < 0 else inner + 1.4 + SPREAD
-    cc_side = cells.cmim_side_um(ota["cc"])
-    cc_bottom = ring8.box.top + 2.0
-    mz = Single(block, "nmos", mz_unit, mz_left, cc_bottom + cc_side / 2, "bottom", "MZ" + side)
-    ringz = ring_round(block, [mz.box], "ptap")
-    cc_inner = (ringz.box.left - 2.5) if sign < 0 else (ringz.box.right + 2.5)
-    cc, cc_top, cc_low = capacitor(block, cc_side, cc_inner, cc_bottom, sign)
-    column(block, cc_top.center.x, [cc_top, mz.d])
-    column(block, mz.x["G"], [mz.g, ring8["tap"][3]])
-
-    # Place M7 above the cap
-    m7 = place_row("nmos", size["m7"], cc.box.top + 2.0, "top", "M7" + side)
+    # Place M7 on top, so the output column stops below the X1 gate lead
+    m7 = place_row("nmos", size["m7"], ring8.box.top + 2.0, "top", "M7" + side)
     ring7 = ring_round(block, [m7.box], "ptap")
     tie(block, m7.trunk("S", 0.25), ring7)
     low_pad = down(block, cc_low.box, "Metal3", "Metal2")
@@ -527,8 +529,7 @@ def second_stage(block, size, ota, side, sign, edge, base, switch, power):
     vdd = [place for place, _ in power.spines["VDD"] if place * sign > 0][0]
     power.join(ring8, "VDD", vdd, "bottom", corner)
     power.join(ring7, "VSS", vss, "bottom", corner)
-    power.join(ringz, "VSS", vss, "top", corner)
-    return {"box": box_of([ring7.box, ring8.box, cc.box, cs.box, cr.box, ringz.box]), "X1": [m7.gate(), mz.s]}
+    return {"box": box_of([ring7.box, ring8.box, cc.box, cs.box, cr.box]), "X1": [m7.gate()]}
 
 
 def draw(path, sizing_path=cells.SIZING):
@@ -573,7 +574,7 @@ def draw(path, sizing_path=cells.SIZING):
                 power.join(ring, name, x, side, corner)
 
     # Place the second stage, compensation and CMFB caps on each side
-    sides = [second_stage(block, size, ota, side, sign, edge, pmos_stage["ring"].box.bottom, switch, power)
+    sides = [second_stage(block, size, ota, side, sign, edge, pmos_stage["P" + side], switch, power)
              for sign, side in ((-1, "A"), (1, "B"))]
 
     # Run X1A and X1B from the switch band past both stages
