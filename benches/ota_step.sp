@@ -5,7 +5,8 @@ mdac_ota closed-loop step in the flip-around network
 * rising edge takes the output from the P1 reset to +sign * 0.5 V * scale,
 * and at 370 ns the DAC steps it by 1 V * scale to the opposite residue.
 * The testbench sets sign (+1 or -1) and scale (1, or 0.01 for the small
-* copy).
+* copy). With probes = 1 the deck prints the least drain current of the
+* cascodes and of M7 in the held P2, which an extracted netlist cannot give.
 
 .param cf=0.4e-12 cs=1.35e-12 level={0.5*scale}
 .param weight={cf/(2*cs)}
@@ -44,9 +45,26 @@ sr2 inp vcmi p1 0 reset
 sr3 outp outn p1 0 reset
 
 .option reltol=1e-5
+.csparam probes={probes}
 .control
+if probes > 0
+  save all @n.xdut.xm4a.nsg13_lv_nmos[ids] @n.xdut.xm4b.nsg13_lv_nmos[ids]
+  + @n.xdut.xm5a.nsg13_lv_pmos[ids] @n.xdut.xm5b.nsg13_lv_pmos[ids]
+  + @n.xdut.xm7a.nsg13_lv_nmos[ids] @n.xdut.xm7b.nsg13_lv_nmos[ids]
+end
 tran 20p 430n 290n 20p
 let out = v(outp) - v(outn)
 wrdata ota_step.dat out
+
+* print the least drain currents in the held P2
+if probes > 0
+  foreach dev m4a m4b m7a m7b
+    meas tran least_$dev min @n.xdut.x{$dev}.nsg13_lv_nmos[ids] from=310n to=430n
+  end
+  foreach dev m5a m5b
+    let current = abs(@n.xdut.x{$dev}.nsg13_lv_pmos[ids])
+    meas tran least_$dev min current from=310n to=430n
+  end
+end
 .endc
 .end

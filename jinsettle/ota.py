@@ -48,6 +48,8 @@ STEP_P2_END = 369.9e-9
 STEP_DAC = 370.0e-9
 STEP_DAC_END = 429.9e-9
 STEP_CASES = ("to_plus", "to_minus", "dac_up", "dac_down")
+# Devices whose least drain current the 1 V step runs print, so a cut-off shows
+STEP_PROBED = {"M4": ("m4a", "m4b"), "M5": ("m5a", "m5b"), "M7": ("m7a", "m7b")}
 
 # Devices held to the saturation budget. MB6 and MB8 sit in triode at the
 # foot of the cascode bias stacks, and MZA, MZB, the switches and the clock
@@ -94,9 +96,12 @@ def jobs_for(corner, workdir, netlist=NETLIST, probes=True):
     for sign in STEP_SIGNS:
         for scale in STEP_SCALES:
             label = step_label(sign, scale)
-            text = benches.prepare("ota_step.sp", corner, netlist, {"sign": sign, "scale": scale})
+            probed = probes and scale == 1
+            text = benches.prepare("ota_step.sp", corner, netlist,
+                                   {"sign": sign, "scale": scale, "probes": int(probed)})
+            least = [f"least_{device}" for pair in STEP_PROBED.values() for device in pair] if probed else []
             jobs[f"step_{label}"] = spice.Job(f"{corner.name} step {label}", text,
-                                              workdir / f"{corner.name}_step_{label}")
+                                              workdir / f"{corner.name}_step_{label}", least)
     return jobs
 
 
@@ -186,6 +191,16 @@ def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None, pr
         for label in ("vdd", "vss"):
             for key, value in cm_figures(run(f"cm_{label}")).items():
                 row[f"{key}_{label}"] = value
+
+        # least currents of the probed devices over both 1 V runs
+        for group, devices in STEP_PROBED.items():
+            if probes:
+                least = {device: abs(run(f"step_{step_label(sign, 1.0)}").figures[f"least_{device}"])
+                         for sign in STEP_SIGNS for device in devices}
+                device, value = measure.worst(least, "min")
+                row[f"least_{group}_ua"], row[f"least_{group}_device"] = value * 1e6, device.upper()
+            else:
+                row[f"least_{group}_ua"], row[f"least_{group}_device"] = math.nan, ""
 
         # a step that misses its size gives no figure and is listed
         row["step_errors"] = []
@@ -280,6 +295,12 @@ def step_table(results):
         crossing = 1e9 / (2 * math.pi * row["loop_crossing_hz"])
         lines.append(f"| {corner} | " + " | ".join(number(value) for value in full)
                      + f" | {number(worst_small)} | {number(worst_tail)} | {number(crossing)} |")
+    lines += ["", "| Corner | " + " | ".join(f"Least {group} current in the 1 V steps (µA)" for group in STEP_PROBED) + " |",
+              "|---" * (len(STEP_PROBED) + 1) + "|"]
+    for corner, row in results.items():
+        least = [f"{row[f'least_{group}_ua']:.0f} ({row[f'least_{group}_device']})"
+                 if math.isfinite(row.get(f"least_{group}_ua", math.nan)) else "not probed" for group in STEP_PROBED]
+        lines.append(f"| {corner} | " + " | ".join(least) + " |")
     return "\n".join(lines)
 
 

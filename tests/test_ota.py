@@ -16,6 +16,8 @@ def row(**changes):
         "cm_error_mv_vdd": 1.0, "cm_settle_ns_vdd": 100.0, "stage1_cm_v_vdd": 0.5,
         "cm_error_mv_vss": 1.0, "cm_settle_ns_vss": 100.0, "stage1_cm_v_vss": 0.5,
         "memory_mv": 0.01, "step_errors": [],
+        "least_M4_ua": 60.0, "least_M4_device": "M4A", "least_M5_ua": 50.0, "least_M5_device": "M5B",
+        "least_M7_ua": 70.0, "least_M7_device": "M7B",
     }
     for case in ota.step_case_names():
         base[f"settle_ns_{case}"] = 5.0
@@ -114,6 +116,8 @@ def test_undecided_step_is_a_miss():
     assert "no figure" in found["ota_step_ss_hot"]
     assert "ota_step_settling" not in found
     assert "no figure" in ota.step_table({"ss_hot": broken})
+    assert "50 (M5B)" in ota.step_table({"ss_hot": broken})
+    assert "not probed" in ota.step_table({"ss_hot": row(least_M5_ua=math.nan)})
 
 
 def write_step(folder, sign, scale, tau=1e-9, shrink=1.0):
