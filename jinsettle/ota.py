@@ -31,9 +31,9 @@ PHASE_MARGIN_DEG = 60.0
 SATURATION_MARGIN_V = 0.050
 STEP_BUDGET_NS = 6.5
 SUPPLY_BUDGET_MA = 1.8
+SUPPLY_VDD = 1.2
 # The next P2 must read zero within the 1 mV settling band of the step testbench.
 MEMORY_LIMIT_MV = 1.0
-SUPPLY_VDD = 1.2
 
 # Step testbench: each run gives a P1 to P2 step of sign * 0.5 V * scale
 # after the opposite residue, then a DAC step of twice that back. The times
@@ -52,8 +52,8 @@ STEP_CASES = ("to_plus", "to_minus", "dac_up", "dac_down")
 STEP_PROBED = {"M4": ("m4a", "m4b"), "M5": ("m5a", "m5b"), "M7": ("m7a", "m7b")}
 
 # Devices held to the saturation budget. MB6 and MB8 sit in triode at the
-# foot of the cascode bias stacks, and MZA, MZB, the switches and the clock
-# buffers are meant to be in triode or off.
+# foot of the cascode bias stacks, and the switches and the clock buffers are
+# meant to be in triode or off.
 SATURATED = ("mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b "
              "mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b").split()
 

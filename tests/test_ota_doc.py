@@ -2,7 +2,7 @@
 
 import pytest
 
-from jinsettle import benches, cells, corners, ota, spice
+from jinsettle import cells, corners, ota, spice
 
 
 def documented(heading, corner="tt"):
@@ -43,9 +43,8 @@ def test_documented_tt_row_matches_the_design(tmp_path, netlist):
 
 def test_documented_tt_step_matches_the_design(tmp_path, netlist):
     print("closed-loop step at tt, to +0.5 V and the DAC step down, against the OTA document")
-    corner = corners.by_name("tt")
-    text = benches.prepare("ota_step.sp", corner, netlist, {"sign": 1, "scale": 1})
-    figures = ota.step_figures(spice.run_deck(text, tmp_path / "step"), "tt", 1, 1.0)
+    job = ota.jobs_for(corners.by_name("tt"), tmp_path, netlist)["step_p"]
+    figures = ota.step_figures(spice.run_deck(job.text, job.folder, job.figures), "tt", 1, 1.0)
     for case, heading in (("to_plus", "P1 to P2, to +0.5 V (ns)"), ("dac_down", "DAC step down (ns)")):
         value = documented(heading)
         print(f"  {case}: run {figures[f'settle_ns_{case}']:.3f} ns, document {value} ns")
