@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - Judged against the end of a 9.5 ns P2, a slow tail reads 7.55 ns where the truth is 8.50 ns, and a dead output reads 0 ns.
      - medium
      - The step and gain testbenches use a 60 ns amplification phase, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size.
-     - The step testbench and a measurement test with a dead output. Not built yet (``mdac:spec:*``). The settling-time measurement of ``jinsettle/measure.py`` already raises on a waveform still outside its band at the last sample (``tests/test_measure.py``).
+     - The MDAC step testbench is not built yet (``mdac:spec:*``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules: a 60 ns window after each edge, and no figure for a step that is not within 5 % of its intended size, with tests of a dead output and of a step 6 % short in ``tests/test_measure.py`` and ``tests/test_ota.py``.
    * - R9
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
      - Every device keeps 50 mV of saturation margin at every corner, and the crossings run the gain testbench too.
-     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``).
+     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``). A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, found the case as predicted: M4A is 39 mV into triode there and the DC gain is 61.6 dB against 64 dB. It stands in ``signoff/pending`` as ``jinsettle:miss:ota_headroom_ff_hot``.
    * - R10
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
@@ -66,7 +66,52 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
      - One budget of 6.5 ns for slewing plus linear settling at ss_hot, Miller capacitors of 0.3 pF or more, and a class-AB output stage where it buys slewing within the current budget.
-     - The step testbench and the noise row. Not built yet (``mdac:spec:*``). The OTA uses 0.6 pF for phase margin at every corner (mdac_ota, First-cut sizing), and its loop crosses at 130 MHz at tt (mdac_ota, Results), a 1.2 ns time constant against the 0.7 ns of this budget, which the step testbench must now judge at ss_hot.
+     - The OTA step testbench at six corners: slewing and linear settling of the slowest case take 6.34 ns at ss_hot against 6.5 ns, with C_c of 0.395 pF and a class-A output stage (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The MDAC step testbench and the noise row are not built yet (``mdac:spec:*``).
+   * - R12
+     - In the flip-around network at β = 0.23 with ideal reset switches, a 1 V differential step settled to ±1 mV in 16.6 ns at ss_hot and 14.5 ns at ss_cold, and a 10 mV step as slowly, while the AC testbench read 88° of phase margin at ss_hot. The NMOS nulling devices, gates at VDD, rose far above 1/g_m7 at the slow corners, and the zero they made fell near the loop crossing. The tail decayed with 2.64 ns against 1.08 ns for 1/(2π f_c).
+     - high
+     - The nulling devices are gone. Each output is fed back through 0.395 pF to the source of the PMOS cascode on its own side, so the cascode carries the compensation current to X1 (mdac_ota, Compensation). C_c, the input pair, M4 and M7 were rebalanced and three bias branches halved, within 1.8 mA at 1.2 V.
+     - ``benches/ota_step.sp`` in ``make characterise`` and ``make characterise-extracted`` at the six schematic corners, with the tail time constant beside 1/(2π f_c). On the schematic the slowest case settles in 6.34 ns at ss_hot against 6.5 ns, and the largest tail is 1.16 times 1/(2π f_c) (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The attempts are in mdac_ota, Compensation repair. The tail measurement was compared with the slow closed-loop pole of an ideal loop with a doublet (``tests/test_measure.py``), and ``tests/test_ota_doc.py`` reruns the tt step against the document.
+   * - C1
+     - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
+     - high
+     - Not changed. The step testbench now prints the least drain current of M4, M5 and M7 in the 1 V steps. Raising the M6 current to the reviewer's 200 µA would take the supply above 1.8 mA, because the M3 current rises with it and M7 follows the M3 density.
+     - The least-current table of mdac_ota, Results: on the schematic no device cuts off at any corner, and the least currents are 8 µA in M4B, 32 µA in M5B and 15 µA in M7A, all at ss_cold (``make characterise`` at commit 44b4d7d). Mismatch of the fold currents is not simulated, so a margin of 8 µA is not shown to hold. This stays open for the optimiser (``jinsettle:optimiser:five_corners``).
+   * - C2
+     - With C_c at PA, the rising output is charged by M8 alone, and the reviewer expected X1 on that side to fall about 0.1 V below the turn-on of M7 while slewing, with 0.2 ns to 0.3 ns of recovery.
+     - medium
+     - Not changed. The simulated steps do not turn M7 off, and the recovery is inside the settling figure.
+     - The least M7 current in the 1 V steps is 15 µA or more at every corner, and the slowest case, recovery included, settles in 6.34 ns at ss_hot (mdac_ota, Results).
+   * - C3
+     - The reviewer's linear model gave 80° or more of phase margin and no settling margin at ss_hot, so it asked for a smaller C_c, aiming at about 70°. It also found ff at 85 °C with wcs capacitors as slow as ss_hot, a crossing that the plan does not list.
+     - medium
+     - C_c was not made smaller, because the AC testbench gives 62° at ff_cold, not 80°, and the attempts with less C_c fall under 60° (mdac_ota, Compensation repair). It went up to 0.395 pF once extraction showed 59.7°.
+     - A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, settled every 1 V step in 6.08 ns, within the budget, but left M4A 39 mV into triode with 61.6 dB of gain (R9, ``jinsettle:miss:ota_headroom_ff_hot``). The crossings study is not built yet (``jinsettle:study:crossings``).
+   * - C4
+     - The input pair puts about 250 fF on each summing node, so the real feedback factor is nearer 0.21 than the 0.23 that the AC testbench assumes.
+     - medium
+     - The step testbench has the pair's own gate capacitance on its summing nodes, so its settling figures carry the lower feedback factor. The input pair went from 12 instances at 0.26 µm to 14 at 0.2 µm, which takes about a tenth of its gate area off the summing nodes.
+     - The step testbench at six corners, whose tail time constants lie 1.10 to 1.16 times 1/(2π f_c) of the AC testbench (mdac_ota, Results). The MDAC testbenches, with the real array, are not built yet (``mdac:spec:*``).
+   * - C5
+     - Through the cascode, the capacitor current meets 1/g_m5 and the capacitance at PA, so the non-dominant poles form a complex pair and a left-half-plane zero near g_m5/(C_PA + C_c) moves with the corner. The reviewer found no slow closed-loop pole beside it, but asked for the tail and the ringing to be reported.
+     - low
+     - Not changed.
+     - The largest tail time constant lies within 1.16 times 1/(2π f_c) at every corner on the schematic, and the 10 mV copies settle faster than the 1 V steps, so no slow pole sits beside the zero (mdac_ota, Results). Ringing is not reported apart from the settling figures.
+   * - C6
+     - The first stage's own common-mode loop through the split M3 lost the damping of the Miller capacitor on X1, and the reviewer's model put its phase margin near 60°.
+     - low
+     - Not changed.
+     - A one-off run at commit 8f080cc put a 10 µA common-mode current step into X1A and X1B during the held P2 of the step testbench. The X1 common mode moved by 3.7 mV to 5.5 mV with 1.4 % overshoot or less at the six corners, so the loop is well damped. Its script was not kept, and a loop-gain analysis broken at the M3 gates was not run. The common-mode steps from both rails settle at every corner on the schematic and after extraction (mdac_ota, Results).
+   * - C7
+     - PA now swings during large steps and couples into VCP and VBP, whose branches were halved to 10 µA, so their recovery could slow the tail. The reviewer did not compute the error.
+     - low
+     - Not changed.
+     - The step testbench simulates the whole bias network with the halved branches, and every step settles within its budget at six corners (mdac_ota, Results). The disturbance of VCP and VBP is not read out on its own.
+   * - C8
+     - The changed section does not state the OTA's input common mode, and the tail source M0 keeps its margin only for a low VCMI.
+     - medium
+     - Every OTA testbench holds VCMI at 0.4 V, where every device keeps 57 mV or more. The MDAC must set VCMI at 0.4 V or below.
+     - One-off AC runs at commit 8f080cc with VCMI at 0.45 V left M0 43 mV at ss_hot and 28 mV at ss_cold. The MDAC testbenches, which fix VCMI, are not built yet (``mdac:spec:*``).
    * - S1
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium

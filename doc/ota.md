@@ -1,10 +1,10 @@
 # mdac_ota
 
-`mdac_ota` is the fully differential two-stage OTA of the gain-4 MDAC. The first stage is a folded cascode with a PMOS input pair, the second an NMOS common-source stage with PMOS current-source loads, and Miller capacitors with NMOS nulling devices compensate the pair. The netlist is rendered from `jinsettle/templates/mdac_ota.spice.j2` and the sizes in `design/mdac.toml`, and `layout/ota.py` draws the layout from the same file.
+`mdac_ota` is the fully differential two-stage OTA of the gain-4 MDAC. The first stage is a folded cascode with a PMOS input pair, the second an NMOS common-source stage with PMOS current-source loads, and a capacitor from each output to the source of the PMOS cascode on its own side compensates the pair. The netlist is rendered from `jinsettle/templates/mdac_ota.spice.j2` and the sizes in `design/mdac.toml`, and `layout/ota.py` draws the layout from the same file.
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | input | Differential input, the MDAC's summing nodes (VCMI, 0.35 V to 0.45 V) |
+| INP, INN | input | Differential input, the MDAC's summing nodes (VCMI, 0.4 V in every testbench) |
 | OUTP, OUTN | output | Differential output, OUTP follows INP |
 | VCM | input | Output common mode, 0.6 V |
 | IBIAS | input | Bias current, 20 µA sunk by the cell |
@@ -13,32 +13,40 @@
 
 ## Circuit
 
-The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B.
+The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B. The node between M6A and M5A is PA, and PB on the other side.
 
 Two common-mode loops hold the operating point, and each has one inversion:
 
-- The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has the same length and nearly the same current density, so the second stage's current follows the first stage's.
+- The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has nearly the same current density, so the second stage's current follows the first stage's.
 - The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
 
-During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the last residue stays on the Miller capacitors and pushes X1A and X1B apart, so the next P2 first drives towards the old residue (Design review findings, S2).
+During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the compensation capacitors push the last residue through the PMOS cascodes into X1A and X1B, so the next P2 first drives towards the old residue (Design review findings, S2).
 
-The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
+The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. The VBP, VCP and VBL branches carry 10 µA each and the VCN branch 20 µA. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
 
-The output stage is class A. A class-AB output is left to the optimiser, which can add it where the MDAC's step testbench shows that slewing needs it.
+The output stage is class A. No device of the signal path cuts off in the 1 V steps at any corner (Results), so no class-AB stage was added.
+
+## Compensation
+
+XCCA (0.395 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top plate on the cascode node. The capacitor current enters the low-impedance source of M5 and the cascode passes it on to X1, so the capacitor sets the gain-bandwidth product as a Miller capacitor would, but without the feedforward path that makes a right-half-plane zero. No nulling resistor is needed, and so no pole-zero pair is left whose place moves with the corner. With the current fed back this way the second pole lies near g_m7 C_c / (C_X1 (C_L + C_c)), so the capacitance on X1 is the quantity to keep small. In the AC testbench at ff_cold, 20 fF more on X1A and X1B costs 1.8° of phase margin, while 20 fF on PA and PB costs less than 0.1° and 20 fF on FA and FB costs 0.6°. These figures come from a one-off run with capacitors added to the netlist of commit 8f080cc (0.39 pF), whose script was not kept.
+
+The capacitor goes to the PMOS cascode rather than the NMOS cascode (FA and FB), because the folding node also carries the drains of the input pair and of M3, and its pole then falls near the loop crossing at ff_cold (Compensation repair, attempt 2).
+
+The cap_cmim capacitors move with the PDK's capacitor corner, by +10 % at wcs (ss_hot and ss_cold) and −10 % at bcs (ff_cold). The compensation capacitor therefore narrows the bandwidth where the input pair's transconductance is lowest and widens it where it is highest. In the Results the loop crossing at β = 0.23 moves by a factor of 1.78 between ss_hot and ff_cold. A one-off run of the netlist of commit 8f080cc with an ideal 0.39 pF capacitor in place of each cap_cmim moves it by 1.53 instead. The settling time at ss_hot and the phase margin at ff_cold are therefore the two budgets that bound C_c, and both are close to their limits (Results).
 
 ## Layout
 
-`layout/ota.py` draws the cell from the same sizing file with the PDK's SG13_dev PCells. The A half lies on the left and the B half mirrors it on the right. From the bottom up, the cell holds the switches and clock buffers (an NMOS and a PMOS ring with the clock, VCM and output buses between them), the first stage's PMOS devices (M6, M5 and M0), the input pair, the first stage's NMOS devices (M4 and M3), and the bias. The output stages, the nulling devices and the Miller capacitors sit in columns on either side, and the CMFB capacitors in the bottom corners.
+`layout/ota.py` draws the cell from the same sizing file with the PDK's SG13_dev PCells. The A half lies on the left and the B half mirrors it on the right. From the bottom up, the centre column holds the switches and clock buffers (an NMOS and a PMOS ring with the clock, VCM, output and X1 buses between them), the first stage's PMOS devices (M6, M5 and M0), the input pair, the first stage's NMOS devices (M4 and M3), and the bias. On either side, the CMFB capacitors sit in the bottom corners, the compensation capacitor level with the M6 drains, so that its top plate reaches PA in one straight wire, and above it M8 and then M7.
 
-The input pair is a common-centroid quad. The upper row holds M1A on the left and M1B on the right, the lower row M1B on the left and M1A on the right, and each side's instances are split evenly between its two cells. The INP and INN tracks and the drain crossings run in the channel between the rows.
+X1A and X1B run as narrow spines from the switch band past M5, M4 and M3 to the M7 gates, and the output column stops below the M7 gate lead, so X1 never crosses an output. The input pair is a common-centroid quad. The upper row holds M1A on the left and M1B on the right, the lower row M1B on the left and M1A on the right, and each side's instances are split between its two cells. The INP and INN tracks and the drain crossings run in the channel between the rows.
 
-Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The output wires keep about 8 µm from the input nets, with the X1A, VBP and VCN spines between them.
+Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The extracted netlist has no capacitance between INP or INN and OUTP, OUTN, X1A or X1B.
 
-The cell is 113 µm × 92 µm, and `signoff run signoff/mdac.toml` at commit 0dbd945 gives 10,447 µm² (`mdac_ota.area_um2`) and 580 fF of extracted wiring capacitance (`mdac_ota.wiring_fF`).
+The cell is 98 µm × 91 µm, and `signoff run signoff/mdac.toml` at commit 44b4d7d gives 8,934 µm² (`mdac_ota.area_um2`) and 559 fF of extracted wiring capacitance (`mdac_ota.wiring_fF`). In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
 
 ## First-cut sizing
 
-The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the benches below.
+The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the testbenches below. The compensation repair changed C_c, M1, M4, M7, the P1 short and the bias branches since (Compensation repair).
 
 | Item | Working | Value |
 |---|---|---|
@@ -53,44 +61,63 @@ The sizes in `design/mdac.toml` started from the following hand calculation, wit
 | Second-stage gain | gm7 / (gds7 + gds8) | about 24 dB |
 | Headroom of M3 and M4 | X1 ≈ VGS3 ≈ 0.5 V, shared between VDS3 and VDS4 | 0.1 V above both saturation voltages |
 
-The Miller capacitors are 0.6 pF, above the 0.3 pF that the noise row needs. At 0.55 pF the phase margin at ff_cold was 61° on the schematic and 60.0° after extraction (`make characterise` and `make characterise-extracted` at commit bc2af6f), so they were made larger. The nulling device is an NMOS with its gate at VDD. Its length is 0.5 µm rather than the minimum, because the longer device has a lower threshold and its resistance then moves less between ss_cold and ff_cold. Its width was chosen by a sweep at tt, ss_hot and ff_cold.
-
 ## Characterisation
 
-`make characterise` (or `python3 -m jinsettle.ota --doc doc/ota.md`) renders the schematic and runs four testbenches at the six schematic corners, the five locked corners and ss_cold:
+`make characterise` (or `python3 -m jinsettle.ota --doc doc/ota.md`) renders the schematic and runs these testbenches at the six schematic corners, the five locked corners and ss_cold:
 
 | Testbench | Stimulus | Figures |
 |---|---|---|
-| `benches/ota_ac.sp` | Open-loop AC into 1.1 pF per side, P2 held high. An ideal loop in the testbench drives CMFB for the operating point, because that node has no DC path, and a 1 GH servo closes the differential loop at DC only. | DC gain, unity-gain frequency, phase margin of 0.23 times the open-loop gain, supply current, and the saturation margin VDS − VDSAT of every device meant to be saturated |
+| `benches/ota_ac.sp` | Open-loop AC into 1.1 pF per side, P2 held high. An ideal loop in the testbench drives CMFB for the operating point, because that node has no DC path, and a 1 GH servo closes the differential loop at DC only. A second run of the operating point at each corner forces VDD to 1.2 V. | DC gain, unity-gain frequency, phase margin of 0.23 times the open-loop gain, supply current at 1.2 V with IBIAS, and the saturation margin VDS − VDSAT of every device meant to be saturated |
+| `benches/ota_step.sp` | The flip-around network (C_f 0.4 pF, C_s 1.35 pF, 0.5 pF per side, ideal reset switches). Fifteen normal cycles leave the opposite residue, then a P2 held for 120 ns takes the output from the P1 reset to ±0.5 V differential, and 60 ns later a DAC step moves it by 1 V. Two runs give both signs, and two more a 10 mV copy. | Time after the P2 or DAC edge at which the output last leaves ±1 mV (±10 µV for the copy) of its value 60 ns after the edge, the time constant of the last decade of the tail, and the least drain current of M4, M5 and M7 in the 1 V runs |
 | `benches/ota_cm.sp` | Capacitive feedback at β = 0.23 with the clock running. The outputs are held at VDD (and in a second run at VSS) until 40 ns and then released. | Time for the output common mode to enter ±20 mV of VCM, and its error at the end of P2 in the tenth cycle after release |
 | `benches/ota_memory.sp` | The same loop after 15 cycles. One P2 leaves a −0.5 V residue, and the P2 after the next P1 should read zero. | First-stage differential voltage at the end of P1, and the output at the end of the next P2 |
 
-Devices meant to be in triode or off are left out of the saturation margin: MB6, MB8, MZA, MZB, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, and a common-mode step that settles from both rails. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
+A step figure is given only where the step lies within 5 % of its intended size, so a dead or latched output gives "no figure" and a listed miss, never a time. The tail time constant is the time taken by the last decade of error, (t(±1 mV) − t(±10 mV)) / ln 10, and it is shown beside 1/(2π f_c) from the AC testbench. A slow doublet shows as a tail well above 1/(2π f_c) even where the step meets its budget. The step testbench's summing nodes carry the input pair's gate capacitance and its load differs from the AC testbench's, so the two do not give the same time constant. A clean loop shows a tail about 1.1 times 1/(2π f_c) in the results, and the doublet of the first design showed 2.4 times (Compensation repair).
 
-The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin) and of a single RC (settling time), in `tests/test_measure.py`.
+Devices meant to be in triode or off are left out of the saturation margin: MB6, MB8, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, every case of the step testbench settled in 6.5 ns or less, 1.8 mA or less from VDD at 1.2 V, a common-mode step that settles from both rails, and less than 1 mV left in the P2 after a residue. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
+
+The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin), of a single RC (settling time), and of a two-pole loop whose first node carries a series RC with its zero at 10 MHz, below the 40 MHz crossing (tail time constant and settling time against the slow closed-loop pole of 18.04 ns and its analytic step response), in `tests/test_measure.py`.
 
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit cd763fa.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 44b4d7d.
 
-| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
+| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.3 | 489 | 133 | 73 | 1.74 | 82 (M4A) |
-| ss_hot | 67.4 | 562 | 148 | 88 | 1.64 | 52 (M4A) |
-| ff_cold | 72.8 | 512 | 170 | 62 | 1.86 | 63 (M3A1) |
-| sf | 70.4 | 562 | 141 | 77 | 1.75 | 86 (M3A1) |
-| fs | 70.2 | 442 | 130 | 70 | 1.74 | 59 (M4A) |
-| ss_cold | 72.2 | 802 | 309 | 71 | 1.60 | 66 (M3A1) |
+| tt | 70.4 | 901 | 261 | 69 | 1.698 | 77 (M3A1) |
+| ss_hot | 67.6 | 738 | 200 | 72 | 1.645 | 57 (M4A) |
+| ff_cold | 72.8 | 1108 | 355 | 63 | 1.761 | 57 (M3A1) |
+| sf | 70.4 | 899 | 261 | 68 | 1.700 | 78 (M6A) |
+| fs | 70.3 | 901 | 262 | 69 | 1.696 | 63 (M4A) |
+| ss_cold | 72.5 | 1015 | 277 | 73 | 1.587 | 60 (M3A1) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 170.0, -5.1 | 150.0, -4.0 | -0.00 | -0.00 |
-| ss_hot | 150.1, -1.4 | 150.0, -0.9 | +1.28 | -0.22 |
-| ff_cold | 190.0, -7.7 | 189.9, -6.0 | +0.00 | -0.00 |
-| sf | 150.1, -2.4 | 130.1, -1.1 | +0.01 | -0.00 |
-| fs | 190.0, -7.8 | 190.0, -6.9 | -0.00 | -0.00 |
-| ss_cold | 190.1, -8.2 | 170.0, -5.0 | +2.26 | -0.38 |
+| tt | 190.0, -8.8 | 189.9, -7.7 | +0.00 | -0.00 |
+| ss_hot | 190.0, -7.3 | 190.0, -7.2 | +0.00 | -0.00 |
+| ff_cold | 189.9, -9.4 | 189.9, -7.6 | -0.00 | -0.00 |
+| sf | 170.0, -5.8 | 150.0, -4.5 | +0.00 | -0.00 |
+| fs | 190.6, -12.3 | 190.4, -11.4 | +0.00 | -0.00 |
+| ss_cold | 190.1, -8.5 | 150.0, -4.7 | +0.00 | +0.00 |
+
+| Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.19 | 4.19 | 4.96 | 4.96 | 4.54 | 0.69 | 0.61 |
+| ss_hot | 5.45 | 5.45 | 6.34 | 6.33 | 5.82 | 0.88 | 0.80 |
+| ff_cold | 3.18 | 3.18 | 3.76 | 3.76 | 3.22 | 0.51 | 0.45 |
+| sf | 4.18 | 4.18 | 4.94 | 4.94 | 4.52 | 0.68 | 0.61 |
+| fs | 4.20 | 4.20 | 4.97 | 4.97 | 4.55 | 0.69 | 0.61 |
+| ss_cold | 4.28 | 4.28 | 5.05 | 5.05 | 4.63 | 0.66 | 0.57 |
+
+| Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
+|---|---|---|---|
+| tt | 18 (M4B) | 44 (M5B) | 38 (M7A) |
+| ss_hot | 24 (M4B) | 43 (M5B) | 64 (M7A) |
+| ff_cold | 11 (M4B) | 42 (M5B) | 16 (M7A) |
+| sf | 18 (M4B) | 43 (M5B) | 33 (M7A) |
+| fs | 18 (M4B) | 44 (M5B) | 44 (M7A) |
+| ss_cold | 8 (M4B) | 32 (M5B) | 15 (M7A) |
 
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
@@ -100,32 +127,69 @@ Every budget of the plan's OTA table holds in this run.
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit cd763fa.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit 44b4d7d.
 
-| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply (mA) | Least saturation margin (mV) |
+| Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.3 | 469 | 131 | 72 | 1.74 | not probed |
-| ss_hot | 67.4 | 531 | 144 | 87 | 1.64 | not probed |
-| ff_cold | 72.8 | 497 | 167 | 61 | 1.86 | not probed |
-| sf | 70.4 | 535 | 138 | 76 | 1.75 | not probed |
-| fs | 70.2 | 427 | 127 | 69 | 1.74 | not probed |
-| ss_cold | 72.2 | 757 | 294 | 70 | 1.60 | not probed |
+| tt | 70.4 | 842 | 255 | 66 | 1.698 | not probed |
+| ss_hot | 67.6 | 689 | 196 | 70 | 1.645 | not probed |
+| ff_cold | 72.8 | 1040 | 345 | 60 | 1.761 | not probed |
+| sf | 70.4 | 839 | 255 | 66 | 1.700 | not probed |
+| fs | 70.3 | 843 | 255 | 66 | 1.696 | not probed |
+| ss_cold | 72.5 | 948 | 272 | 71 | 1.587 | not probed |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 130.0, -4.9 | 111.2, -4.7 | +0.00 | -0.01 |
-| ss_hot | 111.7, -2.8 | 130.2, -3.2 | +1.42 | -0.28 |
-| ff_cold | 140.5, -8.4 | 130.0, -7.9 | -0.00 | -0.01 |
-| sf | 111.1, -3.2 | 110.1, -2.9 | +0.01 | -0.01 |
-| fs | 130.1, -7.2 | 121.0, -6.8 | +0.00 | -0.01 |
-| ss_cold | 151.0, -9.4 | 110.8, -6.9 | +2.60 | -0.45 |
+| tt | 130.7, -5.1 | 130.8, -5.1 | +0.00 | -0.01 |
+| ss_hot | 150.1, -5.4 | 170.1, -6.6 | +0.00 | -0.01 |
+| ff_cold | 149.9, -6.1 | 140.4, -5.7 | +0.00 | -0.01 |
+| sf | 130.1, -3.4 | 130.1, -3.3 | +0.00 | -0.01 |
+| fs | 150.1, -7.8 | 150.0, -7.6 | +0.00 | -0.01 |
+| ss_cold | 170.1, -7.1 | 130.2, -4.2 | +0.00 | -0.01 |
+
+| Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.12 | 4.13 | 4.83 | 4.84 | 4.24 | 0.65 | 0.62 |
+| ss_hot | 5.26 | 5.27 | 6.09 | 6.11 | 5.54 | 0.83 | 0.81 |
+| ff_cold | 2.57 | 2.58 | 3.14 | 3.15 | 3.32 | 0.23 | 0.46 |
+| sf | 4.10 | 4.10 | 4.80 | 4.81 | 4.23 | 0.65 | 0.62 |
+| fs | 4.13 | 4.14 | 4.85 | 4.86 | 4.25 | 0.65 | 0.62 |
+| ss_cold | 4.10 | 4.11 | 4.90 | 4.90 | 4.63 | 0.63 | 0.58 |
+
+| Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
+|---|---|---|---|
+| tt | not probed | not probed | not probed |
+| ss_hot | not probed | not probed | not probed |
+| ff_cold | not probed | not probed | not probed |
+| sf | not probed | not probed | not probed |
+| fs | not probed | not probed | not probed |
+| ss_cold | not probed | not probed | not probed |
 
 Every budget that this run measures holds. Saturation margins are not probed here.
 <!-- ota extracted table end -->
 
-The loop crosses at 130 MHz to 309 MHz on the schematic, a closed-loop time constant of 0.5 ns to 1.2 ns. The plan's settling budget assumes 0.7 ns, so at tt, sf and fs the OTA is 1.6 to 1.75 times slower than that budget, and the MDAC's settling row is at risk until the optimiser trades compensation and current for bandwidth.
+After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 62.5° on the schematic to 60.4°, in line with the wiring on X1 (38 fF on X1A and 39 fF on X1B in this extraction), the node where the phase margin is most sensitive. The slowest step settles sooner, in 6.11 ns at ss_hot against 6.34 ns. At ff_cold the extracted loop rings, so the last decade of error passes in one swing. Its tail then reads 0.23 ns against 0.46 ns for 1/(2π f_c), and the 10 mV copy settles later than the 1 V steps (3.32 ns against 3.15 ns). In these runs a step run took about 3 minutes on the schematic and about 10 minutes on the extracted netlist, with eight runs sharing eight cores.
 
-The common-mode steps from both rails settle at every corner, so neither loop latches. The switched-capacitor CMFB closes only about 38 % of the remaining error in each cycle at tt (the error falls by 0.61 to 0.73 per cycle in the run above), because the gate capacitance of M8A and M8B on the CMFB node is larger than that of the sense and refresh capacitors together. The tenth cycle after release is therefore close to the time it needs to enter ±20 mV, which the MDAC's start-up row will test.
+The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 130 ns and 191 ns after release, not long before the sample at the end of the tenth P2, 199.8 ns after release. The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is larger than that of the sense and refresh capacitors together. The worst error at the sample is −12.3 mV at fs against ±20 mV, and the MDAC's start-up row will test the same margin.
+
+## Compensation repair
+
+The OTA as first committed met its AC budgets but settled too slowly in closed loop, and a 10 mV step took as long as a 1 V one, so the slow part was linear. Its Miller capacitors of 0.6 pF ran from X1 to the outputs through NMOS nulling devices with their gates at VDD. At the slow corners their resistance rose well above 1/g_m7, and the left-half-plane zero they made fell near the loop crossing. The pole beside it left a tail of 2.64 ns at ss_hot, against 1.08 ns for 1/(2π f_c), while the AC testbench read 88° of phase margin there (Design review findings, R12). The same run showed 1.821 mA at ff_cold with VDD at 1.2 V, above the 1.8 mA budget, which no check had read before.
+
+Attempts 1 to 4 were run with `python3 -m jinsettle.ota --netlist` at commit 4e2e082, on a netlist rendered from the sizing file and template of commit 45ff75e with the change that the table names. Attempts 5 and 6 are the committed design, run with `make characterise` and `make characterise-extracted`, and the last row is the Results above. Phase margin and supply are the worst of the six corners, and the step is the slowest case of the step testbench.
+
+| Attempt | Change | Least phase margin (°) | Slowest step (ns) | Largest tail against 1/(2π f_c) at that corner (ns) | Supply at 1.2 V (mA) | Result |
+|---|---|---|---|---|---|---|
+| 1 | None (0.6 pF Miller capacitors with nulling devices) | 62 (ff_cold) | 16.60 (ss_hot, DAC step) | 2.64 against 1.08 | 1.821 (ff_cold) | The doublet of R12. Not kept. |
+| 2 | 0.4 pF from each output to FA, no nulling devices | 53 (ff_cold) | 4.43 (ss_hot, DAC step) | 0.68 against 0.93 | 1.821 (ff_cold) | The pole of the folding node, which carries the input pair's drains, costs phase margin. Not kept. |
+| 3 | As 2 with 0.5 pF | 62 (ff_cold) | 6.83 (ss_hot, DAC step) | 0.88 against 1.12 | 1.821 (ff_cold) | Slow at ss_hot. Not kept. |
+| 4 | 0.4 pF from each output to PA | 64 (ff_cold) | 6.98 (ss_hot, DAC step) | 0.97 against 0.92 | 1.821 (ff_cold) | Phase margin to spare, but slow at ss_hot. Not kept. |
+| 5 | 0.39 pF to PA, M1 at 0.2 µm and 14 instances, M4 at 7 instances, M7 at 0.45 µm and 6.35 µm, the P1 short at 4 µm, and the VBP, VCP and VBL branches at 10 µA | 62 (ff_cold) | 6.22 (ss_hot, DAC step) | 0.86 against 0.79 | 1.761 (ff_cold) | Every budget holds on the schematic, but after extraction the phase margin at ff_cold is 59.7° (both at commit 8f080cc). Not kept. |
+| 6 | As 5 with 0.395 pF | 63 (ff_cold) | 6.34 (ss_hot, DAC step) | 0.88 against 0.80 | 1.761 (ff_cold) | Every budget holds on the schematic and after extraction (commit 44b4d7d). Kept. |
+
+Between attempts 4 and 5, sweeps of single sizes with the same testbenches showed what moves the trade between settling at ss_hot and phase margin at ff_cold. Those sweep runs were not kept, so only their direction is given here. A shorter input pair raises g_m1 and takes gate capacitance off the summing nodes, and more instances win back its gain. Fewer M4 instances take drain capacitance off X1. The shorter M7 at the same width-to-length ratio has less gate capacitance on X1 and draws less current, because its current no longer tracks the M3 density exactly. Halving three bias branches saves current too, and attempt 5 draws 1.761 mA at ff_cold against 1.821 mA. Longer M0 and M6 devices, a wider M7 and a split of C_c between FA and PA were tried too and gave nothing, or cost current.
+
+The margins are thin: 2.5° of phase margin at ff_cold on the schematic and 0.4° after extraction, 0.16 ns of settling at ss_hot, and 0.4 dB of gain at tt. The repair left the spread of the input pair's transconductance at a fixed IBIAS (the factor of 1.53 in the crossing with ideal capacitors, Compensation) and the ±10 % capacitor corner as they are. A bias current that tracks the compensation capacitor would take most of that spread away, but IBIAS comes from outside the cell.
 
 ## Headroom of M3 and M4
 
@@ -138,4 +202,4 @@ M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and groun
 | M3 narrowed to 8 µm per half at 0.8 µm, M7 narrowed | The gain at tt fell to 69.5 dB, the phase margin at ss_cold to 28° and M3A1 kept 20 mV at ff_cold. Not kept. |
 | M3 at 0.5 µm and 7.5 µm per half with M7 narrowed to hold its current, a wider input pair (12 instances), a 5 µm nulling device and VBL re-centred | Every budget holds, as the results above show. Kept. |
 
-The nulling device had to grow with the change because the smaller M3 gates take capacitance off X1, which moves the third pole out, and at ss_cold the nulling resistance had put the zero low enough to push the loop crossing to 423 MHz with 28° of margin.
+In that design, before the compensation repair, the nulling device had to grow with the change, because the smaller M3 gates took capacitance off X1 and moved the third pole out, and at ss_cold the nulling resistance had put the zero low enough to push the loop crossing to 423 MHz with 28° of margin.
