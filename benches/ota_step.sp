@@ -1,6 +1,6 @@
 mdac_ota closed-loop step in the flip-around network
-* The OTA closes C_f = 0.4 pF round C_s = 1.35 pF (beta = 0.23) into 0.5 pF
-* per side, with ideal reset switches. Fifteen normal cycles each leave the
+* The OTA drives a flip-around network of C_f = 0.4 pF and C_s = 1.35 pF
+* (beta = 0.23) into 0.5 pF per side, with ideal reset switches. Fifteen normal cycles each leave the
 * residue -sign * 0.5 V * scale. The P2 from 310 ns is held for 120 ns: its
 * rising edge takes the output from the P1 reset to +sign * 0.5 V * scale,
 * and at 370 ns the DAC steps it by 1 V * scale to the opposite residue.
@@ -56,14 +56,13 @@ tran 20p 430n 290n 20p
 let out = v(outp) - v(outn)
 wrdata ota_step.dat out
 
-* print the least drain currents in the held P2
+* print the least drain currents in the held P2, negative where one reverses
 if probes > 0
   foreach dev m4a m4b m7a m7b
     meas tran least_$dev min @n.xdut.x{$dev}.nsg13_lv_nmos[ids] from=310n to=430n
   end
   foreach dev m5a m5b
-    let current = abs(@n.xdut.x{$dev}.nsg13_lv_pmos[ids])
-    meas tran least_$dev min current from=310n to=430n
+    meas tran least_$dev min @n.xdut.x{$dev}.nsg13_lv_pmos[ids] from=310n to=430n
   end
 end
 .endc

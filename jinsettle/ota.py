@@ -192,10 +192,10 @@ def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None, pr
             for key, value in cm_figures(run(f"cm_{label}")).items():
                 row[f"{key}_{label}"] = value
 
-        # least currents of the probed devices over both 1 V runs
+        # least currents of the probed devices over both 1 V runs, a reversed one negative
         for group, devices in STEP_PROBED.items():
             if probes:
-                least = {device: abs(run(f"step_{step_label(sign, 1.0)}").figures[f"least_{device}"])
+                least = {device: run(f"step_{step_label(sign, 1.0)}").figures[f"least_{device}"]
                          for sign in STEP_SIGNS for device in devices}
                 device, value = measure.worst(least, "min")
                 row[f"least_{group}_ua"], row[f"least_{group}_device"] = value * 1e6, device.upper()
