@@ -68,7 +68,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - One budget of 6.5 ns for slewing plus linear settling at ss_hot, Miller capacitors of 0.3 pF or more, and a class-AB output stage where it buys slewing within the current budget.
      - The OTA step testbench at six corners: slewing and linear settling of the slowest case take 6.34 ns at ss_hot against 6.5 ns, with C_c of 0.395 pF and a class-A output stage (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The MDAC step testbench and the noise row are not built yet (``mdac:spec:*``).
    * - R12
-     - In the flip-around network at β = 0.23 with ideal reset switches, a 1 V differential step settled to ±1 mV in 16.6 ns at ss_hot and 14.5 ns at ss_cold, and a 10 mV step as slowly, while the AC testbench read 88° of phase margin at ss_hot. The NMOS nulling devices, gates at VDD, rose far above 1/g_m7 at the slow corners, and the zero they made fell near the loop crossing. The tail decayed with 2.64 ns against 1.08 ns for 1/(2π f_c).
+     - In the flip-around network at β = 0.23 with ideal reset switches, a 1 V differential step settled to ±1 mV in 16.6 ns at ss_hot and 14.5 ns at ss_cold, and a 10 mV step as slowly, while the AC testbench read 88° of phase margin at ss_hot. The NMOS nulling devices, gates at VDD, rose far above 1/g_m7 at the slow corners, and the zero they made fell near the loop crossing. The tail decayed with 2.64 ns against 1.08 ns for 1/(2π f_c) (mdac_ota, Compensation repair, attempt 1).
      - high
      - The nulling devices are gone. Each output is fed back through 0.395 pF to the source of the PMOS cascode on its own side, so the cascode carries the compensation current to X1 (mdac_ota, Compensation). C_c, the input pair, M4 and M7 were rebalanced and three bias branches halved, within 1.8 mA at 1.2 V.
      - ``benches/ota_step.sp`` in ``make characterise`` and ``make characterise-extracted`` at the six schematic corners, with the tail time constant beside 1/(2π f_c). On the schematic the slowest case settles in 6.34 ns at ss_hot against 6.5 ns, and the largest tail is 1.16 times 1/(2π f_c) (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The attempts are in mdac_ota, Compensation repair. The tail measurement was compared with the slow closed-loop pole of an ideal loop with a doublet (``tests/test_measure.py``), and ``tests/test_ota_doc.py`` reruns the tt step against the document.
