@@ -8,7 +8,7 @@ SIZING := design/mdac.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest signoff characterise characterise-extracted pending clean
+.PHONY: all views netlists layouts test pytest model signoff characterise characterise-extracted pending clean
 
 all: views signoff
 
@@ -25,10 +25,13 @@ build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
-test: views pytest signoff
+test: views pytest model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+model:
+	$(PYTHON) -m jinsettle.cli model --workdir build/model --plot build/model_settling.png
 
 signoff: views
 	$(SIGNOFF) run signoff/mdac.toml -v

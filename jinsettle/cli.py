@@ -2,11 +2,12 @@
 
 import sys
 
-from . import cells, ota
+from . import cells, ideal, ota
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
     "ota": (ota.main, "characterise mdac_ota at the schematic corners"),
+    "model": (ideal.main, "hold the settling model to the ideal netlist and plot settling against r_f"),
 }
 
 

@@ -49,6 +49,14 @@ class Job(NamedTuple):
     seed: int = 1
 
 
+def cores():
+    """Cores this process may run on, which taskset can hold below the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def spiceinit_path():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -177,7 +185,7 @@ def run_many(jobs, workers=None, strict=True):
     """
     jobs = [job if isinstance(job, Job) else Job(*job) for job in jobs]
     if workers is None:
-        workers = os.cpu_count() or 1
+        workers = cores()
     if int(workers) < 1:
         raise ValueError(f"workers must be at least 1, got {workers}")
     if not jobs:
