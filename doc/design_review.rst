@@ -31,12 +31,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
      - The model uses the lumped r_s = r_s,unit / m, reports the cancellation condition, and finds the settling-optimal r_f of its own sweep. The optimiser holds the feedback switch within ±20 % of it.
-     - The settling model tests and the feedback switch sweep. Not built yet (``jinsettle:model:*``, ``jinsettle:study:feedback_switch_sweep``).
+     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). The settling-optimal r_f at the MDAC's own values, the two-stage extension and the feedback switch sweep are not built yet (``jinsettle:study:feedback_switch_sweep``).
    * - R5
      - The slew-limited form reads 17 % short at m = 1, because the output first moves the wrong way through C_f.
      - medium
      - The pass mark stays at 10 %, and m = 1 is a listed miss with its figure unless the model gains a feedthrough term.
-     - The slew-limited model test. Not built yet (``jinsettle:model:slewing``).
+     - ``tests/test_model_acceptance.py`` holds the slew-limited form to the ideal netlist with the limiter at ±1 mA, a 1 V output step, (m + 1) C_o = 4 pF and a 0.1 % band. It reads -4.3 % at m = 3 and -1.7 % at m = 7, and at m = 1 it reads 4.78 ns against 5.74 ns (-16.7 %), which stands as ``jinsettle:miss:model_slewing_m1`` (Settling model, ``jinsettle model`` at commit a8a4d89).
    * - R6
      - At a quarter of full scale a transmission gate gives -73.9 dBc, but -56.9 dBc at a full-scale input, so the HD3 testbench would accept a switch that fails in use.
      - medium

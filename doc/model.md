@@ -1,0 +1,79 @@
+# Settling model
+
+`jinsettle.model` computes the settling of a flip-around MDAC from its switch resistances, following "Effect of switch on-resistance on pipelined ADC performance and a settling-time-optimal design technique" (Miyahara and Matsuzawa, Tokyo Institute of Technology). The model is used to pick the first-cut feedback switch, and it is held to an ideal netlist by the acceptance tests described below. Every function takes plain floats in SI units and raises `ValueError` on a zero or negative capacitance, transconductance or band.
+
+## Circuit
+
+The model is the reference's small-signal circuit of the amplification phase (slide "analysis model"). A step V_in reaches the sampling capacitor C_s = m C_o through r_s, the feedback capacitor C_o returns to the output through r_f, and the OTA is a transconductance g_m into r_L and C_L.
+
+| Symbol | Meaning |
+|---|---|
+| m | C_s / C_f, so the MDAC gain 2^M is m + 1 |
+| r_s | Reference switch, in series with the whole C_s |
+| r_f | Feedback switch |
+| C_o | Unit capacitor, which is also C_f and the next stage's sampling capacitor |
+| C_pi, C_po | OTA input and output capacitance |
+| C_L | C_po + C_o |
+| g_m, r_L | OTA transconductance and output resistance |
+
+Where each of the m units of C_s has its own reference switch of r_unit, `lumped_resistance(r_unit, m)` gives r_s = r_unit / m, so that r_f_opt = r_unit + (m + 1) / g_m for such an MDAC.
+
+## Step response
+
+With C_pi neglected and g_m r_L large, the output is
+
+v_out = -m V_in [1 - (cosh βt + γ sinh βt) e^(-αt)]
+
+with α = (m C_o (1 + g_m r_s) + (m + 1) C_L) / (2 m C_o C_L (r_s + r_f)), β = sqrt(α² - g_m / (m C_o C_L (r_s + r_f))) and γ = (α + (1 - g_m r_f) / (m C_L (r_s + r_f))) / β. The zero lies at z1 = g_m / (C_o (g_m r_f - 1)), and the poles at p1,2 = α ∓ β. `response()` returns all six, and β, γ and the poles turn complex where the step rings. These are the reference's expressions, and a nodal solution of the four-node circuit in `tests/test_model.py` gives the same transfer function to 1e-9.
+
+At r_f_opt = m r_s + (m + 1) / g_m the zero lands on a pole. It removes the slow pole only if (m + 1) C_L < m C_o (1 + g_m r_s), which `cancellation()` reports. The step is then a single pole at g_m / ((m + 1) C_L), and `optimal_settling_time()` gives (m + 1) C_L / g_m ln(1 / e). Where the condition fails, the zero removes the fast pole instead and r_f_opt is no optimum.
+
+`settling_time()` finds the last time at which the closed form lies outside the band e, given as a fraction of the final output step. It samples the waveform at 40 points per fastest time constant up to where an envelope of the error has fallen below the band, and refines the last exit. `slow_term_settling()` is the reference's approximation for r_f below r_f_opt, ln((1 + γ) / (2e)) / (α - β). The reference prints the factor (m + γ) / m in its place, which does not follow from the slow term's weight of (1 + γ) / 2.
+
+## Slewing
+
+`slew_settling()` re-derives the reference's slew-limited settling time with consistent signs. The linear response at r_f_opt, -m V_in (1 - e^(-t/τ)) with τ = (m + 1) C_L / g_m, starts steeper than the slew rate I_bias / C_eff when 2 m C_eff V_in > (m + 1) C_L V_eff. Here V_eff = 2 I_bias / g_m and C_eff = C_L + C_s C_f / (C_s + C_f). The output slews until the linear slope has fallen to the slew rate and then follows the linear response.
+
+| Quantity | Used here | Printed in the appendix with the detailed expressions |
+|---|---|---|
+| t_set1 | τ ln(1 / e) | (m + 1) / g_m ln(1 / e), without C_L |
+| t_s1, end of slewing on the linear curve | τ ln(2 m C_eff V_in / ((m + 1) C_L V_eff)) | (m + 1) / g_m ln((m + 1) C_L V_eff / (2 m C_eff V_in)), without C_L and with the argument inverted, so negative where slewing occurs |
+| V_slew | -m V_in (1 - (m + 1) C_L V_eff / (2 m C_eff V_in)) | -m V_in (1 - 2 m C_eff V_in / ((m + 1) C_L V_eff)), which follows from the inverted t_s1 |
+| t_slew | C_eff abs(V_slew) / I_bias | C_eff V_slew / I_bias with the printed V_slew |
+| t_s3 | t_set1 - t_s1 | t_set1 minus the inverted t_s1, which is longer than t_set1 |
+| t_set2 | t_slew + t_s3 | t_slew + t_s3 |
+
+The slide "derivation of the settling time including slewing" also multiplies t_s1 by V_eff. Where the linear slope never exceeds the slew rate, the form returns t_set1 with no slewing.
+
+## Acceptance on the ideal netlist
+
+The ideal netlist is rendered from `jinsettle/templates/ideal_mdac.spice.j2`. It contains the circuit above with C_pi at the summing node, r_L of 10 MΩ, and for the slewing check a transconductance that is a hard limiter at ±I_bias. The step has a 1 ps ramp, and settling is counted from its midpoint. Each run steps once per r_f value with `alter`, and the settling is measured by `jinsettle.measure` against the value at the end of 30 ns. The netlist is a test of the model and is never part of a block.
+
+The documented set is m = 3, r_s = 100 Ω, g_m = 11.4 mS, C_o = 1 pF, C_pi = 114 fF and C_po = 270 fF, from the slide "step response of the MDAC". It meets the cancellation condition (5.08 pF against 6.42 pF). The figures below are from `jinsettle model` at commit a8a4d89.
+
+| Check | Condition | Pass mark | Result |
+|---|---|---|---|
+| Optimum feedback resistance | Documented set, 300 values of r_f from r_s to 3 r_f_opt on a 1 % geometric grid, 0.1 % band | Simulated optimum within 10 % of r_f_opt (650.9 Ω) | 682.4 Ω (2.37 ns), +4.8 % |
+| Closed-form step response | Documented set with C_pi = 0, at r_s, r_f_opt and 2 r_f_opt | Largest difference 2 % of the final value | 0.004 %, 0.024 % and 0.028 % |
+| Slew-limited settling, m = 1 | Limiter at ±1 mA, 1 V output step, r_f = r_f_opt, (m + 1) C_o = 4 pF, 0.1 % band | Within 10 % of the ideal netlist | 4.78 ns against 5.74 ns, -16.7 %, missed |
+| Slew-limited settling, m = 3 | As above | Within 10 % | 3.98 ns against 4.16 ns, -4.3 % |
+| Slew-limited settling, m = 7 | As above | Within 10 % | 3.97 ns against 4.03 ns, -1.7 % |
+
+The m = 1 case misses because the output first moves the wrong way through C_f, which the slew-limited form leaves out. It stands in `signoff/pending` as `jinsettle:miss:model_slewing_m1`, and its test is kept as an expected failure, so the mark is not widened. A patch that drops the + 1 from r_f_opt (`tests/faults/rf_opt_plus_one_dropped.patch`) moves the computed value to 563.2 Ω, and the optimum check then fails with the simulated optimum 21.2 % away. `signoff` plants it as the fault `rf_opt_plus_one_dropped`.
+
+## Comparison with the reference
+
+The reference's multi-bit analysis (slide "small-signal analysis") gives 7.2 ns at r_f = r_s and 3.5 ns at r_f = r_f_opt for m = 7, C_o = 0.5 pF and a band of one 12-bit LSB at the input. Here the band is taken as (m + 1) / 2^12 of a full-scale output step, because the output error allowed grows with the stage gain m + 1. This comparison has no pass mark.
+
+| r_f | Model | Ideal netlist | Reference |
+|---|---|---|---|
+| r_s (100 Ω) | 7.25 ns | 7.37 ns | 7.2 ns |
+| r_f_opt (1401.8 Ω) | 3.37 ns | 3.55 ns | 3.5 ns |
+
+The model neglects C_pi. A one-off run of the ideal netlist with C_pi = 0 at commit a8a4d89 gave 7.25 ns and 3.37 ns, the model's figures, so the distance between model and netlist comes from C_pi.
+
+## Running it
+
+`jinsettle model` (or `make model`) runs the four checks on the ideal netlist with one ngspice deck per core, prints the figures above and writes a plot of settling time against r_f, from the model and from the ideal netlist, to `build/model_settling.png`. The run folders are in `build/model/`. The checks take about 16 s of CPU time. The same checks with their pass marks are `tests/test_model_acceptance.py`, and the model's own tests are `tests/test_model.py`.
+
+The closed form holds for a single-stage OTA with C_pi much smaller than C_o. The MDAC has a two-stage OTA and C_pi near 0.4 C_u, so the feedback switch of the MDAC is judged by a transistor-level sweep, which is not built yet (`jinsettle:study:feedback_switch_sweep`).
