@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := mdac_ota
+CELLS := mdac_ota mdac_caps
 SIZING := design/mdac.toml
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)

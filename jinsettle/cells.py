@@ -18,6 +18,18 @@ GRID_UM = 0.01
 
 DEVICE_KEYS = ("w", "l", "ng", "m")
 
+# Units of mdac_caps, top row first. C_f and the three C_s units of each side share
+# one centroid: CFP sits at the mean of CS0P, CS1P and CS2P, and CFN at that of the
+# N units. D is a dummy with both plates on VSS.
+CAPS_ARRAY = (
+    "D D    D    D    D    D",
+    "D CS1P D    D    CS1N D",
+    "D CS2N CFP  CFN  CS2P D",
+    "D CS0P D    D    CS0N D",
+    "D D    D    D    D    D",
+)
+CAPS_PORTS = ("SUMP", "SUMN", "CFP", "CFN", "CS0P", "CS1P", "CS2P", "CS0N", "CS1N", "CS2N", "VSS")
+
 
 class SizingError(ValueError):
     pass
@@ -79,10 +91,37 @@ def ota_context(sizing, path=SIZING):
     }
 
 
+def caps_units():
+    """[(column, row, name)] of mdac_caps with row 0 at the bottom."""
+    rows = [line.split() for line in reversed(CAPS_ARRAY)]
+    return [(column, row, name) for row, names in enumerate(rows) for column, name in enumerate(names)]
+
+
+def summing_node(name):
+    """Net of the top plate: SUMP or SUMN for an active unit, VSS for a dummy."""
+    if name == "D":
+        return "VSS"
+    return "SUMP" if name.endswith("P") else "SUMN"
+
+
+def caps_context(sizing, path=SIZING):
+    caps = _section(sizing, "caps", path)
+    if "cu" not in caps:
+        raise SizingError(f"{path}: missing sizing key 'caps.cu'")
+    units = caps_units()
+    return {
+        "ports": " ".join(CAPS_PORTS),
+        "side": cmim_side_um(caps["cu"]),
+        "active": sorted(((summing_node(name), name) for _, _, name in units if name != "D"),
+                         key=lambda pair: CAPS_PORTS.index(pair[1])),
+        "dummies": sum(1 for _, _, name in units if name == "D"),
+    }
+
+
 def render(cell, sizing_path=SIZING):
     sizing_path = Path(sizing_path)
     sizing = load_sizing(sizing_path)
-    contexts = {"mdac_ota": ota_context}
+    contexts = {"mdac_ota": ota_context, "mdac_caps": caps_context}
     if cell not in contexts:
         raise SizingError(f"no template for cell '{cell}'")
     context = contexts[cell](sizing, sizing_path)
