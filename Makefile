@@ -8,7 +8,7 @@ SIZING := design/mdac.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest model signoff characterise characterise-extracted pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted pending clean
 
 all: views signoff
 
@@ -25,7 +25,7 @@ build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
-test: views pytest model signoff
+test: views pytest model layoutcheck parasitics signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -33,14 +33,20 @@ pytest:
 model:
 	$(PYTHON) -m jinsettle.cli model --workdir build/model --plot build/model_settling.png
 
+layoutcheck: layouts
+	$(PYTHON) -m jinsettle.layoutcheck --array build/gds/mdac_caps.gds --rings build/gds/mdac_ota.gds
+
+parasitics: build/extracted/mdac_caps.spice
+	$(PYTHON) -m jinsettle.parasitics $<
+
 signoff: views
 	$(SIGNOFF) run signoff/mdac.toml -v
 
 characterise: build/cells/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --doc doc/ota.md
 
-build/extracted/mdac_ota.spice: build/cells/mdac_ota.spice build/gds/mdac_ota.gds
-	$(SIGNOFF) extract signoff/mdac.toml mdac_ota
+build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
+	$(SIGNOFF) extract signoff/mdac.toml $*
 
 characterise-extracted: build/extracted/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --extracted --netlist $< --workdir build/ota_extracted --doc doc/ota.md

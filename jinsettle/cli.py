@@ -2,12 +2,14 @@
 
 import sys
 
-from . import cells, ideal, ota
+from . import cells, ideal, layoutcheck, ota, parasitics
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
     "ota": (ota.main, "characterise mdac_ota at the schematic corners"),
     "model": (ideal.main, "hold the settling model to the ideal netlist and plot settling against r_f"),
+    "layoutcheck": (layoutcheck.main, "check the capacitor array's dummies and the guard rings in a GDS"),
+    "parasitics": (parasitics.main, "capacitance at the summing nodes of the extracted mdac_caps"),
 }
 
 
@@ -16,7 +18,7 @@ def main(argv=None):
     if not argv or argv[0] not in COMMANDS:
         print("usage: jinsettle COMMAND [ARGS]\n")
         for name, (_, about) in COMMANDS.items():
-            print(f"  {name:6s} {about}")
+            print(f"  {name:12s} {about}")
         return 2
     function, _ = COMMANDS[argv[0]]
     return function(argv[1:]) or 0

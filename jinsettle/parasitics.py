@@ -1,0 +1,129 @@
+"""Summing-node parasitics of the capacitor array."""
+
+import argparse
+import math
+import sys
+from collections import defaultdict
+from pathlib import Path
+from typing import NamedTuple
+
+from . import cells
+
+# Parasitic capacitance at a summing node, as a fraction of C_f, that adds 0.05 % of gain error.
+LIMIT = 0.0005
+PENDING = cells.ROOT / "signoff" / "pending"
+MISS = "jinsettle:miss:caps_summing_parasitics"
+
+
+class ParasiticError(ValueError):
+    pass
+
+
+class Summing(NamedTuple):
+    node: str
+    total: float
+    nets: dict
+    own: dict
+
+
+def read_capacitors(path):
+    """Total capacitance between each pair of nets, {(a, b): farad} with a < b, from a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParasiticError(f"{path}: extracted netlist missing")
+    pairs = defaultdict(float)
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise ParasiticError(f"{path}: line {number} is not a capacitor: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ParasiticError(f"{path}: line {number} has no value in farad: {line.strip()}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ParasiticError(f"{path}: line {number} has a capacitance of {words[3]}")
+        first, second = words[1], words[2]
+        if first != second:
+            pairs[tuple(sorted((first, second)))] += value
+    if not pairs:
+        raise ParasiticError(f"{path}: no capacitors between nets")
+    return dict(pairs)
+
+
+def own_plates():
+    """{summing node: bottom-plate nets of its own C_f and C_s}."""
+    found = defaultdict(set)
+    for _, _, name in cells.caps_units():
+        if name != "D":
+            found[cells.summing_node(name)].add(name)
+    return dict(found)
+
+
+def summing(pairs, node, own):
+    """Capacitance between node and every net other than its own plates, and to its own plates."""
+    nets, mine = {}, {}
+    for (first, second), value in pairs.items():
+        if node not in (first, second):
+            continue
+        other = second if first == node else first
+        (mine if other in own else nets)[other] = value
+    if not nets and not mine:
+        raise ParasiticError(f"summing node {node} has no capacitance in the netlist")
+    return Summing(node, sum(nets.values()), nets, mine)
+
+
+def worst(found):
+    """The summing node with the most capacitance to other nets."""
+    return max(found, key=lambda item: item.total)
+
+
+def listed(name, path=PENDING):
+    return any(line.split()[:1] == [name] for line in Path(path).read_text().splitlines())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jinsettle parasitics",
+                                     description="capacitance at the summing nodes of mdac_caps")
+    parser.add_argument("netlist", nargs="?", default="build/extracted/mdac_caps.spice")
+    parser.add_argument("--sizing", default=str(cells.SIZING))
+    args = parser.parse_args(argv)
+
+    sizing = cells.load_sizing(args.sizing)
+    c_f = cells.cmim_capacitance(cells.caps_context(sizing, args.sizing)["side"])
+    limit = LIMIT * c_f
+    try:
+        pairs = read_capacitors(args.netlist)
+        found = [summing(pairs, node, own) for node, own in sorted(own_plates().items())]
+    except ParasiticError as error:
+        print(f"FAIL {error}")
+        return 1
+
+    # print each node's table
+    for item in found:
+        print(f"{item.node}: {item.total * 1e15:.3f} fF to nets other than its own C_f and C_s "
+              f"(limit {limit * 1e15:.3f} fF, 0.05 % of C_f = {c_f * 1e15:.1f} fF)")
+        for net, value in sorted(item.nets.items(), key=lambda pair: -pair[1]):
+            print(f"  {net:18s} {value * 1e15:8.3f} fF")
+        for net, value in sorted(item.own.items()):
+            print(f"  {net:18s} {value * 1e15:8.3f} fF  (own plate, beside the device)")
+
+    passed, line = verdict(found, limit)
+    print(line)
+    return 0 if passed else 1
+
+
+def verdict(found, limit, pending=PENDING):
+    """(passed, line) for the worst summing node: over the limit passes only as a listed miss."""
+    most = worst(found)
+    if most.total <= limit:
+        return True, f"pass {most.node} has {most.total * 1e15:.3f} fF"
+    text = f"{most.node} has {most.total * 1e15:.2f} fF against {limit * 1e15:.2f} fF"
+    if listed(MISS, pending):
+        return True, f"listed miss {MISS}: {text}"
+    return False, f"FAIL {text}, and {MISS} is not in signoff/pending"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
