@@ -26,7 +26,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The Monte Carlo row needs the MDAC and is not built yet (``mdac:spec:*``), and the mismatch of the array comes with the capacitor array, which is not built yet either.
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row needs the MDAC and is not built yet (``mdac:spec:*``).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
