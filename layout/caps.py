@@ -254,28 +254,8 @@ def draw(path, sizing_path=cells.SIZING):
     corner = array.plate(*min(ring), "Metal5")
     block.pin(kit.Terminal("Metal5", kit.snap_box(db.DBox(corner.left, corner.bottom, corner.left + 2.0, corner.bottom + 2.0))), "VSS")
 
-    for cell in list(block.layout.top_cells()):
-        if cell.cell_index() != block.top.cell_index():
-            block.layout.delete_cell(cell.cell_index())
     return block.write(path)
 
 
-def main():
-    import argparse
-    import time
-
-    parser = argparse.ArgumentParser(description="draw the mdac_caps layout")
-    parser.add_argument("output", nargs="?", default="build/gds/mdac_caps.gds")
-    parser.add_argument("--sizing", default=str(cells.SIZING))
-    args = parser.parse_args()
-    started = time.time()
-    print(f"drawing mdac_caps from {args.sizing}")
-    try:
-        written = draw(args.output, args.sizing)
-    except cells.SizingError as error:
-        raise SystemExit(f"layout/caps.py: {error}")
-    print(f"wrote {written} in {time.time() - started:.1f} s")
-
-
 if __name__ == "__main__":
-    main()
+    kit.generate("mdac_caps", draw, "layout/caps.py")

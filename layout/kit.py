@@ -368,6 +368,10 @@ class Block:
         self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(point.x), snap(point.y)))))
 
     def write(self, path):
+        """Write the top cell, dropping the PCell variants that the drawing left unused."""
+        for cell in list(self.layout.top_cells()):
+            if cell.cell_index() != self.top.cell_index():
+                self.layout.delete_cell(cell.cell_index())
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
         return path
@@ -379,3 +383,23 @@ def extent(devices, margin=0.0):
     for device in devices:
         box += device.box
     return box.enlarged(margin, margin)
+
+
+def generate(cell, draw, script):
+    """Command line of a layout generator: draw cell from the sizing file into a GDS."""
+    import argparse
+    import time
+
+    from jinsettle import cells
+
+    parser = argparse.ArgumentParser(description=f"draw the {cell} layout")
+    parser.add_argument("output", nargs="?", default=f"build/gds/{cell}.gds")
+    parser.add_argument("--sizing", default=str(cells.SIZING))
+    args = parser.parse_args()
+    started = time.time()
+    print(f"drawing {cell} from {args.sizing}")
+    try:
+        written = draw(args.output, args.sizing)
+    except cells.SizingError as error:
+        raise SystemExit(f"{script}: {error}")
+    print(f"wrote {written} in {time.time() - started:.1f} s")

@@ -596,28 +596,8 @@ def draw(path, sizing_path=cells.SIZING):
         x, width = power.spines[name][0]
         block.pin(kit.Terminal("Metal5", db.DBox(x - width / 2, everything.bottom, x + width / 2, everything.top)), name)
 
-    for cell in list(block.layout.top_cells()):
-        if cell.cell_index() != block.top.cell_index():
-            block.layout.delete_cell(cell.cell_index())
     return block.write(path)
 
 
-def main():
-    import argparse
-    import time
-
-    parser = argparse.ArgumentParser(description="draw the mdac_ota layout")
-    parser.add_argument("output", nargs="?", default="build/gds/mdac_ota.gds")
-    parser.add_argument("--sizing", default=str(cells.SIZING))
-    args = parser.parse_args()
-    started = time.time()
-    print(f"drawing mdac_ota from {args.sizing}")
-    try:
-        written = draw(args.output, args.sizing)
-    except cells.SizingError as error:
-        raise SystemExit(f"layout/ota.py: {error}")
-    print(f"wrote {written} in {time.time() - started:.1f} s")
-
-
 if __name__ == "__main__":
-    main()
+    kit.generate("mdac_ota", draw, "layout/ota.py")
