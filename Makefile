@@ -2,11 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := mdac_ota mdac_caps
+CELLS := mdac_ota mdac_caps mdac
+DRAWN := mdac_ota mdac_caps
 SIZING := design/mdac.toml
+TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted pending clean
 
@@ -18,7 +20,7 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/cells/%.spice: jinsettle/templates/%.spice.j2 jinsettle/cells.py $(SIZING)
+build/cells/%.spice: $(TEMPLATES) jinsettle/cells.py $(SIZING)
 	$(PYTHON) -m jinsettle.cells $* $@
 
 build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING)

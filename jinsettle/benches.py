@@ -25,14 +25,17 @@ def read(name):
 
 
 def prepare(name, corner, netlist, params=None):
-    """Deck text with models, temperature, supply and the cell netlist after its title."""
+    """Deck text with models, temperature, supply and the cell netlists after its title.
+
+    netlist is one path or a list of them."""
     path, text = read(name)
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"cell netlist missing: {netlist} (run make first)")
+    netlists = [Path(item) for item in (netlist if isinstance(netlist, (list, tuple)) else [netlist])]
+    for item in netlists:
+        if not item.is_file():
+            raise BenchError(f"cell netlist missing: {item} (run make first)")
     title, _, body = text.partition("\n")
     lines = [title, corners_module.header(corner).rstrip("\n")]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
-    lines.append(f".include {netlist.resolve()}")
+    lines += [f".include {item.resolve()}" for item in netlists]
     return "\n".join(lines) + "\n" + body

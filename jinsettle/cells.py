@@ -28,6 +28,8 @@ CAPS_ARRAY = (
     "D CS0P D    D    CS0N D",
     "D D    D    D    D    D",
 )
+MDAC_PORTS = ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "P1", "P1E", "P2",
+              "UP0", "UP1", "UP2", "DN0", "DN1", "DN2", "VDD", "VSS")
 CAPS_PORTS = ("SUMP", "SUMN", "CFP", "CFN", "CS0P", "CS1P", "CS2P", "CS0N", "CS1N", "CS2N", "VSS")
 
 
@@ -72,14 +74,7 @@ def _template_devices(cell):
 
 def ota_context(sizing, path=SIZING):
     ota = _section(sizing, "ota", path)
-    devices = _section(ota, "device", f"{path} [ota]")
-    for name in _template_devices("mdac_ota"):
-        if name not in devices:
-            raise SizingError(f"{path}: missing sizing key 'ota.device.{name}'")
-    for name, size in devices.items():
-        for key in DEVICE_KEYS:
-            if key not in size:
-                raise SizingError(f"{path}: missing sizing key 'ota.device.{name}.{key}'")
+    devices = _devices("mdac_ota", ota, path, "ota")
     for key in ("cc", "cmfb_cc", "cmfb_cs", "ibias"):
         if key not in ota:
             raise SizingError(f"{path}: missing sizing key 'ota.{key}'")
@@ -118,10 +113,27 @@ def caps_context(sizing, path=SIZING):
     }
 
 
+def _devices(cell, section, path, where):
+    devices = _section(section, "device", f"{path} [{where}]")
+    for name in _template_devices(cell):
+        if name not in devices:
+            raise SizingError(f"{path}: missing sizing key '{where}.device.{name}'")
+    for name, size in devices.items():
+        for key in DEVICE_KEYS:
+            if key not in size:
+                raise SizingError(f"{path}: missing sizing key '{where}.device.{name}.{key}'")
+    return devices
+
+
+def mdac_context(sizing, path=SIZING):
+    mdac = _section(sizing, "mdac", path)
+    return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac")}
+
+
 def render(cell, sizing_path=SIZING):
     sizing_path = Path(sizing_path)
     sizing = load_sizing(sizing_path)
-    contexts = {"mdac_ota": ota_context, "mdac_caps": caps_context}
+    contexts = {"mdac_ota": ota_context, "mdac_caps": caps_context, "mdac": mdac_context}
     if cell not in contexts:
         raise SizingError(f"no template for cell '{cell}'")
     context = contexts[cell](sizing, sizing_path)

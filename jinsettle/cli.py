@@ -2,7 +2,7 @@
 
 import sys
 
-from . import cells, ideal, layoutcheck, ota, parasitics
+from . import cells, ideal, layoutcheck, ota, parasitics, spectable, switches
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
@@ -10,6 +10,8 @@ COMMANDS = {
     "model": (ideal.main, "hold the settling model to the ideal netlist and plot settling against r_f"),
     "layoutcheck": (layoutcheck.main, "check the capacitor array's dummies and the guard rings in a GDS"),
     "parasitics": (parasitics.main, "capacitance at the summing nodes of the extracted mdac_caps"),
+    "spectable": (spectable.main, "corner table of the specification rows from the last signoff run"),
+    "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
 }
 
 

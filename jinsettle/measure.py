@@ -250,3 +250,72 @@ def check(name, value, minimum=None, maximum=None):
     passed = (minimum is None or number >= minimum) and (maximum is None or number <= maximum)
     state = "pass" if passed else "FAIL"
     return Verdict(passed, f"{name} = {number:.6g} ({limits}) {state}")
+
+
+# MDAC figures
+
+def gain_line(inputs, outputs):
+    """(slope, intercept) of the least-squares line through the (input, output) pairs."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape:
+        raise MeasureError(f"{inputs.size} inputs against {outputs.size} outputs")
+    if inputs.size < 2:
+        raise MeasureError("a line needs at least two points")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasureError("gain points hold non-finite values")
+    if np.ptp(inputs) == 0:
+        raise MeasureError("every input is the same, so the line has no slope")
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    return float(slope), float(intercept)
+
+
+def gain_error_pct(inputs, outputs, nominal=4.0):
+    """Signed gain error in percent: the least-squares slope over nominal, minus 1."""
+    slope, _ = gain_line(inputs, outputs)
+    return 100.0 * (slope / nominal - 1.0)
+
+
+def harmonic_bin(tone, harmonic, count):
+    """FFT bin of a harmonic of a coherent tone, folded into 0 to count / 2."""
+    folded = (harmonic * tone) % count
+    return count - folded if folded > count // 2 else folded
+
+
+def hd3_dbc(samples, tone):
+    """Third harmonic of coherent samples in dBc, with the tone in FFT bin tone.
+
+    The samples must hold a whole number of tone periods, so no window is
+    used. The tone bin must be the largest bin after DC, and the third
+    harmonic must fold onto a bin of its own.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasureError(f"{samples.size} samples are too few for an HD3 figure")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("samples hold non-finite values")
+    count = samples.size
+    if not 0 < tone < count / 2 or math.gcd(int(tone), count) != 1:
+        raise MeasureError(f"tone bin {tone} is not coherent with {count} samples")
+    third = harmonic_bin(tone, 3, count)
+    if third in (0, tone):
+        raise MeasureError(f"the third harmonic of bin {tone} folds onto bin {third}")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    if spectrum[tone] == 0 or int(np.argmax(spectrum[1:])) + 1 != tone:
+        raise MeasureError(f"the largest bin is {int(np.argmax(spectrum[1:])) + 1}, not the tone bin {tone}")
+    if spectrum[third] == 0:
+        return -math.inf
+    return float(20 * math.log10(spectrum[third] / spectrum[tone]))
+
+
+def sample_at_edges(t, values, clock, level=0.5):
+    """Values at each rising crossing of clock through level, interpolated in time."""
+    t, clock = _waveform(t, clock)
+    values = np.asarray(values, dtype=float)
+    if values.shape != t.shape or not np.all(np.isfinite(values)):
+        raise MeasureError("sampled waveform does not match its time points")
+    rising = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
+    if rising.size == 0:
+        raise MeasureError("the sampling clock never rises")
+    instants = t[rising] + (level - clock[rising]) * (t[rising + 1] - t[rising]) / (clock[rising + 1] - clock[rising])
+    return instants, np.interp(instants, t, values)

@@ -174,21 +174,26 @@ def settling_time(m, r_s, r_f, g_m, c_o, c_l, error):
     else:
         raise ValueError("no envelope horizon found for the closed form")
     shortest = 1 / (alpha + abs(beta))
+
+    return _last_exit(lambda t: _remaining(t, alpha, beta, k), horizon, shortest, error, "closed form")
+
+
+def _last_exit(remaining, horizon, shortest, error, what):
+    """Last time in [0, horizon] at which |remaining(t)| exceeds error, sampled at POINTS_PER_TAU per shortest."""
     points = int(math.ceil(horizon / shortest * POINTS_PER_TAU)) + 2
     if points > MOST_POINTS:
-        raise ValueError(f"closed form needs {points} samples to settle, more than {MOST_POINTS}")
+        raise ValueError(f"{what} needs {points} samples to settle, more than {MOST_POINTS}")
 
     # find the last sample outside the band and refine its exit
     t = np.linspace(0.0, horizon, points)
-    outside = np.abs(_remaining(t, alpha, beta, k)) - error
+    outside = np.abs(remaining(t)) - error
     if outside[-1] > 0:
-        raise ValueError("closed form is still outside the band at its envelope horizon")
+        raise ValueError(f"{what} is still outside the band at its envelope horizon")
     if not np.any(outside > 0):
         return 0.0
     last = int(np.nonzero(outside > 0)[0][-1])
-    exit_time = brentq(
-        lambda x: abs(float(_remaining(x, alpha, beta, k))) - error, t[last], t[last + 1], xtol=shortest * 1e-9
-    )
+    exit_time = brentq(lambda x: abs(float(remaining(np.array([x]))[0])) - error, t[last], t[last + 1],
+                       xtol=shortest * 1e-9)
     return float(exit_time)
 
 
@@ -263,3 +268,87 @@ def slew_settling(m, v_in, g_m, i_bias, c_o, c_l, error):
     slew_time = c_eff * slew_voltage / i_bias
     after_slew = linear - slew_end
     return SlewSettling(linear, slew_end, slew_voltage, slew_time, after_slew, slew_time + after_slew)
+
+
+# circuit with C_pi and r_L
+
+class Modes(NamedTuple):
+    rates: np.ndarray
+    weights: np.ndarray
+    final: float
+
+
+def modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l):
+    """Natural frequencies and weights of the output step, v_out / v_in = final (1 - sum weights e^(rates t)).
+
+    The four nodes are the bottom plate of C_s, the summing node, the bottom
+    plate of C_f and the output, solved from C dv/dt + G v = B v_in.
+    """
+    m = _ratio(m)
+    _positive(r_s=r_s, r_f=r_f, g_m=g_m, c_o=c_o, c_pi=c_pi, c_l=c_l, r_l=r_l)
+    c_s = m * c_o
+    capacitance = np.array([
+        [c_s, -c_s, 0, 0],
+        [-c_s, c_s + c_pi + c_o, -c_o, 0],
+        [0, -c_o, c_o, 0],
+        [0, 0, 0, c_l],
+    ])
+    conductance = np.array([
+        [1 / r_s, 0, 0, 0],
+        [0, 0, 0, 0],
+        [0, 0, 1 / r_f, -1 / r_f],
+        [0, g_m, -1 / r_f, 1 / r_f + 1 / r_l],
+    ])
+    drive = np.array([1 / r_s, 0, 0, 0])
+
+    # state matrix and its eigenmodes
+    system = -np.linalg.solve(capacitance, conductance)
+    fed = np.linalg.solve(capacitance, drive)
+    rates, vectors = np.linalg.eig(system)
+    residues = vectors[3] * np.linalg.solve(vectors, fed)
+
+    # drop the mode of the summing node's charge, which never reaches the output
+    floating = np.abs(rates) < 1e-9 * np.max(np.abs(rates))
+    if np.any(np.abs(residues[floating]) > 1e-9 * np.max(np.abs(residues))):
+        raise ValueError("the output integrates the input, so it has no final value")
+    rates, residues = rates[~floating], residues[~floating]
+    if np.any(rates.real >= 0):
+        raise ValueError("the circuit does not settle for these values")
+    final = float(np.real(-np.sum(residues / rates)))
+    weights = (residues / rates) / final
+    return Modes(rates, -weights, final)
+
+
+def full_settling_time(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l, error):
+    """Last time after the edge at which the step of the circuit with C_pi and r_L lies outside final +/- error."""
+    _positive(error=error)
+    if error >= 1:
+        raise ValueError(f"error must be below 1, got {error}")
+    found = modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l)
+
+    def remaining(t):
+        return np.real(np.exp(np.outer(t, found.rates)) @ found.weights)
+
+    # bound the error by the sum of the weights' magnitudes
+    slow = float(np.min(-found.rates.real))
+    total = float(np.sum(np.abs(found.weights)))
+    horizon = max(math.log(2 * total / error) / slow, 0.0) + 1 / slow
+    # Sample at the pace of the modes that can reach the band, but no finer than the
+    # sample count allows, because a mode faster than that is gone long before the last exit.
+    significant = np.abs(found.weights) > error / 100
+    shortest = 1 / float(np.max(np.abs(found.rates[significant]))) if np.any(significant) else 1 / slow
+    shortest = max(shortest, 2 * horizon * POINTS_PER_TAU / MOST_POINTS)
+    return _last_exit(remaining, horizon, shortest, error, "circuit")
+
+
+def settling_optimum(m, r_s, g_m, c_o, c_pi, c_l, r_l, error, low, high, ratio=1.01):
+    """(r_f, settling time) with the least settling on a geometric grid of r_f from low to high."""
+    _positive(low=low, high=high)
+    if not high > low or not ratio > 1:
+        raise ValueError("the grid needs high above low and a ratio above 1")
+    count = int(math.floor(math.log(high / low) / math.log(ratio))) + 1
+    grid = list(low * ratio ** np.arange(count)) + [high]
+    times = [full_settling_time(m, r_s, value, g_m, c_o, c_pi, c_l, r_l, error) for value in grid]
+    index = int(np.argmin(times))
+    return float(grid[index]), float(times[index])
+

@@ -256,3 +256,27 @@ def test_render_ideal_netlist():
 def test_comparison_band():
     print("12-bit LSB at the input of a gain-8 stage: 8 / 4096 of the output")
     assert ideal.comparison_band(7, 12) == pytest.approx(8 / 4096)
+
+
+# circuit with C_pi and r_L
+
+def test_full_model_reduces_to_closed_form():
+    print("state equations with a small C_pi and a large r_L against the closed form")
+    for r_f in (100.0, 682.0, 1952.6):
+        full = model.full_settling_time(M, R_S, r_f, G_M, C_O, 1e-15, C_L, 1e12, 1e-3)
+        closed = model.settling_time(M, R_S, r_f, G_M, C_O, C_L, 1e-3)
+        assert full == pytest.approx(closed, rel=5e-3)
+    found = model.modes(M, R_S, 650.0, G_M, C_O, 114e-15, C_L, 10e6)
+    assert found.final == pytest.approx(-M, rel=1e-3)
+    assert sum(found.weights).real == pytest.approx(1.0, abs=1e-9)
+
+
+def test_settling_optimum_grid_and_inputs():
+    print("the optimum lies on the grid, and a grid without width raises")
+    best, time = model.settling_optimum(M, R_S, G_M, C_O, 114e-15, C_L, 10e6, 1e-3, 100.0, 2000.0)
+    assert 600 < best < 800 and time == pytest.approx(
+        model.full_settling_time(M, R_S, best, G_M, C_O, 114e-15, C_L, 10e6, 1e-3))
+    with pytest.raises(ValueError, match="high above low"):
+        model.settling_optimum(M, R_S, G_M, C_O, 114e-15, C_L, 10e6, 1e-3, 500.0, 500.0)
+    with pytest.raises(ValueError, match="c_pi"):
+        model.modes(M, R_S, 650.0, G_M, C_O, 0.0, C_L, 10e6)

@@ -38,6 +38,19 @@ def test_optimum_feedback(optimum):
     )
 
 
+def test_model_with_c_pi_against_netlist(optimum):
+    print("settling of the model with C_pi and r_L against the ideal netlist on the same grid")
+    from jinsettle import model
+    stage = ideal.DOCUMENTED
+    for value, simulated in zip(optimum.grid, optimum.simulated):
+        predicted = model.full_settling_time(stage.m, stage.r_s, value, stage.g_m, stage.c_o, stage.c_pi,
+                                             stage.c_l, ideal.R_L, ideal.BAND)
+        assert predicted == pytest.approx(simulated - ideal.EDGE, abs=0.02e-9), value
+    best, _ = model.settling_optimum(stage.m, stage.r_s, stage.g_m, stage.c_o, stage.c_pi, stage.c_l, ideal.R_L,
+                                     ideal.BAND, optimum.grid[0], optimum.grid[-1], ideal.GRID_RATIO)
+    assert best == pytest.approx(optimum.best, rel=0.011)
+
+
 def test_closed_form(folder):
     for found in ideal.closed_form_check(folder / "closed_form"):
         print(f"closed form at r_f = {found.name}: {found.difference:.3%} of the final value")

@@ -1,0 +1,67 @@
+* mdac: gain-4 flip-around MDAC, fully differential
+{%- import "switch_tg.spice.j2" as tg %}
+{%- import "switch_nmos.spice.j2" as nsw %}
+{%- import "switch_pmos.spice.j2" as psw %}
+{%- import "gates.spice.j2" as gates %}
+
+{{ tg.subckt("mdac_sw_in", dev.inn, dev.inp) }}
+{{ tg.subckt("mdac_sw_fb", dev.fbn, dev.fbp) }}
+{{ tg.subckt("mdac_sw_cm", dev.cmn, dev.cmp) }}
+{{ tg.subckt("mdac_sw_short", dev.shn, dev.shp) }}
+{{ nsw.subckt("mdac_sw_top", dev.top) }}
+{{ nsw.subckt("mdac_sw_refn", dev.refn) }}
+{{ psw.subckt("mdac_sw_refp", dev.refp) }}
+{{ gates.inverter("mdac_buf", dev.bufn, dev.bufp) }}
+{{ gates.inverter("mdac_inv", dev.logn, dev.logp) }}
+{{ gates.nand2("mdac_nand2", dev.logn, dev.logp) }}
+{{ gates.nor2("mdac_nor2", dev.logn, dev.logp) }}
+
+.subckt mdac {{ ports }}
+
+* OTA, with SP on the input that OUTP inverts
+XOTA SN SP OUTP OUTN VCM IBIAS P1 P2 VDD VSS mdac_ota
+
+* capacitor array
+XCAPS SP SN CFP CFN CS0P CS1P CS2P CS0N CS1N CS2N VSS mdac_caps
+
+* clock buffers: B is the complement, D the buffered phase
+{%- for phase in ("P1", "P1E", "P2") %}
+XB{{ phase }} {{ phase }} {{ phase }}B VDD VSS mdac_buf
+XD{{ phase }} {{ phase }}B {{ phase }}D VDD VSS mdac_buf
+{%- endfor %}
+
+* sampling: every bottom plate to its input in P1, summing nodes to VCMI until P1E falls
+{%- for side, input in (("P", "INP"), ("N", "INN")) %}
+{%- for plate in ("CF", "CS0", "CS1", "CS2") %}
+XIN{{ plate }}{{ side }} {{ input }} {{ plate }}{{ side }} P1D P1B VDD VSS mdac_sw_in
+{%- endfor %}
+XTOP{{ side }} S{{ side }} VCMI P1ED VSS mdac_sw_top
+{%- endfor %}
+
+* outputs shorted in P1, C_f on the output in P2
+XSHORT OUTP OUTN P1D P1B VDD VSS mdac_sw_short
+XFBP CFP OUTP P2D P2B VDD VSS mdac_sw_fb
+XFBN CFN OUTN P2D P2B VDD VSS mdac_sw_fb
+
+* code decoders: UP, DN or neither on each unit, only in P2
+{%- for unit in range(3) %}
+XUPB{{ unit }} P2D UP{{ unit }} UPB{{ unit }} VDD VSS mdac_nand2
+XUPD{{ unit }} UPB{{ unit }} UPD{{ unit }} VDD VSS mdac_inv
+XDNB{{ unit }} P2D DN{{ unit }} DNB{{ unit }} VDD VSS mdac_nand2
+XDND{{ unit }} DNB{{ unit }} DND{{ unit }} VDD VSS mdac_inv
+XMID{{ unit }} UP{{ unit }} DN{{ unit }} MID{{ unit }} VDD VSS mdac_nor2
+XCMB{{ unit }} P2D MID{{ unit }} CMB{{ unit }} VDD VSS mdac_nand2
+XCMD{{ unit }} CMB{{ unit }} CMD{{ unit }} VDD VSS mdac_inv
+{%- endfor %}
+
+* reference switches: UP takes the P side to VREFP and the N side to VREFN
+{%- for unit in range(3) %}
+XRUP{{ unit }}P CS{{ unit }}P VREFP UPB{{ unit }} VDD mdac_sw_refp
+XRDN{{ unit }}P CS{{ unit }}P VREFN DND{{ unit }} VSS mdac_sw_refn
+XRCM{{ unit }}P CS{{ unit }}P VCM CMD{{ unit }} CMB{{ unit }} VDD VSS mdac_sw_cm
+XRUP{{ unit }}N CS{{ unit }}N VREFN UPD{{ unit }} VSS mdac_sw_refn
+XRDN{{ unit }}N CS{{ unit }}N VREFP DNB{{ unit }} VDD mdac_sw_refp
+XRCM{{ unit }}N CS{{ unit }}N VCM CMD{{ unit }} CMB{{ unit }} VDD VSS mdac_sw_cm
+{%- endfor %}
+
+.ends mdac
