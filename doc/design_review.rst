@@ -16,17 +16,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - The step testbench at every corner. Not built yet (``mdac:spec:*``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 60 ns after its edge. The slowest case takes 6.44 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit b98f033). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its split folding sources M3, whose gates are driven from X1A and X1B.
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). The MDAC start-up testbench is not built yet (``mdac:spec:*``).
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 13.6 mV of VCM at the end of the tenth P2 at every corner on the schematic, once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors; ``signoff run`` at commit b98f033).
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row needs the MDAC and is not built yet (``mdac:spec:*``).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit b98f033).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -41,17 +41,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At a quarter of full scale a transmission gate gives -73.9 dBc, but -56.9 dBc at a full-scale input, so the HD3 testbench would accept a switch that fails in use.
      - medium
      - A full-scale HD3 testbench with an ideal sub-ADC and the input reconstructed from residue and code is a binding row, and the switch choice rests on it.
-     - The hd3fs testbench at every corner. Not built yet (``mdac:spec:*``, ``jinsettle:switch:choice_by_hd3``).
+     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −55.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit b98f033). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The bootstrapped alternative is not built (``jinsettle:switch:choice_by_hd3``).
    * - R7
      - Two 9.5 ns phases and two 0.25 ns gaps make 19.5 ns, so a tone at 13/32 of 50 MHz is not coherent and leaks -22.5 dBc.
      - medium
      - P1 and P2 are 9.75 ns each, and the HD3 tone is derived from the deck's own period. The OTA testbenches already use 9.75 ns phases in a 20 ns period.
-     - An HD3 run on an ideal amplifier in the measurement tests. Not built yet (``mdac:spec:*``).
+     - ``tests/test_benches.py`` runs ``benches/hd3.sp`` and ``benches/hd3fs.sp`` on an ideal stand-in for the MDAC at the decks' own period, and both read below −100 dBc, so no tone leaks. The same testbench reads a known cubic within 0.5 dB of its hand value.
    * - R8
      - Judged against the end of a 9.5 ns P2, a slow tail reads 7.55 ns where the truth is 8.50 ns, and a dead output reads 0 ns.
      - medium
      - The step and gain testbenches use a 60 ns amplification phase, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size.
-     - The MDAC step testbench is not built yet (``mdac:spec:*``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules: a 60 ns window after each edge, and no figure for a step that is not within 5 % of its intended size, with tests of a dead output and of a step 6 % short in ``tests/test_measure.py`` and ``tests/test_ota.py``.
+     - ``benches/step.sp`` and ``benches/gain.sp`` judge against the output 60 ns after each edge, and ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
    * - R9
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
@@ -66,7 +66,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
      - One budget of 6.5 ns for slewing plus linear settling at ss_hot, Miller capacitors of 0.3 pF or more, and a class-AB output stage where it buys slewing within the current budget.
-     - The OTA step testbench at six corners: slewing and linear settling of the slowest case take 6.34 ns at ss_hot against 6.5 ns, with C_c of 0.395 pF and a class-A output stage (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The MDAC step testbench and the noise row are not built yet (``mdac:spec:*``).
+     - The OTA step testbench at six corners: slewing and linear settling of the slowest case take 6.34 ns at ss_hot against 6.5 ns, with C_c of 0.395 pF and a class-A output stage (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The MDAC step testbench holds the 8 ns row on the schematic at every corner (mdac at schematic level, Results). The noise row is a stretch row and its testbench is not built.
    * - R12
      - In the flip-around network at β = 0.23 with ideal reset switches, a 1 V differential step settled to ±1 mV in 16.6 ns at ss_hot and 14.5 ns at ss_cold, and a 10 mV step as slowly, while the AC testbench read 88° of phase margin at ss_hot. The NMOS nulling devices, gates at VDD, rose far above 1/g_m7 at the slow corners, and the zero they made fell near the loop crossing. The tail decayed with 2.64 ns against 1.08 ns for 1/(2π f_c) (mdac_ota, Compensation repair, attempt 1).
      - high
@@ -91,7 +91,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The input pair puts about 250 fF on each summing node, so the real feedback factor is nearer 0.21 than the 0.23 that the AC testbench assumes.
      - medium
      - The step testbench has the pair's own gate capacitance on its summing nodes, so its settling figures carry the lower feedback factor. The input pair went from 12 instances at 0.26 µm to 14 at 0.2 µm, which takes about a tenth of its gate area off the summing nodes.
-     - The step testbench at six corners, whose tail time constants lie 1.10 to 1.16 times 1/(2π f_c) of the AC testbench (mdac_ota, Results). The MDAC testbenches, with the real array, are not built yet (``mdac:spec:*``).
+     - The step testbench at six corners, whose tail time constants lie 1.10 to 1.16 times 1/(2π f_c) of the AC testbench (mdac_ota, Results). The MDAC testbenches run with the real array and the OTA's own input capacitance on the summing nodes (mdac at schematic level).
    * - C5
      - Through the cascode, the capacitor current meets 1/g_m5 and the capacitance at PA, so the non-dominant poles form a complex pair and a left-half-plane zero near g_m5/(C_PA + C_c) moves with the corner. The reviewer found no slow closed-loop pole beside it, but asked for the tail and the ringing to be reported.
      - low
@@ -111,7 +111,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The changed section does not state the OTA's input common mode, and the tail source M0 keeps its margin only for a low VCMI.
      - medium
      - Every OTA testbench holds VCMI at 0.4 V, where every device keeps 57 mV or more. The MDAC must set VCMI at 0.4 V or below.
-     - One-off AC runs at commit 8f080cc with VCMI at 0.45 V left M0 43 mV at ss_hot and 28 mV at ss_cold. The MDAC testbenches, which fix VCMI, are not built yet (``mdac:spec:*``).
+     - One-off AC runs at commit 8f080cc with VCMI at 0.45 V left M0 43 mV at ss_hot and 28 mV at ss_cold. Every MDAC testbench holds VCMI at 0.4 V (mdac at schematic level, Testbenches).
    * - S1
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium
@@ -121,9 +121,9 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The MDAC shorts only its outputs in P1, so the Miller capacitors keep the last residue and push the first-stage outputs apart, and the next P2 first drives towards the old residue.
      - medium
      - A transmission gate shorts X1A to X1B in P1. The step testbench precedes each P1 to P2 transition with the opposite full residue and a P1 of normal width.
-     - ``benches/ota_memory.sp`` in the OTA characterisation (mdac_ota, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 260.5 mV between X1A and X1B after P1 and -21.53 mV at the end of the next P2 (run at commit c04dff9 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. The step testbench part is not built yet (``mdac:spec:*``).
+     - ``benches/ota_memory.sp`` in the OTA characterisation (mdac_ota, Results) and ``tests/test_ota_memory.py`` at tt. With the short removed by the planted fault ``tests/faults/no_first_stage_short.patch``, that test read 260.5 mV between X1A and X1B after P1 and -21.53 mV at the end of the next P2 (run at commit c04dff9 on a patched copy), and the sign-off's faults check plants the same fault on every CI run. ``benches/step.sp`` precedes its P1 to P2 transitions with a normal conversion to the opposite residue and a P1 of normal width (mdac at schematic level, Testbenches).
    * - S3
      - The noise testbench sizes its sources from a .noise run of the amplification phase and so leaves out the kT/C noise sampled in P1, 2kT/(4 C_u) = 6.2e-9 V² at 85 °C, 16 % of what 65 dB allows.
      - medium
      - .noise runs in the P1 state too and sizes sources for the input and top-plate switches, and the sampled noise is checked against 2kT/(4 C_u).
-     - The noise testbench. Not built yet (``mdac:spec:*``, stretch row noise_snr).
+     - The noise testbench. Not built yet. The stretch row noise_snr gates nothing, and ``signoff run`` prints it as not measured.

@@ -1,8 +1,8 @@
 # jinsettle
 
-jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, and the settling model is held to an ideal netlist. The switches, the MDAC schematic and its testbenches stand as open items in `signoff/pending`.
+jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, the settling model is held to an ideal netlist, and the MDAC is complete at schematic level, where `signoff` judges every row of the specification at the five corners. The MDAC layout and the rows that miss on the schematic stand as open items in `signoff/pending`.
 
-The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, the capacitor array in mdac_caps, the settling model in Settling model, and the findings of the design review, with what covers each, in Design review findings. All four are in `doc/`.
+The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, the capacitor array in mdac_caps, the MDAC and its testbenches in mdac at schematic level, the settling model in Settling model, and the findings of the design review, with what covers each, in Design review findings. All five are in `doc/`.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make          # builds every view and runs the sign-off
     make test     # runs the tests and the sign-off, as CI does
 
-`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `make pending` prints the open items.
+`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `jinsettle switches` prints the on-resistance of each MDAC switch and the settling model's first cut of the feedback switch, and after a sign-off run `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make pending` prints the open items.
 
 ## Tools
 
@@ -40,7 +40,7 @@ The cell `mdac` has no layout yet, so its drc, lvs and pex items and the LEF vie
 | `jinsettle/` | The Python package: settling model, netlist templates, corners, ngspice runner, measurements, OTA characterisation, layout check, array parasitics |
 | `design/` | Sizing files |
 | `layout/` | klayout.db generators |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches and `post.py`, which turns what the MDAC testbenches write into figures |
 | `signoff/` | `mdac.toml`, the locked `mdac.limits.toml` and `pending` |
 | `doc/` | Cell documents and the design review table |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted-fault patches |

@@ -18,7 +18,7 @@ The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, whi
 Two common-mode loops hold the operating point, and each has one inversion:
 
 - The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has nearly the same current density, so the second stage's current follows the first stage's.
-- The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
+- The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB (150 fF, three times the 50 fF sense capacitors) are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
 
 During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the compensation capacitors push the last residue through the PMOS cascodes into X1A and X1B, so the next P2 first drives towards the old residue (Design review findings, S2).
 
@@ -42,7 +42,7 @@ X1A and X1B run as narrow spines from the switch band past M5, M4 and M3 to the 
 
 Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The extracted netlist has no capacitance between INP or INN and OUTP, OUTN, X1A or X1B.
 
-The cell is 98 µm × 91 µm, and `signoff run signoff/mdac.toml` at commit 44b4d7d gives 8,934 µm² (`mdac_ota.area_um2`) and 559 fF of extracted wiring capacitance (`mdac_ota.wiring_fF`). In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
+`signoff run signoff/mdac.toml` at commit b98f033 gives 10,157 µm² (`mdac_ota.area_um2`). The figures of X1 below are from the extraction at commit 44b4d7d, whose refresh capacitors were 50 fF and whose area was 8,934 µm², with 559 fF of extracted wiring capacitance. In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
 
 ## First-cut sizing
 
@@ -81,50 +81,50 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 44b4d7d.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit b98f033.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.4 | 901 | 261 | 69 | 1.698 | 77 (M3A1) |
-| ss_hot | 67.6 | 738 | 200 | 72 | 1.645 | 57 (M4A) |
-| ff_cold | 72.8 | 1108 | 355 | 63 | 1.761 | 57 (M3A1) |
-| sf | 70.4 | 899 | 261 | 68 | 1.700 | 78 (M6A) |
-| fs | 70.3 | 901 | 262 | 69 | 1.696 | 63 (M4A) |
+| tt | 70.4 | 902 | 259 | 69 | 1.698 | 77 (M3A1) |
+| ss_hot | 67.6 | 739 | 199 | 72 | 1.645 | 57 (M4A) |
+| ff_cold | 72.8 | 1110 | 350 | 63 | 1.761 | 57 (M3A1) |
+| sf | 70.4 | 900 | 259 | 69 | 1.700 | 78 (M6A) |
+| fs | 70.3 | 902 | 259 | 69 | 1.696 | 63 (M4A) |
 | ss_cold | 72.5 | 1015 | 277 | 73 | 1.587 | 60 (M3A1) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 190.0, -8.8 | 189.9, -7.7 | +0.00 | -0.00 |
-| ss_hot | 190.0, -7.3 | 190.0, -7.2 | +0.00 | -0.00 |
-| ff_cold | 189.9, -9.4 | 189.9, -7.6 | -0.00 | -0.00 |
-| sf | 170.0, -5.8 | 150.0, -4.5 | +0.00 | -0.00 |
-| fs | 190.6, -12.3 | 190.4, -11.4 | +0.00 | -0.00 |
-| ss_cold | 190.1, -8.5 | 150.0, -4.7 | +0.00 | +0.00 |
+| tt | 90.6, -0.6 | 90.3, -0.6 | +0.00 | +0.00 |
+| ss_hot | 110.2, +0.1 | 130.0, -0.2 | -0.00 | +0.00 |
+| ff_cold | 90.3, -1.0 | 31.1, -1.0 | -0.00 | -0.00 |
+| sf | 90.4, +0.3 | 50.6, +0.3 | +0.00 | +0.00 |
+| fs | 109.9, -2.1 | 90.0, -2.0 | +0.00 | +0.00 |
+| ss_cold | 170.0, -3.0 | 110.6, -0.2 | +0.00 | +0.00 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.19 | 4.19 | 4.96 | 4.96 | 4.54 | 0.69 | 0.61 |
-| ss_hot | 5.45 | 5.45 | 6.34 | 6.33 | 5.82 | 0.88 | 0.80 |
-| ff_cold | 3.18 | 3.18 | 3.76 | 3.76 | 3.22 | 0.51 | 0.45 |
-| sf | 4.18 | 4.18 | 4.94 | 4.94 | 4.52 | 0.68 | 0.61 |
-| fs | 4.20 | 4.20 | 4.97 | 4.97 | 4.55 | 0.69 | 0.61 |
-| ss_cold | 4.28 | 4.28 | 5.05 | 5.05 | 4.63 | 0.66 | 0.57 |
+| tt | 3.87 | 3.87 | 4.43 | 4.43 | 4.01 | 0.56 | 0.61 |
+| ss_hot | 5.03 | 5.03 | 5.68 | 5.67 | 5.54 | 0.70 | 0.80 |
+| ff_cold | 2.47 | 2.47 | 2.96 | 2.96 | 3.00 | 0.22 | 0.46 |
+| sf | 3.86 | 3.85 | 4.41 | 4.40 | 3.99 | 0.55 | 0.61 |
+| fs | 3.86 | 3.86 | 4.41 | 4.41 | 3.99 | 0.55 | 0.61 |
+| ss_cold | 4.10 | 4.10 | 4.81 | 4.81 | 4.69 | 0.59 | 0.57 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
-| tt | 18 (M4B) | 44 (M5B) | 38 (M7A) |
-| ss_hot | 24 (M4B) | 43 (M5B) | 64 (M7A) |
-| ff_cold | 11 (M4B) | 42 (M5B) | 16 (M7A) |
-| sf | 18 (M4B) | 43 (M5B) | 33 (M7A) |
-| fs | 18 (M4B) | 44 (M5B) | 44 (M7A) |
-| ss_cold | 8 (M4B) | 32 (M5B) | 15 (M7A) |
+| tt | 18 (M4B) | 44 (M5B) | 39 (M7A) |
+| ss_hot | 24 (M4B) | 44 (M5B) | 64 (M7A) |
+| ff_cold | 11 (M4B) | 43 (M5B) | 16 (M7A) |
+| sf | 18 (M4B) | 44 (M5B) | 33 (M7A) |
+| fs | 18 (M4B) | 45 (M5B) | 44 (M7A) |
+| ss_cold | 8 (M4B) | 32 (M5B) | 14 (M7A) |
 
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
 
 ### After extraction
 
-The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
+The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there. The table below is of the design at commit 44b4d7d, with refresh capacitors of 50 fF, and was not run again after they grew to 150 fF (Refresh capacitors).
 
 <!-- ota extracted table start -->
 Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit 44b4d7d.
@@ -170,7 +170,7 @@ Every budget that this run measures holds. Saturation margins are not probed her
 
 After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 62.5° on the schematic to 60.4°, in line with the wiring on X1 (38 fF on X1A and 39 fF on X1B in this extraction), the node where the phase margin is most sensitive. The slowest step settles sooner, in 6.11 ns at ss_hot against 6.34 ns. At ff_cold the extracted loop rings, so the last decade of error passes in one swing. Its tail then reads 0.23 ns against 0.46 ns for 1/(2π f_c), and the 10 mV copy settles later than the 1 V steps (3.32 ns against 3.15 ns). In these runs a step run took about 3 minutes on the schematic and about 10 minutes on the extracted netlist, with eight runs sharing eight cores.
 
-The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 130 ns and 191 ns after release, not long before the sample at the end of the tenth P2, 199.8 ns after release. The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is larger than that of the sense and refresh capacitors together. The worst error at the sample is −12.3 mV at fs against ±20 mV, and the MDAC's start-up row will test the same margin.
+The common-mode steps from both rails settle at every corner, so neither loop latches. With the 150 fF refresh capacitors they enter ±20 mV between 31 ns and 170 ns after release, and the worst error at the sample at the end of the tenth P2 is −3.0 mV at ss_cold (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
 
 ## Compensation repair
 
@@ -189,7 +189,11 @@ Attempts 1 to 4 were run with `python3 -m jinsettle.ota --netlist` at commit 4e2
 
 Between attempts 4 and 5, sweeps of single sizes with the same testbenches showed what moves the trade between settling at ss_hot and phase margin at ff_cold. Those sweep runs were not kept, so only their direction is given here. A shorter input pair raises g_m1 and takes gate capacitance off the summing nodes, and more instances win back its gain. Fewer M4 instances take drain capacitance off X1. The shorter M7 at the same width-to-length ratio has less gate capacitance on X1 and draws less current, because its current no longer tracks the M3 density exactly. Halving three bias branches saves current too, and attempt 5 draws 1.761 mA at ff_cold against 1.821 mA. Longer M0 and M6 devices, a wider M7 and a split of C_c between FA and PA were tried too and gave nothing, or cost current.
 
-The margins are thin: 2.5° of phase margin at ff_cold on the schematic and 0.4° after extraction, 0.16 ns of settling at ss_hot, and 0.4 dB of gain at tt. The repair left the spread of the input pair's transconductance at a fixed IBIAS (the factor of 1.53 in the crossing with ideal capacitors, Compensation) and the ±10 % capacitor corner as they are. A bias current that tracks the compensation capacitor would take most of that spread away, but IBIAS comes from outside the cell.
+The margins are thin: 2.5° of phase margin at ff_cold on the schematic and 0.4° after extraction (with 50 fF refresh capacitors), and 0.4 dB of gain at tt. The repair left the spread of the input pair's transconductance at a fixed IBIAS (the factor of 1.53 in the crossing with ideal capacitors, Compensation) and the ±10 % capacitor corner as they are. A bias current that tracks the compensation capacitor would take most of that spread away, but IBIAS comes from outside the cell.
+
+## Refresh capacitors
+
+The refresh capacitors of the CMFB were 50 fF, as large as the sense capacitors, until the MDAC's start-up testbench was run. After a 100 ns supply ramp with the outputs held at the rails, that testbench read −19.0 mV and +26.5 mV at tt at the end of the tenth P2, against ±20 mV, in a one-off run of `benches/startup.sp` on the working tree just before commit b98f033, whose script was not kept. Each P2 moves the CMFB node by only part of the error, so only the five cycles after the ramp were left to close it. With 150 fF the same run read −1.3 mV and +10.0 mV, and the Results above, at commit b98f033, show the common-mode steps settling well inside the tenth cycle. In P2 the refresh capacitors sit in parallel with the sense capacitors on the outputs, so the outputs carry 100 fF more each. The steps of the step testbench got faster with them (5.68 ns at ss_hot for the DAC step, against 6.34 ns at commit 44b4d7d), and the phase margin moved by less than 1°.
 
 ## Headroom of M3 and M4
 
