@@ -16,17 +16,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 60 ns after its edge. The slowest case takes 6.44 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit b98f033). The extracted MDAC waits for its layout (``mdac:spec:settling``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 60 ns after its edge. The slowest case takes 6.06 ns at fs against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit c3dc2df). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its split folding sources M3, whose gates are driven from X1A and X1B.
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 13.6 mV of VCM at the end of the tenth P2 at every corner on the schematic, once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors; ``signoff run`` at commit b98f033).
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 13.6 mV of VCM at the end of the tenth P2 at every corner on the schematic, once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors; ``signoff run`` at commit c3dc2df).
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit b98f033).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit c3dc2df).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -41,7 +41,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At a quarter of full scale a transmission gate gives -73.9 dBc, but -56.9 dBc at a full-scale input, so the HD3 testbench would accept a switch that fails in use.
      - medium
      - A full-scale HD3 testbench with an ideal sub-ADC and the input reconstructed from residue and code is a binding row, and the switch choice rests on it.
-     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −55.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit b98f033). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The bootstrapped alternative is not built (``jinsettle:switch:choice_by_hd3``).
+     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −56.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit c3dc2df). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The bootstrapped alternative is not built (``jinsettle:switch:choice_by_hd3``).
    * - R7
      - Two 9.5 ns phases and two 0.25 ns gaps make 19.5 ns, so a tone at 13/32 of 50 MHz is not coherent and leaks -22.5 dBc.
      - medium

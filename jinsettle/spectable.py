@@ -122,13 +122,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinsettle spectable", description="corner table of a signoff run")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--doc", help="write the table between the markers of this document")
+    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
     args = parser.parse_args(argv)
     names = [corner.name for corner in corners.locked()]
     text = table(read_values(args.values), rows(), names)
     print(text)
     if args.doc:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+        commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
                                 text=True, cwd=cells.ROOT).stdout.strip() or "unknown"
         write(args.doc, text, commit)
         print(f"wrote {args.doc}")
     return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -63,7 +64,16 @@ def load_pcells():
     for path in (os.path.join(root, "python"), os.path.join(root, "python", "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Give the PCell library a temp folder of its own while it loads. It writes and removes
+    # preprocessed modules under fixed names there, so two generators at once collide.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     return db.Library.library_by_name("SG13_dev")
 
 

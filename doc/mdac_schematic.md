@@ -60,8 +60,20 @@ The testbenches were checked on an ideal stand-in for the block (`tests/cases/id
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit c3dc2df, on the schematic.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
+|---|---|---|---|---|---|---|---|
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.6133 | 6.0371 | 3.4596 | 5.0274 | 6.0588 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.19868 | -0.32554 | -0.15402 | -0.19873 | -0.19943 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.475646 to 0.0931172 |  |  |  |  | no |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -87.278 | -63.276 | -95.194 | -79.403 | -88.373 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.719 | -56.191 | -74.695 | -60.382 | -66.846 | no |
+| supply current at 1.2 V | ≤ 2 mA | 1.82372 | 1.76591 | 1.89345 | 1.82615 | 1.82122 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 10.0479 | 13.6115 | 7.6315 | 10.5057 | 8.34965 | yes |
+| core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-The settling row holds at every corner, with the P1 to P2 transitions at ss_hot the slowest. The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches). The mismatch row misses on its lower side. The gain error at tt is −0.199 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.095 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
+The settling row holds at every corner. The DAC steps are the slowest cases, 6.06 ns at fs and 6.04 ns at ss_hot. The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side. The gain error at tt is −0.199 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.095 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
 
-A run of the whole table took 533 s on eight cores at commit b98f033. The full-scale HD3 testbench takes the longest, about three minutes per corner, and the 40 mismatch runs of the gain testbench about 14 s each.
+A run of the whole table took 640 s on eight cores at commit c3dc2df. The full-scale HD3 testbench takes the longest, about three minutes per corner, and the 40 mismatch runs of the gain testbench about 14 s each.
