@@ -4,9 +4,9 @@ mdac HD3 at 1 Vpp differential output
 * wide, 0.25 ns apart in a 20 ns period, and P1E falls 0.2 ns before P1.
 * Two cycles start the loops, then the rising edges of samp take 32 samples
 * 0.25 ns before each P2 ends. The deck writes the residue and samp to
-* hd3.dat and the tone bin to hd3_tone.dat, and benches/post.py takes the
-* FFT. The tone frequency comes from the clock period, so the samples stay
-* coherent. The CMFB node is held at VBL for the first 2 ns.
+* hd3.dat and the tone bin and the sample count to hd3_tone.dat, and
+* benches/post.py takes the FFT. The tone frequency comes from the clock
+* period, so the samples stay coherent. The CMFB node is held at VBL for the first 2 ns.
 
 .param period=20n count=32 bin=13 warm=2 vpp=0.25
 .param width={period/2-0.25n}
@@ -37,7 +37,7 @@ c1p outp 0 0.5p
 c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
-.csparam tstop={(warm+count)*period} bin={bin}
+.csparam tstop={(warm+count)*period} bin={bin} count={count}
 .option reltol=1e-5
 .control
 set wr_singlescale
@@ -48,7 +48,7 @@ let clock = v(samp)
 wrdata hd3.dat out clock
 unset wr_singlescale
 setplot new
-compose tone values $&bin
+compose tone values $&bin $&count
 wrdata hd3_tone.dat tone
 .endc
 .end

@@ -5,8 +5,9 @@ mdac HD3 of a full-scale 1 Vpp differential input
 * DN for the next P2: the code D is the input times 8, rounded and
 * limited to -3 to 3, so the residue 4 V_in - D 0.5 V stays within
 * +-0.5 V. The deck writes the residue, D and samp to hd3fs.dat and the
-* tone bin to hd3fs_tone.dat, and benches/post.py rebuilds the input as
-* (V_out + D 0.5 V) / 4 at each sample and takes its FFT. The CMFB node is
+* tone bin and the sample count to hd3fs_tone.dat, and benches/post.py
+* rebuilds the input as (V_out + D 0.5 V) / 4 at each sample and takes its
+* FFT. The CMFB node is
 * held at VBL for the first 2 ns.
 
 .param period=20n count=32 bin=13 warm=2 vpp=1.0
@@ -51,7 +52,7 @@ c1p outp 0 0.5p
 c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
-.csparam tstop={(warm+count)*period} bin={bin}
+.csparam tstop={(warm+count)*period} bin={bin} count={count}
 .option reltol=1e-5
 .control
 set wr_singlescale
@@ -63,7 +64,7 @@ let clock = v(samp)
 wrdata hd3fs.dat out dac clock
 unset wr_singlescale
 setplot new
-compose tone values $&bin
+compose tone values $&bin $&count
 wrdata hd3fs_tone.dat tone
 .endc
 .end

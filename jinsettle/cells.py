@@ -130,6 +130,15 @@ def mdac_context(sizing, path=SIZING):
     return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac")}
 
 
+def environment():
+    """The jinja2 environment of the netlist templates, which fails on an undefined name."""
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
 def render(cell, sizing_path=SIZING):
     sizing_path = Path(sizing_path)
     sizing = load_sizing(sizing_path)
@@ -137,13 +146,8 @@ def render(cell, sizing_path=SIZING):
     if cell not in contexts:
         raise SizingError(f"no template for cell '{cell}'")
     context = contexts[cell](sizing, sizing_path)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
     try:
-        return environment.get_template(f"{cell}.spice.j2").render(**context)
+        return environment().get_template(f"{cell}.spice.j2").render(**context)
     except jinja2.UndefinedError as error:
         raise SizingError(f"{sizing_path}: {error} (template {cell}.spice.j2)") from None
 

@@ -6,12 +6,10 @@ import shutil
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
 import numpy as np
 
-from . import measure, model, spice
+from . import cells, measure, model, spice
 
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 TEMPLATE = "ideal_mdac.spice.j2"
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -71,12 +69,7 @@ def render(stage, r_f, files, v_in=1.0, i_bias=None, r_l=R_L, stop=STOP, step=ST
     r_f = [float(value) for value in r_f]
     if not r_f or len(r_f) != len(files):
         raise StudyError("each feedback resistance needs one output file")
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return environment.get_template(TEMPLATE).render(
+    return cells.environment().get_template(TEMPLATE).render(
         m=stage.m, r_s=stage.r_s, g_m=stage.g_m, c_o=stage.c_o, c_pi=stage.c_pi, c_po=stage.c_po,
         r_f=r_f, files=list(files), v_in=v_in, i_bias=i_bias, r_l=r_l,
         rise=RISE, stop=stop, step=step,

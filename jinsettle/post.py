@@ -34,9 +34,21 @@ def _columns(folder, name, vectors):
     return values
 
 
+def _names(folder, name):
+    """Vector names on the first line that wr_vecnames writes, after the scale."""
+    path = Path(folder) / name
+    try:
+        first = path.read_text(errors="replace").split("\n", 1)[0].split()
+    except OSError:
+        raise PostError(f"{path}: file missing") from None
+    return tuple(first[1:])
+
+
 def step(folder):
     """[(case, settle_ns or None, reason)] for the four cases of benches/step.sp."""
     t, waves = _read(folder, "step.dat", len(STEP_CASES))
+    if _names(folder, "step.dat") != STEP_CASES:
+        raise PostError(f"step.dat holds {' '.join(_names(folder, 'step.dat'))}, expected {' '.join(STEP_CASES)}")
     edges, ends, intended = _columns(folder, "step_cases.dat", 3)
     if edges.size != len(STEP_CASES):
         raise PostError(f"step_cases.dat holds {edges.size} cases, expected {len(STEP_CASES)}")
@@ -59,11 +71,15 @@ def gain(folder):
     return measure.gain_error_pct(inputs, outputs, NOMINAL_GAIN)
 
 
-def tone(folder, name):
+def tone(folder, name, samples):
+    """The tone bin that the deck wrote beside its sample count, which the samples must match."""
     (value,) = _columns(folder, name, 1)
-    if value.size != 1 or value[0] != round(value[0]):
-        raise PostError(f"{name} does not hold one whole tone bin")
-    return int(round(value[0]))
+    if value.size != 2 or np.any(value != np.round(value)):
+        raise PostError(f"{name} does not hold a whole tone bin and sample count")
+    bin_, count = (int(round(item)) for item in value)
+    if samples != count:
+        raise PostError(f"{samples} samples found where the deck takes {count}")
+    return bin_
 
 
 def samples(folder, name, count):
@@ -77,7 +93,7 @@ def samples(folder, name, count):
 def hd3(folder):
     """HD3 in dBc of the residue samples of benches/hd3.sp."""
     (out,) = samples(folder, "hd3.dat", 1)
-    return measure.hd3_dbc(out, tone(folder, "hd3_tone.dat"))
+    return measure.hd3_dbc(out, tone(folder, "hd3_tone.dat", out.size))
 
 
 def hd3fs(folder):
@@ -87,7 +103,7 @@ def hd3fs(folder):
     if np.any(np.abs(code - rounded) > 1e-3) or np.any(np.abs(rounded) > 3):
         raise PostError("the sub-ADC code is not a whole number from -3 to 3 at every sample")
     rebuilt = (out + REFERENCE_STEP * rounded) / NOMINAL_GAIN
-    return measure.hd3_dbc(rebuilt, tone(folder, "hd3fs_tone.dat"))
+    return measure.hd3_dbc(rebuilt, tone(folder, "hd3fs_tone.dat", rebuilt.size))
 
 
 def main(argv=None):

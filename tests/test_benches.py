@@ -111,6 +111,26 @@ def test_hd3fs_on_ideal_block(tmp_path):
     assert figures[0] < -100
 
 
+def test_hd3_sample_count_against_the_deck(tmp_path):
+    print("hd3 post on samples that fall one short of the deck's count, and on a tone file without it")
+    folder, _ = run(tmp_path, "hd3.sp")
+    (folder / "hd3_tone.dat").write_text("tone tone\n13 13\n33 33\n")
+    with pytest.raises(post.PostError, match="32 samples found where the deck takes 33"):
+        post.hd3(folder)
+    (folder / "hd3_tone.dat").write_text("tone tone\n13 13\n")
+    with pytest.raises(post.PostError, match="tone bin and sample count"):
+        post.hd3(folder)
+
+
+def test_step_columns_named_as_the_cases(tmp_path):
+    print("step post on a file whose columns are not the four cases in order")
+    folder, _ = run(tmp_path, "step.sp")
+    text = (folder / "step.dat").read_text().split("\n", 1)
+    (folder / "step.dat").write_text(text[0].replace("dacfall", "other") + "\n" + text[1])
+    with pytest.raises(post.PostError, match="expected dacfall"):
+        post.step(folder)
+
+
 def test_hd3fs_code_not_whole(tmp_path):
     print("hd3fs post on a code that is not a whole number")
     folder, _ = run(tmp_path, "hd3fs.sp")
