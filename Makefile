@@ -7,10 +7,14 @@ DRAWN := mdac_ota mdac_caps
 SIZING := design/mdac.toml
 TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
+# Idle OpenMP threads of ngspice spin unless told to sleep, which slows two
+# runs on two cores many times over. signoff passes this on to ngspice.
+export OMP_WAIT_POLICY := PASSIVE
+
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms cputime pending clean
 
 all: views signoff
 
@@ -49,6 +53,13 @@ characterise: build/cells/mdac_ota.spice
 
 build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
 	$(SIGNOFF) extract signoff/mdac.toml $*
+
+shortforms: netlists
+	rm -rf build/shortforms
+	$(PYTHON) -m jinsettle.shortforms --doc doc/mdac_schematic.md
+
+cputime:
+	$(PYTHON) -m jinsettle.cputime --doc doc/mdac_schematic.md
 
 characterise-extracted: build/extracted/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --extracted --netlist $< --workdir build/ota_extracted --doc doc/ota.md

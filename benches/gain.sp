@@ -1,13 +1,14 @@
 mdac static gain from five DC inputs
 * One MDAC samples five DC inputs from -0.125 V to +0.125 V differential
-* at mid code, one in each of five conversions. Each conversion is a P1 of
-* 9.75 ns and a P2 of 60 ns, 0.25 ns apart. The rising edges of samp mark
-* the end of each P2. The deck writes the input, the residue and samp to
-* gain.dat, and benches/post.py fits a least-squares line through the
-* residues at those edges. The CMFB node is held at VBL for the first 2 ns.
+* at mid code, one in each of five conversions in normal clocking: P1 and
+* P2 are each 9.75 ns wide, 0.25 ns apart in a 20 ns period, and P1E falls
+* 0.2 ns before P1. The rising edges of samp mark 0.25 ns before each P2
+* ends. The deck writes the input, the residue and samp to gain.dat, and
+* benches/post.py fits a least-squares line through the residues at those
+* edges. The CMFB node is held at VBL for the first 2 ns.
 
-.param cycle=70.25n step=62.5m
-.param width=9.75n
+.param period=20n count=5
+.param width={period/2-0.25n}
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.85
@@ -15,18 +16,18 @@ vrefn vrefn 0 0.35
 vcm vcm 0 0.6
 vcmi vcmi 0 0.4
 
-* clock: P1 from the start of each conversion, P2 from 10 ns to 70 ns
-vp1 p1 0 pulse({vdd} 0 {width-25p} 50p 50p {cycle-width-50p} {cycle})
-vp1e p1e 0 pulse({vdd} 0 {width-225p} 50p 50p {cycle-width+150p} {cycle})
-vp2 p2 0 pulse(0 {vdd} {width+225p} 50p 50p {cycle-width-0.55n} {cycle})
-vsamp samp 0 pulse(0 1 {cycle-0.355n} 10p 10p 0.1n {cycle} 5)
+* clock: P1 from 0, P2 from period / 2, edges of 50 ps between 50 % points
+vp1 p1 0 pulse({vdd} 0 {width-25p} 50p 50p {period-width-50p} {period})
+vp1e p1e 0 pulse({vdd} 0 {width-225p} 50p 50p {period-width+150p} {period})
+vp2 p2 0 pulse(0 {vdd} {period/2-25p} 50p 50p {width-50p} {period})
+vsamp samp 0 pulse(0 1 {period-0.5n-5p} 10p 10p 1n {period} {count})
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
 .model hold sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* input of conversion k is (k - 2) * 62.5 mV, changed between conversions
-bdiff diff 0 v = {step} * (floor(time / {cycle}) - 2)
+* inputs evenly from -0.125 V to +0.125 V, changed as each P1 begins
+bdiff diff 0 v = 0.25 * floor(time / {period}) / ({count} - 1) - 0.125
 binp inp 0 v = 0.6 + v(diff) / 2
 binn inn 0 v = 0.6 - v(diff) / 2
 
@@ -36,12 +37,13 @@ c1p outp 0 0.5p
 c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
-.csparam tstop={5*cycle}
-.option reltol=1e-5
+* end just after the last sample, before the input steps again
+.csparam tstop={count*period-0.25n}
+.option reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p $&tstop 0 50p
+tran 50p $&tstop 0 200p
 let in = v(diff)
 let out = v(outp) - v(outn)
 let clock = v(samp)

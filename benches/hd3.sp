@@ -1,14 +1,15 @@
 mdac HD3 at 1 Vpp differential output
-* A coherent sine of 0.25 Vpp differential at 13/32 of the 50 MHz clock
+* A coherent sine of 0.25 Vpp differential at 5/13 of the 50 MHz clock
 * is amplified at mid code in normal clocking: P1 and P2 are each 9.75 ns
 * wide, 0.25 ns apart in a 20 ns period, and P1E falls 0.2 ns before P1.
-* Two cycles start the loops, then the rising edges of samp take 32 samples
-* 0.25 ns before each P2 ends. The deck writes the residue and samp to
-* hd3.dat and the tone bin and the sample count to hd3_tone.dat, and
-* benches/post.py takes the FFT. The tone frequency comes from the clock
-* period, so the samples stay coherent. The CMFB node is held at VBL for the first 2 ns.
+* One cycle starts the loops, then the rising edges of samp take 13 samples
+* 0.25 ns before each P2 ends. The second and third harmonics fold onto
+* bins 3 and 2. The deck writes the residue and samp to hd3.dat and the
+* tone bin and the sample count to hd3_tone.dat, and benches/post.py takes
+* the FFT. The tone frequency comes from the clock period, so the samples
+* stay coherent. The CMFB node is held at VBL for the first 2 ns.
 
-.param period=20n count=32 bin=13 warm=2 vpp=0.25
+.param period=20n count=13 bin=5 warm=1 vpp=0.25
 .param width={period/2-0.25n}
 
 vdd vdd 0 {vdd}
@@ -38,11 +39,11 @@ c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 .csparam tstop={(warm+count)*period} bin={bin} count={count}
-.option reltol=1e-5
+.option reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 100p
 let out = v(outp) - v(outn)
 let clock = v(samp)
 wrdata hd3.dat out clock

@@ -7,8 +7,7 @@ mdac HD3 of a full-scale 1 Vpp differential input
 * +-0.5 V. The deck writes the residue, D and samp to hd3fs.dat and the
 * tone bin and the sample count to hd3fs_tone.dat, and benches/post.py
 * rebuilds the input as (V_out + D 0.5 V) / 4 at each sample and takes its
-* FFT. The CMFB node is
-* held at VBL for the first 2 ns.
+* FFT. The CMFB node is held at VBL for the first 2 ns.
 
 .param period=20n count=32 bin=13 warm=2 vpp=1.0
 .param width={period/2-0.25n}
@@ -53,11 +52,11 @@ c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 .csparam tstop={(warm+count)*period} bin={bin} count={count}
-.option reltol=1e-5
+.option reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 100p
 let out = v(outp) - v(outn)
 let dac = v(code)
 let clock = v(samp)

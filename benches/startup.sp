@@ -44,7 +44,7 @@ s2n outn2 0 force 0 hold
 
 .csparam tend={cycles*period-0.5n}
 .control
-tran 20p $&tend 0 20p
+tran 20p $&tend 0 100p
 foreach copy 1 2
   meas tran cm_$copy find v(outp$copy) at=$&tend
   meas tran cmn_$copy find v(outn$copy) at=$&tend

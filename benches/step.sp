@@ -6,13 +6,13 @@ mdac settling of a 1 V DAC step and of the P1 to P2 transitions
 * input with unit 0 on DN (+0.5 V) and on UP (-0.5 V). At t_dac = 45 ns the
 * unit switches to the other reference, a 1 V step through r_s. p2rise and
 * p2fall sample +-0.125 V at mid code, so the long P2 takes them from the
-* P1 reset to +-0.5 V. Each case is judged against its output 60 ns after
+* P1 reset to +-0.5 V. Each case is judged against its output 30 ns after
 * its edge. The deck writes the waveforms to step.dat and each case's edge,
 * end and intended step to step_cases.dat, and benches/post.py prints
 * settle_ns. The CMFB node of each copy is held at VBL for the first 2 ns,
 * which starts the common-mode loop at its operating point.
 
-.param t_p2=30n t_dac=45n window=60n vin=0.125
+.param t_p2=30n t_dac=45n window=30n vin=0.125
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.85
@@ -73,7 +73,7 @@ c4n outn4 0 0.5p
 s4 x4.xota.cmfb x4.xota.vbl start 0 hold
 
 .csparam t_p2={t_p2} t_dac={t_dac} window={window} tstop={t_dac+window}
-.option reltol=1e-5
+.option reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,11 @@
 mdac supply current in normal clocking
 * The MDAC runs at mid code on a zero differential input in normal
 * clocking (20 ns period, P1 and P2 each 9.75 ns, P1E 0.2 ns before P1).
-* After two cycles the deck averages the current from VDD, which also
-* feeds the 20 uA of IBIAS, over ten periods. The CMFB node is held at VBL
+* After one cycle the deck averages the current from VDD, which also
+* feeds the 20 uA of IBIAS, over two periods. The CMFB node is held at VBL
 * for the first 2 ns.
 
-.param period=20n warm=2 periods=10
+.param period=20n warm=1 periods=2
 .param width={period/2-0.25n}
 
 vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 .csparam tstart={warm*period} tstop={(warm+periods)*period}
 .control
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 100p
 meas tran iavg avg i(vdd) from=$&tstart to=$&tstop
 let idd_ma = -1000 * iavg
 echo "idd_ma = $&idd_ma"

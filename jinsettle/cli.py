@@ -2,7 +2,7 @@
 
 import sys
 
-from . import cells, ideal, layoutcheck, ota, parasitics, spectable, switches
+from . import cells, cputime, ideal, layoutcheck, ota, parasitics, shortforms, spectable, switches
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
@@ -11,6 +11,8 @@ COMMANDS = {
     "layoutcheck": (layoutcheck.main, "check the capacitor array's dummies and the guard rings in a GDS"),
     "parasitics": (parasitics.main, "capacitance at the summing nodes of the extracted mdac_caps"),
     "spectable": (spectable.main, "corner table of the specification rows from the last signoff run"),
+    "shortforms": (shortforms.main, "run the long and short forms of the MDAC testbenches and compare them"),
+    "cputime": (cputime.main, "time of each testbench run in the folders of the last signoff run"),
     "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
 }
 

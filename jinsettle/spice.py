@@ -18,6 +18,14 @@ LOG = "deck.log"
 CONSOLE = "deck.out"
 SPICEINIT = ".spiceinit"
 
+# ngspice built with OpenMP runs two threads per simulation unless
+# num_threads says otherwise, and OMP_NUM_THREADS does not override it.
+ONE_THREAD = ("-D", "num_threads=1")
+
+# Two runs held to two cores by taskset took 13 times longer each while
+# libgomp's idle threads spun, so they are told to sleep instead.
+OPENMP = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
+
 FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)(?:\s.*)?$")
 ERRORS = (
     re.compile(r"^\s*error\b", re.IGNORECASE),
@@ -70,7 +78,7 @@ def spiceinit_path():
 def run_environment():
     environment = dict(os.environ)
     environment["PDK"] = KIT
-    environment["OMP_NUM_THREADS"] = "1"
+    environment.update(OPENMP)
     return environment
 
 
@@ -149,7 +157,7 @@ def run_deck(text, folder, figures=(), seed=1):
     with open(folder / CONSOLE, "w") as console:
         try:
             result = subprocess.run(
-                [NGSPICE, "-b", DECK, "-o", LOG],
+                [NGSPICE, "-b", *ONE_THREAD, DECK, "-o", LOG],
                 cwd=folder,
                 env=run_environment(),
                 stdin=subprocess.DEVNULL,

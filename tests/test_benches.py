@@ -114,10 +114,10 @@ def test_hd3fs_on_ideal_block(tmp_path):
 def test_hd3_sample_count_against_the_deck(tmp_path):
     print("hd3 post on samples that fall one short of the deck's count, and on a tone file without it")
     folder, _ = run(tmp_path, "hd3.sp")
-    (folder / "hd3_tone.dat").write_text("tone tone\n13 13\n33 33\n")
-    with pytest.raises(post.PostError, match="32 samples found where the deck takes 33"):
+    (folder / "hd3_tone.dat").write_text("tone tone\n5 5\n14 14\n")
+    with pytest.raises(post.PostError, match="13 samples found where the deck takes 14"):
         post.hd3(folder)
-    (folder / "hd3_tone.dat").write_text("tone tone\n13 13\n")
+    (folder / "hd3_tone.dat").write_text("tone tone\n5 5\n")
     with pytest.raises(post.PostError, match="tone bin and sample count"):
         post.hd3(folder)
 

@@ -54,11 +54,19 @@ def test_kit_spiceinit_and_environment(tmp_path, monkeypatch):
     environment = spice.run_environment()
     assert environment["PDK"] == "ihp-sg13g2"
     assert environment["OMP_NUM_THREADS"] == "1"
+    assert environment["OMP_WAIT_POLICY"] == "PASSIVE"
 
     run = run_deck(NMOS, tmp_path / "nmos", figures=("idd",))
     assert 1e-6 < run.figures["idd"] < 10e-3
     copied = (tmp_path / "nmos" / ".spiceinit").read_bytes()
     assert copied == spice.spiceinit_path().read_bytes()
+
+
+def test_one_thread_per_run(tmp_path):
+    print("ngspice runs one thread, although its OpenMP build would start two")
+    deck = ONE_POLE.replace(".endc", 'echo "threads = $num_threads"\n.endc')
+    run = run_deck(deck, tmp_path / "run", figures=("threads",))
+    assert run.figures["threads"] == 1
 
 
 def test_missing_spiceinit_fails(tmp_path, monkeypatch):

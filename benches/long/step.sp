@@ -1,0 +1,93 @@
+mdac settling of a 1 V DAC step and of the P1 to P2 transitions, long form
+* Four copies of the MDAC share one clock. A normal conversion (P1 until
+* 9.75 ns, P2 from 10 ns to 19.75 ns) leaves each copy at the opposite of
+* the residue it is stepped to next, then a normal P1 from 20 ns and one
+* long P2 from t_p2 = 30 ns to the end. dacfall and dacrise sample a zero
+* input with unit 0 on DN (+0.5 V) and on UP (-0.5 V). At t_dac = 45 ns the
+* unit switches to the other reference, a 1 V step through r_s. p2rise and
+* p2fall sample +-0.125 V at mid code, so the long P2 takes them from the
+* P1 reset to +-0.5 V. Each case is judged against its output 60 ns after
+* its edge. The deck writes the waveforms to step.dat and each case's edge,
+* end and intended step to step_cases.dat, and benches/post.py prints
+* settle_ns. The CMFB node of each copy is held at VBL for the first 2 ns,
+* which starts the common-mode loop at its operating point.
+
+.param t_p2=30n t_dac=45n window=60n vin=0.125
+
+vdd vdd 0 {vdd}
+vrefp vrefp 0 0.85
+vrefn vrefn 0 0.35
+vcm vcm 0 0.6
+vcmi vcmi 0 0.4
+
+* clock: P1E falls 0.2 ns before P1, P2 rises 0.25 ns after P1 falls
+vp1 p1 0 pwl(0 {vdd} 9.725n {vdd} 9.775n 0 19.975n 0 20.025n {vdd} {t_p2-0.275n} {vdd} {t_p2-0.225n} 0)
+vp1e p1e 0 pwl(0 {vdd} 9.525n {vdd} 9.575n 0 19.975n 0 20.025n {vdd} {t_p2-0.475n} {vdd} {t_p2-0.425n} 0)
+vp2 p2 0 pwl(0 0 9.975n 0 10.025n {vdd} 19.725n {vdd} 19.775n 0 {t_p2-0.025n} 0 {t_p2+0.025n} {vdd})
+
+* code of unit 0 in the DAC cases, exchanged at t_dac
+vdn0 dn_then_up 0 pwl(0 {vdd} {t_dac-0.025n} {vdd} {t_dac+0.025n} 0)
+vup0 up_then_dn 0 pwl(0 0 {t_dac-0.025n} 0 {t_dac+0.025n} {vdd})
+
+* input of the transition cases, its sign swapped between the two conversions
+vsign sign 0 pwl(0 -1 15n -1 15.05n 1)
+
+* common-mode start
+vstart start 0 pwl(0 1 2n 1 2.05n 0)
+.model hold sw vt=0.5 vh=0 ron=10 roff=1e12
+
+* dacfall: DN then UP on unit 0
+vinp1 inp1 0 0.6
+vinn1 inn1 0 0.6
+ib1 vdd ibias1 20u
+x1 inp1 inn1 outp1 outn1 vrefp vrefn vcm vcmi ibias1 p1 p1e p2 up_then_dn 0 0 dn_then_up 0 0 vdd 0 mdac
+c1p outp1 0 0.5p
+c1n outn1 0 0.5p
+s1 x1.xota.cmfb x1.xota.vbl start 0 hold
+
+* dacrise: UP then DN on unit 0
+vinp2 inp2 0 0.6
+vinn2 inn2 0 0.6
+ib2 vdd ibias2 20u
+x2 inp2 inn2 outp2 outn2 vrefp vrefn vcm vcmi ibias2 p1 p1e p2 dn_then_up 0 0 up_then_dn 0 0 vdd 0 mdac
+c2p outp2 0 0.5p
+c2n outn2 0 0.5p
+s2 x2.xota.cmfb x2.xota.vbl start 0 hold
+
+* p2rise: -0.125 V and then +0.125 V in, mid code
+binp3 inp3 0 v = 0.6 + {vin/2} * v(sign)
+binn3 inn3 0 v = 0.6 - {vin/2} * v(sign)
+ib3 vdd ibias3 20u
+x3 inp3 inn3 outp3 outn3 vrefp vrefn vcm vcmi ibias3 p1 p1e p2 0 0 0 0 0 0 vdd 0 mdac
+c3p outp3 0 0.5p
+c3n outn3 0 0.5p
+s3 x3.xota.cmfb x3.xota.vbl start 0 hold
+
+* p2fall: +0.125 V and then -0.125 V in, mid code
+binp4 inp4 0 v = 0.6 - {vin/2} * v(sign)
+binn4 inn4 0 v = 0.6 + {vin/2} * v(sign)
+ib4 vdd ibias4 20u
+x4 inp4 inn4 outp4 outn4 vrefp vrefn vcm vcmi ibias4 p1 p1e p2 0 0 0 0 0 0 vdd 0 mdac
+c4p outp4 0 0.5p
+c4n outn4 0 0.5p
+s4 x4.xota.cmfb x4.xota.vbl start 0 hold
+
+.csparam t_p2={t_p2} t_dac={t_dac} window={window} tstop={t_dac+window}
+.option reltol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p $&tstop 0 50p
+let dacfall = v(outp1) - v(outn1)
+let dacrise = v(outp2) - v(outn2)
+let p2rise = v(outp3) - v(outn3)
+let p2fall = v(outp4) - v(outn4)
+wrdata step.dat dacfall dacrise p2rise p2fall
+unset wr_singlescale
+setplot new
+compose edge values $&t_dac $&t_dac $&t_p2 $&t_p2
+let end = edge + $&window
+compose intended values (-1) 1 0.5 (-0.5)
+wrdata step_cases.dat edge end intended
+.endc
+.end

@@ -1,0 +1,229 @@
+"""Short forms of the MDAC testbenches held to their long forms."""
+
+import argparse
+import math
+import re
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+from . import benches, cells, corners, post, spice
+
+CORNERS = ("tt", "ss_hot")
+NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
+WORKDIR = cells.ROOT / "build" / "shortforms"
+START = "<!-- short forms start -->"
+END = "<!-- short forms end -->"
+
+
+class ShortFormError(ValueError):
+    pass
+
+
+class Tolerance(NamedTuple):
+    figure: str
+    limit: float
+    unit: str
+    relative: bool = False
+
+
+# Each short form must give its long form's figures within these.
+TOLERANCES = {
+    "step": Tolerance("settle_ns", 0.1, "ns"),
+    "gain": Tolerance("gain_error_pct", 0.01, "%"),
+    "hd3": Tolerance("hd3_dbc", 1.5, "dB"),
+    "hd3fs": Tolerance("hd3_dbc", 1.5, "dB"),
+    "supply": Tolerance("idd_ma", 0.5, "%", relative=True),
+    "startup": Tolerance("cm_error_mv", 2.0, "mV"),
+}
+
+# Figures that each testbench prints, one per case
+COUNTS = {"step": 4, "gain": 1, "hd3": 1, "hd3fs": 1, "supply": 1, "startup": 2}
+
+
+# Short forms beside the long ones in benches/long/: those in use, and those
+# tried and not taken, which the comparison keeps running.
+FORMS = (
+    ("step", "step.sp"),
+    ("gain", "gain.sp"),
+    ("hd3", "hd3.sp"),
+    ("hd3", "tried/hd3_16.sp"),
+    ("hd3fs", "hd3fs.sp"),
+    ("hd3fs", "tried/hd3fs_16.sp"),
+    ("hd3fs", "tried/hd3fs_13.sp"),
+    ("supply", "supply.sp"),
+    ("startup", "startup.sp"),
+)
+
+
+class Comparison(NamedTuple):
+    bench: str
+    form: str
+    corner: str
+    long: tuple
+    short: tuple
+    case: int
+    difference: float
+    within: bool
+
+    @property
+    def in_use(self):
+        return "/" not in self.form
+
+
+def figures(bench, folder, log_text):
+    """The figures of one run, in the order that its testbench prints them."""
+    if bench not in TOLERANCES:
+        raise ShortFormError(f"no testbench named {bench}")
+    if bench == "step":
+        found = post.step(folder)
+        missing = [f"{name}: {reason}" for name, settle, reason in found if settle is None]
+        if missing:
+            raise ShortFormError(f"{folder}: no settling figure for " + "; ".join(missing))
+        values = [settle for _, settle, _ in found]
+    elif bench == "gain":
+        values = [post.gain(folder)]
+    elif bench == "hd3":
+        values = [post.hd3(folder)]
+    elif bench == "hd3fs":
+        values = [post.hd3fs(folder)]
+    else:
+        name = TOLERANCES[bench].figure
+        printed = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log_text, re.M)
+        try:
+            values = [float(value) for value in printed]
+        except ValueError:
+            raise ShortFormError(f"{folder}: {name} is not a number in {printed}") from None
+    if len(values) != COUNTS[bench]:
+        raise ShortFormError(f"{folder}: {len(values)} {bench} figures where the testbench prints {COUNTS[bench]}")
+    if not all(math.isfinite(value) for value in values):
+        raise ShortFormError(f"{folder}: {bench} figures {values} are not all finite")
+    return values
+
+
+def compare(bench, corner, long_values, short_values, form=None):
+    """The case whose short figure lies farthest from its long one, and whether every case lies within tolerance."""
+    tolerance = TOLERANCES[bench]
+    if len(long_values) != len(short_values) or not long_values:
+        raise ShortFormError(f"{bench} at {corner}: {len(long_values)} long figures against {len(short_values)} short")
+    differences = []
+    for long_value, short_value in zip(long_values, short_values):
+        if not (math.isfinite(long_value) and math.isfinite(short_value)):
+            raise ShortFormError(f"{bench} at {corner}: undecided figure {long_value} or {short_value}")
+        if tolerance.relative:
+            if long_value == 0:
+                raise ShortFormError(f"{bench} at {corner}: a long figure of 0 has no relative difference")
+            differences.append(100.0 * (short_value - long_value) / abs(long_value))
+        else:
+            differences.append(short_value - long_value)
+    case = max(range(len(differences)), key=lambda index: abs(differences[index]))
+    difference = differences[case]
+    return Comparison(bench, form or f"{bench}.sp", corner, tuple(long_values), tuple(short_values), case,
+                      difference, abs(difference) <= tolerance.limit)
+
+
+def solver_options(config=cells.ROOT / "signoff" / "mdac.toml"):
+    """The [spice] options of the sign-off configuration, which signoff puts in every deck it runs."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ShortFormError(f"{config}: {error}") from None
+    return str(data.get("spice", {}).get("options", "")).strip()
+
+
+def deck(name, corner, options=""):
+    """Deck text of a testbench form under benches/ at one corner, with options after its title."""
+    text = benches.prepare(name, corners.by_name(corner), NETLISTS)
+    if options:
+        title, _, body = text.partition("\n")
+        text = f"{title}\n.option {options}\n{body}"
+    return text
+
+
+def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, workers=None):
+    """Run the long form and each short form at each corner in one pool, and compare them."""
+    workdir = Path(workdir)
+    options = solver_options()
+    decks = sorted({(bench, f"long/{bench}.sp") for bench, _ in forms} | set(forms))
+    runs = [(bench, name, corner) for bench, name in decks for corner in corner_names]
+
+    # signoff puts its [spice] options into the decks in use, never into the long forms
+    jobs = []
+    for bench, name, corner in runs:
+        label = f"{name.removesuffix('.sp').replace('/', '_')}_{corner}"
+        added = "" if name.startswith("long/") else options
+        jobs.append(spice.Job(label, deck(name, corner, added), workdir / label))
+    print(f"shortforms: {len(jobs)} runs, options added to the short forms: '{options}'", flush=True)
+    start = time.time()
+    results = spice.run_many(jobs, workers=workers)
+    print(f"shortforms: every run done in {time.time() - start:.0f} s", flush=True)
+
+    # read each run's figures
+    found = {}
+    for (bench, name, corner), result in zip(runs, results):
+        found[name, corner] = figures(bench, result.folder, result.log.read_text(errors="replace"))
+    return [compare(bench, corner, found[f"long/{bench}.sp", corner], found[name, corner], name)
+            for bench, name in forms for corner in corner_names]
+
+
+def table(comparisons):
+    lines = ["| Testbench | Short form | Corner | Long form | Short form | Largest difference | Tolerance | Within |",
+             "|---|---|---|---|---|---|---|---|"]
+    for item in comparisons:
+        tolerance = TOLERANCES[item.bench]
+        unit = "%" if tolerance.relative else tolerance.unit
+        figure_unit = "mA" if tolerance.relative else tolerance.unit
+        long_text = ", ".join(f"{value:.5g}" for value in item.long)
+        short_text = ", ".join(f"{value:.5g}" for value in item.short)
+        lines.append(f"| {item.bench} | `{item.form}` | {item.corner} | {long_text} {figure_unit} | {short_text} {figure_unit} | "
+                     f"{item.difference:+.3g} {unit} | {tolerance.limit:g} {unit} | {'yes' if item.within else 'no'} |")
+    return "\n".join(lines)
+
+
+def write(doc, text, commit, options):
+    doc = Path(doc)
+    content = doc.read_text()
+    if START not in content or END not in content:
+        raise ShortFormError(f"{doc}: table markers {START} and {END} missing")
+    head, _, rest = content.partition(START)
+    _, _, tail = rest.partition(END)
+    shown = f"with `.option {options}` in the short forms" if options else "with no solver options added"
+    block = (f"{START}\nWritten by `python3 -m jinsettle.shortforms --doc {doc}` at commit {commit}, "
+             f"on the schematic, {shown}.\n\n{text}\n{END}")
+    doc.write_text(head + block + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jinsettle shortforms",
+                                     description="run the long and short forms of the MDAC testbenches and compare them")
+    parser.add_argument("--workdir", default=str(WORKDIR))
+    parser.add_argument("--doc", help="write the table between the markers of this document")
+    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    args = parser.parse_args(argv)
+
+    workdir = Path(args.workdir)
+    if workdir.exists() and any(workdir.iterdir()):
+        raise SystemExit(f"shortforms: {workdir} is not empty, remove it first")
+    comparisons = run(workdir)
+    text = table(comparisons)
+    print(text)
+    if args.doc:
+        commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                                               capture_output=True, text=True, cwd=cells.ROOT).stdout.strip() or "unknown"
+        write(args.doc, text, commit, solver_options())
+        print(f"wrote {args.doc}")
+    tried = [f"{item.form} at {item.corner}" for item in comparisons if not item.within and not item.in_use]
+    if tried:
+        print("shortforms: tried forms outside tolerance, not in use: " + ", ".join(tried))
+    refused = [f"{item.form} at {item.corner}" for item in comparisons if not item.within and item.in_use]
+    if refused:
+        print("shortforms: forms in use outside tolerance: " + ", ".join(refused))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,98 @@
+"""Short-form comparison tests."""
+
+import math
+
+import pytest
+
+from jinsettle import shortforms
+from jinsettle.shortforms import ShortFormError, compare
+
+# a value just inside and one just past each tolerance, in the testbench's unit
+JUST = {
+    "step": (4.0, 4.0999, 4.1001),
+    "gain": (-0.2, -0.2099, -0.2101),
+    "hd3": (-63.0, -64.499, -64.501),
+    "hd3fs": (-56.0, -54.501, -54.499),
+    "supply": (1.8, 1.8 * 1.004999, 1.8 * 1.005001),
+    "startup": (10.0, 11.999, 12.001),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(JUST))
+def test_each_tolerance_just_inside_and_just_past(bench):
+    long_value, inside, past = JUST[bench]
+    count = shortforms.COUNTS[bench]
+    print(f"{bench}: {long_value} against {inside:.6g} is taken, against {past:.6g} is not")
+    assert compare(bench, "tt", [long_value] * count, [inside] * count).within
+    assert not compare(bench, "tt", [long_value] * count, [past] * count).within
+
+
+def test_largest_difference_in_both_orders():
+    print("step: the case farthest from its long figure, whichever order the cases come in")
+    long_values = [4.6, 4.6, 4.3, 4.3]
+    for short_values, case in (([4.62, 4.55, 4.3, 4.3], 1), ([4.55, 4.62, 4.3, 4.3], 0)):
+        found = compare("step", "ss_hot", long_values, short_values)
+        assert found.case == case and found.difference == pytest.approx(-0.05)
+    found = compare("startup", "tt", [-1.3, 10.0], [-4.0, 10.5])
+    assert found.case == 0 and not found.within
+    found = compare("startup", "tt", [-1.3, 10.0], [-1.0, 12.5])
+    assert found.case == 1 and not found.within
+
+
+def test_relative_difference_of_the_supply():
+    print("supply: the difference is relative to the long figure, with its sign")
+    found = compare("supply", "tt", [2.0], [1.991])
+    assert found.difference == pytest.approx(-0.45) and found.within
+    assert compare("supply", "tt", [2.0], [1.98]).difference == pytest.approx(-1.0)
+
+
+def test_undecided_or_mismatched_figures_raise():
+    print("unequal case counts, a NaN and a long supply of zero")
+    with pytest.raises(ShortFormError, match="4 long figures against 3 short"):
+        compare("step", "tt", [4.0] * 4, [4.0] * 3)
+    with pytest.raises(ShortFormError, match="undecided"):
+        compare("hd3", "tt", [math.nan], [-60.0])
+    with pytest.raises(ShortFormError, match="of 0"):
+        compare("supply", "tt", [0.0], [1.0])
+    with pytest.raises(ShortFormError, match="long figures"):
+        compare("gain", "tt", [], [])
+
+
+def test_log_figures_missing_or_garbled(tmp_path):
+    print("supply and start-up figures read from a log: a missing one, a garbled one, one too many")
+    assert shortforms.figures("startup", tmp_path, "cm_error_mv = -1.3\ncm_error_mv = 10.0\n") == [-1.3, 10.0]
+    with pytest.raises(ShortFormError, match="0 supply figures"):
+        shortforms.figures("supply", tmp_path, "iavg = 1\n")
+    with pytest.raises(ShortFormError, match="not a number"):
+        shortforms.figures("supply", tmp_path, "idd_ma = 1.8x\n")
+    with pytest.raises(ShortFormError, match="3 startup figures"):
+        shortforms.figures("startup", tmp_path, "cm_error_mv = 1\n" * 3)
+    with pytest.raises(ShortFormError, match="no testbench"):
+        shortforms.figures("noise", tmp_path, "")
+
+
+def test_options_after_the_title():
+    print("solver options go in after the title, and a deck that is not there stops")
+    short = shortforms.deck("supply.sp", "tt", "reltol=1e-4")
+    assert short.split("\n")[1] == ".option reltol=1e-4"
+    assert ".option" not in shortforms.deck("long/supply.sp", "tt")
+    with pytest.raises(Exception, match="missing"):
+        shortforms.deck("medium/supply.sp", "tt")
+
+
+def test_every_form_has_its_long_form_and_tolerance():
+    print("each form in the comparison names a testbench with a long form and a tolerance")
+    for bench, name in shortforms.FORMS:
+        assert bench in shortforms.TOLERANCES
+        assert (shortforms.benches.BENCHES / name).is_file()
+        assert (shortforms.benches.BENCHES / "long" / f"{bench}.sp").is_file()
+    in_use = {bench for bench, name in shortforms.FORMS if "/" not in name}
+    assert in_use == set(shortforms.TOLERANCES)
+
+
+def test_table_needs_its_markers(tmp_path):
+    print("a document without the table markers")
+    doc = tmp_path / "doc.md"
+    doc.write_text("# title\n")
+    with pytest.raises(ShortFormError, match="markers"):
+        shortforms.write(doc, "| a |", "abc1234", "")
