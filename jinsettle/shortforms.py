@@ -39,8 +39,9 @@ TOLERANCES = {
     "startup": Tolerance("cm_error_mv", 2.0, "mV"),
 }
 
-# Figures that each testbench prints, one per case
+# Figures that each testbench prints, one per case, and their unit
 COUNTS = {"step": 4, "gain": 1, "hd3": 1, "hd3fs": 1, "supply": 1, "startup": 2}
+UNITS = {"step": "ns", "gain": "%", "hd3": "dBc", "hd3fs": "dBc", "supply": "mA", "startup": "mV"}
 
 
 # Short forms beside the long ones in benches/long/: those in use, and those
@@ -174,8 +175,8 @@ def table(comparisons):
              "|---|---|---|---|---|---|---|---|"]
     for item in comparisons:
         tolerance = TOLERANCES[item.bench]
-        unit = "%" if tolerance.relative else tolerance.unit
-        figure_unit = "mA" if tolerance.relative else tolerance.unit
+        unit = tolerance.unit
+        figure_unit = UNITS[item.bench]
         long_text = ", ".join(f"{value:.5g}" for value in item.long)
         short_text = ", ".join(f"{value:.5g}" for value in item.short)
         lines.append(f"| {item.bench} | `{item.form}` | {item.corner} | {long_text} {figure_unit} | {short_text} {figure_unit} | "

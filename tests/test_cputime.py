@@ -24,7 +24,7 @@ def test_spans_by_testbench_and_samples(tmp_path):
     folder(tmp_path, "hd3fs", "tt_vdd_1.2", 60.0)
     folder(tmp_path, "hd3fs", "ss_hot_vdd_1.14", 75.0)
     for seed, seconds in ((1, 7.0), (2, 9.0), (3, 8.0)):
-        folder(tmp_path, "gain", f"tt_seed_{seed}", seconds)
+        folder(tmp_path, "gain", f"tt_sample_{seed}", seconds)
     found = cputime.spans(tmp_path)
     assert sorted(found["hd3fs, corners"]) == [60.0, 75.0]
     assert sorted(found["gain, mismatch samples"]) == [7.0, 8.0, 9.0]

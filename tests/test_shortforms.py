@@ -90,6 +90,14 @@ def test_every_form_has_its_long_form_and_tolerance():
     assert in_use == set(shortforms.TOLERANCES)
 
 
+def test_table_units():
+    print("HD3 figures in dBc with their difference in dB, and the supply's difference in percent")
+    rows = shortforms.table([compare("hd3", "ss_hot", [-63.3], [-63.8], "hd3.sp"),
+                             compare("supply", "tt", [1.8], [1.81], "supply.sp")]).splitlines()
+    assert "| -63.3 dBc | -63.8 dBc | -0.5 dB | 1.5 dB | yes |" in rows[2]
+    assert "| 1.8 mA | 1.81 mA | +0.556 % | 0.5 % | no |" in rows[3]
+
+
 def test_table_needs_its_markers(tmp_path):
     print("a document without the table markers")
     doc = tmp_path / "doc.md"
