@@ -171,7 +171,7 @@ def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, workers=None):
 
 
 def table(comparisons):
-    lines = ["| Testbench | Short form | Corner | Long form | Short form | Largest difference | Tolerance | Within |",
+    lines = ["| Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |",
              "|---|---|---|---|---|---|---|---|"]
     for item in comparisons:
         tolerance = TOLERANCES[item.bench]
@@ -191,7 +191,8 @@ def write(doc, text, commit, options):
         raise ShortFormError(f"{doc}: table markers {START} and {END} missing")
     head, _, rest = content.partition(START)
     _, _, tail = rest.partition(END)
-    shown = f"with `.option {options}` in the short forms" if options else "with no solver options added"
+    shown = (f"with `.option {options}` from `[spice] options` in the short forms" if options
+             else "with no `[spice] options` in the sign-off configuration")
     block = (f"{START}\nWritten by `python3 -m jinsettle.shortforms --doc {doc}` at commit {commit}, "
              f"on the schematic, {shown}.\n\n{text}\n{END}")
     doc.write_text(head + block + tail)
