@@ -7,10 +7,6 @@ DRAWN := mdac_ota mdac_caps
 SIZING := design/mdac.toml
 TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
-# Idle OpenMP threads of ngspice spin unless told to sleep, which slows two
-# runs on two cores many times over. signoff passes this on to ngspice.
-export OMP_WAIT_POLICY := PASSIVE
-
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 

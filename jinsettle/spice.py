@@ -19,12 +19,10 @@ CONSOLE = "deck.out"
 SPICEINIT = ".spiceinit"
 
 # ngspice built with OpenMP runs two threads per simulation unless
-# num_threads says otherwise, and OMP_NUM_THREADS does not override it.
-ONE_THREAD = ("-D", "num_threads=1")
-
-# Two runs held to two cores by taskset took 13 times longer each while
-# libgomp's idle threads spun, so they are told to sleep instead.
-OPENMP = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
+# num_threads is set as a number before the analysis. OMP_NUM_THREADS and
+# a -D num_threads=1 on the command line leave the second thread running.
+ONE_THREAD = "set num_threads=1"
+CONTROL = re.compile(r"^[ \t]*\.control\b.*$", re.IGNORECASE | re.MULTILINE)
 
 FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)(?:\s.*)?$")
 ERRORS = (
@@ -78,7 +76,7 @@ def spiceinit_path():
 def run_environment():
     environment = dict(os.environ)
     environment["PDK"] = KIT
-    environment.update(OPENMP)
+    environment["OMP_NUM_THREADS"] = "1"
     return environment
 
 
@@ -123,21 +121,27 @@ def scan_log(text, figures=(), deck=DECK, log=LOG):
 def _prepare(text, folder, seed):
     spiceinit = spiceinit_path()
     folder = Path(folder)
-    if folder.exists():
-        if not folder.is_dir():
-            raise SpiceError(f"run folder {folder} is a file")
-        if any(folder.iterdir()):
-            raise SpiceError(f"run folder {folder} is not empty, refusing to reuse it")
-    folder.mkdir(parents=True, exist_ok=True)
 
     # pin the random seed
     # The seed goes in as the second line because the first line of a deck is its title.
     if not SEED.search(text):
         title, _, body = text.partition("\n")
         text = f"{title}\n.option seed={int(seed)}\n{body}"
+
+    # hold ngspice to one thread from the first line of its control section
+    control = CONTROL.search(text)
+    if not control:
+        raise SpiceError(f"{folder / DECK}: the deck has no .control section, so ngspice cannot be held to one thread")
+    text = text[:control.end()] + "\n" + ONE_THREAD + text[control.end():]
     if not text.endswith("\n"):
         text += "\n"
 
+    if folder.exists():
+        if not folder.is_dir():
+            raise SpiceError(f"run folder {folder} is a file")
+        if any(folder.iterdir()):
+            raise SpiceError(f"run folder {folder} is not empty, refusing to reuse it")
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
     shutil.copyfile(spiceinit, folder / SPICEINIT)
     return folder
@@ -157,7 +161,7 @@ def run_deck(text, folder, figures=(), seed=1):
     with open(folder / CONSOLE, "w") as console:
         try:
             result = subprocess.run(
-                [NGSPICE, "-b", *ONE_THREAD, DECK, "-o", LOG],
+                [NGSPICE, "-b", DECK, "-o", LOG],
                 cwd=folder,
                 env=run_environment(),
                 stdin=subprocess.DEVNULL,

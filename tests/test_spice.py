@@ -1,5 +1,8 @@
 """Batch runner tests."""
 
+import re
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -54,7 +57,6 @@ def test_kit_spiceinit_and_environment(tmp_path, monkeypatch):
     environment = spice.run_environment()
     assert environment["PDK"] == "ihp-sg13g2"
     assert environment["OMP_NUM_THREADS"] == "1"
-    assert environment["OMP_WAIT_POLICY"] == "PASSIVE"
 
     run = run_deck(NMOS, tmp_path / "nmos", figures=("idd",))
     assert 1e-6 < run.figures["idd"] < 10e-3
@@ -63,10 +65,37 @@ def test_kit_spiceinit_and_environment(tmp_path, monkeypatch):
 
 
 def test_one_thread_per_run(tmp_path):
-    print("ngspice runs one thread, although its OpenMP build would start two")
-    deck = ONE_POLE.replace(".endc", 'echo "threads = $num_threads"\n.endc')
-    run = run_deck(deck, tmp_path / "run", figures=("threads",))
-    assert run.figures["threads"] == 1
+    print("ngspice runs one thread, where its OpenMP build would start two")
+    deck = NMOS.replace("vdd d 0 1.2", "vdd d 0 sin(0.6 0.6 1meg)").replace("op\n", "tran 1n 100u\nquit\n")
+    most = []
+
+    def watch():
+        # read the thread count of the run's ngspice until it ends
+        while worker.is_alive():
+            for status in Path("/proc").glob("[0-9]*/status"):
+                try:
+                    text = status.read_text()
+                    cwd = (status.parent / "cwd").resolve()
+                except OSError:
+                    continue
+                if "\nName:\tngspice\n" in "\n" + text and cwd == (tmp_path / "threads").resolve():
+                    most.append(int(re.search(r"^Threads:\s*(\d+)", text, re.M).group(1)))
+            time.sleep(0.02)
+
+    runs = []
+    worker = threading.Thread(target=lambda: runs.append(run_deck(deck, tmp_path / "threads")))
+    worker.start()
+    watch()
+    worker.join()
+    assert runs, "the run failed"
+    assert most and max(most) == 1, most
+
+
+def test_deck_without_control_section_fails(tmp_path):
+    print("a deck without a .control section, whose thread count cannot be set")
+    with pytest.raises(SpiceError, match="no .control section"):
+        run_deck("* dot analysis only\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
 
 
 def test_missing_spiceinit_fails(tmp_path, monkeypatch):
