@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
    * - R8
      - Judged against the end of a 9.5 ns P2, a slow tail reads 7.55 ns where the truth is 8.50 ns, and a dead output reads 0 ns.
      - medium
-     - The step and gain testbenches use a 60 ns amplification phase, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size.
-     - ``benches/step.sp`` and ``benches/gain.sp`` judge against the output 60 ns after each edge, and ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
+     - The step testbench judges each case against its output long after the edge, inside one long P2, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size. The gain testbench used a 60 ns P2 until its short form, which reads each residue at the end of a normal P2, as the next stage does.
+     - ``benches/step.sp`` judges against the output 30 ns after each edge, and its long form in ``benches/long/`` 60 ns after, with settling figures within 0.0024 ns of each other at tt and ss_hot. The gain testbench in normal clocking lies within 0.0062 % of its long form with a 60 ns P2 (mdac at schematic level, Short forms, ``make shortforms`` at commit 56de1a7). ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
    * - R9
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
@@ -72,6 +72,11 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - high
      - The nulling devices are gone. Each output is fed back through 0.395 pF to the source of the PMOS cascode on its own side, so the cascode carries the compensation current to X1 (mdac_ota, Compensation). C_c, the input pair, M4 and M7 were rebalanced and three bias branches halved, within 1.8 mA at 1.2 V.
      - ``benches/ota_step.sp`` in ``make characterise`` and ``make characterise-extracted`` at the six schematic corners, with the tail time constant beside 1/(2π f_c). On the schematic the slowest case settles in 6.34 ns at ss_hot against 6.5 ns, and the largest tail is 1.16 times 1/(2π f_c) (``make characterise`` at commit 44b4d7d, mdac_ota, Results). The attempts are in mdac_ota, Compensation repair. The tail measurement was compared with the slow closed-loop pole of an ideal loop with a doublet (``tests/test_measure.py``), and ``tests/test_ota_doc.py`` reruns the tt step against the document.
+   * - R13
+     - The closed-loop step of the OTA cost 65 s of CPU on the schematic and 18 min after RC extraction at the first review. At the second, a CI run on two cores took 42.6 min and 78 core-minutes before the MDAC had any layout, 70 of them in the spec testbenches, and one 20 ns clock cycle of the MDAC cost about 6.6 s of CPU.
+     - high
+     - Short forms of the testbenches that run fewer clock cycles, each held to its long form at tt and ss_hot. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
+     - ``make shortforms`` at commit 56de1a7: every short form in use lies within its tolerance of its long form, and the full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 944 s of run time at commit b2fe830 (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
    * - C1
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
      - high

@@ -2,11 +2,11 @@
 
 import argparse
 import re
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 from . import cells
+from . import doc as docs
 
 SPEC = cells.ROOT / "build" / "signoff" / "mdac" / "spec"
 DECK = "run.sp"
@@ -60,16 +60,6 @@ def table(found):
     return "\n".join(lines)
 
 
-def write(doc, text, note):
-    doc = Path(doc)
-    content = doc.read_text()
-    if START not in content or END not in content:
-        raise TimeError(f"{doc}: table markers {START} and {END} missing")
-    head, _, rest = content.partition(START)
-    _, _, tail = rest.partition(END)
-    doc.write_text(head + f"{START}\n{note}\n\n{text}\n{END}" + tail)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinsettle cputime",
                                      description="time of each testbench run in the folders of a signoff run")
@@ -81,12 +71,10 @@ def main(argv=None):
     text = table(spans(args.spec))
     print(text)
     if args.doc:
-        commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
-                                               capture_output=True, text=True, cwd=cells.ROOT).stdout.strip() or "unknown"
         cores = f" on {args.cores} cores" if args.cores else ""
         note = (f"Written by `python3 -m jinsettle.cputime --doc {args.doc}` from the run folders of "
-                f"`signoff run signoff/mdac.toml` at commit {commit}{cores}, on the schematic.")
-        write(args.doc, text, note)
+                f"`signoff run signoff/mdac.toml` at commit {args.commit or docs.commit()}{cores}, on the schematic.")
+        docs.replace(args.doc, START, END, f"{note}\n\n{text}", TimeError)
         print(f"wrote {args.doc}")
     return 0
 

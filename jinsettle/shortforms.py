@@ -3,13 +3,13 @@
 import argparse
 import math
 import re
-import subprocess
 import time
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
 from . import benches, cells, corners, post, spice
+from . import doc as docs
 
 CORNERS = ("tt", "ss_hot")
 NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
@@ -185,17 +185,11 @@ def table(comparisons):
 
 
 def write(doc, text, commit, options):
-    doc = Path(doc)
-    content = doc.read_text()
-    if START not in content or END not in content:
-        raise ShortFormError(f"{doc}: table markers {START} and {END} missing")
-    head, _, rest = content.partition(START)
-    _, _, tail = rest.partition(END)
     shown = (f"with `.option {options}` from `[spice] options` in the short forms" if options
              else "with no `[spice] options` in the sign-off configuration")
-    block = (f"{START}\nWritten by `python3 -m jinsettle.shortforms --doc {doc}` at commit {commit}, "
-             f"on the schematic, {shown}.\n\n{text}\n{END}")
-    doc.write_text(head + block + tail)
+    block = (f"Written by `python3 -m jinsettle.shortforms --doc {doc}` at commit {commit}, "
+             f"on the schematic, {shown}.\n\n{text}")
+    docs.replace(doc, START, END, block, ShortFormError)
 
 
 def main(argv=None):
@@ -213,9 +207,7 @@ def main(argv=None):
     text = table(comparisons)
     print(text)
     if args.doc:
-        commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
-                                               capture_output=True, text=True, cwd=cells.ROOT).stdout.strip() or "unknown"
-        write(args.doc, text, commit, solver_options())
+        write(args.doc, text, args.commit or docs.commit(), solver_options())
         print(f"wrote {args.doc}")
     tried = [f"{item.form} at {item.corner}" for item in comparisons if not item.within and not item.in_use]
     if tried:

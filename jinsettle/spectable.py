@@ -3,12 +3,12 @@
 import argparse
 import csv
 import math
-import subprocess
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 from . import cells, corners
+from . import doc as docs
 
 LIMITS = cells.ROOT / "signoff" / "mdac.limits.toml"
 VALUES = cells.ROOT / "build" / "signoff" / "mdac" / "spec" / "values.csv"
@@ -107,15 +107,9 @@ def table(values, spec_rows, corner_names):
 
 
 def write(doc, text, commit):
-    doc = Path(doc)
-    content = doc.read_text()
-    if START not in content or END not in content:
-        raise TableError(f"{doc}: table markers {START} and {END} missing")
-    head, _, rest = content.partition(START)
-    _, _, tail = rest.partition(END)
-    block = (f"{START}\nWritten by `python3 -m jinsettle.spectable --doc {doc}` from the values of "
-             f"`signoff run signoff/mdac.toml` at commit {commit}, on the schematic.\n\n{text}\n{END}")
-    doc.write_text(head + block + tail)
+    block = (f"Written by `python3 -m jinsettle.spectable --doc {doc}` from the values of "
+             f"`signoff run signoff/mdac.toml` at commit {commit}, on the schematic.\n\n{text}")
+    docs.replace(doc, START, END, block, TableError)
 
 
 def main(argv=None):
@@ -128,9 +122,7 @@ def main(argv=None):
     text = table(read_values(args.values), rows(), names)
     print(text)
     if args.doc:
-        commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                                text=True, cwd=cells.ROOT).stdout.strip() or "unknown"
-        write(args.doc, text, commit)
+        write(args.doc, text, args.commit or docs.commit())
         print(f"wrote {args.doc}")
     return 0
 

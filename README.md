@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make          # builds every view and runs the sign-off
     make test     # runs the tests and the sign-off, as CI does
 
-`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `jinsettle switches` prints the on-resistance of each MDAC switch and the settling model's first cut of the feedback switch, and after a sign-off run `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make pending` prints the open items.
+`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `jinsettle switches` prints the on-resistance of each MDAC switch and the settling model's first cut of the feedback switch, and after a sign-off run `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make shortforms` runs the long forms of the MDAC testbenches, kept in `benches/long/`, beside the short forms that the sign-off uses, and writes the comparison into the MDAC document, and after a sign-off run `make cputime` writes the time of each testbench run there. `make pending` prints the open items.
 
 ## Tools
 
@@ -40,7 +40,7 @@ The cell `mdac` has no layout yet, so its drc, lvs and pex items and the LEF vie
 | `jinsettle/` | The Python package: settling model, netlist templates, corners, ngspice runner, measurements, OTA characterisation, layout check, array parasitics |
 | `design/` | Sizing files |
 | `layout/` | klayout.db generators |
-| `benches/` | ngspice testbenches and `post.py`, which turns what the MDAC testbenches write into figures |
+| `benches/` | ngspice testbenches and `post.py`, which turns what the MDAC testbenches write into figures, with the long forms in `benches/long/` and the short forms that were tried and not taken in `benches/tried/` |
 | `signoff/` | `mdac.toml`, the locked `mdac.limits.toml` and `pending` |
 | `doc/` | Cell documents and the design review table |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted-fault patches |
