@@ -151,7 +151,7 @@ def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, workers=None):
     decks = sorted({(bench, f"long/{bench}.sp") for bench, _ in forms} | set(forms))
     runs = [(bench, name, corner) for bench, name in decks for corner in corner_names]
 
-    # signoff puts its [spice] options into the decks in use, never into the long forms
+    # add the [spice] options of the sign-off to the short forms only, as the long forms ran without any
     jobs = []
     for bench, name, corner in runs:
         label = f"{name.removesuffix('.sp').replace('/', '_')}_{corner}"
