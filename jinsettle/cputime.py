@@ -11,7 +11,8 @@ from . import doc as docs
 SPEC = cells.ROOT / "build" / "signoff" / "mdac" / "spec"
 DECK = "run.sp"
 LOG = "run.log"
-SAMPLE = re.compile(r"(?:^|[_,\s])(?:seed|sample)[_=\s]?\d+", re.IGNORECASE)
+# signoff names the run folder of mismatch sample N at a corner CORNER_sample_N
+SAMPLE = re.compile(r"_sample_\d+$")
 START = "<!-- cpu table start -->"
 END = "<!-- cpu table end -->"
 
