@@ -2,6 +2,10 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# cores that the signoff run whose times cputime reads was given
+CORES ?= 2
+# held-out mismatch seeds of the gain testbench, apart from the sign-off's samples 1 to 40
+SEEDS ?= 7013-7024
 CELLS := mdac_ota mdac_caps mdac
 DRAWN := mdac_ota mdac_caps
 SIZING := design/mdac.toml
@@ -10,7 +14,7 @@ TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms phases seeds cputime pending clean
 
 all: views signoff
 
@@ -54,8 +58,16 @@ shortforms: netlists
 	rm -rf build/shortforms
 	$(PYTHON) -m jinsettle.shortforms --doc doc/mdac_schematic.md
 
+phases: netlists
+	rm -rf build/phases
+	$(PYTHON) -m jinsettle.phases --doc doc/mdac_schematic.md
+
+seeds: netlists
+	rm -rf build/seeds
+	$(PYTHON) -m jinsettle.seeds --seeds $(SEEDS) --doc doc/mdac_schematic.md
+
 cputime:
-	$(PYTHON) -m jinsettle.cputime --doc doc/mdac_schematic.md
+	$(PYTHON) -m jinsettle.cputime --cores $(CORES) --doc doc/mdac_schematic.md
 
 characterise-extracted: build/extracted/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --extracted --netlist $< --workdir build/ota_extracted --doc doc/ota.md

@@ -1,14 +1,18 @@
 mdac static gain from five DC inputs
-* One MDAC samples five DC inputs from -0.125 V to +0.125 V differential
-* at mid code, one in each of five conversions in normal clocking: P1 and
-* P2 are each 9.75 ns wide, 0.25 ns apart in a 20 ns period, and P1E falls
-* 0.2 ns before P1. The rising edges of samp mark 0.25 ns before each P2
-* ends. The deck writes the input, the residue and samp to gain.dat, and
-* benches/post.py fits a least-squares line through the residues at those
-* edges. The CMFB node is held at VBL for the first 2 ns.
+* One MDAC runs warm conversions at mid-scale input and then samples five
+* DC inputs from -0.125 V to +0.125 V differential at mid code, one in each
+* of five conversions in normal clocking: P1 and P2 are each 9.75 ns wide,
+* 0.25 ns apart in a 20 ns period, and P1E falls 0.2 ns before P1. The
+* rising edges of samp mark 0.25 ns before each measured P2 ends. The deck
+* writes the input, the residue and samp to gain.dat, and benches/post.py
+* fits a least-squares line through the residues at those edges. The CMFB
+* node is held at VBL for the first 2 ns. The warm conversions let the
+* common-mode loop and the summing nodes reach their steady state, because
+* at ss_hot the first conversions after the start read a smaller gain error
+* than the circuit holds.
 
-.param period=20n count=5
-.param width={period/2-0.25n}
+.param p1w=9.75n p2w=9.75n gap=0.25n warm=3 count=5
+.param period={p1w+p2w+2*gap}
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.85
@@ -16,18 +20,18 @@ vrefn vrefn 0 0.35
 vcm vcm 0 0.6
 vcmi vcmi 0 0.4
 
-* clock: P1 from 0, P2 from period / 2, edges of 50 ps between 50 % points
-vp1 p1 0 pulse({vdd} 0 {width-25p} 50p 50p {period-width-50p} {period})
-vp1e p1e 0 pulse({vdd} 0 {width-225p} 50p 50p {period-width+150p} {period})
-vp2 p2 0 pulse(0 {vdd} {period/2-25p} 50p 50p {width-50p} {period})
-vsamp samp 0 pulse(0 1 {period-0.5n-5p} 10p 10p 1n {period} {count})
+* clock: P1 from 0, P2 from p1w + gap, edges of 50 ps between 50 % points
+vp1 p1 0 pulse({vdd} 0 {p1w-25p} 50p 50p {period-p1w-50p} {period})
+vp1e p1e 0 pulse({vdd} 0 {p1w-225p} 50p 50p {period-p1w+150p} {period})
+vp2 p2 0 pulse(0 {vdd} {p1w+gap-25p} 50p 50p {p2w-50p} {period})
+vsamp samp 0 pulse(0 1 {(warm+1)*period-gap-0.25n-5p} 10p 10p 1n {period} {count})
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
 .model hold sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* inputs evenly from -0.125 V to +0.125 V, changed as each P1 begins
-bdiff diff 0 v = 0.25 * floor(time / {period}) / ({count} - 1) - 0.125
+* zero in the warm conversions, then evenly from -0.125 V to +0.125 V, changed as each P1 begins
+bdiff diff 0 v = time < {warm*period} ? 0 : 0.25 * (floor(time / {period}) - {warm}) / ({count} - 1) - 0.125
 binp inp 0 v = 0.6 + v(diff) / 2
 binn inn 0 v = 0.6 - v(diff) / 2
 
@@ -38,7 +42,7 @@ c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 * end just after the last sample, before the input steps again
-.csparam tstop={count*period-0.25n}
+.csparam tstop={(warm+count)*period-gap}
 .option reltol=1e-4
 .control
 set wr_singlescale

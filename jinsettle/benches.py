@@ -1,5 +1,6 @@
 # Testbench decks with a corner header
 
+import re
 from pathlib import Path
 
 from . import corners as corners_module
@@ -24,7 +25,7 @@ def read(name):
     return path, text
 
 
-def prepare(name, corner, netlist, params=None):
+def prepare(name, corner, netlist, params=None, mismatch=False):
     """Deck text with models, temperature, supply and the cell netlists after its title.
 
     netlist is one path or a list of them."""
@@ -34,8 +35,28 @@ def prepare(name, corner, netlist, params=None):
         if not item.is_file():
             raise BenchError(f"cell netlist missing: {item} (run make first)")
     title, _, body = text.partition("\n")
-    lines = [title, corners_module.header(corner).rstrip("\n")]
+    lines = [title, corners_module.header(corner, mismatch).rstrip("\n")]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
     lines += [f".include {item.resolve()}" for item in netlists]
     return "\n".join(lines) + "\n" + body
+
+
+def _param_pattern(name):
+    return re.compile(rf"^(\.param\b[^\n]*?\s{re.escape(name)}\s*=\s*)(\{{[^}}\n]*\}}|[^\s{{}}]+)", re.I | re.M)
+
+
+def param(text, name):
+    """The value that the deck's own .param lines give a name, as written."""
+    found = _param_pattern(name).findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the deck sets {name} on {len(found)} .param lines, where one is needed")
+    return found[0][1]
+
+
+def with_params(text, **values):
+    """Deck text with names of its own .param lines set to new values."""
+    for name, value in values.items():
+        param(text, name)
+        text = _param_pattern(name).sub(lambda match: match.group(1) + str(value), text)
+    return text

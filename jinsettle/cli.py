@@ -2,7 +2,7 @@
 
 import sys
 
-from . import cells, cputime, ideal, layoutcheck, ota, parasitics, shortforms, spectable, switches
+from . import cells, cputime, ideal, layoutcheck, ota, parasitics, phases, seeds, shortforms, spectable, switches
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
@@ -12,6 +12,8 @@ COMMANDS = {
     "parasitics": (parasitics.main, "capacitance at the summing nodes of the extracted mdac_caps"),
     "spectable": (spectable.main, "corner table of the specification rows from the last signoff run"),
     "shortforms": (shortforms.main, "run the long and short forms of the MDAC testbenches and compare them"),
+    "phases": (phases.main, "gain error with each clock phase tripled at the five corners"),
+    "seeds": (seeds.main, "gain error of the gain testbench at tt for held-out mismatch seeds"),
     "cputime": (cputime.main, "time of each testbench run in the folders of the last signoff run"),
     "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
 }

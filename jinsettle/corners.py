@@ -78,12 +78,15 @@ def by_name(name, path=LIMITS):
     raise CornerError(f"no corner named '{name}' in {path} or the schematic corners")
 
 
-def header(corner):
-    """Model sections, temperature and supply for one corner, checked against the kit."""
-    wanted = (("cornerMOSlv.lib", f"mos_{corner.process}"),
-              ("cornerCAP.lib", f"cap_{corner.cap}"),
-              ("cornerRES.lib", f"res_{corner.res}"))
-    lines = [f"* corner {corner.name}"]
+def header(corner, mismatch=False):
+    """Model sections, temperature and supply for one corner, checked against the kit.
+
+    With mismatch set, the sections that draw each device's mismatch from the deck's seed."""
+    suffix = "_mismatch" if mismatch else ""
+    wanted = (("cornerMOSlv.lib", f"mos_{corner.process}{suffix}"),
+              ("cornerCAP.lib", f"cap_{corner.cap}{suffix}"),
+              ("cornerRES.lib", f"res_{corner.res}{suffix}"))
+    lines = [f"* corner {corner.name}" + (", with mismatch" if mismatch else "")]
     for library, section in wanted:
         if section.lower() not in _sections(library):
             raise CornerError(f"corner {corner.name}: kit {KIT} has no section {section} in {library}")

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from . import benches, cells, corners, post, spice
+from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
 
 CORNERS = ("tt", "ss_hot")
@@ -16,6 +16,8 @@ NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_
 WORKDIR = cells.ROOT / "build" / "shortforms"
 START = "<!-- short forms start -->"
 END = "<!-- short forms end -->"
+WARM_START = "<!-- warm-up start -->"
+WARM_END = "<!-- warm-up end -->"
 
 
 class ShortFormError(ValueError):
@@ -38,6 +40,27 @@ TOLERANCES = {
     "supply": Tolerance("idd_ma", 0.5, "%", relative=True),
     "startup": Tolerance("cm_error_mv", 2.0, "mV"),
 }
+
+# One more warm conversion may move a figure by no more than these: a fifth
+# of the short-form tolerance, and 0.002 % for the gain testbench.
+WARM_LIMITS = {
+    "step": Tolerance("settle_ns", 0.02, "ns"),
+    "gain": Tolerance("gain_error_pct", 0.002, "%"),
+    "hd3": Tolerance("hd3_dbc", 0.3, "dB"),
+    "hd3fs": Tolerance("hd3_dbc", 0.3, "dB"),
+    "supply": Tolerance("idd_ma", 0.1, "%", relative=True),
+}
+
+# Decks run once more with one more warm conversion, and the corners of each.
+# The start-up testbench measures the start itself, so it has none.
+WARM_RUNS = (
+    ("gain", "gain.sp", ("tt", "ss_hot")),
+    ("gain", "long/gain.sp", ("tt", "ss_hot")),
+    ("step", "step.sp", ("ss_hot",)),
+    ("hd3", "hd3.sp", ("ss_hot",)),
+    ("hd3fs", "hd3fs.sp", ("ss_hot",)),
+    ("supply", "supply.sp", ("ss_hot",)),
+)
 
 # Figures that each testbench prints, one per case, and their unit
 COUNTS = {"step": 4, "gain": 1, "hd3": 1, "hd3fs": 1, "supply": 1, "startup": 2}
@@ -74,10 +97,34 @@ class Comparison(NamedTuple):
         return "/" not in self.form
 
 
+class Warming(NamedTuple):
+    bench: str
+    form: str
+    corner: str
+    warm: int
+    before: tuple
+    after: tuple
+    case: int
+    difference: float
+    within: bool
+
+
 def figures(bench, folder, log_text):
     """The figures of one run, in the order that its testbench prints them."""
     if bench not in TOLERANCES:
         raise ShortFormError(f"no testbench named {bench}")
+    try:
+        values = _figures(bench, folder, log_text)
+    except (post.PostError, measure.MeasureError) as error:
+        raise ShortFormError(f"{folder}: no {bench} figure: {error}") from None
+    if len(values) != COUNTS[bench]:
+        raise ShortFormError(f"{folder}: {len(values)} {bench} figures where the testbench prints {COUNTS[bench]}")
+    if not all(math.isfinite(value) for value in values):
+        raise ShortFormError(f"{folder}: {bench} figures {values} are not all finite")
+    return values
+
+
+def _figures(bench, folder, log_text):
     if bench == "step":
         found = post.step(folder)
         missing = [f"{name}: {reason}" for name, settle, reason in found if settle is None]
@@ -97,32 +144,43 @@ def figures(bench, folder, log_text):
             values = [float(value) for value in printed]
         except ValueError:
             raise ShortFormError(f"{folder}: {name} is not a number in {printed}") from None
-    if len(values) != COUNTS[bench]:
-        raise ShortFormError(f"{folder}: {len(values)} {bench} figures where the testbench prints {COUNTS[bench]}")
-    if not all(math.isfinite(value) for value in values):
-        raise ShortFormError(f"{folder}: {bench} figures {values} are not all finite")
     return values
+
+
+def _largest(bench, corner, tolerance, reference, values, words):
+    """Index and value of the largest difference of values from reference, relative where the tolerance is."""
+    if len(reference) != len(values) or not reference:
+        raise ShortFormError(f"{bench} at {corner}: {len(reference)} {words[0]} against {len(values)} {words[1]}")
+    differences = []
+    for first, second in zip(reference, values):
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise ShortFormError(f"{bench} at {corner}: undecided figure {first} or {second}")
+        if tolerance.relative:
+            if first == 0:
+                raise ShortFormError(f"{bench} at {corner}: a figure of 0 has no relative difference")
+            differences.append(100.0 * (second - first) / abs(first))
+        else:
+            differences.append(second - first)
+    case = max(range(len(differences)), key=lambda index: abs(differences[index]))
+    return case, differences[case]
 
 
 def compare(bench, corner, long_values, short_values, form=None):
     """The case whose short figure lies farthest from its long one, and whether every case lies within tolerance."""
     tolerance = TOLERANCES[bench]
-    if len(long_values) != len(short_values) or not long_values:
-        raise ShortFormError(f"{bench} at {corner}: {len(long_values)} long figures against {len(short_values)} short")
-    differences = []
-    for long_value, short_value in zip(long_values, short_values):
-        if not (math.isfinite(long_value) and math.isfinite(short_value)):
-            raise ShortFormError(f"{bench} at {corner}: undecided figure {long_value} or {short_value}")
-        if tolerance.relative:
-            if long_value == 0:
-                raise ShortFormError(f"{bench} at {corner}: a long figure of 0 has no relative difference")
-            differences.append(100.0 * (short_value - long_value) / abs(long_value))
-        else:
-            differences.append(short_value - long_value)
-    case = max(range(len(differences)), key=lambda index: abs(differences[index]))
-    difference = differences[case]
+    case, difference = _largest(bench, corner, tolerance, long_values, short_values, ("long figures", "short"))
     return Comparison(bench, form or f"{bench}.sp", corner, tuple(long_values), tuple(short_values), case,
                       difference, abs(difference) <= tolerance.limit)
+
+
+def converge(bench, corner, warm, before, after, form=None):
+    """The case that one more warm conversion moves most, and whether every case moves by less than the limit."""
+    if bench not in WARM_LIMITS:
+        raise ShortFormError(f"no warm-up limit for the {bench} testbench")
+    limit = WARM_LIMITS[bench]
+    case, difference = _largest(bench, corner, limit, before, after, (f"figures with {warm} warm conversions", f"with {warm + 1}"))
+    return Warming(bench, form or f"{bench}.sp", corner, warm, tuple(before), tuple(after), case, difference,
+                   abs(difference) < limit.limit)
 
 
 def solver_options(config=cells.ROOT / "signoff" / "mdac.toml"):
@@ -135,28 +193,45 @@ def solver_options(config=cells.ROOT / "signoff" / "mdac.toml"):
     return str(data.get("spice", {}).get("options", "")).strip()
 
 
-def deck(name, corner, options=""):
+def warm(name):
+    """The count of warm conversions that a testbench form runs before it measures."""
+    _, text = benches.read(name)
+    value = benches.param(text, "warm")
+    try:
+        count = int(value)
+    except ValueError:
+        raise ShortFormError(f"{name}: warm={value} is not a whole count") from None
+    if count < 0:
+        raise ShortFormError(f"{name}: warm={count} is negative")
+    return count
+
+
+def deck(name, corner, options="", extra_warm=0):
     """Deck text of a testbench form under benches/ at one corner, with options after its title."""
     text = benches.prepare(name, corners.by_name(corner), NETLISTS)
+    if extra_warm:
+        text = benches.with_params(text, warm=warm(name) + extra_warm)
     if options:
         title, _, body = text.partition("\n")
         text = f"{title}\n.option {options}\n{body}"
     return text
 
 
-def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, workers=None):
-    """Run the long form and each short form at each corner in one pool, and compare them."""
+def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, warm_runs=WARM_RUNS, workers=None):
+    """Run the long form and each short form at each corner in one pool and compare them, and run each
+    deck of warm_runs with one more warm conversion and compare it with itself."""
     workdir = Path(workdir)
     options = solver_options()
     decks = sorted({(bench, f"long/{bench}.sp") for bench, _ in forms} | set(forms))
-    runs = [(bench, name, corner) for bench, name in decks for corner in corner_names]
+    runs = [(bench, name, corner, 0) for bench, name in decks for corner in corner_names]
+    runs += [(bench, name, corner, 1) for bench, name, names in warm_runs for corner in names]
 
     # add the [spice] options of the sign-off to the short forms only, as the long forms ran without any
     jobs = []
-    for bench, name, corner in runs:
-        label = f"{name.removesuffix('.sp').replace('/', '_')}_{corner}"
+    for bench, name, corner, extra in runs:
+        label = f"{name.removesuffix('.sp').replace('/', '_')}_{corner}" + ("_warm_plus_1" if extra else "")
         added = "" if name.startswith("long/") else options
-        jobs.append(spice.Job(label, deck(name, corner, added), workdir / label))
+        jobs.append(spice.Job(label, deck(name, corner, added, extra), workdir / label))
     print(f"shortforms: {len(jobs)} runs, options added to the short forms: '{options}'", flush=True)
     start = time.time()
     results = spice.run_many(jobs, workers=workers)
@@ -164,10 +239,13 @@ def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, workers=None):
 
     # read each run's figures
     found = {}
-    for (bench, name, corner), result in zip(runs, results):
-        found[name, corner] = figures(bench, result.folder, result.log.read_text(errors="replace"))
-    return [compare(bench, corner, found[f"long/{bench}.sp", corner], found[name, corner], name)
-            for bench, name in forms for corner in corner_names]
+    for (bench, name, corner, extra), result in zip(runs, results):
+        found[name, corner, extra] = figures(bench, result.folder, result.log.read_text(errors="replace"))
+    comparisons = [compare(bench, corner, found[f"long/{bench}.sp", corner, 0], found[name, corner, 0], name)
+                   for bench, name in forms for corner in corner_names]
+    warmings = [converge(bench, corner, warm(name), found[name, corner, 0], found[name, corner, 1], name)
+                for bench, name, names in warm_runs for corner in names]
+    return comparisons, warmings
 
 
 def table(comparisons):
@@ -184,12 +262,26 @@ def table(comparisons):
     return "\n".join(lines)
 
 
-def write(doc, text, commit, options):
+def warm_table(warmings):
+    lines = ["| Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for item in warmings:
+        limit = WARM_LIMITS[item.bench]
+        figure_unit = UNITS[item.bench]
+        before = ", ".join(f"{value:.5g}" for value in item.before)
+        after = ", ".join(f"{value:.5g}" for value in item.after)
+        lines.append(f"| {item.bench} | `{item.form}` | {item.corner} | {item.warm} | {before} {figure_unit} | "
+                     f"{after} {figure_unit} | {item.difference:+.3g} {limit.unit} | {limit.limit:g} {limit.unit} | "
+                     f"{'yes' if item.within else 'no'} |")
+    return "\n".join(lines)
+
+
+def write(doc, text, commit, options, start=START, end=END):
     shown = (f"with `.option {options}` from `[spice] options` in the short forms" if options
              else "with no `[spice] options` in the sign-off configuration")
     block = (f"Written by `python3 -m jinsettle.shortforms --doc {doc}` at commit {commit}, "
              f"on the schematic, {shown}.\n\n{text}")
-    docs.replace(doc, START, END, block, ShortFormError)
+    docs.replace(doc, start, end, block, ShortFormError)
 
 
 def main(argv=None):
@@ -203,11 +295,16 @@ def main(argv=None):
     workdir = Path(args.workdir)
     if workdir.exists() and any(workdir.iterdir()):
         raise SystemExit(f"shortforms: {workdir} is not empty, remove it first")
-    comparisons = run(workdir)
+    comparisons, warmings = run(workdir)
     text = table(comparisons)
+    warm_text = warm_table(warmings)
     print(text)
+    print()
+    print(warm_text)
     if args.doc:
-        write(args.doc, text, args.commit or docs.commit(), solver_options())
+        commit = args.commit or docs.commit()
+        write(args.doc, text, commit, solver_options())
+        write(args.doc, warm_text, commit, solver_options(), WARM_START, WARM_END)
         print(f"wrote {args.doc}")
     tried = [f"{item.form} at {item.corner}" for item in comparisons if not item.within and not item.in_use]
     if tried:
@@ -215,8 +312,10 @@ def main(argv=None):
     refused = [f"{item.form} at {item.corner}" for item in comparisons if not item.within and item.in_use]
     if refused:
         print("shortforms: forms in use outside tolerance: " + ", ".join(refused))
-        return 1
-    return 0
+    unsettled = [f"{item.form} at {item.corner}" for item in warmings if not item.within]
+    if unsettled:
+        print("shortforms: one more warm conversion moves the figure past its limit: " + ", ".join(unsettled))
+    return 1 if refused or unsettled else 0
 
 
 if __name__ == "__main__":

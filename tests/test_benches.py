@@ -17,9 +17,11 @@ IDEAL = CASES / "ideal_mdac.spice"
 POST = cells.ROOT / "benches" / "post.py"
 
 
-def run(tmp_path, deck, **params):
+def run(tmp_path, deck, deck_params=None, **params):
     """Run a deck on the ideal stand-in at tt and return its folder and log text."""
     text = benches.prepare(deck, corners.by_name("tt"), IDEAL)
+    if deck_params:
+        text = benches.with_params(text, **deck_params)
     if params:
         # set the stand-in's own parameters on every instance of it
         text = re.sub(r"^(x\w+ .* mdac)$", lambda match: match.group(1) + " " +
@@ -74,6 +76,36 @@ def test_gain_on_ideal_block_of_gain_3_99(tmp_path):
     code, figures, error = post_figures(folder, "gain")
     assert code == 0, error
     assert figures == [pytest.approx(-0.25, abs=1e-3)]
+
+
+@pytest.mark.parametrize("clock", [{"warm": 0}, {"warm": 4}, {"p1w": "29.75n"}, {"p2w": "29.75n"}])
+def test_gain_on_ideal_block_with_other_clocks(tmp_path, clock):
+    print(f"gain testbench with {clock} on an ideal block of gain 3.99: still -0.25 % from five samples")
+    folder, _ = run(tmp_path, "gain.sp", clock, gain=3.99)
+    code, figures, error = post_figures(folder, "gain")
+    assert code == 0, error
+    assert figures == [pytest.approx(-0.25, abs=1e-3)]
+
+
+def test_step_on_ideal_block_after_two_warm_conversions(tmp_path):
+    print("step testbench with two warm conversions on the ideal block: the four cases still settle")
+    folder, _ = run(tmp_path, "step.sp", {"warm": 2})
+    code, figures, error = post_figures(folder, "step")
+    assert code == 0, error
+    assert len(figures) == 4 and all(0 <= value < 0.2 for value in figures), figures
+
+
+def test_deck_parameters_set_once_or_refused():
+    print("deck parameters: read and set, and refused where missing or set twice")
+    text = ".param period=20n warm=1\n.param t_p2={warm*period+period/2}\nv1 a 0 1\n"
+    assert benches.param(text, "warm") == "1"
+    assert benches.param(text, "t_p2") == "{warm*period+period/2}"
+    changed = benches.with_params(text, warm=2, t_p2="{3*period}")
+    assert ".param period=20n warm=2\n.param t_p2={3*period}\n" in changed
+    with pytest.raises(benches.BenchError, match="count on 0"):
+        benches.with_params(text, count=5)
+    with pytest.raises(benches.BenchError, match="warm on 2"):
+        benches.param(text + ".param warm=3\n", "warm")
 
 
 def test_gain_file_garbled(tmp_path):

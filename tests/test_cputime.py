@@ -58,3 +58,53 @@ def test_missing_or_impossible_runs_raise(tmp_path):
     folder(tmp_path / "old", "step", "tt", -1.0)
     with pytest.raises(TimeError, match="not newer"):
         cputime.spans(tmp_path / "old")
+
+
+def report(path, seconds):
+    """A report.json whose spec check took the given wall time."""
+    path.write_text('{"checks": {"spec": {"status": "open", "seconds": %s}}}' % seconds)
+    return path
+
+
+@pytest.mark.parametrize("total, held", [(124.9, True), (125.1, False), (75.1, True), (74.9, False)])
+def test_sum_against_wall_time_just_inside_and_past(total, held):
+    print(f"runs adding up to {total} s against 50 s of wall time on 2 cores: {'held' if held else 'refused'}")
+    found = {"hd3fs, corners": [total - 10.0], "supply, corners": [10.0]}
+    if held:
+        assert cputime.hold(found, 50.0, 2)[0] == pytest.approx(total)
+    else:
+        with pytest.raises(TimeError, match="more than 25 % apart"):
+            cputime.hold(found, 50.0, 2)
+
+
+def test_copied_folders_refused(tmp_path):
+    print("a copied folder whose deck and log share one time, and one whose log came 0.5 s after its deck")
+    folder(tmp_path / "copied", "gain", "tt_sample_1", 0.0)
+    with pytest.raises(TimeError, match="not newer"):
+        cputime.spans(tmp_path / "copied")
+    with pytest.raises(TimeError, match="under 1 s"):
+        cputime.hold({"gain, mismatch samples": [0.5, 30.0]}, 15.25, 2)
+
+
+def test_report_missing_or_garbled(tmp_path):
+    print("no report, a report that is not JSON, and one without the spec check's time")
+    with pytest.raises(TimeError, match="missing"):
+        cputime.wall_time(tmp_path / "report.json")
+    (tmp_path / "garbled.json").write_text('{"checks": ')
+    with pytest.raises(TimeError, match="not JSON"):
+        cputime.wall_time(tmp_path / "garbled.json")
+    (tmp_path / "nospec.json").write_text('{"checks": {"drc": {"seconds": 3}}}')
+    with pytest.raises(TimeError, match="no wall time"):
+        cputime.wall_time(tmp_path / "nospec.json")
+    assert cputime.wall_time(report(tmp_path / "good.json", 489.0)) == 489.0
+
+
+def test_command_fails_without_its_report(tmp_path):
+    print("the command on run folders without a report.json beside them")
+    spec = tmp_path / "mdac" / "spec"
+    folder(spec, "supply", "tt", 10.0)
+    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 1
+    report(tmp_path / "mdac" / "report.json", 3.0)
+    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 1
+    report(tmp_path / "mdac" / "report.json", 5.5)
+    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 0

@@ -52,7 +52,7 @@ def test_undecided_or_mismatched_figures_raise():
         compare("step", "tt", [4.0] * 4, [4.0] * 3)
     with pytest.raises(ShortFormError, match="undecided"):
         compare("hd3", "tt", [math.nan], [-60.0])
-    with pytest.raises(ShortFormError, match="of 0"):
+    with pytest.raises(ShortFormError, match="figure of 0"):
         compare("supply", "tt", [0.0], [1.0])
     with pytest.raises(ShortFormError, match="long figures"):
         compare("gain", "tt", [], [])
@@ -104,3 +104,66 @@ def test_table_needs_its_markers(tmp_path):
     doc.write_text("# title\n")
     with pytest.raises(ShortFormError, match="markers"):
         shortforms.write(doc, "| a |", "abc1234", "")
+
+
+# warm conversions
+
+# a figure, and one just inside and one just past each warm-up limit
+WARM_JUST = {
+    "step": (6.0, 6.0199, 6.0201),
+    "gain": (-0.439, -0.44099, -0.44101),
+    "hd3": (-63.0, -62.701, -62.699),
+    "hd3fs": (-56.0, -56.299, -56.301),
+    "supply": (1.8, 1.8 * 1.000999, 1.8 * 1.001001),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(WARM_JUST))
+def test_each_warm_limit_just_inside_and_just_past(bench):
+    before, inside, past = WARM_JUST[bench]
+    count = shortforms.COUNTS[bench]
+    print(f"{bench}: one more warm conversion moving {before} to {inside:.6g} is taken, to {past:.6g} is not")
+    assert shortforms.converge(bench, "ss_hot", 3, [before] * count, [inside] * count).within
+    assert not shortforms.converge(bench, "ss_hot", 3, [before] * count, [past] * count).within
+
+
+def test_warm_largest_move_in_both_orders():
+    print("step: the case that one more warm conversion moves most, whichever order the cases come in")
+    before = [6.0, 6.0, 4.7, 4.7]
+    for after, case in (([6.01, 5.97, 4.7, 4.7], 1), ([5.97, 6.01, 4.7, 4.7], 0)):
+        found = shortforms.converge("step", "ss_hot", 1, before, after)
+        assert found.case == case and found.difference == pytest.approx(-0.03) and not found.within
+
+
+def test_warm_check_refuses_what_it_cannot_judge():
+    print("no warm-up limit for start-up, unequal case counts, and a NaN")
+    with pytest.raises(ShortFormError, match="no warm-up limit"):
+        shortforms.converge("startup", "ss_hot", 0, [1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(ShortFormError, match="1 figures with 3 warm conversions against 0 with 4"):
+        shortforms.converge("gain", "tt", 3, [-0.2], [])
+    with pytest.raises(ShortFormError, match="undecided"):
+        shortforms.converge("gain", "tt", 3, [-0.2], [math.nan])
+
+
+def test_run_that_gives_no_figure_fails(tmp_path):
+    print("a gain run that wrote nothing and a step run whose files are missing give no figure")
+    with pytest.raises(ShortFormError, match="no gain figure"):
+        shortforms.figures("gain", tmp_path, "")
+    with pytest.raises(ShortFormError, match="no step figure"):
+        shortforms.figures("step", tmp_path, "")
+
+
+def test_warm_count_of_each_deck():
+    print("each deck of the warm-up runs has a warm count, one more goes into its deck, start-up has none")
+    for _, name, _ in shortforms.WARM_RUNS:
+        assert shortforms.warm(name) >= 1, name
+    assert shortforms.warm("gain.sp") == shortforms.warm("long/gain.sp") == 3
+    assert "warm=4" in shortforms.deck("gain.sp", "tt", extra_warm=1)
+    with pytest.raises(shortforms.benches.BenchError, match="warm on 0"):
+        shortforms.warm("startup.sp")
+
+
+def test_warm_table_units():
+    print("the warm-up table gives the gain's figures and limit in percent")
+    rows = shortforms.warm_table([shortforms.converge("gain", "ss_hot", 3, [-0.43895], [-0.43955], "gain.sp")])
+    assert "| gain | `gain.sp` | ss_hot | 3 | -0.43895 % | -0.43955 % | -0.0006 % | 0.002 % | yes |" in rows

@@ -1,13 +1,14 @@
 mdac static gain from five DC inputs, long form
-* One MDAC samples five DC inputs from -0.125 V to +0.125 V differential
-* at mid code, one in each of five conversions. Each conversion is a P1 of
-* 9.75 ns and a P2 of 60 ns, 0.25 ns apart. The rising edges of samp mark
-* the end of each P2. The deck writes the input, the residue and samp to
-* gain.dat, and benches/post.py fits a least-squares line through the
-* residues at those edges. The CMFB node is held at VBL for the first 2 ns.
+* One MDAC runs warm conversions at mid-scale input and then samples five
+* DC inputs from -0.125 V to +0.125 V differential at mid code, one in each
+* of five conversions. Each conversion is a P1 of 9.75 ns and a P2 of 60 ns,
+* 0.25 ns apart. The rising edges of samp mark the end of each measured P2.
+* The deck writes the input, the residue and samp to gain.dat, and
+* benches/post.py fits a least-squares line through the residues at those
+* edges. The CMFB node is held at VBL for the first 2 ns.
 
-.param cycle=70.25n step=62.5m
-.param width=9.75n
+.param p1w=9.75n p2w=60n gap=0.25n warm=3 count=5 step=62.5m
+.param cycle={p1w+p2w+2*gap}
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.85
@@ -16,17 +17,17 @@ vcm vcm 0 0.6
 vcmi vcmi 0 0.4
 
 * clock: P1 from the start of each conversion, P2 from 10 ns to 70 ns
-vp1 p1 0 pulse({vdd} 0 {width-25p} 50p 50p {cycle-width-50p} {cycle})
-vp1e p1e 0 pulse({vdd} 0 {width-225p} 50p 50p {cycle-width+150p} {cycle})
-vp2 p2 0 pulse(0 {vdd} {width+225p} 50p 50p {cycle-width-0.55n} {cycle})
-vsamp samp 0 pulse(0 1 {cycle-0.355n} 10p 10p 0.1n {cycle} 5)
+vp1 p1 0 pulse({vdd} 0 {p1w-25p} 50p 50p {cycle-p1w-50p} {cycle})
+vp1e p1e 0 pulse({vdd} 0 {p1w-225p} 50p 50p {cycle-p1w+150p} {cycle})
+vp2 p2 0 pulse(0 {vdd} {p1w+gap-25p} 50p 50p {p2w-50p} {cycle})
+vsamp samp 0 pulse(0 1 {(warm+1)*cycle-gap-0.105n} 10p 10p 0.1n {cycle} {count})
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
 .model hold sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* input of conversion k is (k - 2) * 62.5 mV, changed between conversions
-bdiff diff 0 v = {step} * (floor(time / {cycle}) - 2)
+* zero in the warm conversions, then (k - 2) * 62.5 mV in measured conversion k, changed between conversions
+bdiff diff 0 v = time < {warm*cycle} ? 0 : {step} * (floor(time / {cycle}) - {warm} - 2)
 binp inp 0 v = 0.6 + v(diff) / 2
 binn inn 0 v = 0.6 - v(diff) / 2
 
@@ -36,7 +37,7 @@ c1p outp 0 0.5p
 c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
-.csparam tstop={5*cycle}
+.csparam tstop={(warm+count)*cycle}
 .option reltol=1e-5
 .control
 set wr_singlescale

@@ -1,0 +1,114 @@
+"""Gain error of held-out mismatch seeds."""
+
+import argparse
+import math
+import statistics
+import time
+from pathlib import Path
+
+from . import benches, cells, corners, measure, post, spice
+from . import doc as docs
+
+DECK = "gain.sp"
+CORNER = "tt"
+WORKDIR = cells.ROOT / "build" / "seeds"
+NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
+START = "<!-- held-out seeds start -->"
+END = "<!-- held-out seeds end -->"
+
+# the Monte Carlo row of the specification, in percent
+LOW, HIGH = -0.3, 0.3
+
+
+class SeedError(ValueError):
+    pass
+
+
+def parse(text):
+    """Seeds from a list such as 7013-7024,9001."""
+    seeds = []
+    for part in text.split(","):
+        part = part.strip()
+        try:
+            first, _, last = part.partition("-")
+            first, last = int(first), int(last or first)
+        except ValueError:
+            raise SeedError(f"'{part}' is not a seed or a range of seeds") from None
+        if last < first:
+            raise SeedError(f"seed range {part} runs backwards")
+        seeds.extend(range(first, last + 1))
+    if not seeds or any(seed < 1 for seed in seeds):
+        raise SeedError(f"seeds must be whole numbers of 1 or more, got '{text}'")
+    if len(set(seeds)) != len(seeds):
+        raise SeedError(f"a seed is given twice in '{text}'")
+    return seeds
+
+
+def figure(folder):
+    try:
+        value = post.gain(folder)
+    except (post.PostError, measure.MeasureError) as error:
+        raise SeedError(f"{folder}: no gain error: {error}") from None
+    if not math.isfinite(value):
+        raise SeedError(f"{folder}: gain error of {value}")
+    return value
+
+
+def run(seeds, workdir=WORKDIR, workers=None):
+    """{seed: gain error in percent} of the gain testbench at tt with the kit's mismatch sections."""
+    workdir = Path(workdir)
+    text = benches.prepare(DECK, corners.by_name(CORNER), NETLISTS, mismatch=True)
+    jobs = [spice.Job(f"seed_{seed}", text, workdir / f"seed_{seed}", seed=seed) for seed in seeds]
+    print(f"seeds: {len(jobs)} runs of {DECK} at {CORNER} with mismatch", flush=True)
+    start = time.time()
+    results = spice.run_many(jobs, workers=workers)
+    print(f"seeds: every run done in {time.time() - start:.0f} s", flush=True)
+    return {seed: figure(result.folder) for seed, result in zip(seeds, results)}
+
+
+def outside(found):
+    """Seeds whose gain error lies outside the Monte Carlo row, worst first."""
+    return sorted((seed for seed, value in found.items() if not LOW <= value <= HIGH),
+                  key=lambda seed: -max(LOW - found[seed], found[seed] - HIGH))
+
+
+def table(found):
+    lines = ["| Seed | Gain error (%) | Within ±0.3 % |", "|---|---|---|"]
+    for seed, value in found.items():
+        lines.append(f"| {seed} | {value:.4f} | {'yes' if LOW <= value <= HIGH else 'no'} |")
+    values = list(found.values())
+    if len(values) > 1:
+        lines.append(f"| mean and sigma | {statistics.fmean(values):.4f} and {statistics.stdev(values):.4f} | |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jinsettle seeds",
+                                     description="gain error of the gain testbench at tt for held-out mismatch seeds")
+    parser.add_argument("--seeds", required=True, help="seeds and ranges, such as 7013-7024")
+    parser.add_argument("--workdir", default=str(WORKDIR))
+    parser.add_argument("--doc", help="write the table between the markers of this document")
+    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    args = parser.parse_args(argv)
+
+    seeds = parse(args.seeds)
+    workdir = Path(args.workdir)
+    if workdir.exists() and any(workdir.iterdir()):
+        raise SystemExit(f"seeds: {workdir} is not empty, remove it first")
+    found = run(seeds, workdir)
+    text = table(found)
+    print(text)
+    if args.doc:
+        block = (f"Written by `python3 -m jinsettle.seeds --seeds {args.seeds} --doc {args.doc}` at commit "
+                 f"{args.commit or docs.commit()}, on the schematic, with `{DECK}` at {CORNER} and the kit's "
+                 f"mismatch sections.\n\n{text}")
+        docs.replace(args.doc, START, END, block, SeedError)
+        print(f"wrote {args.doc}")
+    worst = outside(found)
+    if worst:
+        print("seeds: outside the Monte Carlo row: " + ", ".join(f"{seed} ({found[seed]:.4f} %)" for seed in worst))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -100,6 +100,17 @@ Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at comm
 | startup | `startup.sp` | ss_hot | -1.1147, 13.611 mV | -1.1261, 13.592 mV | -0.019 mV | 2 mV | yes |
 <!-- short forms end -->
 
+### Steady state
+
+<!-- warm-up start -->
+<!-- warm-up end -->
+
+<!-- phase table start -->
+<!-- phase table end -->
+
+<!-- held-out seeds start -->
+<!-- held-out seeds end -->
+
 ### Run time
 
 The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml` on two cores (taskset -c 0,1), read from its run folders as the span from the writing of the deck to the last write of its log. Each run is one ngspice with one working thread on a core of its own, so the span is its CPU time. As a second measure, the spec check of that run took 489 s of wall time on two cores, 978 core-seconds, against the 944 s that the spans add up to. The whole `signoff run` took 690 s of wall time and 1,186 s of user CPU time (/usr/bin/time), with the faults check in 201 s of wall time.
