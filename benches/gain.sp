@@ -11,7 +11,7 @@ mdac static gain from five DC inputs
 * at ss_hot the first conversions after the start read a smaller gain error
 * than the circuit holds.
 
-.param p1w=9.75n p2w=9.75n gap=0.25n warm=3 count=5
+.param p1w=9.75n p2w=9.75n gap=0.25n warm=3
 .param period={p1w+p2w+2*gap}
 
 vdd vdd 0 {vdd}
@@ -24,14 +24,17 @@ vcmi vcmi 0 0.4
 vp1 p1 0 pulse({vdd} 0 {p1w-25p} 50p 50p {period-p1w-50p} {period})
 vp1e p1e 0 pulse({vdd} 0 {p1w-225p} 50p 50p {period-p1w+150p} {period})
 vp2 p2 0 pulse(0 {vdd} {p1w+gap-25p} 50p 50p {p2w-50p} {period})
-vsamp samp 0 pulse(0 1 {(warm+1)*period-gap-0.25n-5p} 10p 10p 1n {period} {count})
+vsamp samp 0 pulse(0 1 {(warm+1)*period-gap-0.25n-5p} 10p 10p 1n {period} 5)
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
 .model hold sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* zero in the warm conversions, then evenly from -0.125 V to +0.125 V, changed as each P1 begins
-bdiff diff 0 v = time < {warm*period} ? 0 : 0.25 * (floor(time / {period}) - {warm}) / ({count} - 1) - 0.125
+* zero in the warm conversions, then the five inputs, each set in the 50 ps before its P1 begins
+.param first={warm*period}
+vdiff diff 0 pwl(0 0 {first-50p} 0 {first} -0.125 {first+period-50p} -0.125 {first+period} -0.0625
++ {first+2*period-50p} -0.0625 {first+2*period} 0 {first+3*period-50p} 0 {first+3*period} 0.0625
++ {first+4*period-50p} 0.0625 {first+4*period} 0.125)
 binp inp 0 v = 0.6 + v(diff) / 2
 binn inn 0 v = 0.6 - v(diff) / 2
 
@@ -42,7 +45,7 @@ c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 * end just after the last sample, before the input steps again
-.csparam tstop={(warm+count)*period-gap}
+.csparam tstop={(warm+5)*period-gap}
 .option reltol=1e-4
 .control
 set wr_singlescale

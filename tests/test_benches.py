@@ -78,7 +78,7 @@ def test_gain_on_ideal_block_of_gain_3_99(tmp_path):
     assert figures == [pytest.approx(-0.25, abs=1e-3)]
 
 
-@pytest.mark.parametrize("clock", [{"warm": 0}, {"warm": 4}, {"p1w": "29.75n"}, {"p2w": "29.75n"}])
+@pytest.mark.parametrize("clock", [{"warm": 1}, {"warm": 4}, {"p1w": "29.75n"}, {"p2w": "29.75n"}])
 def test_gain_on_ideal_block_with_other_clocks(tmp_path, clock):
     print(f"gain testbench with {clock} on an ideal block of gain 3.99: still -0.25 % from five samples")
     folder, _ = run(tmp_path, "gain.sp", clock, gain=3.99)

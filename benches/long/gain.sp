@@ -7,7 +7,7 @@ mdac static gain from five DC inputs, long form
 * benches/post.py fits a least-squares line through the residues at those
 * edges. The CMFB node is held at VBL for the first 2 ns.
 
-.param p1w=9.75n p2w=60n gap=0.25n warm=3 count=5 step=62.5m
+.param p1w=9.75n p2w=60n gap=0.25n warm=3
 .param cycle={p1w+p2w+2*gap}
 
 vdd vdd 0 {vdd}
@@ -20,14 +20,17 @@ vcmi vcmi 0 0.4
 vp1 p1 0 pulse({vdd} 0 {p1w-25p} 50p 50p {cycle-p1w-50p} {cycle})
 vp1e p1e 0 pulse({vdd} 0 {p1w-225p} 50p 50p {cycle-p1w+150p} {cycle})
 vp2 p2 0 pulse(0 {vdd} {p1w+gap-25p} 50p 50p {p2w-50p} {cycle})
-vsamp samp 0 pulse(0 1 {(warm+1)*cycle-gap-0.105n} 10p 10p 0.1n {cycle} {count})
+vsamp samp 0 pulse(0 1 {(warm+1)*cycle-gap-0.105n} 10p 10p 0.1n {cycle} 5)
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
 .model hold sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* zero in the warm conversions, then (k - 2) * 62.5 mV in measured conversion k, changed between conversions
-bdiff diff 0 v = time < {warm*cycle} ? 0 : {step} * (floor(time / {cycle}) - {warm} - 2)
+* zero in the warm conversions, then the five inputs, each set in the 50 ps before its P1 begins
+.param first={warm*cycle}
+vdiff diff 0 pwl(0 0 {first-50p} 0 {first} -0.125 {first+cycle-50p} -0.125 {first+cycle} -0.0625
++ {first+2*cycle-50p} -0.0625 {first+2*cycle} 0 {first+3*cycle-50p} 0 {first+3*cycle} 0.0625
++ {first+4*cycle-50p} 0.0625 {first+4*cycle} 0.125)
 binp inp 0 v = 0.6 + v(diff) / 2
 binn inn 0 v = 0.6 - v(diff) / 2
 
@@ -37,7 +40,7 @@ c1p outp 0 0.5p
 c1n outn 0 0.5p
 s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
-.csparam tstop={(warm+count)*cycle}
+.csparam tstop={(warm+5)*cycle}
 .option reltol=1e-5
 .control
 set wr_singlescale
