@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic. R14 and R15 of that review are not in this table yet. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,16 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - high
      - Short forms of the testbenches that run fewer clock cycles, each held to its long form at tt and ss_hot. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
      - ``make shortforms`` at commit 56de1a7: every short form in use lies within its tolerance of its long form, and the full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 944 s of run time at commit b2fe830 (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
+   * - R16
+     - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
+     - high
+     - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure. ``make shortforms`` checks that one more moves the gain error by less than 0.002 % at tt and ss_hot, and that one more moves every other testbench's figure at ss_hot by less than a fifth of its short-form tolerance. ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch is not widened here, because a wider one made the full-scale HD3 worse at ss_hot (R17), so its size is chosen with the input switches.
+     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 878cb09), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row misses on the schematic at ss_hot (``mdac:spec:gain_error/schematic``). Tripling P1 and tripling P2 each move the ss_hot figure by more than 0.01 %, which stands as ``jinsettle:miss:p1_incomplete`` and ``jinsettle:miss:p2_incomplete``.
+   * - R17
+     - At ss_hot the full-scale HD3 figure moves out of order with the tone frequency, the sample set and the amplitude: −56.2 dBc at 1 Vpp, −56.7, −57.8 and −53.7 dBc at 0.95, 0.9 and 0.8 Vpp, and −51.6 and −59.0 dBc with 16 and 13 samples. The sampled amplitude is 3 % below the input, and the largest errors of the rebuilt input fall where the input is steepest. A summing-node reset switch of 16 µm or 32 µm, which repairs most of the static gain (R16), reads −51.9 and −52.2 dBc there (Design review of the MDAC plan, R17).
+     - high
+     - The switch study finds the mechanism at ss_hot before a switch is chosen: each switch's resistance across its swing, the time constant of the sampling network and the tracking error at the steepest point of the input. The input and summing-node switches are then chosen together and proven on the full-scale HD3 row and the static gain row at the five corners.
+     - Not built yet (``jinsettle:switch:on_resistance_vs_input``, ``jinsettle:switch:choice_by_hd3``). The full-scale HD3 row misses on the schematic at ss_hot (``mdac:spec:hd3_full_scale/schematic``), and its shorter forms stand as ``jinsettle:miss:hd3fs_short_form`` (mdac at schematic level, Short forms).
    * - C1
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
      - high
