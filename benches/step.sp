@@ -11,8 +11,10 @@ mdac settling of a 1 V DAC step and of the P1 to P2 transitions
 * edge, end and intended step to step_cases.dat, and benches/post.py prints
 * settle_ns. The CMFB node of each copy is held at VBL for the first 2 ns,
 * which starts the common-mode loop at its operating point.
+* Four warm conversions are run because at ss_hot one more after the first
+* three still shortens the settling figure by 0.029 ns.
 
-.param period=20n warm=1 window=30n vin=0.125
+.param period=20n warm=4 window=30n vin=0.125
 .param width={period/2-0.25n}
 .param t_p2={warm*period+period/2}
 .param t_dac={t_p2+15n}

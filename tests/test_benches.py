@@ -87,9 +87,9 @@ def test_gain_on_ideal_block_with_other_clocks(tmp_path, clock):
     assert figures == [pytest.approx(-0.25, abs=1e-3)]
 
 
-def test_step_on_ideal_block_after_two_warm_conversions(tmp_path):
-    print("step testbench with two warm conversions on the ideal block: the four cases still settle")
-    folder, _ = run(tmp_path, "step.sp", {"warm": 2})
+def test_step_on_ideal_block_after_one_warm_conversion(tmp_path):
+    print("step testbench with one warm conversion on the ideal block: the four cases still settle")
+    folder, _ = run(tmp_path, "step.sp", {"warm": 1})
     code, figures, error = post_figures(folder, "step")
     assert code == 0, error
     assert len(figures) == 4 and all(0 <= value < 0.2 for value in figures), figures

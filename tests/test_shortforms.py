@@ -158,6 +158,7 @@ def test_warm_count_of_each_deck():
     for _, name, _ in shortforms.WARM_RUNS:
         assert shortforms.warm(name) >= 1, name
     assert shortforms.warm("gain.sp") == shortforms.warm("long/gain.sp") == 3
+    assert shortforms.warm("step.sp") == shortforms.warm("long/step.sp") == 4
     assert "warm=4" in shortforms.deck("gain.sp", "tt", extra_warm=1)
     with pytest.raises(shortforms.benches.BenchError, match="warm on 0"):
         shortforms.warm("startup.sp")

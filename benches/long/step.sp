@@ -1,18 +1,23 @@
 mdac settling of a 1 V DAC step and of the P1 to P2 transitions, long form
-* Four copies of the MDAC share one clock. A normal conversion (P1 until
-* 9.75 ns, P2 from 10 ns to 19.75 ns) leaves each copy at the opposite of
-* the residue it is stepped to next, then a normal P1 from 20 ns and one
-* long P2 from t_p2 = 30 ns to the end. dacfall and dacrise sample a zero
-* input with unit 0 on DN (+0.5 V) and on UP (-0.5 V). At t_dac = 45 ns the
-* unit switches to the other reference, a 1 V step through r_s. p2rise and
-* p2fall sample +-0.125 V at mid code, so the long P2 takes them from the
-* P1 reset to +-0.5 V. Each case is judged against its output 60 ns after
-* its edge. The deck writes the waveforms to step.dat and each case's edge,
-* end and intended step to step_cases.dat, and benches/post.py prints
+* Four copies of the MDAC share one clock. Warm normal conversions (P1 of
+* 9.75 ns, P2 from 10 ns to 19.75 ns of each 20 ns period) leave each copy
+* at the opposite of the residue it is stepped to next, then a normal P1 and
+* one long P2 from t_p2 to the end. dacfall and dacrise sample a zero input
+* with unit 0 on DN (+0.5 V) and on UP (-0.5 V). At t_dac, 15 ns into the
+* long P2, the unit switches to the other reference, a 1 V step through r_s.
+* p2rise and p2fall sample +-0.125 V at mid code, so the long P2 takes them
+* from the P1 reset to +-0.5 V. Each case is judged against its output 60 ns
+* after its edge. The deck writes the waveforms to step.dat and each case's
+* edge, end and intended step to step_cases.dat, and benches/post.py prints
 * settle_ns. The CMFB node of each copy is held at VBL for the first 2 ns,
 * which starts the common-mode loop at its operating point.
+* Four warm conversions are run because at ss_hot one more after the first
+* three still shortens the settling figure by 0.029 ns.
 
-.param t_p2=30n t_dac=45n window=60n vin=0.125
+.param period=20n warm=4 window=60n vin=0.125
+.param width={period/2-0.25n}
+.param t_p2={warm*period+period/2}
+.param t_dac={t_p2+15n}
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.85
@@ -20,17 +25,22 @@ vrefn vrefn 0 0.35
 vcm vcm 0 0.6
 vcmi vcmi 0 0.4
 
-* clock: P1E falls 0.2 ns before P1, P2 rises 0.25 ns after P1 falls
-vp1 p1 0 pwl(0 {vdd} 9.725n {vdd} 9.775n 0 19.975n 0 20.025n {vdd} {t_p2-0.275n} {vdd} {t_p2-0.225n} 0)
-vp1e p1e 0 pwl(0 {vdd} 9.525n {vdd} 9.575n 0 19.975n 0 20.025n {vdd} {t_p2-0.475n} {vdd} {t_p2-0.425n} 0)
-vp2 p2 0 pwl(0 0 9.975n 0 10.025n {vdd} 19.725n {vdd} 19.775n 0 {t_p2-0.025n} 0 {t_p2+0.025n} {vdd})
+* clock: normal phases until the last P1 ends, then P2 held high from t_p2
+vp1run p1run 0 pulse({vdd} 0 {width-25p} 50p 50p {period-width-50p} {period})
+vp1erun p1erun 0 pulse({vdd} 0 {width-225p} 50p 50p {period-width+150p} {period})
+vp2run p2run 0 pulse(0 {vdd} {period/2-25p} 50p 50p {width-50p} {period})
+vp2hold p2hold 0 pwl(0 0 {t_p2-25p} 0 {t_p2+25p} {vdd})
+vlast last 0 pwl(0 1 {t_p2+5n} 1 {t_p2+5.05n} 0)
+bp1 p1 0 v = v(p1run) * v(last)
+bp1e p1e 0 v = v(p1erun) * v(last)
+bp2 p2 0 v = max(v(p2run), v(p2hold))
 
 * code of unit 0 in the DAC cases, exchanged at t_dac
 vdn0 dn_then_up 0 pwl(0 {vdd} {t_dac-0.025n} {vdd} {t_dac+0.025n} 0)
 vup0 up_then_dn 0 pwl(0 0 {t_dac-0.025n} 0 {t_dac+0.025n} {vdd})
 
-* input of the transition cases, its sign swapped between the two conversions
-vsign sign 0 pwl(0 -1 15n -1 15.05n 1)
+* input of the transition cases, its sign swapped in the P2 before the last P1
+vsign sign 0 pwl(0 -1 {t_p2-15n} -1 {t_p2-14.95n} 1)
 
 * common-mode start
 vstart start 0 pwl(0 1 2n 1 2.05n 0)
