@@ -16,7 +16,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 60 ns after its edge. The slowest case takes 6.06 ns at fs against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit c3dc2df). The extracted MDAC waits for its layout (``mdac:spec:settling``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 6.20 ns at fs against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit 39d3387). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
@@ -26,7 +26,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit c3dc2df).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt after three warm conversions, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit 39d3387). The held-out seed 7019 reads −0.448 % (``jinsettle:miss:mc_seed_7019``, ``make seeds`` at commit 39d3387).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -51,7 +51,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - Judged against the end of a 9.5 ns P2, a slow tail reads 7.55 ns where the truth is 8.50 ns, and a dead output reads 0 ns.
      - medium
      - The step testbench judges each case against its output long after the edge, inside one long P2, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size. The gain testbench used a 60 ns P2 until its short form, which reads each residue at the end of a normal P2, as the next stage does.
-     - ``benches/step.sp`` judges against the output 30 ns after each edge, and its long form in ``benches/long/`` 60 ns after, with settling figures within 0.0024 ns of each other at tt and ss_hot. The gain testbench in normal clocking lies within 0.0062 % of its long form with a 60 ns P2 (mdac at schematic level, Short forms, ``make shortforms`` at commit 56de1a7). ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
+     - ``benches/step.sp`` judges against the output 30 ns after each edge, and its long form in ``benches/long/`` 60 ns after, with settling figures within 0.002 ns of each other at tt and ss_hot. The gain testbench in normal clocking lies 0.0027 % from its long form with a 60 ns P2 at tt, and 0.0131 % at ss_hot, where P2 does not complete (``jinsettle:miss:gain_short_form``; mdac at schematic level, Short forms, ``make shortforms`` at commit 39d3387). ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
    * - R9
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
@@ -76,12 +76,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The closed-loop step of the OTA cost 65 s of CPU on the schematic and 18 min after RC extraction at the first review. At the second, a CI run on two cores took 42.6 min and 78 core-minutes before the MDAC had any layout, 70 of them in the spec testbenches, and one 20 ns clock cycle of the MDAC cost about 6.6 s of CPU.
      - high
      - Short forms of the testbenches that run fewer clock cycles, each held to its long form at tt and ss_hot. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
-     - ``make shortforms`` at commit 56de1a7: every short form in use lies within its tolerance of its long form, and the full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 944 s of run time at commit b2fe830 (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
+     - ``make shortforms`` at commit 39d3387: every short form in use lies within its tolerance of its long form but the gain testbench's at ss_hot, which reads 0.0131 % more error than its long form because P2 does not complete there (``jinsettle:miss:gain_short_form``). The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 944 s of run time at commit b2fe830 (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high
-     - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure. ``make shortforms`` checks that one more moves the gain error by less than 0.002 % at tt and ss_hot, and that one more moves every other testbench's figure at ss_hot by less than a fifth of its short-form tolerance. ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch is not widened here, because a wider one made the full-scale HD3 worse at ss_hot (R17), so its size is chosen with the input switches.
-     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 878cb09), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row misses on the schematic at ss_hot (``mdac:spec:gain_error/schematic``). Tripling P1 and tripling P2 each move the ss_hot figure by more than 0.01 %, which stands as ``jinsettle:miss:p1_incomplete`` and ``jinsettle:miss:p2_incomplete``.
+     - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure, and both forms of the step testbench run four. ``make shortforms`` checks that one more moves the gain error by less than 0.002 % at tt and ss_hot, and that one more moves every other testbench's figure at ss_hot by less than a fifth of its short-form tolerance. ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch is not widened here, because a wider one made the full-scale HD3 worse at ss_hot (R17), so its size is chosen with the input switches.
+     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 39d3387), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row misses on the schematic at ss_hot (``mdac:spec:gain_error/schematic``). Tripling P1 and tripling P2 each move the ss_hot figure by more than 0.01 %, which stands as ``jinsettle:miss:p1_incomplete`` and ``jinsettle:miss:p2_incomplete``.
    * - R17
      - At ss_hot the full-scale HD3 figure moves out of order with the tone frequency, the sample set and the amplitude: −56.2 dBc at 1 Vpp, −56.7, −57.8 and −53.7 dBc at 0.95, 0.9 and 0.8 Vpp, and −51.6 and −59.0 dBc with 16 and 13 samples. The sampled amplitude is 3 % below the input, and the largest errors of the rebuilt input fall where the input is steepest. A summing-node reset switch of 16 µm or 32 µm, which repairs most of the static gain (R16), reads −51.9 and −52.2 dBc there (Design review of the MDAC plan, R17).
      - high

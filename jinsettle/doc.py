@@ -1,5 +1,6 @@
 """Generated blocks of the documents."""
 
+import argparse
 import subprocess
 from pathlib import Path
 
@@ -22,3 +23,20 @@ def replace(doc, start, end, block, error=ValueError):
     head, _, rest = content.partition(start)
     _, _, tail = rest.partition(end)
     doc.write_text(head + f"{start}\n{block}\n{end}" + tail)
+
+
+def study_parser(name, description, workdir):
+    """Command line of a study that runs in a work folder of its own and may write a block of a document."""
+    parser = argparse.ArgumentParser(prog=f"jinsettle {name}", description=description)
+    parser.add_argument("--workdir", default=str(workdir))
+    parser.add_argument("--doc", help="write the table between the markers of this document")
+    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    return parser
+
+
+def empty_folder(workdir, name):
+    """The work folder of a study, which must be new or empty, because each run needs a folder of its own."""
+    workdir = Path(workdir)
+    if workdir.exists() and any(workdir.iterdir()):
+        raise SystemExit(f"{name}: {workdir} is not empty, remove it first")
+    return workdir

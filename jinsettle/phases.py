@@ -1,6 +1,5 @@
 """Gain figure with each clock phase tripled."""
 
-import argparse
 import math
 import time
 from pathlib import Path
@@ -118,17 +117,9 @@ def misses(phases):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jinsettle phases",
-                                     description="gain error with each clock phase tripled at the five corners")
-    parser.add_argument("--workdir", default=str(WORKDIR))
-    parser.add_argument("--doc", help="write the table between the markers of this document")
-    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    parser = docs.study_parser("phases", "gain error with each clock phase tripled at the five corners", WORKDIR)
     args = parser.parse_args(argv)
-
-    workdir = Path(args.workdir)
-    if workdir.exists() and any(workdir.iterdir()):
-        raise SystemExit(f"phases: {workdir} is not empty, remove it first")
-    phases = run(workdir)
+    phases = run(docs.empty_folder(args.workdir, "phases"))
     text = table(phases)
     print(text)
     if args.doc:

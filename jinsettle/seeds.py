@@ -1,6 +1,5 @@
 """Gain error of held-out mismatch seeds."""
 
-import argparse
 import math
 import statistics
 import time
@@ -83,19 +82,11 @@ def table(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jinsettle seeds",
-                                     description="gain error of the gain testbench at tt for held-out mismatch seeds")
+    parser = docs.study_parser("seeds", "gain error of the gain testbench at tt for held-out mismatch seeds", WORKDIR)
     parser.add_argument("--seeds", required=True, help="seeds and ranges, such as 7013-7024")
-    parser.add_argument("--workdir", default=str(WORKDIR))
-    parser.add_argument("--doc", help="write the table between the markers of this document")
-    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
     args = parser.parse_args(argv)
-
     seeds = parse(args.seeds)
-    workdir = Path(args.workdir)
-    if workdir.exists() and any(workdir.iterdir()):
-        raise SystemExit(f"seeds: {workdir} is not empty, remove it first")
-    found = run(seeds, workdir)
+    found = run(seeds, docs.empty_folder(args.workdir, "seeds"))
     text = table(found)
     print(text)
     if args.doc:

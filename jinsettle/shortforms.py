@@ -1,6 +1,5 @@
 """Short forms of the MDAC testbenches held to their long forms."""
 
-import argparse
 import math
 import re
 import time
@@ -285,17 +284,10 @@ def write(doc, text, commit, options, start=START, end=END):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jinsettle shortforms",
-                                     description="run the long and short forms of the MDAC testbenches and compare them")
-    parser.add_argument("--workdir", default=str(WORKDIR))
-    parser.add_argument("--doc", help="write the table between the markers of this document")
-    parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    parser = docs.study_parser("shortforms", "run the long and short forms of the MDAC testbenches and compare them",
+                               WORKDIR)
     args = parser.parse_args(argv)
-
-    workdir = Path(args.workdir)
-    if workdir.exists() and any(workdir.iterdir()):
-        raise SystemExit(f"shortforms: {workdir} is not empty, remove it first")
-    comparisons, warmings = run(workdir)
+    comparisons, warmings = run(docs.empty_folder(args.workdir, "shortforms"))
     text = table(comparisons)
     warm_text = warm_table(warmings)
     print(text)

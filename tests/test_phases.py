@@ -54,3 +54,10 @@ def test_table_verdicts():
                          phases.judge("ss_hot", -0.4390, -0.4390, -0.4251)]).splitlines()
     assert rows[2] == "| tt | -0.2019 | -0.2004 | +0.0015 | -0.1995 | +0.0024 | yes |"
     assert rows[3].endswith("| no, P2 |")
+
+
+def test_work_folder_must_be_empty(tmp_path):
+    print("a work folder that still holds an earlier run is refused")
+    (tmp_path / "tt_normal").mkdir()
+    with pytest.raises(SystemExit, match="not empty"):
+        phases.main(["--workdir", str(tmp_path)])

@@ -44,8 +44,8 @@ Each testbench is a plain ngspice deck in `benches/` that instantiates `mdac`, r
 
 | Testbench | Stimulus | Figure |
 |---|---|---|
-| `step.sp` | Four copies, each first left at the opposite residue by a normal conversion: a DAC step of unit 0 from DN to UP and from UP to DN at 45 ns inside one P2 from 30 ns, and P1 to P2 transitions to +0.5 V and −0.5 V at 30 ns | `settle_ns` for each case, the last time after the edge outside ±1 mV of the output 30 ns after the edge, printed only where the step lies within 5 % of its intended size |
-| `gain.sp` | Five conversions of one MDAC in normal clocking, inputs from −0.125 V to +0.125 V differential at mid code | `gain_error_pct`, the least-squares slope through the five residues 0.25 ns before each P2 ends, over 4, minus 1 |
+| `step.sp` | Four copies, each first left at the opposite residue by four normal conversions: a DAC step of unit 0 from DN to UP and from UP to DN at 45 ns inside one P2 from 30 ns, and P1 to P2 transitions to +0.5 V and −0.5 V at 30 ns | `settle_ns` for each case, the last time after the edge outside ±1 mV of the output 30 ns after the edge, printed only where the step lies within 5 % of its intended size |
+| `gain.sp` | Three conversions of one MDAC at zero input, then five in normal clocking with inputs from −0.125 V to +0.125 V differential at mid code | `gain_error_pct`, the least-squares slope through the five residues 0.25 ns before each P2 ends, over 4, minus 1 |
 | `hd3.sp` | Coherent 0.25 Vpp differential tone at 5/13 of the 50 MHz clock, mid code, one cycle to start, then 13 samples 0.25 ns before each P2 ends | `hd3_dbc` of the residue samples |
 | `hd3fs.sp` | Coherent 1 Vpp differential tone at 13/32 of the clock, ideal 2.5-bit sub-ADC in the testbench, code D = 8 V_in rounded and limited to ±3, two cycles to start, then 32 samples | `hd3_dbc` of the input rebuilt as (V_out + D · 0.5 V) / 4 |
 | `supply.sp` | Normal clocking at mid code, zero input | `idd_ma`, the current from VDD, which also feeds IBIAS, averaged over two periods after the first |
@@ -59,8 +59,8 @@ The testbenches were checked on an ideal stand-in for the block (`tests/cases/id
 
 The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on two cores at commit 19c1a1a (Design review of the MDAC plan, R13 at the second review). The cost of a transient is set by its clock cycles, and each short form runs fewer of them:
 
-- The step testbench judges each case against its output 30 ns after the edge, where the long form waited 60 ns.
-- The gain testbench runs its five conversions at the normal 50 MHz clock instead of with a P2 of 60 ns, and reads each residue 0.25 ns before P2 ends, as the next stage would.
+- The step testbench judges each case against its output 30 ns after the edge, where the long form waits 60 ns.
+- The gain testbench runs its warm and measured conversions at the normal 50 MHz clock instead of with a P2 of 60 ns, and reads each residue 0.25 ns before P2 ends, as the next stage would.
 - The HD3 testbench takes 13 samples of a tone at 5/13 of the clock after one cycle, where the long form took 32 samples at 13/32 after two. Its second and third harmonics fold onto bins 3 and 2, and no odd harmonic below the 23rd folds onto the third's bin.
 - The supply testbench averages over two periods after one, where the long form averaged over ten after two.
 - The start-up testbench keeps its ten cycles after power-up.
@@ -71,19 +71,21 @@ Each deck also sets its own solver options: `reltol=1e-4` where the long form ha
 
 The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. Both of its forms with 16 samples or fewer hold at tt and miss at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13. At ss_hot its figure moves with the tone frequency and with the set of input values that the samples hit, so no shorter record stands in for it. This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench holds with 16 samples at 7/16 too (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer.
 
-The gain testbench keeps five conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five, so at ss_hot the figure depends on the sequence of residues, and a shorter sequence is not a short form of the same figure.
+The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
+
+With the warm conversions, the short form of the gain testbench misses its long form at ss_hot: it reads −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance. The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not quite complete at ss_hot (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. At tt the two lie 0.0027 % apart.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 56de1a7, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
-| step | `step.sp` | tt | 4.6133, 4.6117, 4.3028, 4.3053 ns | 4.6145, 4.6129, 4.3052, 4.3077 ns | +0.0024 ns | 0.1 ns | yes |
-| step | `step.sp` | ss_hot | 6.0371, 6.0329, 4.6956, 4.6895 ns | 6.0381, 6.0338, 4.6943, 4.6888 ns | -0.00126 ns | 0.1 ns | yes |
-| gain | `gain.sp` | tt | -0.19868 % | -0.20105 % | -0.00236 % | 0.01 % | yes |
-| gain | `gain.sp` | ss_hot | -0.32554 % | -0.33177 % | -0.00622 % | 0.01 % | yes |
+| step | `step.sp` | tt | 4.5866, 4.585, 4.3375, 4.3398 ns | 4.5874, 4.5858, 4.3395, 4.3417 ns | +0.00195 ns | 0.1 ns | yes |
+| step | `step.sp` | ss_hot | 5.969, 5.9652, 4.5141, 4.509 ns | 5.9698, 5.966, 4.5144, 4.5096 ns | +0.000816 ns | 0.1 ns | yes |
+| gain | `gain.sp` | tt | -0.19923 % | -0.20188 % | -0.00265 % | 0.01 % | yes |
+| gain | `gain.sp` | ss_hot | -0.42592 % | -0.439 % | -0.0131 % | 0.01 % | no |
 | hd3 | `hd3.sp` | tt | -87.278 dBc | -87.526 dBc | -0.248 dB | 1.5 dB | yes |
 | hd3 | `hd3.sp` | ss_hot | -63.276 dBc | -63.845 dBc | -0.569 dB | 1.5 dB | yes |
 | hd3 | `tried/hd3_16.sp` | tt | -87.278 dBc | -86.679 dBc | +0.599 dB | 1.5 dB | yes |
@@ -102,13 +104,68 @@ Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at comm
 
 ### Steady state
 
+Each testbench must read the circuit in steady state, so the cycles it measures follow warm conversions after the common-mode start. The gain testbench read its first measured conversion right after the start until commit 878cb09, and at ss_hot that read −0.332 % where the circuit holds −0.439 % (Design review findings, R16). The table gives the warm conversions of each testbench, the same in both forms where a form has them.
+
+| Testbench | Warm conversions before the measured cycles |
+|---|---|
+| step | 4, each to the opposite of the residue that is stepped to next |
+| gain | 3, at zero input |
+| hd3 | 1, of the tone |
+| hd3fs | 2, of the tone |
+| supply | 1, at zero input |
+| startup | none, because its figure is the common mode in the tenth cycle after power-up |
+
+`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions, script not kept, at commit 1a55177). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and the transition cases rise by 0.034 ns at tt.
+
 <!-- warm-up start -->
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with no `[spice] options` in the sign-off configuration.
+
+| Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
+|---|---|---|---|---|---|---|---|---|
+| gain | `gain.sp` | tt | 3 | -0.20188 % | -0.20192 % | -4.13e-05 % | 0.002 % | yes |
+| gain | `gain.sp` | ss_hot | 3 | -0.439 % | -0.43956 % | -0.000558 % | 0.002 % | yes |
+| gain | `long/gain.sp` | tt | 3 | -0.19923 % | -0.19923 % | +3.88e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ss_hot | 3 | -0.42592 % | -0.4258 % | +0.000119 % | 0.002 % | yes |
+| step | `step.sp` | ss_hot | 4 | 5.9698, 5.966, 4.5144, 4.5096 ns | 5.9646, 5.9608, 4.4984, 4.4938 ns | -0.016 ns | 0.02 ns | yes |
+| hd3 | `hd3.sp` | ss_hot | 1 | -63.845 dBc | -63.678 dBc | +0.168 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | 2 | -56.205 dBc | -56.204 dBc | +0.00096 dB | 0.3 dB | yes |
+| supply | `supply.sp` | ss_hot | 1 | 1.7245 mA | 1.7231 mA | -0.0777 % | 0.1 % | yes |
 <!-- warm-up end -->
 
+Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. At ss_hot P1 moves it by 0.153 % and P2 by 0.0139 %. The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
+
 <!-- phase table start -->
+Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
+
+| Corner | Normal clock (%) | P1 tripled (%) | Moved by (%) | P2 tripled (%) | Moved by (%) | Complete |
+|---|---|---|---|---|---|---|
+| tt | -0.2019 | -0.2004 | +0.0014 | -0.1994 | +0.0024 | yes |
+| ss_hot | -0.4390 | -0.2859 | +0.1531 | -0.4251 | +0.0139 | no, P1 and P2 |
+| ff_cold | -0.1557 | -0.1554 | +0.0003 | -0.1545 | +0.0012 | yes |
+| sf | -0.2011 | -0.1977 | +0.0035 | -0.2010 | +0.0002 | yes |
+| fs | -0.2047 | -0.2039 | +0.0008 | -0.1997 | +0.0050 | yes |
 <!-- phase table end -->
 
+`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). Seed 7019 lies outside the Monte Carlo row, and stands in `signoff/pending` as `jinsettle:miss:mc_seed_7019` until the repair of the OTA's gain holds it.
+
 <!-- held-out seeds start -->
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+
+| Seed | Gain error (%) | Within ±0.3 % |
+|---|---|---|
+| 7013 | -0.1567 | yes |
+| 7014 | 0.0417 | yes |
+| 7015 | -0.1548 | yes |
+| 7016 | -0.1483 | yes |
+| 7017 | -0.2022 | yes |
+| 7018 | -0.0958 | yes |
+| 7019 | -0.4484 | no |
+| 7020 | -0.2192 | yes |
+| 7021 | -0.1494 | yes |
+| 7022 | -0.2373 | yes |
+| 7023 | -0.2078 | yes |
+| 7024 | -0.1451 | yes |
+| mean and sigma | -0.1769 and 0.1122 | |
 <!-- held-out seeds end -->
 
 ### Run time
