@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 # cores that the signoff run whose times cputime reads was given
 CORES ?= 2
-# held-out mismatch seeds of the gain testbench, apart from the sign-off's samples 1 to 40
+# mismatch seeds of the gain testbench apart from the sign-off's samples 1 to 40
 SEEDS ?= 7013-7024
 CELLS := mdac_ota mdac_caps mdac
 DRAWN := mdac_ota mdac_caps

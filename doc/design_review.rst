@@ -26,7 +26,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt after three warm conversions, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit 39d3387). The held-out seed 7019 reads −0.448 % (``jinsettle:miss:mc_seed_7019``, ``make seeds`` at commit 39d3387).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The Monte Carlo row of ``benches/gain.sp`` misses on the schematic, at −0.476 % for the mean less 3 sigma at tt after three warm conversions, and the gain boosting is not built (``mdac:spec:gain_error_mc/schematic``, ``signoff run`` at commit 39d3387). Mismatch seed 7019, which the sign-off does not draw, reads −0.448 % (``jinsettle:miss:mc_seed_7019``, ``make seeds`` at commit 39d3387).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -76,7 +76,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The closed-loop step of the OTA cost 65 s of CPU on the schematic and 18 min after RC extraction at the first review. At the second, a CI run on two cores took 42.6 min and 78 core-minutes before the MDAC had any layout, 70 of them in the spec testbenches, and one 20 ns clock cycle of the MDAC cost about 6.6 s of CPU.
      - high
      - Short forms of the testbenches that run fewer clock cycles, each held to its long form at tt and ss_hot. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
-     - ``make shortforms`` at commit 39d3387: every short form in use lies within its tolerance of its long form but the gain testbench's at ss_hot, which reads 0.0131 % more error than its long form because P2 does not complete there (``jinsettle:miss:gain_short_form``). The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 944 s of run time at commit b2fe830 (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
+     - ``make shortforms`` at commit 39d3387: every short form in use lies within its tolerance of its long form but the gain testbench's at ss_hot, which reads 0.0131 % more error than its long form because P2 does not complete there (``jinsettle:miss:gain_short_form``). The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 1,895 s of run time at commit 7ec8057, with warm conversions in the gain and step testbenches, and ``jinsettle cputime`` holds those times to the check's wall time (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high

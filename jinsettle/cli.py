@@ -13,7 +13,7 @@ COMMANDS = {
     "spectable": (spectable.main, "corner table of the specification rows from the last signoff run"),
     "shortforms": (shortforms.main, "run the long and short forms of the MDAC testbenches and compare them"),
     "phases": (phases.main, "gain error with each clock phase tripled at the five corners"),
-    "seeds": (seeds.main, "gain error of the gain testbench at tt for held-out mismatch seeds"),
+    "seeds": (seeds.main, "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw"),
     "cputime": (cputime.main, "time of each testbench run in the folders of the last signoff run"),
     "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
 }

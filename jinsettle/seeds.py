@@ -1,4 +1,4 @@
-"""Gain error of held-out mismatch seeds."""
+"""Gain error at mismatch seeds that the sign-off does not draw."""
 
 import math
 import statistics
@@ -12,8 +12,8 @@ DECK = "gain.sp"
 CORNER = "tt"
 WORKDIR = cells.ROOT / "build" / "seeds"
 NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
-START = "<!-- held-out seeds start -->"
-END = "<!-- held-out seeds end -->"
+START = "<!-- extra seeds start -->"
+END = "<!-- extra seeds end -->"
 
 # the Monte Carlo row of the specification, in percent
 LOW, HIGH = -0.3, 0.3
@@ -82,7 +82,7 @@ def table(found):
 
 
 def main(argv=None):
-    parser = docs.study_parser("seeds", "gain error of the gain testbench at tt for held-out mismatch seeds", WORKDIR)
+    parser = docs.study_parser("seeds", "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw", WORKDIR)
     parser.add_argument("--seeds", required=True, help="seeds and ranges, such as 7013-7024")
     args = parser.parse_args(argv)
     seeds = parse(args.seeds)

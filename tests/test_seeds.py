@@ -1,4 +1,4 @@
-"""Held-out seed tests."""
+"""Tests of the extra mismatch seeds."""
 
 import pytest
 

@@ -115,7 +115,7 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 | supply | 1, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions, script not kept, at commit 1a55177). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and the transition cases rise by 0.034 ns at tt.
+`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387).
 
 <!-- warm-up start -->
 Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with no `[spice] options` in the sign-off configuration.
@@ -148,7 +148,7 @@ Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 3
 
 `make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). Seed 7019 lies outside the Monte Carlo row, and stands in `signoff/pending` as `jinsettle:miss:mc_seed_7019` until the repair of the OTA's gain holds it.
 
-<!-- held-out seeds start -->
+<!-- extra seeds start -->
 Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within ±0.3 % |
@@ -166,27 +166,29 @@ Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schemati
 | 7023 | -0.2078 | yes |
 | 7024 | -0.1451 | yes |
 | mean and sigma | -0.1769 and 0.1122 | |
-<!-- held-out seeds end -->
+<!-- extra seeds end -->
 
 ### Run time
 
-The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml` on two cores (taskset -c 0,1), read from its run folders as the span from the writing of the deck to the last write of its log. Each run is one ngspice with one working thread on a core of its own, so the span is its CPU time. As a second measure, the spec check of that run took 489 s of wall time on two cores, 978 core-seconds, against the 944 s that the spans add up to. The whole `signoff run` took 690 s of wall time and 1,186 s of user CPU time (/usr/bin/time), with the faults check in 201 s of wall time.
+The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml` on two cores, the one that `.ci/run` made on a fresh clone of commit 7ec8057 under taskset -c 0,1 with an empty HOME. Each span runs from the writing of a deck to the last write of its log. Each run is one ngspice with one working thread on a core of its own, so the span is its CPU time. `jinsettle cputime` holds the sum of the spans to the spec check's wall time in `report.json` times the cores, and refuses the folders where the two lie more than 25 % apart or where any run took under one second. Here the spans add up to 1,895 s against 970 s of wall time on two cores (−2.3 %). The table written at commit b2fe830 gave 0 s for every run, because the folders it read had lost their times, and the check now refuses such folders. The whole `.ci/run` took 25 min 50 s of wall time and 2,546 s of user CPU time (/usr/bin/time), with the faults check in 464 s of wall time.
+
+The spec check takes about twice as long as at commit b2fe830 (944 s of spans). Three warm conversions make the gain testbench eight conversions long, and four make the step testbench 135 ns long. The full-scale HD3 testbench, which did not change, took 93 s to 104 s per corner here against 62 s to 90 s then, so this machine ran about a third slower than that one.
 
 ngspice is built with OpenMP and runs two threads per simulation unless `num_threads` is set as a number before the analysis. `signoff` sets it in its own `.spiceinit`, so its runs have one thread. The runner of `jinsettle.spice`, which the tests, the characterisation and `make shortforms` use, had left the second thread running, because neither `OMP_NUM_THREADS=1` nor `-D num_threads=1` on the command line reaches it. In one-off runs of the supply testbench at tt (script not kept), one run alone took 2.3 s, and two at once under taskset -c 0,1 took 29.7 s each that way, and 3.0 s each with `set num_threads=1` in the deck. The runner now puts that line at the head of each deck's control section, and `tests/test_spice.py` reads the thread count of a running ngspice.
 
 <!-- cpu table start -->
-Written by `python3 -m jinsettle.cputime --doc doc/mdac_schematic.md` from the run folders of `signoff run signoff/mdac.toml` at commit b2fe830 on 2 cores, on the schematic.
+Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` from the run folders of `signoff run signoff/mdac.toml` at commit 7ec8057 on 2 cores, on the schematic. The runs add up to 1895 s against 970 s of wall time of the spec check times 2 cores (-2.3 %).
 
 | Testbench | Runs | Time per run (s) | Time in all (s) |
 |---|---|---|---|
-| gain, mismatch samples | 40 | 0 to 0 | 0 |
-| step, corners | 5 | 0 to 0 | 0 |
-| gain, corners | 5 | 0 to 0 | 0 |
-| hd3, corners | 5 | 0 to 0 | 0 |
-| startup, corners | 5 | 0 to 0 | 0 |
-| hd3fs, corners | 5 | 0 to 0 | 0 |
-| supply, corners | 5 | 0 to 0 | 0 |
-| all | 70 | | 0 (0.0 min) |
+| gain, mismatch samples | 40 | 13 to 23 | 629 |
+| hd3fs, corners | 5 | 93 to 104 | 499 |
+| step, corners | 5 | 76 to 89 | 410 |
+| hd3, corners | 5 | 29 to 35 | 153 |
+| startup, corners | 5 | 22 to 26 | 119 |
+| gain, corners | 5 | 13 to 15 | 67 |
+| supply, corners | 5 | 4 to 4 | 19 |
+| all | 70 | | 1895 (31.6 min) |
 <!-- cpu table end -->
 
 ## Results
@@ -194,13 +196,13 @@ Written by `python3 -m jinsettle.cputime --doc doc/mdac_schematic.md` from the r
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit b2fe830, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 7ec8057, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.6145 | 6.0381 | 3.4608 | 5.0285 | 6.0577 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.20105 | -0.33177 | -0.15566 | -0.19893 | -0.20454 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.478484 to 0.0915666 |  |  |  |  | no |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.5874 | 5.9698 | 3.489 | 5.0144 | 6.2049 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.20188 | -0.439 | -0.1557 | -0.20115 | -0.20468 | no |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.475803 to 0.0890314 |  |  |  |  | no |
 | HD3 at 1 Vpp differential output | ≤ -60 dBc | -87.526 | -63.845 | -95.315 | -79.767 | -88.235 | yes |
 | HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.735 | -56.205 | -74.707 | -60.374 | -66.876 | no |
 | supply current at 1.2 V | ≤ 2 mA | 1.82552 | 1.76875 | 1.89404 | 1.82803 | 1.82312 | yes |
@@ -208,6 +210,6 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-The settling row holds at every corner. The DAC steps are the slowest cases, 6.06 ns at fs and 6.04 ns at ss_hot. The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side. The gain error at tt is −0.201 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.095 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
+The settling row holds at every corner. The DAC steps are the slowest cases, 6.20 ns at fs and 5.97 ns at ss_hot. The static gain row misses at ss_hot, at −0.439 % in steady state, and about 0.15 % of that is a P1 that does not complete there (Steady state). Before the warm conversions the testbench read −0.332 % at ss_hot and showed the row as met. The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side, at −0.476 %. The gain error at tt is −0.202 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.094 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
 
-The spec check of the whole table took 944 s of run time on two cores at commit b2fe830 (Run time). The full-scale HD3 testbench takes the longest, 62 s to 90 s per corner, and the 40 mismatch runs of the gain testbench 5 s to 8 s each.
+The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.
