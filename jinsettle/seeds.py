@@ -82,7 +82,8 @@ def table(found):
 
 
 def main(argv=None):
-    parser = docs.study_parser("seeds", "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw", WORKDIR)
+    parser = docs.study_parser("seeds", "gain error of the gain testbench at tt for mismatch seeds that the sign-off "
+                               "does not draw", WORKDIR)
     parser.add_argument("--seeds", required=True, help="seeds and ranges, such as 7013-7024")
     args = parser.parse_args(argv)
     seeds = parse(args.seeds)

@@ -177,7 +177,8 @@ def converge(bench, corner, warm, before, after, form=None):
     if bench not in WARM_LIMITS:
         raise ShortFormError(f"no warm-up limit for the {bench} testbench")
     limit = WARM_LIMITS[bench]
-    case, difference = _largest(bench, corner, limit, before, after, (f"figures with {warm} warm conversions", f"with {warm + 1}"))
+    words = (f"figures with {warm} warm conversions", f"with {warm + 1}")
+    case, difference = _largest(bench, corner, limit, before, after, words)
     return Warming(bench, form or f"{bench}.sp", corner, warm, tuple(before), tuple(after), case, difference,
                    abs(difference) < limit.limit)
 
