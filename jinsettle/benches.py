@@ -7,6 +7,8 @@ from . import corners as corners_module
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+# netlists that every MDAC testbench includes, as make renders them
+MDAC_NETLISTS = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
 
 
 class BenchError(ValueError):

@@ -69,8 +69,7 @@ def figure(folder):
 
 
 def deck(corner, widths):
-    text = benches.prepare(DECK, corners.by_name(corner), [cells.ROOT / "build" / "cells" / f"{cell}.spice"
-                                                           for cell in ("mdac_ota", "mdac_caps", "mdac")])
+    text = benches.prepare(DECK, corners.by_name(corner), benches.MDAC_NETLISTS)
     return benches.with_params(text, **widths) if widths else text
 
 

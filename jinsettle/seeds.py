@@ -3,6 +3,7 @@
 import math
 import statistics
 import time
+import tomllib
 from pathlib import Path
 
 from . import benches, cells, corners, measure, post, spice
@@ -11,16 +12,25 @@ from . import doc as docs
 DECK = "gain.sp"
 CORNER = "tt"
 WORKDIR = cells.ROOT / "build" / "seeds"
-NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
 START = "<!-- extra seeds start -->"
 END = "<!-- extra seeds end -->"
-
-# the Monte Carlo row of the specification, in percent
-LOW, HIGH = -0.3, 0.3
+ROW = "gain_error_mc"
 
 
 class SeedError(ValueError):
     pass
+
+
+def window(path=corners.LIMITS):
+    """Lower and upper limit of the Monte Carlo row of the specification, in percent."""
+    try:
+        with open(path, "rb") as handle:
+            found = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == ROW]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SeedError(f"{path}: {error}") from None
+    if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
+        raise SeedError(f"{path}: no row {ROW} with a min and a max")
+    return float(found[0]["min"]), float(found[0]["max"])
 
 
 def parse(text):
@@ -56,7 +66,7 @@ def figure(folder):
 def run(seeds, workdir=WORKDIR, workers=None):
     """{seed: gain error in percent} of the gain testbench at tt with the kit's mismatch sections."""
     workdir = Path(workdir)
-    text = benches.prepare(DECK, corners.by_name(CORNER), NETLISTS, mismatch=True)
+    text = benches.prepare(DECK, corners.by_name(CORNER), benches.MDAC_NETLISTS, mismatch=True)
     jobs = [spice.Job(f"seed_{seed}", text, workdir / f"seed_{seed}", seed=seed) for seed in seeds]
     print(f"seeds: {len(jobs)} runs of {DECK} at {CORNER} with mismatch", flush=True)
     start = time.time()
@@ -65,16 +75,18 @@ def run(seeds, workdir=WORKDIR, workers=None):
     return {seed: figure(result.folder) for seed, result in zip(seeds, results)}
 
 
-def outside(found):
+def outside(found, limits):
     """Seeds whose gain error lies outside the Monte Carlo row, worst first."""
-    return sorted((seed for seed, value in found.items() if not LOW <= value <= HIGH),
-                  key=lambda seed: -max(LOW - found[seed], found[seed] - HIGH))
+    low, high = limits
+    return sorted((seed for seed, value in found.items() if not low <= value <= high),
+                  key=lambda seed: -max(low - found[seed], found[seed] - high))
 
 
-def table(found):
-    lines = ["| Seed | Gain error (%) | Within ±0.3 % |", "|---|---|---|"]
+def table(found, limits):
+    low, high = limits
+    lines = [f"| Seed | Gain error (%) | Within {low:g} % to {high:g} % |", "|---|---|---|"]
     for seed, value in found.items():
-        lines.append(f"| {seed} | {value:.4f} | {'yes' if LOW <= value <= HIGH else 'no'} |")
+        lines.append(f"| {seed} | {value:.4f} | {'yes' if low <= value <= high else 'no'} |")
     values = list(found.values())
     if len(values) > 1:
         lines.append(f"| mean and sigma | {statistics.fmean(values):.4f} and {statistics.stdev(values):.4f} | |")
@@ -87,8 +99,9 @@ def main(argv=None):
     parser.add_argument("--seeds", required=True, help="seeds and ranges, such as 7013-7024")
     args = parser.parse_args(argv)
     seeds = parse(args.seeds)
+    limits = window()
     found = run(seeds, docs.empty_folder(args.workdir, "seeds"))
-    text = table(found)
+    text = table(found, limits)
     print(text)
     if args.doc:
         block = (f"Written by `python3 -m jinsettle.seeds --seeds {args.seeds} --doc {args.doc}` at commit "
@@ -96,7 +109,7 @@ def main(argv=None):
                  f"mismatch sections.\n\n{text}")
         docs.replace(args.doc, START, END, block, SeedError)
         print(f"wrote {args.doc}")
-    worst = outside(found)
+    worst = outside(found, limits)
     if worst:
         print("seeds: outside the Monte Carlo row: " + ", ".join(f"{seed} ({found[seed]:.4f} %)" for seed in worst))
     return 0

@@ -11,7 +11,6 @@ from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
 
 CORNERS = ("tt", "ss_hot")
-NETLISTS = [cells.ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
 WORKDIR = cells.ROOT / "build" / "shortforms"
 START = "<!-- short forms start -->"
 END = "<!-- short forms end -->"
@@ -208,7 +207,7 @@ def warm(name):
 
 def deck(name, corner, options="", extra_warm=0):
     """Deck text of a testbench form under benches/ at one corner, with options after its title."""
-    text = benches.prepare(name, corners.by_name(corner), NETLISTS)
+    text = benches.prepare(name, corners.by_name(corner), benches.MDAC_NETLISTS)
     if extra_warm:
         text = benches.with_params(text, warm=warm(name) + extra_warm)
     if options:

@@ -17,10 +17,25 @@ def test_seed_lists():
 
 def test_worst_seed_first_in_both_orders():
     print("seeds outside the row, the farthest first, whichever order they were run in")
+    limits = seeds.window()
+    assert limits == (-0.3, 0.3)
     for found in ({7019: -0.448, 7020: 0.31, 7021: -0.1}, {7021: -0.1, 7020: 0.31, 7019: -0.448}):
-        assert seeds.outside(found) == [7019, 7020]
-    assert seeds.outside({1: -0.2999, 2: 0.2999}) == []
-    assert seeds.outside({1: -0.3001}) == [1]
+        assert seeds.outside(found, limits) == [7019, 7020]
+    assert seeds.outside({1: -0.2999, 2: 0.2999}, limits) == []
+    assert seeds.outside({1: -0.3001}, limits) == [1]
+    assert "| 7019 | -0.4480 | no |" in seeds.table({7019: -0.448, 7021: -0.1}, limits)
+
+
+def test_window_from_a_missing_or_garbled_limits_file(tmp_path):
+    print("the Monte Carlo row read from a limits file that is missing, garbled or lacks the row")
+    with pytest.raises(SeedError, match="No such file"):
+        seeds.window(tmp_path / "absent.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = 1\n")
+    with pytest.raises(SeedError, match="garbled.toml"):
+        seeds.window(tmp_path / "garbled.toml")
+    (tmp_path / "norow.toml").write_text('[[spec]]\nname = "gain_error"\nmin = -0.4\nmax = 0.4\n')
+    with pytest.raises(SeedError, match="no row gain_error_mc"):
+        seeds.window(tmp_path / "norow.toml")
 
 
 def test_run_without_a_figure_fails(tmp_path):
