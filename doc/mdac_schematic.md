@@ -149,9 +149,9 @@ Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 3
 `make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). Seed 7019 lies outside the Monte Carlo row, and stands in `signoff/pending` as `jinsettle:miss:mc_seed_7019` until the repair of the OTA's gain holds it.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit f1dd08f, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
-| Seed | Gain error (%) | Within ±0.3 % |
+| Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
 | 7013 | -0.1567 | yes |
 | 7014 | 0.0417 | yes |
