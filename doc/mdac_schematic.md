@@ -73,7 +73,7 @@ The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and onl
 
 The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
 
-With the warm conversions, the short form of the gain testbench misses its long form at ss_hot: it reads −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance. The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not quite complete at ss_hot (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. At tt the two lie 0.0027 % apart.
+With the warm conversions, the short form of the gain testbench misses its long form at ss_hot: it reads −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not quite complete at ss_hot (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. At tt the two lie 0.0027 % apart.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
@@ -210,6 +210,6 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-The settling row holds at every corner. The DAC steps are the slowest cases, 6.20 ns at fs and 5.97 ns at ss_hot. The static gain row misses at ss_hot, at −0.439 % in steady state, and about 0.15 % of that is a P1 that does not complete there (Steady state). Before the warm conversions the testbench read −0.332 % at ss_hot and showed the row as met. The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side, at −0.476 %. The gain error at tt is −0.202 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.094 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
+The settling row holds at every corner. The DAC steps are the slowest cases, 6.20 ns at fs and 5.97 ns at ss_hot. The static gain row misses at ss_hot, at −0.439 % in steady state, and about 0.15 % of that is a P1 that does not complete there (Steady state). Before the warm conversions the testbench read −0.332 % at ss_hot and showed the row as met (`signoff run` at commit b2fe830). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side, at −0.476 %. The gain error at tt is −0.202 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.094 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.
