@@ -2,7 +2,7 @@
 
 import sys
 
-from . import cells, cputime, ideal, layoutcheck, ota, parasitics, phases, seeds, shortforms, spectable, switches
+from . import cells, cputime, ideal, layoutcheck, margins, ota, parasitics, phases, seeds, shortforms, spectable, switches
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
@@ -15,6 +15,7 @@ COMMANDS = {
     "phases": (phases.main, "gain error with each clock phase tripled at the five corners"),
     "seeds": (seeds.main, "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw"),
     "cputime": (cputime.main, "time of each testbench run in the folders of the last signoff run"),
+    "margins": (margins.main, "saturation margin of each OTA device in P2 of the gain testbench, for one seed"),
     "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
 }
 
