@@ -35,13 +35,13 @@ echo idd = $&idd
 
 * print drain-source and saturation voltages
 if probes > 0
-foreach dev mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b
+foreach dev mb1 mb2 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b m9a m9b m12 m13a m13b
   let vds = @n.xdut.x{$dev}.nsg13_lv_nmos[vds]
   let vdsat = @n.xdut.x{$dev}.nsg13_lv_nmos[vdss]
   echo vds_$dev = $&vds
   echo vdsat_$dev = $&vdsat
 end
-foreach dev mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b
+foreach dev mb3 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b m10 m11 m14a m14b
   let vds = @n.xdut.x{$dev}.nsg13_lv_pmos[vds]
   let vdsat = @n.xdut.x{$dev}.nsg13_lv_pmos[vdss]
   echo vds_$dev = $&vds

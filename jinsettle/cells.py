@@ -130,6 +130,20 @@ def mdac_context(sizing, path=SIZING):
     return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac")}
 
 
+def series_source(netlist, device, source):
+    """A netlist with a voltage source in series with one device's gate, for a testbench's own copy.
+
+    source is the source's value as SPICE text, a DC level or a waveform."""
+    pattern = re.compile(rf"^(X{re.escape(device.upper())}\s+\S+\s+)(\S+)(\s.*)$", re.M)
+    found = pattern.findall(netlist)
+    if len(found) != 1:
+        raise SizingError(f"device {device} is on {len(found)} lines of the netlist, where one is needed")
+    gate = found[0][1]
+    inner = f"{gate}_SHIFT_{device.upper()}"
+    return pattern.sub(lambda match: f"{match.group(1)}{inner}{match.group(3)}\n"
+                                     f"VSHIFT_{device.upper()} {inner} {gate} {source}", netlist)
+
+
 def environment():
     """The jinja2 environment of the netlist templates, which fails on an undefined name."""
     return jinja2.Environment(

@@ -53,14 +53,10 @@ def vectors(kinds):
 
 def offset(netlist, device, volts):
     """The mdac_ota netlist with a source of volts in series with the gate of device, for a sensitivity run."""
-    pattern = re.compile(rf"^(X{re.escape(device.upper())}\s+\S+\s+)(\S+)(\s.*)$", re.M)
-    found = pattern.findall(netlist)
-    if len(found) != 1:
-        raise MarginError(f"device {device} is on {len(found)} lines of the mdac_ota netlist, where one is needed")
-    gate = found[0][1]
-    inner = f"{gate}_SHIFT_{device.upper()}"
-    text = pattern.sub(rf"\g<1>{inner}\g<3>\nVSHIFT_{device.upper()} {inner} {gate} {volts:.6g}", netlist)
-    return text
+    try:
+        return cells.series_source(netlist, device, f"{volts:.6g}")
+    except cells.SizingError as error:
+        raise MarginError(str(error)) from None
 
 
 def deck(corner, seed=None, shift=None, workdir=WORKDIR):

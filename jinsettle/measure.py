@@ -198,6 +198,30 @@ def step_response(t, v, before, edge, end, intended, band):
     return StepResponse(settle, (settle - coarse) / math.log(TAIL_DECADE), size)
 
 
+def overshoot(t, v, before, edge, end):
+    """Overshoot of one step of v as a fraction of its size.
+
+    The step runs from v at before to v at end, its final value, and the
+    overshoot is the largest excursion past the final value after edge, in
+    the direction of the step. A step that never passes its final value gives 0.
+    """
+    for name, value in (("before", before), ("edge", edge), ("end", end)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is undecided: {value}")
+    if not before <= edge < end:
+        raise MeasureError(f"times out of order: before {before:.4g}, edge {edge:.4g}, end {end:.4g}")
+    t, v = _waveform(t, v)
+    if not (t[0] <= before and end <= t[-1]):
+        raise MeasureError(f"step from {before:.4g} to {end:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
+    final = float(np.interp(end, t, v))
+    size = final - float(np.interp(before, t, v))
+    if size == 0:
+        raise MeasureError("the waveform does not step")
+    window = (t >= edge) & (t <= end)
+    beyond = np.max(math.copysign(1.0, size) * (v[window] - final)) if np.any(window) else 0.0
+    return max(0.0, float(beyond)) / abs(size)
+
+
 def saturation_margin(devices):
     """Return (device, margin) for the device with the least |vds| - |vdsat| in volts."""
     if not devices:

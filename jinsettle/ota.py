@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, corners, measure, spice
+from . import benches, cells, corners, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "cells" / "mdac_ota.spice"
@@ -51,13 +51,24 @@ STEP_CASES = ("to_plus", "to_minus", "dac_up", "dac_down")
 # Devices whose least drain current the 1 V step runs print, so a cut-off shows
 STEP_PROBED = {"M4": ("m4a", "m4b"), "M5": ("m5a", "m5b"), "M7": ("m7a", "m7b")}
 
-# Devices held to the saturation budget. MB6 and MB8 sit in triode at the
-# foot of the cascode bias stacks, and the switches and the clock buffers are
-# meant to be in triode or off.
-SATURATED = ("mb1 mb2 mb5 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b "
-             "mb3 mb4 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b").split()
+# Devices held to the saturation budget. MB8 sits in triode at the foot of
+# the PMOS cascode bias stack, M15 is a resistor in triode, and the switches
+# and the clock buffers are meant to be in triode or off.
+SATURATED = ("mb1 mb2 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b m9a m9b m12 m13a m13b "
+             "mb3 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b m10 m11 m14a m14b").split()
 
 MEMORY_FIGURES = ("residue", "stage1_after_p1", "memory")
+
+# Booster step of benches/ota_boost.sp: a 1 mV step in series with each
+# booster's gate at 20 ns, judged at 40 ns. An overshoot of 25 % stands for
+# about 45 degrees of phase margin in the booster's own loop.
+BOOSTERS = {"m13a": "FA", "m13b": "FB"}
+BOOST_STEP = 1e-3
+BOOST_BEFORE = 19.9e-9
+BOOST_EDGE = 20e-9
+BOOST_END = 39.9e-9
+BOOST_BAND = 0.01
+BOOST_OVERSHOOT = 0.25
 
 MARKERS = {"schematic": ("<!-- ota table start -->", "<!-- ota table end -->"),
            "extracted": ("<!-- ota extracted table start -->", "<!-- ota extracted table end -->")}
@@ -93,6 +104,10 @@ def jobs_for(corner, workdir, netlist=NETLIST, probes=True):
                                         workdir / f"{corner.name}_cm_{label}")
     jobs["memory"] = spice.Job(f"{corner.name} memory", benches.prepare("ota_memory.sp", corner, netlist),
                                workdir / f"{corner.name}_memory", MEMORY_FIGURES)
+    if probes:
+        jobs["boost"] = spice.Job(f"{corner.name} booster step",
+                                  benches.prepare("ota_boost.sp", corner, boost_netlist(netlist, workdir)),
+                                  workdir / f"{corner.name}_boost")
     for sign in STEP_SIGNS:
         for scale in STEP_SCALES:
             label = step_label(sign, scale)
@@ -130,6 +145,37 @@ def step_figures(run, corner, sign, scale):
         found[f"settle_ns_{case}"] = response.settle * 1e9
         found[f"tail_ns_{case}"] = response.tail * 1e9
     return found
+
+
+def boost_netlist(netlist, workdir):
+    """A copy of the netlist with the step source in series with each booster's gate."""
+    path = Path(workdir) / "mdac_ota_boost.spice"
+    text = Path(netlist).read_text()
+    step = f"pulse(0 {BOOST_STEP:g} {BOOST_EDGE:g} 10p 10p 1 2)"
+    for device in BOOSTERS:
+        text = cells.series_source(text, device, step)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def boost_figures(run, corner):
+    """Settling to 1 % of the step and overshoot of each folding node, raising with the corner and run folder."""
+    try:
+        time, nodes = spice.read_wrdata(run.folder / "ota_boost.dat", vectors=len(BOOSTERS))
+    except spice.SpiceError as error:
+        raise CharacterisationError(f"{corner}: {error}") from None
+    found = {}
+    for device, node in zip(BOOSTERS, nodes):
+        try:
+            response = measure.step_response(time, node, BOOST_BEFORE, BOOST_EDGE, BOOST_END, -BOOST_STEP,
+                                             BOOST_BAND * BOOST_STEP)
+            peak = measure.overshoot(time, node, BOOST_BEFORE, BOOST_EDGE, BOOST_END)
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{corner} {device.upper()}: {error} (run folder {run.folder})") from None
+        found[device] = (response.settle * 1e9, peak)
+    return {"boost_settle_ns": max(settle for settle, _ in found.values()),
+            "boost_overshoot": max(peak for _, peak in found.values())}
 
 
 def memory_figures(run):
@@ -188,6 +234,10 @@ def characterise(corner_list, workdir=WORKDIR, netlist=NETLIST, workers=None, pr
         row = ac_figures(run("ac"), probes)
         row["idd_nominal_ma"] = -run("supply").figures["idd"] * 1e3
         row.update(memory_figures(run("memory")))
+        if probes:
+            row.update(boost_figures(run("boost"), corner.name))
+        else:
+            row["boost_settle_ns"] = row["boost_overshoot"] = math.nan
         for label in ("vdd", "vss"):
             for key, value in cm_figures(run(f"cm_{label}")).items():
                 row[f"{key}_{label}"] = value
@@ -248,6 +298,9 @@ def misses(results, probes=True):
                               f"common mode {row[f'cm_error_mv_{label}']:.1f} mV from VCM after ten cycles"))
     note("ota_supply", "max", {c: r["idd_nominal_ma"] for c, r in results.items()}, SUPPLY_BUDGET_MA, "mA")
     note("ota_residue_memory", "max", {c: abs(r["memory_mv"]) for c, r in results.items()}, MEMORY_LIMIT_MV, "mV")
+    if probes:
+        note("ota_booster_overshoot", "max", {c: r["boost_overshoot"] * 100 for c, r in results.items()},
+             BOOST_OVERSHOOT * 100, "%")
 
     # every step case against the budget, an undecided one listed apart
     slowest = {}
@@ -335,7 +388,17 @@ def table(results):
             cm.append(f"{settle_text}, {row[f'cm_error_mv_{label}']:+.1f}")
         lines.append(f"| {corner} | {cm[0]} | {cm[1]} | {row['stage1_after_p1_mv']:+.2f} "
                      f"| {row['memory_mv']:+.2f} |")
-    return "\n".join(lines + ["", step_table(results)])
+    return "\n".join(lines + ["", step_table(results), "", boost_table(results)])
+
+
+def boost_table(results):
+    lines = ["| Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |", "|---|---|---|"]
+    for corner, row in results.items():
+        if math.isfinite(row["boost_settle_ns"]):
+            lines.append(f"| {corner} | {row['boost_settle_ns']:.2f} | {row['boost_overshoot'] * 100:.1f} |")
+        else:
+            lines.append(f"| {corner} | not run | not run |")
+    return "\n".join(lines)
 
 
 def commit():

@@ -57,7 +57,9 @@ class Row:
 
     @property
     def gate_y(self):
-        return snap(self.active.top + 0.35 if self.gate_side == "top" else self.active.bottom - 0.35)
+        # Fingers under 0.6 um bring the drain trunk within a space of the gate lead, so move the lead out
+        reach = 0.35 + max(0.0, 0.6 - self.finger) / 2
+        return snap(self.active.top + reach if self.gate_side == "top" else self.active.bottom - reach)
 
     def gate(self):
         return self.block.route(self.terminals("G"), "Metal2", self.gate_y)
@@ -302,7 +304,7 @@ def input_quad(block, size, bottom, pmos_stage):
 
 
 def first_nmos(block, size, bottom, quad):
-    # Place the M4 cascodes, gates down to keep VCN clear of the X1 crossings, and the M3 row above them
+    # Place the M4 cascodes, gates down to keep GA and GB clear of the XCM track, and the M3 row above them
     m4 = mirrored(block, "nmos", size["m4"], size["m4"]["m"], bottom + 2.5, "bottom", "M4")
     unit = size["m3"]
     count = unit["m"]
@@ -327,41 +329,45 @@ def first_nmos(block, size, bottom, quad):
     x_fb, terminals = quad["FB"]
     column(block, x_fb, [*terminals, m4[1].trunk("S", 0.25), fb_m3])
 
-    # Cross the M3 gates to X1A and X1B
+    # Cross the M3 gates to XCM and XCML
     base = m4[0].active.top
-    x1a = track(block, snap(base + 0.95), a1.devices[0]["G"][0].center.x, b1.devices[-1]["G"][0].center.x)
-    x1b = track(block, snap(base + 1.55), a2.devices[0]["G"][0].center.x, b2.devices[-1]["G"][0].center.x)
-    for row, line in ((a1, x1a), (b1, x1a), (a2, x1b), (b2, x1b)):
+    xcm = track(block, snap(base + 0.95), a1.devices[0]["G"][0].center.x, b1.devices[-1]["G"][0].center.x)
+    xcml = track(block, snap(base + 1.55), a2.devices[0]["G"][0].center.x, b2.devices[-1]["G"][0].center.x)
+    for row, line in ((a1, xcm), (b1, xcm), (a2, xcml), (b2, xcml)):
         gate = row.gate()
         column(block, clear_of(gate.center.x, (x_fa, x_fb)), [gate, line])
 
-    vcn = block.route(m4[0].terminals("G") + m4[1].terminals("G"), "Metal2", m4[0].gate_y)
     return {
         "ring": ring, "X1A": thin(m4[0].trunk("D", 0.75)), "X1B": thin(m4[1].trunk("D", 0.75)),
-        "X1A_gate": x1a, "X1B_gate": x1b, "VCN": vcn,
+        "XCM": xcm, "XCML": xcml, "GA": m4[0].gate(), "GB": m4[1].gate(), "FA": fa_m3, "FB": fb_m3,
     }
 
 
-BIAS_N = (("mb6", "NB5", "VCN", "VSS"), ("mb5", "VCN", "VCN", "NB5"), ("mb1", "IBIAS", "IBIAS", "VSS"),
-          ("mb2", "VBP", "IBIAS", "VSS"), ("mb7", "VCP", "IBIAS", "VSS"), ("mb11", "VBL", "IBIAS", "VSS"))
-BIAS_P = (("mb3", "VBP", "VBP", "VDD"), ("mb4", "VCN", "VBP", "VDD"), ("mb10", "VBL", "VBL", "VDD"),
-          ("mb9", "VCP", "VCP", "NB8"), ("mb8", "NB8", "VCP", "VDD"))
-BIAS_BUSES = ("IBIAS", "VBP", "VCN", "VCP", "VBL", "NB5", "NB8")
+# Bias, the first-stage common-mode loop and the cascode boosters: name, size, drain, gate and source
+BIAS_N = (("M13A", "m13", "GA", "FA", "VSS"), ("MB1", "mb1", "IBIAS", "IBIAS", "VSS"),
+          ("MB2", "mb2", "VBP", "IBIAS", "VSS"), ("M9A", "m9", "XS", "X1A", "VSS"), ("M12", "m12", "XCM", "XCM", "VSS"),
+          ("M9B", "m9", "XS", "X1B", "VSS"), ("MB7", "mb7", "VCP", "IBIAS", "VSS"),
+          ("MB11", "mb11", "VBL", "IBIAS", "VSS"), ("M13B", "m13", "GB", "FB", "VSS"),
+          ("M15", "m15", "XCM", "VDD", "XCML"))
+BIAS_P = (("M14A", "m14", "GA", "VBP", "VDD"), ("MB3", "mb3", "VBP", "VBP", "VDD"), ("M10", "m10", "XS", "XS", "VDD"),
+          ("M11", "m11", "XCM", "XS", "VDD"), ("MB10", "mb10", "VBL", "VBL", "VDD"),
+          ("MB9", "mb9", "VCP", "VCP", "NB8"), ("MB8", "mb8", "NB8", "VCP", "VDD"), ("M14B", "m14", "GB", "VBP", "VDD"))
+BIAS_BUSES = ("IBIAS", "VBP", "VCP", "VBL", "NB8", "XS", "XCM", "XCML", "X1A", "X1B", "FA", "FB", "GA", "GB")
 
 
 def bias(block, size, bottom):
     # Place both bias rows on one line, gates up
-    widths = [single_width(block, "nmos", size[name]) for name, *_ in BIAS_N]
-    widths += [single_width(block, "pmos", size[name]) for name, *_ in BIAS_P]
+    widths = [single_width(block, "nmos", size[key]) for _, key, *_ in BIAS_N]
+    widths += [single_width(block, "pmos", size[key]) for _, key, *_ in BIAS_P]
     split_gap = 3.0
     x = -(sum(widths) + split_gap) / 2 + SPREAD
     y = bottom + 2.0
     placed = {}
     for kind, table in (("nmos", BIAS_N), ("pmos", BIAS_P)):
-        for name, *nets in table:
-            device = Single(block, kind, size[name], x, y, "top", name.upper())
+        for name, key, *nets in table:
+            device = Single(block, kind, size[key], x, y, "top", name)
             placed[name] = (device, dict(zip("DGS", nets)))
-            x += single_width(block, kind, size[name])
+            x += single_width(block, kind, size[key])
         x += split_gap
     nring = ring_round(block, [placed[name][0].box for name, *_ in BIAS_N], "ptap")
     pring = ring_round(block, [placed[name][0].box for name, *_ in BIAS_P], "ntap")
@@ -377,8 +383,14 @@ def bias(block, size, bottom):
     for name, (device, nets) in placed.items():
         ring = nring if device.kind == "nmos" else pring
         for key, net in nets.items():
+            if net == "VDD" and device.kind == "nmos":
+                continue
             target = buses.get(net, ring["tap"][1])
             column(block, device.x[key], [device.term(key), target])
+
+    # Run the M15 gate lead across to the left side of the PMOS ring, its VDD
+    resistor = placed["M15"][0]
+    block.route([resistor.g, pring["tap"][0]], "Metal2", resistor.g.center.y, width=resistor.g.box.height())
     return {"nring": nring, "pring": pring, "top": level + len(BIAS_BUSES) * PITCH, **buses}
 
 
@@ -549,19 +561,21 @@ def draw(path, sizing_path=cells.SIZING):
                                           nmos_stage["ring"], bias_stage["nring"], bias_stage["pring"]))
     reach = snap(max(-centre.left, centre.right))
     spine = {
-        "VCN": -reach - 1.0, "VBP": -reach - 1.8, "X1A": -reach - 2.6,
-        "VBL": reach + 1.0, "VCP": reach + 1.8, "X1B": reach + 2.6,
+        "GA": -reach - 1.0, "VBP": -reach - 1.8, "X1A": -reach - 2.6, "FA": -reach - 3.4, "XCM": -reach - 4.2,
+        "GB": reach + 1.0, "VCP": reach + 1.8, "X1B": reach + 2.6, "FB": reach + 3.4, "VBL": reach + 4.2,
+        "XCML": reach + 5.0,
     }
     for sign in (-1, 1):
         power.spine("VSS", sign * (reach + 1.4))
         power.spine("VDD", sign * (reach + 2.8))
-    edge = reach + 3.8
+    edge = reach + 5.4
 
     # Join the centre column to the channel spines
     column(block, spine["VBP"], [bias_stage["VBP"], *pmos_stage["VBP"]])
-    column(block, spine["VCN"], [bias_stage["VCN"], nmos_stage["VCN"]])
     column(block, spine["VCP"], [bias_stage["VCP"], pmos_stage["VCP"]])
     column(block, spine["VBL"], [bias_stage["VBL"], switch["VBL"]])
+    for net in ("GA", "GB", "FA", "FB", "XCM", "XCML"):
+        column(block, spine[net], [bias_stage[net], nmos_stage[net]])
 
     # Tie the centre rings to the supply spines
     for ring, name, side in ((switch["nring"], "VSS", "bottom"), (switch["pring"], "VDD", "top"),
@@ -580,8 +594,7 @@ def draw(path, sizing_path=cells.SIZING):
     # Run X1A and X1B from the switch band past both stages
     for side, found in zip("AB", sides):
         net = "X1" + side
-        column(block, spine[net], [switch[net], pmos_stage[net], nmos_stage[net + "_gate"], nmos_stage[net],
-                                   *found["X1"]])
+        column(block, spine[net], [switch[net], pmos_stage[net], nmos_stage[net], bias_stage[net], *found["X1"]])
 
     # Label the ports
     block.pin(bias_stage["IBIAS"], "IBIAS")

@@ -8,6 +8,7 @@ import pytest
 from jinsettle.measure import (
     MeasureError,
     check,
+    overshoot,
     dc_gain_db,
     phase_margin,
     saturation_margin,
@@ -476,3 +477,32 @@ def test_check_undecided_fails():
         assert not verdict.passed and "undecided" in verdict.message
     with pytest.raises(ValueError, match="no limit"):
         check("hd3_dbc", -70)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_of_a_second_order_step(sign):
+    print(f"damping 0.4, sign {sign:+d}: overshoot exp(-pi zeta / sqrt(1 - zeta^2)) by hand")
+    zeta, omega = 0.4, 2 * math.pi * 1e8
+    t = np.linspace(0, 200e-9, 20001)
+    late = np.clip(t - 10e-9, 0, None)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    v = sign * (1 - np.exp(-zeta * omega * late) * (np.cos(damped * late)
+                                                     + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * late)))
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert overshoot(t, v, 5e-9, 10e-9, 199e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_of_a_monotonic_step_is_zero():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 1 - np.exp(-np.clip(t - 1e-9, 0, None) / 1e-9)
+    assert overshoot(t, v, 0.5e-9, 1e-9, 9.9e-9) == 0.0
+
+
+def test_overshoot_refuses_undecided_input():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        overshoot(t, np.zeros(11), 1e-9, 2e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        overshoot(t, np.ones(11), 1e-9, math.nan, 9e-9)
+    with pytest.raises(MeasureError):
+        overshoot(t, np.where(t > 2e-9, math.nan, 0.0), 1e-9, 2e-9, 9e-9)

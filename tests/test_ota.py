@@ -17,7 +17,7 @@ def row(**changes):
         "cm_error_mv_vss": 1.0, "cm_settle_ns_vss": 100.0, "stage1_cm_v_vss": 0.5,
         "memory_mv": 0.01, "step_errors": [],
         "least_M4_ua": 60.0, "least_M4_device": "M4A", "least_M5_ua": 50.0, "least_M5_device": "M5B",
-        "least_M7_ua": 70.0, "least_M7_device": "M7B",
+        "least_M7_ua": 70.0, "least_M7_device": "M7B", "boost_settle_ns": 4.0, "boost_overshoot": 0.15,
     }
     for case in ota.step_case_names():
         base[f"settle_ns_{case}"] = 5.0
@@ -226,3 +226,60 @@ def test_doc_without_markers_raises(tmp_path):
     doc.write_text("# OTA\n")
     with pytest.raises(ota.CharacterisationError, match="markers"):
         ota.write_doc(doc, {"tt": row()}, [], "test")
+
+
+def test_booster_overshoot_just_past_limit_both_orders():
+    print("25 % of booster overshoot holds, 25.1 % misses at the higher corner")
+    assert "ota_booster_overshoot" not in names(ota.misses({"tt": row(boost_overshoot=0.25)}))
+    for order in (("tt", "ff_cold"), ("ff_cold", "tt")):
+        results = {name: row(boost_overshoot=0.251 if name == "ff_cold" else 0.10) for name in order}
+        assert "at ff_cold" in dict(ota.misses(results))["ota_booster_overshoot"]
+    assert "ota_booster_overshoot" not in names(ota.misses({"tt": row(boost_overshoot=math.nan)}, probes=False))
+
+
+def write_boost(folder, zeta=0.5, shrink=1.0, other=1.0):
+    """An ota_boost.dat whose folding nodes step by -1 mV as a second-order loop of damping zeta."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.arange(0, 40e-9, 2e-12)
+    omega = 2 * np.pi * 1e9
+    late = np.clip(time - ota.BOOST_EDGE, 0, None)
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * late) * (np.cos(damped * late) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * late))
+    fa = 0.3 - ota.BOOST_STEP * shrink * shape
+    fb = 0.3 - ota.BOOST_STEP * other * shape
+    np.savetxt(folder / "ota_boost.dat", np.column_stack([time, fa, fb]))
+    return spice.Run({}, folder, folder / "deck.log")
+
+
+def test_boost_figures_against_the_second_order_step(tmp_path):
+    print("damping 0.5: overshoot exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 % by hand")
+    figures = ota.boost_figures(write_boost(tmp_path / "run"), "tt")
+    assert figures["boost_overshoot"] == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.002)
+    # the 1 % envelope exp(-zeta omega t) / sqrt(1 - zeta^2) = 0.01 bounds the settling time from above
+    bound = math.log(100 / math.sqrt(0.75)) / (0.5 * 2 * math.pi * 1e9) * 1e9
+    assert 0.5 * bound < figures["boost_settle_ns"] <= bound
+
+
+def test_boost_figures_take_the_worse_side(tmp_path):
+    for zeta_a, zeta_b in ((0.3, 0.7), (0.7, 0.3)):
+        folder = tmp_path / f"run_{zeta_a}"
+        low = write_boost(folder, zeta=zeta_a)
+        time, (fa, _) = spice.read_wrdata(folder / "ota_boost.dat", vectors=2)
+        _, (fb, _) = spice.read_wrdata(write_boost(tmp_path / f"other_{zeta_b}", zeta=zeta_b).folder / "ota_boost.dat", vectors=2)
+        np.savetxt(folder / "ota_boost.dat", np.column_stack([time, fa, fb]))
+        expected = math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09))
+        assert ota.boost_figures(low, "tt")["boost_overshoot"] == pytest.approx(expected, abs=0.002)
+
+
+def test_boost_step_of_the_wrong_size_fails(tmp_path):
+    with pytest.raises(ota.CharacterisationError, match="not within 5%"):
+        ota.boost_figures(write_boost(tmp_path / "run", other=0.9), "tt")
+
+
+def test_boost_file_missing_or_garbled_fails(tmp_path):
+    run = spice.Run({}, tmp_path, tmp_path / "deck.log")
+    with pytest.raises(ota.CharacterisationError, match="missing"):
+        ota.boost_figures(run, "tt")
+    (tmp_path / "ota_boost.dat").write_text("0 0.3 0.3\n1e-9 0.3 garbled\n")
+    with pytest.raises(ota.CharacterisationError, match="not numeric"):
+        ota.boost_figures(run, "tt")

@@ -5,7 +5,7 @@ import pytest
 from jinsettle import benches, cells, corners, spice
 
 # PMOS devices of mdac_ota whose sources sit on VDD
-FROM_VDD = ("mb3", "mb4", "mb8", "mb10", "m0", "m6a", "m6b", "m8a", "m8b")
+FROM_VDD = ("mb3", "mb8", "mb10", "m0", "m6a", "m6b", "m8a", "m8b", "m10", "m11", "m14a", "m14b")
 
 STATIC = """mdac_ota bias currents with P2 held high
 vdd vdd 0 {vdd}

@@ -10,11 +10,6 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ size.w }}u l
 {{ mos("MB2", "nmos", "VBP", "IBIAS", "VSS", "VSS", dev.mb2) }}
 {{ mos("MB3", "pmos", "VBP", "VBP", "VDD", "VDD", dev.mb3) }}
 
-* NMOS cascode bias
-{{ mos("MB4", "pmos", "VCN", "VBP", "VDD", "VDD", dev.mb4) }}
-{{ mos("MB5", "nmos", "VCN", "VCN", "NB5", "VSS", dev.mb5) }}
-{{ mos("MB6", "nmos", "NB5", "VCN", "VSS", "VSS", dev.mb6) }}
-
 * PMOS cascode bias
 {{ mos("MB7", "nmos", "VCP", "IBIAS", "VSS", "VSS", dev.mb7) }}
 {{ mos("MB8", "pmos", "NB8", "VCP", "VDD", "VDD", dev.mb8) }}
@@ -29,15 +24,29 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ size.w }}u l
 {{ mos("M1A", "pmos", "FA", "INP", "TAIL", "TAIL", dev.m1) }}
 {{ mos("M1B", "pmos", "FB", "INN", "TAIL", "TAIL", dev.m1) }}
 
-* folding sources, half driven from each first-stage output
-{{ mos("M3A1", "nmos", "FA", "X1A", "VSS", "VSS", dev.m3) }}
-{{ mos("M3A2", "nmos", "FA", "X1B", "VSS", "VSS", dev.m3) }}
-{{ mos("M3B1", "nmos", "FB", "X1A", "VSS", "VSS", dev.m3) }}
-{{ mos("M3B2", "nmos", "FB", "X1B", "VSS", "VSS", dev.m3) }}
+* folding sources, set by the first-stage common-mode loop
+* The A2 and B2 halves take XCM through M15, so only half of M3 follows the
+* loop above a few megahertz, which keeps the loop clear of its mirror poles.
+{{ mos("M3A1", "nmos", "FA", "XCM", "VSS", "VSS", dev.m3) }}
+{{ mos("M3A2", "nmos", "FA", "XCML", "VSS", "VSS", dev.m3) }}
+{{ mos("M3B1", "nmos", "FB", "XCM", "VSS", "VSS", dev.m3) }}
+{{ mos("M3B2", "nmos", "FB", "XCML", "VSS", "VSS", dev.m3) }}
+{{ mos("M15", "nmos", "XCM", "VDD", "XCML", "VSS", dev.m15) }}
 
-* cascodes and top sources
-{{ mos("M4A", "nmos", "X1A", "VCN", "FA", "VSS", dev.m4) }}
-{{ mos("M4B", "nmos", "X1B", "VCN", "FB", "VSS", dev.m4) }}
+* first-stage common-mode sense and its mirror to the folding sources
+{{ mos("M9A", "nmos", "XS", "X1A", "VSS", "VSS", dev.m9) }}
+{{ mos("M9B", "nmos", "XS", "X1B", "VSS", "VSS", dev.m9) }}
+{{ mos("M10", "pmos", "XS", "XS", "VDD", "VDD", dev.m10) }}
+{{ mos("M11", "pmos", "XCM", "XS", "VDD", "VDD", dev.m11) }}
+{{ mos("M12", "nmos", "XCM", "XCM", "VSS", "VSS", dev.m12) }}
+
+* boosted cascodes and top sources
+{{ mos("M4A", "nmos", "X1A", "GA", "FA", "VSS", dev.m4) }}
+{{ mos("M4B", "nmos", "X1B", "GB", "FB", "VSS", dev.m4) }}
+{{ mos("M13A", "nmos", "GA", "FA", "VSS", "VSS", dev.m13) }}
+{{ mos("M13B", "nmos", "GB", "FB", "VSS", "VSS", dev.m13) }}
+{{ mos("M14A", "pmos", "GA", "VBP", "VDD", "VDD", dev.m14) }}
+{{ mos("M14B", "pmos", "GB", "VBP", "VDD", "VDD", dev.m14) }}
 {{ mos("M5A", "pmos", "X1A", "VCP", "PA", "VDD", dev.m5) }}
 {{ mos("M5B", "pmos", "X1B", "VCP", "PB", "VDD", dev.m5) }}
 {{ mos("M6A", "pmos", "PA", "VBP", "VDD", "VDD", dev.m6) }}
