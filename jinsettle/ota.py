@@ -60,8 +60,9 @@ SATURATED = ("mb1 mb2 mb7 mb11 m3a1 m3a2 m3b1 m3b2 m4a m4b m7a m7b m9a m9b m12 m
 MEMORY_FIGURES = ("residue", "stage1_after_p1", "memory")
 
 # Booster step of benches/ota_boost.sp: a 1 mV step in series with each
-# booster's gate at 20 ns, judged at 40 ns. An overshoot of 25 % stands for
-# about 45 degrees of phase margin in the booster's own loop.
+# booster's gate at 20 ns, judged at 40 ns. The folding node must follow by
+# 80 % of the step or more, a booster loop gain of 4 or more, and an overshoot
+# of 25 % stands for about 45 degrees of phase margin in the booster's loop.
 BOOSTERS = {"m13a": "FA", "m13b": "FB"}
 BOOST_STEP = 1e-3
 BOOST_BEFORE = 19.9e-9
@@ -69,6 +70,7 @@ BOOST_EDGE = 20e-9
 BOOST_END = 39.9e-9
 BOOST_BAND = 0.01
 BOOST_OVERSHOOT = 0.25
+BOOST_FOLLOW = 0.8
 
 MARKERS = {"schematic": ("<!-- ota table start -->", "<!-- ota table end -->"),
            "extracted": ("<!-- ota extracted table start -->", "<!-- ota extracted table end -->")}
@@ -168,8 +170,12 @@ def boost_figures(run, corner):
     found = {}
     for device, node in zip(BOOSTERS, nodes):
         try:
-            response = measure.step_response(time, node, BOOST_BEFORE, BOOST_EDGE, BOOST_END, -BOOST_STEP,
-                                             BOOST_BAND * BOOST_STEP)
+            moved = float(np.interp(BOOST_END, time, node) - np.interp(BOOST_BEFORE, time, node))
+            if not BOOST_FOLLOW * BOOST_STEP <= -moved <= BOOST_STEP * (1 + measure.STEP_TOLERANCE):
+                raise measure.MeasureError(f"the folding node moves by {moved * 1e3:+.3f} mV for a "
+                                           f"{BOOST_STEP * 1e3:g} mV step at the booster's gate")
+            response = measure.step_response(time, node, BOOST_BEFORE, BOOST_EDGE, BOOST_END, moved,
+                                             BOOST_BAND * abs(moved))
             peak = measure.overshoot(time, node, BOOST_BEFORE, BOOST_EDGE, BOOST_END)
         except measure.MeasureError as error:
             raise CharacterisationError(f"{corner} {device.upper()}: {error} (run folder {run.folder})") from None

@@ -271,9 +271,15 @@ def test_boost_figures_take_the_worse_side(tmp_path):
         assert ota.boost_figures(low, "tt")["boost_overshoot"] == pytest.approx(expected, abs=0.002)
 
 
-def test_boost_step_of_the_wrong_size_fails(tmp_path):
-    with pytest.raises(ota.CharacterisationError, match="not within 5%"):
-        ota.boost_figures(write_boost(tmp_path / "run", other=0.9), "tt")
+@pytest.mark.parametrize("other, passes", [(0.801, True), (0.79, False), (1.049, True), (1.06, False), (-1.0, False)])
+def test_boost_step_follow(tmp_path, other, passes):
+    print(f"folding node following by {other:.1%} of the 1 mV step: {'holds' if passes else 'fails'}")
+    run = write_boost(tmp_path / "run", other=other)
+    if passes:
+        assert ota.boost_figures(run, "tt")["boost_overshoot"] > 0
+    else:
+        with pytest.raises(ota.CharacterisationError, match="moves by"):
+            ota.boost_figures(run, "tt")
 
 
 def test_boost_file_missing_or_garbled_fails(tmp_path):
