@@ -81,43 +81,52 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit b98f033.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit 9055420.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.4 | 902 | 259 | 69 | 1.698 | 77 (M3A1) |
-| ss_hot | 67.6 | 739 | 199 | 72 | 1.645 | 57 (M4A) |
-| ff_cold | 72.8 | 1110 | 350 | 63 | 1.761 | 57 (M3A1) |
-| sf | 70.4 | 900 | 259 | 69 | 1.700 | 78 (M6A) |
-| fs | 70.3 | 902 | 259 | 69 | 1.696 | 63 (M4A) |
-| ss_cold | 72.5 | 1015 | 277 | 73 | 1.587 | 60 (M3A1) |
+| tt | 86.4 | 940 | 268 | 70 | 1.752 | 76 (M3A2) |
+| ss_hot | 81.1 | 775 | 204 | 73 | 1.756 | 59 (M3A1) |
+| ff_cold | 89.5 | 1134 | 368 | 63 | 1.747 | 65 (M4A) |
+| sf | 86.1 | 941 | 270 | 70 | 1.762 | 78 (M6A) |
+| fs | 86.5 | 935 | 265 | 70 | 1.742 | 53 (M3A2) |
+| ss_cold | 85.2 | 1094 | 292 | 76 | 1.687 | 69 (M6A) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 90.6, -0.6 | 90.3, -0.6 | +0.00 | +0.00 |
-| ss_hot | 110.2, +0.1 | 130.0, -0.2 | -0.00 | +0.00 |
-| ff_cold | 90.3, -1.0 | 31.1, -1.0 | -0.00 | -0.00 |
-| sf | 90.4, +0.3 | 50.6, +0.3 | +0.00 | +0.00 |
-| fs | 109.9, -2.1 | 90.0, -2.0 | +0.00 | +0.00 |
-| ss_cold | 170.0, -3.0 | 110.6, -0.2 | +0.00 | +0.00 |
+| tt | 90.2, +1.5 | 90.0, +1.5 | +0.00 | -0.00 |
+| ss_hot | 190.2, -9.5 | 190.2, -9.8 | +0.00 | +0.00 |
+| ff_cold | 70.1, +11.8 | 59.8, +11.8 | -0.00 | +0.00 |
+| sf | 90.2, +1.1 | 50.4, +1.2 | +0.00 | -0.00 |
+| fs | 90.1, +1.3 | 89.9, +1.4 | +0.00 | -0.00 |
+| ss_cold | 191.8, -11.6 | 190.1, -8.6 | +0.00 | +0.01 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.87 | 3.87 | 4.43 | 4.43 | 4.01 | 0.56 | 0.61 |
-| ss_hot | 5.03 | 5.03 | 5.68 | 5.67 | 5.54 | 0.70 | 0.80 |
-| ff_cold | 2.47 | 2.47 | 2.96 | 2.96 | 3.00 | 0.22 | 0.46 |
-| sf | 3.86 | 3.85 | 4.41 | 4.40 | 3.99 | 0.55 | 0.61 |
-| fs | 3.86 | 3.86 | 4.41 | 4.41 | 3.99 | 0.55 | 0.61 |
-| ss_cold | 4.10 | 4.10 | 4.81 | 4.81 | 4.69 | 0.59 | 0.57 |
+| tt | 3.20 | 3.20 | 4.29 | 4.28 | 3.61 | 0.88 | 0.59 |
+| ss_hot | 4.18 | 4.19 | 4.21 | 4.22 | 4.80 | 0.53 | 0.78 |
+| ff_cold | 2.15 | 2.15 | 3.99 | 3.99 | 2.34 | 0.46 | 0.43 |
+| sf | 3.32 | 3.32 | 3.12 | 3.15 | 3.68 | 0.49 | 0.59 |
+| fs | 2.99 | 3.00 | 4.65 | 4.66 | 3.46 | 1.05 | 0.60 |
+| ss_cold | 4.05 | 4.05 | 4.37 | 4.38 | 4.70 | 0.59 | 0.54 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
-| tt | 18 (M4B) | 44 (M5B) | 39 (M7A) |
-| ss_hot | 24 (M4B) | 44 (M5B) | 64 (M7A) |
-| ff_cold | 11 (M4B) | 43 (M5B) | 16 (M7A) |
-| sf | 18 (M4B) | 44 (M5B) | 33 (M7A) |
-| fs | 18 (M4B) | 45 (M5B) | 44 (M7A) |
-| ss_cold | 8 (M4B) | 32 (M5B) | 14 (M7A) |
+| tt | 4 (M4B) | 10 (M5B) | 92 (M7A) |
+| ss_hot | 8 (M4B) | 13 (M5B) | 130 (M7A) |
+| ff_cold | 0 (M4B) | 7 (M5B) | 48 (M7A) |
+| sf | 3 (M4B) | 9 (M5B) | 87 (M7A) |
+| fs | 4 (M4B) | 10 (M5B) | 98 (M7A) |
+| ss_cold | 0 (M4B) | 2 (M5B) | 76 (M7A) |
+
+| Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |
+|---|---|---|
+| tt | 4.16 | 14.4 |
+| ss_hot | 3.49 | 11.1 |
+| ff_cold | 4.43 | 17.8 |
+| sf | 4.10 | 14.2 |
+| fs | 4.20 | 14.5 |
+| ss_cold | 4.40 | 14.0 |
 
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
