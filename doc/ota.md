@@ -13,40 +13,44 @@
 
 ## Circuit
 
-The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B. The node between M6A and M5A is PA, and PB on the other side.
+The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B. The folding nodes are FA and FB, and the node between M6A and M5A is PA (PB on the other side).
+
+Each NMOS cascode has its own gain-boosting amplifier. M13A is a common-source NMOS whose gate is the folding node FA and whose drain drives the gate of M4A (node GA), and the PMOS source M14A loads it from VBP with about 16 µA. If FA rises, M13A pulls GA down and M4A passes less current into FA, so the booster holds FA at its own gate-source voltage, and M13 is sized so that this leaves both M3 and M4 their saturation margin. The cascode's output resistance is multiplied by the booster's gain, and the OTA's DC gain at tt rises from 70.4 dB to 86.4 dB (Results, and the table of commit b98f033 in Gain under mismatch). M13B and M14B do the same for M4B.
 
 Two common-mode loops hold the operating point, and each has one inversion:
 
-- The first stage's own loop is built into its folding sources. Each side's M3 is split into two halves whose gates are driven from X1A and X1B. A differential signal cancels in each pair, so M3 acts as a plain current source for it, while a common-mode rise at X1 raises the M3 current and pulls X1 back down. The loop has no node of its own, so it is as fast and as stable as a diode load, and it holds X1 at the gate-source voltage of M3. M7 has nearly the same current density, so the second stage's current follows the first stage's.
+- The first stage's own loop senses X1 with two small NMOS devices, M9A (gate X1A) and M9B (gate X1B), whose drains join at XS on the PMOS diode M10. The PMOS mirror M11 copies that current into the NMOS diode M12, and its node XCM drives the gates of the folding sources. A common-mode rise at X1 raises the current of M9A and M9B, then XCM and the M3 current, which pulls X1 back down. M9 has the channel length of M7 and nearly its current density, so the second stage's current follows the first stage's. A differential signal on X1 cancels in the sum of M9A and M9B, and whatever mismatch of M9A against M9B leaves reaches both sides' folding sources alike, as a common-mode current (Gain under mismatch).
 - The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB (150 fF, three times the 50 fF sense capacitors) are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
+
+The mirror puts two poles, at XS and XCM, into a loop that is as fast as the first stage. To keep the loop clear of them, only half of each side's folding source (M3A1, M3B1) takes XCM directly. The other half (M3A2, M3B2) takes XCM through M15, a 0.3 µm by 10 µm NMOS in triode with its gate on VDD, which with those gates low-passes XCM to a few megahertz. At DC every folding source sits at XCM, and above a few megahertz only half of them follow the loop. With every M3 gate on XCM directly, the MDAC's output rang after the DAC step and the static gain error moved by up to 0.32 % when P2 was tripled (Gain under mismatch, attempts 3 and 4).
 
 During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the compensation capacitors push the last residue through the PMOS cascodes into X1A and X1B, so the next P2 first drives towards the old residue (Design review findings, S2).
 
-The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources, MB4 to MB6 set the NMOS cascode gate VCN, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. The VBP, VCP and VBL branches carry 10 µA each and the VCN branch 20 µA. MB6 and MB8 sit in triode at the foot of the cascode bias stacks. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
+The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources and the boosters' loads, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. The VBP, VCP and VBL branches carry 10 µA each. MB8 sits in triode at the foot of the PMOS cascode bias stack. The boosters replace the NMOS cascode bias branch of the earlier design. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
 
-The output stage is class A. No device of the signal path cuts off in the 1 V steps at any corner (Results), so no class-AB stage was added.
+The output stage is class A. No device of the second stage cuts off in the 1 V steps at any corner (Results), so no class-AB stage was added. In the 1 V steps M4B and M5B nearly cut off while the first stage slews, and the boosters then recover from their rails, which sets the tail of the 1 V DAC steps (Results).
 
 ## Compensation
 
-XCCA (0.395 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top plate on the cascode node. The capacitor current enters the low-impedance source of M5 and the cascode passes it on to X1, so the capacitor sets the gain-bandwidth product as a Miller capacitor would, but without the feedforward path that makes a right-half-plane zero. No nulling resistor is needed, and so no pole-zero pair is left whose place moves with the corner. With the current fed back this way the second pole lies near g_m7 C_c / (C_X1 (C_L + C_c)), so the capacitance on X1 is the quantity to keep small. In the AC testbench at ff_cold, 20 fF more on X1A and X1B costs 1.8° of phase margin, while 20 fF on PA and PB costs less than 0.1° and 20 fF on FA and FB costs 0.6°. These figures come from a one-off run with capacitors added to the netlist of commit 8f080cc (0.39 pF), whose script was not kept.
+XCCA (0.42 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top plate on the cascode node. The capacitor current enters the low-impedance source of M5 and the cascode passes it on to X1, so the capacitor sets the gain-bandwidth product as a Miller capacitor would, but without the feedforward path that makes a right-half-plane zero. No nulling resistor is needed, and so no pole-zero pair is left whose place moves with the corner. With the current fed back this way the second pole lies near g_m7 C_c / (C_X1 (C_L + C_c)), so the capacitance on X1 is the quantity to keep small. In the AC testbench at ff_cold, 20 fF more on X1A and X1B costs 1.8° of phase margin, while 20 fF on PA and PB costs less than 0.1° and 20 fF on FA and FB costs 0.6°. These figures come from a one-off run with capacitors added to the netlist of commit 8f080cc (0.39 pF), whose script was not kept. Moving the folding sources' gates off X1 took the gates of two 7.5 µm by 0.5 µm halves off each X1 node, and C_c went from 0.395 pF to 0.42 pF to spend part of the phase margin that this freed on the boosters.
 
 The capacitor goes to the PMOS cascode rather than the NMOS cascode (FA and FB), because the folding node also carries the drains of the input pair and of M3, and its pole then falls near the loop crossing at ff_cold (Compensation repair, attempt 2).
 
-The cap_cmim capacitors move with the PDK's capacitor corner, by +10 % at wcs (ss_hot and ss_cold) and −10 % at bcs (ff_cold). The compensation capacitor therefore narrows the bandwidth where the input pair's transconductance is lowest and widens it where it is highest. In the Results the loop crossing at β = 0.23 moves by a factor of 1.78 between ss_hot and ff_cold. A one-off run of the netlist of commit 8f080cc with an ideal 0.39 pF capacitor in place of each cap_cmim moves it by 1.53 instead. The settling time at ss_hot and the phase margin at ff_cold are therefore the two budgets that bound C_c, and both are close to their limits (Results).
+The cap_cmim capacitors move with the PDK's capacitor corner, by +10 % at wcs (ss_hot and ss_cold) and −10 % at bcs (ff_cold). The compensation capacitor therefore narrows the bandwidth where the input pair's transconductance is lowest and widens it where it is highest. In the Results the loop crossing at β = 0.23 moves by a factor of 1.80 between ss_hot and ff_cold. The settling time at ss_hot and the phase margin at ff_cold are therefore the two budgets that bound C_c.
 
 ## Layout
 
-`layout/ota.py` draws the cell from the same sizing file with the PDK's SG13_dev PCells. The A half lies on the left and the B half mirrors it on the right. From the bottom up, the centre column holds the switches and clock buffers (an NMOS and a PMOS ring with the clock, VCM, output and X1 buses between them), the first stage's PMOS devices (M6, M5 and M0), the input pair, the first stage's NMOS devices (M4 and M3), and the bias. On either side, the CMFB capacitors sit in the bottom corners, the compensation capacitor level with the M6 drains, so that its top plate reaches PA in one straight wire, and above it M8 and then M7.
+`layout/ota.py` draws the cell from the same sizing file with the PDK's SG13_dev PCells. The A half lies on the left and the B half mirrors it on the right. From the bottom up, the centre column holds the switches and clock buffers (an NMOS and a PMOS ring with the clock, VCM, output and X1 buses between them), the first stage's PMOS devices (M6, M5 and M0), the input pair, the first stage's NMOS devices (M4 and M3), and a row that holds the bias, the first-stage common-mode loop (M9 to M12 and M15) and the boosters (M13 and M14) in an NMOS and a PMOS ring, with a bus per net above the rings. On either side, the CMFB capacitors sit in the bottom corners, the compensation capacitor level with the M6 drains, so that its top plate reaches PA in one straight wire, and above it M8 and then M7.
 
-X1A and X1B run as narrow spines from the switch band past M5, M4 and M3 to the M7 gates, and the output column stops below the M7 gate lead, so X1 never crosses an output. The input pair is a common-centroid quad. The upper row holds M1A on the left and M1B on the right, the lower row M1B on the left and M1A on the right, and each side's instances are split between its two cells. The INP and INN tracks and the drain crossings run in the channel between the rows.
+X1A and X1B run as narrow spines from the switch band past M5, M4 and M3 to the M7 gates and on to the sense devices M9A and M9B in the bias row, and the output column stops below the M7 gate lead, so X1 never crosses an output. The folding nodes, the booster outputs GA and GB, and XCM and XCML run on spines of their own beside the centre column, FA, GA and XCM on the left and FB, GB and XCML on the right, from the M3 and M4 rows up to the bias row. In the M3 row, M3A1 and M3B1 take their gates from an XCM track and M3A2 and M3B2 from an XCML track between the M4 and M3 rows. M15 sits at the right end of the NMOS ring, and its gate lead runs across to the PMOS ring's side, its VDD. The input pair is a common-centroid quad. The upper row holds M1A on the left and M1B on the right, the lower row M1B on the left and M1A on the right, and each side's instances are split between its two cells. The INP and INN tracks and the drain crossings run in the channel between the rows.
 
 Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The extracted netlist has no capacitance between INP or INN and OUTP, OUTN, X1A or X1B.
 
-`signoff run signoff/mdac.toml` at commit b98f033 gives 10,157 µm² (`mdac_ota.area_um2`). The figures of X1 below are from the extraction at commit 44b4d7d, whose refresh capacitors were 50 fF and whose area was 8,934 µm², with 559 fF of extracted wiring capacitance. In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
+`signoff run signoff/mdac.toml` at commit b98f033 gave 10,157 µm² (`mdac_ota.area_um2`), and the boosted design at commit 9213051 gives 12,784 µm² in `signoff run signoff/mdac.toml --only drc,lvs`. The figures of X1 below are from the extraction at commit 44b4d7d, whose refresh capacitors were 50 fF and whose area was 8,934 µm², with 559 fF of extracted wiring capacitance. In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
 
 ## First-cut sizing
 
-The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the testbenches below. The compensation repair changed C_c, M1, M4, M7, the P1 short and the bias branches since (Compensation repair).
+The sizes in `design/mdac.toml` started from the following hand calculation, with device figures taken from single-device ngspice probes at tt, and were then adjusted at the six corners with the testbenches below. The compensation repair changed C_c, M1, M4, M7, the P1 short and the bias branches since (Compensation repair), and the repair of the gain under mismatch changed the first stage's common-mode loop, M3, M4 and C_c and added the boosters (Gain under mismatch). The table is the first cut as it was worked.
 
 | Item | Working | Value |
 |---|---|---|
@@ -71,62 +75,63 @@ The sizes in `design/mdac.toml` started from the following hand calculation, wit
 | `benches/ota_step.sp` | The flip-around network (C_f 0.4 pF, C_s 1.35 pF, 0.5 pF per side, ideal reset switches). Fifteen normal cycles leave the opposite residue, then a P2 held for 120 ns takes the output from the P1 reset to ±0.5 V differential, and 60 ns later a DAC step moves it by 1 V. Two runs give both signs, and two more a 10 mV copy. | Time after the P2 or DAC edge at which the output last leaves ±1 mV (±10 µV for the copy) of its value 60 ns after the edge, the time constant of the last decade of the tail, and the least drain current of M4, M5 and M7 in the 1 V runs |
 | `benches/ota_cm.sp` | Capacitive feedback at β = 0.23 with the clock running. The outputs are held at VDD (and in a second run at VSS) until 40 ns and then released. | Time for the output common mode to enter ±20 mV of VCM, and its error at the end of P2 in the tenth cycle after release |
 | `benches/ota_memory.sp` | The same loop after 15 cycles. One P2 leaves a −0.5 V residue, and the P2 after the next P1 should read zero. | First-stage differential voltage at the end of P1, and the output at the end of the next P2 |
+| `benches/ota_boost.sp` | The circuit of the AC testbench, in a transient, on a copy of the netlist with a source in series with the gate of each booster (M13A, M13B) that steps by 1 mV at 20 ns | How far each folding node follows the step (80 % or more, a booster loop gain of 4 or more), its settling time to 1 % of its own step, and its overshoot |
 
 A step figure is given only where the step lies within 5 % of its intended size, so a dead or latched output gives "no figure" and a listed miss, never a time. The tail time constant is the time taken by the last decade of error, (t(±1 mV) − t(±10 mV)) / ln 10, and it is shown beside 1/(2π f_c) from the AC testbench. A slow doublet shows as a tail well above 1/(2π f_c) even where the step meets its budget. The step testbench's summing nodes carry the input pair's gate capacitance and its load differs from the AC testbench's, so the two do not give the same time constant. A clean loop shows a tail about 1.1 times 1/(2π f_c) in the results, and the doublet of the first design showed 2.4 times (Compensation repair).
 
-Devices meant to be in triode or off are left out of the saturation margin: MB6, MB8, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, every case of the step testbench settled in 6.5 ns or less, 1.8 mA or less from VDD at 1.2 V, a common-mode step that settles from both rails, and less than 1 mV left in the P2 after a residue. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
+Devices meant to be in triode or off are left out of the saturation margin: MB8, M15, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, every case of the step testbench settled in 6.5 ns or less, 1.8 mA or less from VDD at 1.2 V, a common-mode step that settles from both rails, and less than 1 mV left in the P2 after a residue. The booster step must not overshoot by more than 25 %, which stands for about 45° of phase margin in the booster's own loop, and this budget is the project's own. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
 
 The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin), of a single RC (settling time), and of a two-pole loop whose first node carries a series RC with its zero at 10 MHz, below the 40 MHz crossing (tail time constant and settling time against the slow closed-loop pole of 18.04 ns and its analytic step response), in `tests/test_measure.py`.
 
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit 9055420.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit eebb8e2.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 86.4 | 940 | 268 | 70 | 1.752 | 76 (M3A2) |
-| ss_hot | 81.1 | 775 | 204 | 73 | 1.756 | 59 (M3A1) |
-| ff_cold | 89.5 | 1134 | 368 | 63 | 1.747 | 65 (M4A) |
-| sf | 86.1 | 941 | 270 | 70 | 1.762 | 78 (M6A) |
-| fs | 86.5 | 935 | 265 | 70 | 1.742 | 53 (M3A2) |
-| ss_cold | 85.2 | 1094 | 292 | 76 | 1.687 | 69 (M6A) |
+| tt | 86.4 | 935 | 268 | 70 | 1.767 | 76 (M3A2) |
+| ss_hot | 81.1 | 770 | 204 | 73 | 1.759 | 59 (M3A1) |
+| ff_cold | 89.5 | 1134 | 368 | 63 | 1.778 | 67 (M4A) |
+| sf | 86.2 | 932 | 270 | 69 | 1.759 | 78 (M6A) |
+| fs | 86.5 | 935 | 265 | 70 | 1.773 | 53 (M3A2) |
+| ss_cold | 85.4 | 1074 | 292 | 76 | 1.652 | 69 (M6A) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 90.2, +1.5 | 90.0, +1.5 | +0.00 | -0.00 |
-| ss_hot | 190.2, -9.5 | 190.2, -9.8 | +0.00 | +0.00 |
-| ff_cold | 70.1, +11.8 | 59.8, +11.8 | -0.00 | +0.00 |
-| sf | 90.2, +1.1 | 50.4, +1.2 | +0.00 | -0.00 |
-| fs | 90.1, +1.3 | 89.9, +1.4 | +0.00 | -0.00 |
-| ss_cold | 191.8, -11.6 | 190.1, -8.6 | +0.00 | +0.01 |
+| tt | 110.0, -1.3 | 109.9, -1.2 | +0.00 | -0.00 |
+| ss_hot | 190.3, -11.3 | 190.4, -11.6 | +0.00 | +0.00 |
+| ff_cold | 70.9, +7.4 | 50.5, +7.4 | -0.00 | +0.00 |
+| sf | 90.2, +0.8 | 50.3, +0.9 | +0.00 | -0.00 |
+| fs | 129.9, -3.8 | 109.9, -3.7 | +0.00 | -0.00 |
+| ss_cold | 190.1, -7.9 | 170.0, -4.9 | -0.00 | +0.01 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.20 | 3.20 | 4.29 | 4.28 | 3.61 | 0.88 | 0.59 |
-| ss_hot | 4.18 | 4.19 | 4.21 | 4.22 | 4.80 | 0.53 | 0.78 |
-| ff_cold | 2.15 | 2.15 | 3.99 | 3.99 | 2.34 | 0.46 | 0.43 |
-| sf | 3.32 | 3.32 | 3.12 | 3.15 | 3.68 | 0.49 | 0.59 |
-| fs | 2.99 | 3.00 | 4.65 | 4.66 | 3.46 | 1.05 | 0.60 |
-| ss_cold | 4.05 | 4.05 | 4.37 | 4.38 | 4.70 | 0.59 | 0.54 |
+| tt | 3.19 | 3.19 | 3.13 | 3.14 | 3.60 | 0.44 | 0.59 |
+| ss_hot | 4.17 | 4.17 | 4.24 | 4.26 | 4.78 | 0.53 | 0.78 |
+| ff_cold | 2.01 | 2.01 | 3.85 | 3.85 | 2.33 | 0.48 | 0.43 |
+| sf | 3.29 | 3.28 | 3.41 | 3.41 | 3.65 | 0.46 | 0.59 |
+| fs | 3.02 | 3.02 | 4.47 | 4.47 | 3.47 | 0.92 | 0.60 |
+| ss_cold | 4.01 | 4.01 | 4.48 | 4.48 | 4.66 | 0.58 | 0.55 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
-| tt | 4 (M4B) | 10 (M5B) | 92 (M7A) |
-| ss_hot | 8 (M4B) | 13 (M5B) | 130 (M7A) |
-| ff_cold | 0 (M4B) | 7 (M5B) | 48 (M7A) |
-| sf | 3 (M4B) | 9 (M5B) | 87 (M7A) |
-| fs | 4 (M4B) | 10 (M5B) | 98 (M7A) |
-| ss_cold | 0 (M4B) | 2 (M5B) | 76 (M7A) |
+| tt | 5 (M4B) | 11 (M5B) | 89 (M7A) |
+| ss_hot | 9 (M4B) | 14 (M5B) | 126 (M7A) |
+| ff_cold | 0 (M4B) | 7 (M5B) | 46 (M7A) |
+| sf | 4 (M4B) | 10 (M5B) | 79 (M7A) |
+| fs | 5 (M4B) | 11 (M5B) | 100 (M7A) |
+| ss_cold | 0 (M4B) | 3 (M5B) | 60 (M7A) |
 
 | Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |
 |---|---|---|
-| tt | 4.16 | 14.4 |
-| ss_hot | 3.49 | 11.1 |
-| ff_cold | 4.43 | 17.8 |
-| sf | 4.10 | 14.2 |
-| fs | 4.20 | 14.5 |
-| ss_cold | 4.40 | 14.0 |
+| tt | 4.81 | 10.1 |
+| ss_hot | 2.45 | 8.4 |
+| ff_cold | 3.10 | 15.7 |
+| sf | 6.04 | 10.2 |
+| fs | 3.55 | 11.9 |
+| ss_cold | 3.12 | 12.7 |
 
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
