@@ -135,37 +135,37 @@ Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at comm
 Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. At ss_hot P1 moves it by 0.153 % and P2 by 0.0139 %. The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
 
 <!-- phase table start -->
-Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
+Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 1677422-dirty, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
 
 | Corner | Normal clock (%) | P1 tripled (%) | Moved by (%) | P2 tripled (%) | Moved by (%) | Complete |
 |---|---|---|---|---|---|---|
-| tt | -0.2019 | -0.2004 | +0.0014 | -0.1994 | +0.0024 | yes |
-| ss_hot | -0.4390 | -0.2859 | +0.1531 | -0.4251 | +0.0139 | no, P1 and P2 |
-| ff_cold | -0.1557 | -0.1554 | +0.0003 | -0.1545 | +0.0012 | yes |
-| sf | -0.2011 | -0.1977 | +0.0035 | -0.2010 | +0.0002 | yes |
-| fs | -0.2047 | -0.2039 | +0.0008 | -0.1997 | +0.0050 | yes |
+| tt | -0.0639 | -0.0635 | +0.0004 | -0.0236 | +0.0403 | no, P2 |
+| ss_hot | -0.1893 | -0.0786 | +0.1106 | -0.1510 | +0.0382 | no, P1 and P2 |
+| ff_cold | -0.0318 | -0.0318 | +0.0000 | -0.0168 | +0.0150 | no, P2 |
+| sf | -0.0524 | -0.0510 | +0.0014 | -0.0260 | +0.0264 | no, P2 |
+| fs | -0.0760 | -0.0759 | +0.0001 | -0.0224 | +0.0536 | no, P2 |
 <!-- phase table end -->
 
 `make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). Seed 7019 lies outside the Monte Carlo row, and stands in `signoff/pending` as `jinsettle:miss:mc_seed_7019` until the repair of the OTA's gain holds it.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit f1dd08f, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 1677422-dirty, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
-| 7013 | -0.1567 | yes |
-| 7014 | 0.0417 | yes |
-| 7015 | -0.1548 | yes |
-| 7016 | -0.1483 | yes |
-| 7017 | -0.2022 | yes |
-| 7018 | -0.0958 | yes |
-| 7019 | -0.4484 | no |
-| 7020 | -0.2192 | yes |
-| 7021 | -0.1494 | yes |
-| 7022 | -0.2373 | yes |
-| 7023 | -0.2078 | yes |
-| 7024 | -0.1451 | yes |
-| mean and sigma | -0.1769 and 0.1122 | |
+| 7013 | -0.0534 | yes |
+| 7014 | -0.1061 | yes |
+| 7015 | -0.1020 | yes |
+| 7016 | -0.0527 | yes |
+| 7017 | -0.0650 | yes |
+| 7018 | -0.0427 | yes |
+| 7019 | 0.0182 | yes |
+| 7020 | -0.0613 | yes |
+| 7021 | -0.0131 | yes |
+| 7022 | -0.0020 | yes |
+| 7023 | -0.1315 | yes |
+| 7024 | -0.0152 | yes |
+| mean and sigma | -0.0522 and 0.0451 | |
 <!-- extra seeds end -->
 
 ### Run time

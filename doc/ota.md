@@ -136,6 +136,8 @@ Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit eeb
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
 
+In the step table the tail stays within 1.12 times 1/(2π f_c) at five corners, as a clean loop does, and exceeds it only at fs, where the 1 V DAC steps have a tail of 0.92 ns against 0.60 ns. The 10 mV copies of the same steps have tails of 0.39 ns there, below 1/(2π f_c), so the small-signal loop has no slow doublet from the boosters. The longer tail of the 1 V steps at fs is the boosters' recovery after slewing: M4B carries 5 µA or less in those steps, and its booster drives the gate towards a rail and back. These per-case tails are read from the step runs of the same characterisation (`jinsettle.ota.step_figures` on the run folders in `build/ota`). The booster's own step settles to 1 % within 6.1 ns and overshoots by 15.7 % at most, at ff_cold.
+
 ### After extraction
 
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there. The table below is of the design at commit 44b4d7d, with refresh capacitors of 50 fF, and was not run again after they grew to 150 fF (Refresh capacitors).
@@ -186,6 +188,53 @@ After extraction every budget that the run measures holds. The phase margin at f
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. With the 150 fF refresh capacitors they enter ±20 mV between 31 ns and 170 ns after release, and the worst error at the sample at the end of the tenth P2 is −3.0 mV at ss_cold (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
 
+## Gain under mismatch
+
+With the folding sources of the earlier design, whose halves took their gates from X1A and X1B, the Monte Carlo row of the MDAC missed at −0.476 % against ±0.3 % (mean −0.193 %, sigma 0.094 %, `signoff run` at commit 39d3387). The capacitors' mismatch gives a sigma of 0.037 % by hand, so most of the spread came from the OTA.
+
+### Mechanism
+
+`jinsettle margins --seed N` reruns the gain testbench at tt with the kit's mismatch for one seed and prints, at the five sample points, the saturation margin of every OTA device and the OTA's gain in P2, the slope of the output against the summing-node difference. The sign-off's sample N uses seed N. The table is from runs at commit c730be7, the design before the repair. No device leaves saturation in the worst samples, and the least margin at any of the five points is 56 mV. The gain itself moves, from 69.8 dB without mismatch down to 61.4 dB in sample 4.
+
+| Run at tt | Gain error (%) | OTA gain in P2 (dB) | Least saturation margin in P2 (mV) |
+|---|---|---|---|
+| No mismatch | −0.202 | 69.8 | 64.9 (M3A2) |
+| Sample 4 | −0.471 | 61.4 | 59.8 (M3B1) |
+| Sample 32 | −0.316 | 66.6 | 63.2 (M3B1) |
+| Sample 33 | −0.304 | 65.3 | 64.3 (M4B) |
+| Sample 18 | −0.300 | 65.1 | 56.0 (M3A2) |
+
+`--shift DEVICE=VOLTS` puts a source in series with one device's gate, which moves its threshold by one sigma of the kit's mismatch (3.9 mV and 2.2 mV over the square root of the gate area in µm² for NMOS and PMOS). These runs, also at commit c730be7 and without mismatch, find the device. Raising the threshold of one folding-source half by one sigma moves the gain error by 0.047 %, and every other device of the signal path moves it by 0.0003 % or less.
+
+| Threshold raised by one sigma | Shift (mV) | Gain error (%) | OTA gain in P2 (dB) |
+|---|---|---|---|
+| None | 0 | −0.2019 | 69.8 |
+| M3A1 (gate on X1A) | 2.01 | −0.1552 | 73.1 |
+| M3A2 (gate on X1B) | 2.01 | −0.2488 | 67.4 |
+| M4A | 0.66 | −0.2019 | 69.8 |
+| M7A | 1.33 | −0.2016 | 69.8 |
+| M1A | 0.42 | −0.2019 | 69.8 |
+| M8A | 0.59 | −0.2019 | 69.8 |
+| M6A | 0.35 | −0.2017 | 69.8 |
+| M5A | 0.56 | −0.2019 | 69.8 |
+| M0 | 0.25 | −0.2019 | 69.8 |
+
+Each side's folding source was split into two halves whose gates were driven from X1A and X1B, so that a differential signal cancelled within each side. A mismatch between the halves does not cancel. It leaves a conductance of (g_m,A1 − g_m,A2) / 2 at X1A, and one sigma of threshold on one half changes it by about a third of the first stage's own output conductance, so the OTA's gain and the gain error move with it. Four halves at 0.047 % each give 0.094 %, the sigma of the sign-off's 40 samples. The long negative tail follows from the sign: a half that conducts more adds conductance and lowers the gain, and one that conducts less takes conductance away. Gain boosting alone would not have helped, because it lowers only the cascode's share of the conductance and leaves the halves' mismatch in place, which could then even make the first stage's conductance negative.
+
+### Repair
+
+The repair drives every folding source from one node, XCM, through the common-mode sense and mirror of the Circuit section, and adds the boosters to raise the gain. The attempts are listed below. Attempts 1 to 5 were one-off runs of the MDAC's gain, step and start-up testbenches and of `python3 -m jinsettle.ota` on netlists rendered from changed copies of the sizing file of commit cad61e7, with edits of the rendered OTA netlist for the new devices, and their scripts were not kept. The Monte Carlo figures of those attempts use the sign-off's seeds 1 to 40 at tt.
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | Folding-source halves at 2 µm and 20 µm wide, ten times the gate area, to cut their mismatch | The gain error read +0.84 % at tt and −0.83 % at ss_hot, because the larger gates sit on X1 and the loop lost its phase margin | No |
+| 2 | One gate node for the folding sources, through the sense devices and mirror (M9 to M12), no boosters | Sigma 0.033 %, mean −0.200 %, mean less 3 sigma −0.299 %. Static gain error −0.466 % at ss_hot. 6.31 ns for the OTA's DAC step at ss_hot | No |
+| 3 | As 2, with the boosters | Mean less 3 sigma −0.293 %. Gain error −0.140 % at tt and +0.175 % at ss_hot, and a tripled P2 moved them by 0.118 % and 0.32 %: the MDAC's output rang for about 10 ns after P2 began, through the mirror's poles in the common-mode loop | No |
+| 4 | As 3 with the folding sources and M12 at 0.26 µm, which moves the XCM pole up | −0.032 % at tt, −0.123 % at ss_hot, Monte Carlo −0.185 % to +0.105 %. The MDAC's DAC step settled in 7.36 ns at tt and 7.79 ns at fs, against 8 ns | No |
+| 5 | As 4 with half of each folding source through M15 | Monte Carlo −0.151 % to +0.044 %. The slowest MDAC step 6.94 ns at ss_hot | Yes, then centred (below) |
+
+The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
+
 ## Compensation repair
 
 The OTA as first committed met its AC budgets but settled too slowly in closed loop, and a 10 mV step took as long as a 1 V one, so the slow part was linear. Its Miller capacitors of 0.6 pF ran from X1 to the outputs through NMOS nulling devices with their gates at VDD. At the slow corners their resistance rose well above 1/g_m7, and the left-half-plane zero they made fell near the loop crossing. The pole beside it left a tail of 2.64 ns at ss_hot, against 1.08 ns for 1/(2π f_c), while the AC testbench read 88° of phase margin there (Design review findings, R12). The same run showed 1.821 mA at ff_cold with VDD at 1.2 V, above the 1.8 mA budget, which no check had read before.
@@ -210,6 +259,8 @@ The margins are thin: 2.5° of phase margin at ff_cold on the schematic and 0.4�
 The refresh capacitors of the CMFB were 50 fF, as large as the sense capacitors, until the MDAC's start-up testbench was run. After a 100 ns supply ramp with the outputs held at the rails, that testbench read −19.0 mV and +26.5 mV at tt at the end of the tenth P2, against ±20 mV, in a one-off run of `benches/startup.sp` on the working tree just before commit b98f033, whose script was not kept. Each P2 moves the CMFB node by only part of the error, so only the five cycles after the ramp were left to close it. With 150 fF the same run read −1.3 mV and +10.0 mV, and the Results above, at commit b98f033, show the common-mode steps settling well inside the tenth cycle. In P2 the refresh capacitors sit in parallel with the sense capacitors on the outputs, so the outputs carry 100 fF more each. The steps of the step testbench got faster with them (5.68 ns at ss_hot for the DAC step, against 6.34 ns at commit 44b4d7d), and the phase margin moved by less than 1°.
 
 ## Headroom of M3 and M4
+
+This section is the history of the design before the boosters, whose NMOS cascode gate VCN came from a bias branch. The boosters now set the folding node (Circuit).
 
 M3 and M4 share the voltage between X1 (the gate-source voltage of M3) and ground, so the sum of their saturation margins is set by the M3 sizing, and VCN only moves it between them. The sum is the gate-source voltage of M3 less its own saturation voltage and that of M4, and it grows with the M3 current density. With M3 at 0.8 µm and 12 µm per half, the sum at ss_hot was about 113 mV, which left M4A 36 mV against the 50 mV budget. The sizing was then changed in steps, each run with `python3 -m jinsettle.ota --netlist` on a netlist rendered from a changed copy of the sizing file of commit 1db6f0a:
 
