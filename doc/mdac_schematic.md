@@ -53,7 +53,7 @@ Each testbench is a plain ngspice deck in `benches/` that instantiates `mdac`, r
 
 The gain testbench puts all five conversions through one copy, because five copies would carry five different offsets under mismatch and tilt the line. The noise testbench of the stretch row is not built.
 
-The testbenches were checked on an ideal stand-in for the block (`tests/cases/ideal_mdac.spice`) in `tests/test_benches.py`. It gives four step figures under 0.2 ns, a gain error of −0.25 % at a gain of 3.99, HD3 below −100 dBc in both HD3 testbenches (so the tone is coherent at the deck's own period), an HD3 within 0.5 dB of the hand value for a known cubic, 20 µA of supply, and the common-mode offset that it is given with its sign. A dead output and a step 6 % short give no settling figure. `tests/test_supply.py` compares the supply testbench at tt (1.826 mA at commit 56de1a7) with IBIAS plus the drain currents of the OTA's PMOS sources on VDD at its operating point (1.698 mA). The difference is the charge of the switch gates and buffers.
+The testbenches were checked on an ideal stand-in for the block (`tests/cases/ideal_mdac.spice`) in `tests/test_benches.py`. It gives four step figures under 0.2 ns, a gain error of −0.25 % at a gain of 3.99, HD3 below −100 dBc in both HD3 testbenches (so the tone is coherent at the deck's own period), an HD3 within 0.5 dB of the hand value for a known cubic, 20 µA of supply, and the common-mode offset that it is given with its sign. A dead output and a step 6 % short give no settling figure. `tests/test_supply.py` compares the supply testbench at tt (1.894 mA at commit 64e493d) with IBIAS plus the drain currents of the OTA's PMOS sources on VDD at its operating point (1.767 mA). The difference is the charge of the switch gates and buffers.
 
 ### Short forms
 
@@ -132,10 +132,10 @@ Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at comm
 | supply | `supply.sp` | ss_hot | 1 | 1.7245 mA | 1.7231 mA | -0.0777 % | 0.1 % | yes |
 <!-- warm-up end -->
 
-Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. At ss_hot P1 moves it by 0.153 % and P2 by 0.0139 %. The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
+Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA, P1 moves it by 0.111 % at ss_hot, and P2 moves it by 0.015 % to 0.054 % at all five corners, most at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
 
 <!-- phase table start -->
-Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 1677422-dirty, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
+Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 64e493d, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
 
 | Corner | Normal clock (%) | P1 tripled (%) | Moved by (%) | P2 tripled (%) | Moved by (%) | Complete |
 |---|---|---|---|---|---|---|
@@ -146,10 +146,10 @@ Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 1
 | fs | -0.0760 | -0.0759 | +0.0001 | -0.0224 | +0.0536 | no, P2 |
 <!-- phase table end -->
 
-`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). Seed 7019 lies outside the Monte Carlo row, and stands in `signoff/pending` as `jinsettle:miss:mc_seed_7019` until the repair of the OTA's gain holds it.
+`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.018 %.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 1677422-dirty, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 64e493d-dirty, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
@@ -196,20 +196,20 @@ Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` 
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 7ec8057, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 1677422, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.5874 | 5.9698 | 3.489 | 5.0144 | 6.2049 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.20188 | -0.439 | -0.1557 | -0.20115 | -0.20468 | no |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.475803 to 0.0890314 |  |  |  |  | no |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -87.526 | -63.845 | -95.315 | -79.767 | -88.235 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.735 | -56.205 | -74.707 | -60.374 | -66.876 | no |
-| supply current at 1.2 V | ≤ 2 mA | 1.82552 | 1.76875 | 1.89404 | 1.82803 | 1.82312 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 10.0007 | 13.5925 | 7.557 | 10.5022 | 8.3234 | yes |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.3363 | 6.9384 | 4.4762 | 4.9853 | 6.1773 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.06395 | -0.18926 | -0.03179 | -0.05236 | -0.076 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.161879 to 0.0418488 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -88.764 | -68.74 | -95.281 | -82.472 | -79.595 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.649 | -56.651 | -76.489 | -60.094 | -67.08 | no |
+| supply current at 1.2 V | ≤ 2 mA | 1.8941 | 1.87497 | 1.91739 | 1.888 | 1.89979 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 9.8083 | -12.4776 | 16.2516 | 11.4408 | 7.0085 | yes |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-The settling row holds at every corner. The DAC steps are the slowest cases, 6.20 ns at fs and 5.97 ns at ss_hot. The static gain row misses at ss_hot, at −0.439 % in steady state, and about 0.15 % of that is a P1 that does not complete there (Steady state). Before the warm conversions the testbench read −0.332 % at ss_hot and showed the row as met (`signoff run` at commit b2fe830). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.4 dB. The mismatch row misses on its lower side, at −0.476 %. The gain error at tt is −0.202 %, of which about −0.15 % is the OTA's finite gain by hand (70.4 dB at a feedback factor near 0.21), and sigma over the 40 samples is about 0.094 %, against 0.037 % for the array's capacitors alone by hand, so the OTA's mismatch adds to it. The gain boosting that the design review plans for this case (Design review findings, R3) is not built. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, and holds with 150 fF (mdac_ota, Refresh capacitors). The area row waits for the layout.
+Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 6.94 ns at ss_hot and 6.18 ns at fs, where the OTA of commit 39d3387 took 5.97 ns and 6.20 ns. The static gain error is −0.189 % at ss_hot, and 0.111 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.162 % to +0.042 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.1 dB. The supply row reads 1.917 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −12.5 mV to +16.3 mV. The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.

@@ -232,8 +232,13 @@ The repair drives every folding source from one node, XCM, through the common-mo
 | 3 | As 2, with the boosters | Mean less 3 sigma −0.293 %. Gain error −0.140 % at tt and +0.175 % at ss_hot, and a tripled P2 moved them by 0.118 % and 0.32 %: the MDAC's output rang for about 10 ns after P2 began, through the mirror's poles in the common-mode loop | No |
 | 4 | As 3 with the folding sources and M12 at 0.26 µm, which moves the XCM pole up | −0.032 % at tt, −0.123 % at ss_hot, Monte Carlo −0.185 % to +0.105 %. The MDAC's DAC step settled in 7.36 ns at tt and 7.79 ns at fs, against 8 ns | No |
 | 5 | As 4 with half of each folding source through M15 | Monte Carlo −0.151 % to +0.044 %. The slowest MDAC step 6.94 ns at ss_hot | Yes, then centred (below) |
+| 6 | The committed design with M15 at 1 µm instead of 10 µm, a faster low-pass | Tripled P2 moves the gain error by 0.0001 % at tt but by 0.143 % at ss_hot, and the MDAC's step row reads 9.72 ns at ss_hot against 8 ns | No |
+| 7 | As 6 with M15 at 4 µm | Tripled P2 moves the gain error by 0.028 % at tt and 0.121 % at ss_hot, and the step row reads 8.22 ns at fs | No |
+| 8 | As 6 with M15 at 2.5 µm and a quarter of the folding sources on XCM directly | The step row reads 14.3 ns at ss_hot | No |
 
-The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
+The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner in one-off operating-point runs. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
+
+Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.054 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
 
 ## Compensation repair
 
