@@ -149,7 +149,7 @@ Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 6
 `make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.018 %.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 64e493d-dirty, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 949fc8f, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
