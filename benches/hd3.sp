@@ -2,14 +2,15 @@ mdac HD3 at 1 Vpp differential output
 * A coherent sine of 0.25 Vpp differential at 5/13 of the 50 MHz clock
 * is amplified at mid code in normal clocking: P1 and P2 are each 9.75 ns
 * wide, 0.25 ns apart in a 20 ns period, and P1E falls 0.2 ns before P1.
-* One cycle starts the loops, then the rising edges of samp take 13 samples
+* Two cycles start the loops, then the rising edges of samp take 13 samples
 * 0.25 ns before each P2 ends. The second and third harmonics fold onto
 * bins 3 and 2. The deck writes the residue and samp to hd3.dat and the
 * tone bin and the sample count to hd3_tone.dat, and benches/post.py takes
 * the FFT. The tone frequency comes from the clock period, so the samples
-* stay coherent. The CMFB node is held at VBL for the first 2 ns.
+* stay coherent. The CMFB node is held at VBL for the first 2 ns. With one
+* warm cycle the boosted OTA still moved the figure by 2 dB at ss_hot.
 
-.param period=20n count=13 bin=5 warm=1 vpp=0.25
+.param period=20n count=13 bin=5 warm=2 vpp=0.25
 .param width={period/2-0.25n}
 
 vdd vdd 0 {vdd}

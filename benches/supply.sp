@@ -1,11 +1,11 @@
 mdac supply current in normal clocking
 * The MDAC runs at mid code on a zero differential input in normal
 * clocking (20 ns period, P1 and P2 each 9.75 ns, P1E 0.2 ns before P1).
-* After one cycle the deck averages the current from VDD, which also
+* After three cycles the deck averages the current from VDD, which also
 * feeds the 20 uA of IBIAS, over two periods. The CMFB node is held at VBL
 * for the first 2 ns.
 
-.param period=20n warm=1 periods=2
+.param period=20n warm=3 periods=2
 .param width={period/2-0.25n}
 
 vdd vdd 0 {vdd}

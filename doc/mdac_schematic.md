@@ -78,28 +78,28 @@ With the warm conversions, the short form of the gain testbench misses its long 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a573f88-dirty, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
-| step | `step.sp` | tt | 4.5866, 4.585, 4.3375, 4.3398 ns | 4.5874, 4.5858, 4.3395, 4.3417 ns | +0.00195 ns | 0.1 ns | yes |
-| step | `step.sp` | ss_hot | 5.969, 5.9652, 4.5141, 4.509 ns | 5.9698, 5.966, 4.5144, 4.5096 ns | +0.000816 ns | 0.1 ns | yes |
-| gain | `gain.sp` | tt | -0.19923 % | -0.20188 % | -0.00265 % | 0.01 % | yes |
-| gain | `gain.sp` | ss_hot | -0.42592 % | -0.439 % | -0.0131 % | 0.01 % | no |
-| hd3 | `hd3.sp` | tt | -87.278 dBc | -87.526 dBc | -0.248 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | ss_hot | -63.276 dBc | -63.845 dBc | -0.569 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | tt | -87.278 dBc | -86.679 dBc | +0.599 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | ss_hot | -63.276 dBc | -62.076 dBc | +1.2 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | tt | -62.719 dBc | -62.735 dBc | -0.0158 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | -56.191 dBc | -56.205 dBc | -0.0143 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | tt | -62.719 dBc | -62.197 dBc | +0.522 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -56.191 dBc | -51.629 dBc | +4.56 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | tt | -62.719 dBc | -63.894 dBc | -1.18 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -56.191 dBc | -58.96 dBc | -2.77 dB | 1.5 dB | no |
-| supply | `supply.sp` | tt | 1.8237 mA | 1.8255 mA | +0.0987 % | 0.5 % | yes |
-| supply | `supply.sp` | ss_hot | 1.7221 mA | 1.7245 mA | +0.136 % | 0.5 % | yes |
-| startup | `startup.sp` | tt | -1.2899, 10.048 mV | -1.351, 10.001 mV | -0.0611 mV | 2 mV | yes |
-| startup | `startup.sp` | ss_hot | -1.1147, 13.611 mV | -1.1261, 13.592 mV | -0.019 mV | 2 mV | yes |
+| step | `step.sp` | tt | 4.326, 4.333, 4.2867, 4.285 ns | 4.3296, 4.3363, 4.2939, 4.2921 ns | +0.00721 ns | 0.1 ns | yes |
+| step | `step.sp` | ss_hot | 6.9185, 6.9257, 6.4581, 6.4556 ns | 6.9309, 6.9384, 6.4766, 6.4739 ns | +0.0185 ns | 0.1 ns | yes |
+| gain | `gain.sp` | tt | -0.023504 % | -0.063946 % | -0.0404 % | 0.01 % | no |
+| gain | `gain.sp` | ss_hot | -0.1481 % | -0.18926 % | -0.0412 % | 0.01 % | no |
+| hd3 | `hd3.sp` | tt | -87.41 dBc | -88.764 dBc | -1.35 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | ss_hot | -69.805 dBc | -68.74 dBc | +1.06 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | tt | -87.41 dBc | -86.842 dBc | +0.568 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | ss_hot | -69.805 dBc | -67.557 dBc | +2.25 dB | 1.5 dB | no |
+| hd3fs | `hd3fs.sp` | tt | -62.625 dBc | -62.649 dBc | -0.0245 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | -56.621 dBc | -56.651 dBc | -0.0296 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | tt | -62.625 dBc | -61.697 dBc | +0.928 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -56.621 dBc | -51.887 dBc | +4.73 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | tt | -62.625 dBc | -63.302 dBc | -0.677 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -56.621 dBc | -59.203 dBc | -2.58 dB | 1.5 dB | no |
+| supply | `supply.sp` | tt | 1.8926 mA | 1.8941 mA | +0.0766 % | 0.5 % | yes |
+| supply | `supply.sp` | ss_hot | 1.855 mA | 1.8491 mA | -0.316 % | 0.5 % | yes |
+| startup | `startup.sp` | tt | -1.5724, 9.827 mV | -1.61, 9.8083 mV | -0.0376 mV | 2 mV | yes |
+| startup | `startup.sp` | ss_hot | -12.455, 1.9812 mV | -12.478, 1.9579 mV | -0.0233 mV | 2 mV | yes |
 <!-- short forms end -->
 
 ### Steady state
@@ -118,18 +118,18 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 `make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387).
 
 <!-- warm-up start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 39d3387, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a573f88-dirty, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
 |---|---|---|---|---|---|---|---|---|
-| gain | `gain.sp` | tt | 3 | -0.20188 % | -0.20192 % | -4.13e-05 % | 0.002 % | yes |
-| gain | `gain.sp` | ss_hot | 3 | -0.439 % | -0.43956 % | -0.000558 % | 0.002 % | yes |
-| gain | `long/gain.sp` | tt | 3 | -0.19923 % | -0.19923 % | +3.88e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | ss_hot | 3 | -0.42592 % | -0.4258 % | +0.000119 % | 0.002 % | yes |
-| step | `step.sp` | ss_hot | 4 | 5.9698, 5.966, 4.5144, 4.5096 ns | 5.9646, 5.9608, 4.4984, 4.4938 ns | -0.016 ns | 0.02 ns | yes |
-| hd3 | `hd3.sp` | ss_hot | 1 | -63.845 dBc | -63.678 dBc | +0.168 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | 2 | -56.205 dBc | -56.204 dBc | +0.00096 dB | 0.3 dB | yes |
-| supply | `supply.sp` | ss_hot | 1 | 1.7245 mA | 1.7231 mA | -0.0777 % | 0.1 % | yes |
+| gain | `gain.sp` | tt | 3 | -0.063946 % | -0.064114 % | -0.000168 % | 0.002 % | yes |
+| gain | `gain.sp` | ss_hot | 3 | -0.18926 % | -0.18777 % | +0.00149 % | 0.002 % | yes |
+| gain | `long/gain.sp` | tt | 3 | -0.023504 % | -0.023505 % | -1.28e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ss_hot | 3 | -0.1481 % | -0.14807 % | +3.72e-05 % | 0.002 % | yes |
+| step | `step.sp` | ss_hot | 4 | 6.9309, 6.9384, 6.4766, 6.4739 ns | 6.9401, 6.9477, 6.4669, 6.4641 ns | -0.00977 ns | 0.02 ns | yes |
+| hd3 | `hd3.sp` | ss_hot | 1 | -68.74 dBc | -70.764 dBc | -2.02 dB | 0.3 dB | no |
+| hd3fs | `hd3fs.sp` | ss_hot | 2 | -56.651 dBc | -56.651 dBc | +0.000149 dB | 0.3 dB | yes |
+| supply | `supply.sp` | ss_hot | 1 | 1.8491 mA | 1.8526 mA | +0.19 % | 0.1 % | no |
 <!-- warm-up end -->
 
 Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA, P1 moves it by 0.111 % at ss_hot, and P2 moves it by 0.015 % to 0.054 % at all five corners, most at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.

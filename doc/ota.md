@@ -240,6 +240,10 @@ The design of attempt 5 was then centred in steps that the commits record. M11 w
 
 Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.054 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
 
+### Result
+
+On the MDAC's schematic the Monte Carlo row now reads −0.162 % to +0.042 % at tt, with a mean of −0.060 % and a sigma of 0.034 % over the sign-off's 40 samples, and the static gain error lies between −0.032 % and −0.189 % at the five corners (`signoff run` at commit 1677422). The sigma is close to the 0.037 % that the capacitors give by hand, and the worst sample, 23, reads −0.130 %. In that sample the least saturation margin in P2 is 72.2 mV (M3B2) and the OTA's gain in P2 is 83.1 dB, against 66.4 mV (M4A) and 83.5 dB without mismatch (`jinsettle margins` at commit a573f88). Twelve seeds that the sign-off does not draw read −0.132 % to +0.018 % (`make seeds` at commit 949fc8f). The OTA's DC gain is 81.1 dB to 89.5 dB at six corners, and every budget of the OTA table holds (Results).
+
 ## Compensation repair
 
 The OTA as first committed met its AC budgets but settled too slowly in closed loop, and a 10 mV step took as long as a 1 V one, so the slow part was linear. Its Miller capacitors of 0.6 pF ran from X1 to the outputs through NMOS nulling devices with their gates at VDD. At the slow corners their resistance rose well above 1/g_m7, and the left-half-plane zero they made fell near the loop crossing. The pole beside it left a tail of 2.64 ns at ss_hot, against 1.08 ns for 1/(2π f_c), while the AC testbench read 88° of phase margin there (Design review findings, R12). The same run showed 1.821 mA at ff_cold with VDD at 1.2 V, above the 1.8 mA budget, which no check had read before.
