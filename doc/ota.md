@@ -143,34 +143,34 @@ In the step table the tail stays within 1.12 times 1/(2π f_c) at five corners, 
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there. The table below is of the design at commit 44b4d7d, with refresh capacitors of 50 fF, and was not run again after they grew to 150 fF (Refresh capacitors).
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit 44b4d7d.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 8` at commit 663dc45.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 70.4 | 842 | 255 | 66 | 1.698 | not probed |
-| ss_hot | 67.6 | 689 | 196 | 70 | 1.645 | not probed |
-| ff_cold | 72.8 | 1040 | 345 | 60 | 1.761 | not probed |
-| sf | 70.4 | 839 | 255 | 66 | 1.700 | not probed |
-| fs | 70.3 | 843 | 255 | 66 | 1.696 | not probed |
-| ss_cold | 72.5 | 948 | 272 | 71 | 1.587 | not probed |
+| tt | 86.4 | 850 | 264 | 65 | 1.767 | not probed |
+| ss_hot | 81.1 | 702 | 201 | 69 | 1.759 | not probed |
+| ff_cold | 89.5 | 1034 | 360 | 58 | 1.778 | not probed |
+| sf | 86.2 | 847 | 266 | 65 | 1.759 | not probed |
+| fs | 86.5 | 852 | 261 | 66 | 1.773 | not probed |
+| ss_cold | 85.4 | 971 | 292 | 71 | 1.652 | not probed |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 130.7, -5.1 | 130.8, -5.1 | +0.00 | -0.01 |
-| ss_hot | 150.1, -5.4 | 170.1, -6.6 | +0.00 | -0.01 |
-| ff_cold | 149.9, -6.1 | 140.4, -5.7 | +0.00 | -0.01 |
-| sf | 130.1, -3.4 | 130.1, -3.3 | +0.00 | -0.01 |
-| fs | 150.1, -7.8 | 150.0, -7.6 | +0.00 | -0.01 |
-| ss_cold | 170.1, -7.1 | 130.2, -4.2 | +0.00 | -0.01 |
+| tt | 90.0, -0.5 | 70.0, -0.4 | +0.00 | -0.01 |
+| ss_hot | 190.2, -12.3 | 190.2, -13.2 | +0.00 | -0.00 |
+| ff_cold | 70.0, +8.6 | 11.3, +8.6 | -0.00 | -0.01 |
+| sf | 90.0, +1.1 | 71.6, +1.1 | +0.00 | -0.01 |
+| fs | 90.1, -2.8 | 60.8, -2.6 | +0.00 | -0.01 |
+| ss_cold | 190.1, -11.3 | 190.1, -10.3 | -0.00 | +0.00 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.12 | 4.13 | 4.83 | 4.84 | 4.24 | 0.65 | 0.62 |
-| ss_hot | 5.26 | 5.27 | 6.09 | 6.11 | 5.54 | 0.83 | 0.81 |
-| ff_cold | 2.57 | 2.58 | 3.14 | 3.15 | 3.32 | 0.23 | 0.46 |
-| sf | 4.10 | 4.10 | 4.80 | 4.81 | 4.23 | 0.65 | 0.62 |
-| fs | 4.13 | 4.14 | 4.85 | 4.86 | 4.25 | 0.65 | 0.62 |
-| ss_cold | 4.10 | 4.11 | 4.90 | 4.90 | 4.63 | 0.63 | 0.58 |
+| tt | 3.06 | 2.73 | 4.70 | 4.93 | 3.39 | 1.04 | 0.60 |
+| ss_hot | 3.84 | 3.73 | 6.50 | 6.64 | 4.49 | 1.63 | 0.79 |
+| ff_cold | 2.69 | 2.36 | 4.10 | 3.80 | 3.20 | 0.65 | 0.44 |
+| sf | 3.22 | 3.18 | 4.60 | 4.89 | 3.44 | 1.00 | 0.60 |
+| fs | 2.60 | 2.31 | 4.84 | 5.02 | 3.21 | 1.11 | 0.61 |
+| ss_cold | 3.90 | 3.86 | 4.46 | 2.79 | 4.66 | 0.53 | 0.55 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
@@ -181,7 +181,19 @@ Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_
 | fs | not probed | not probed | not probed |
 | ss_cold | not probed | not probed | not probed |
 
-Every budget that this run measures holds. Saturation margins are not probed here.
+| Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |
+|---|---|---|
+| tt | not run | not run |
+| ss_hot | not run | not run |
+| ff_cold | not run | not run |
+| sf | not run | not run |
+| fs | not run | not run |
+| ss_cold | not run | not run |
+
+Budget misses of this run:
+
+- `jinsettle:miss:ota_phase_margin`: worst 58.3 deg at ff_cold against 60 deg
+- `jinsettle:miss:ota_step_settling`: worst 6.64 ns at ss_hot (DAC step down) against 6.5 ns
 <!-- ota extracted table end -->
 
 After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 62.5° on the schematic to 60.4°, in line with the wiring on X1 (38 fF on X1A and 39 fF on X1B in this extraction), the node where the phase margin is most sensitive. The slowest step settles sooner, in 6.11 ns at ss_hot against 6.34 ns. At ff_cold the extracted loop rings, so the last decade of error passes in one swing. Its tail then reads 0.23 ns against 0.46 ns for 1/(2π f_c), and the 10 mV copy settles later than the 1 V steps (3.32 ns against 3.15 ns). In these runs a step run took about 3 minutes on the schematic and about 10 minutes on the extracted netlist, with eight runs sharing eight cores.
