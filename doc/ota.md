@@ -86,52 +86,52 @@ The measurement code (`jinsettle/measure.py`) was compared with hand calculation
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit eebb8e2.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit ca614cc.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 86.4 | 935 | 268 | 70 | 1.767 | 76 (M3A2) |
-| ss_hot | 81.1 | 770 | 204 | 73 | 1.759 | 59 (M3A1) |
-| ff_cold | 89.5 | 1134 | 368 | 63 | 1.778 | 67 (M4A) |
-| sf | 86.2 | 932 | 270 | 69 | 1.759 | 78 (M6A) |
-| fs | 86.5 | 935 | 265 | 70 | 1.773 | 53 (M3A2) |
-| ss_cold | 85.4 | 1074 | 292 | 76 | 1.652 | 69 (M6A) |
+| tt | 86.4 | 955 | 265 | 73 | 1.765 | 68 (M4A) |
+| ss_hot | 81.3 | 790 | 201 | 76 | 1.754 | 69 (MB7) |
+| ff_cold | 89.4 | 1154 | 365 | 66 | 1.780 | 51 (M4A) |
+| sf | 86.1 | 951 | 266 | 72 | 1.759 | 71 (M4A) |
+| fs | 86.5 | 955 | 264 | 73 | 1.771 | 65 (M4A) |
+| ss_cold | 85.2 | 1094 | 282 | 79 | 1.656 | 69 (M6A) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 110.0, -1.3 | 109.9, -1.2 | +0.00 | -0.00 |
-| ss_hot | 190.3, -11.3 | 190.4, -11.6 | +0.00 | +0.00 |
-| ff_cold | 70.9, +7.4 | 50.5, +7.4 | -0.00 | +0.00 |
-| sf | 90.2, +0.8 | 50.3, +0.9 | +0.00 | -0.00 |
-| fs | 129.9, -3.8 | 109.9, -3.7 | +0.00 | -0.00 |
-| ss_cold | 190.1, -7.9 | 170.0, -4.9 | -0.00 | +0.01 |
+| tt | 109.9, +0.3 | 90.1, +0.4 | +0.00 | -0.00 |
+| ss_hot | 190.1, -9.1 | 190.2, -9.4 | +0.00 | +0.00 |
+| ff_cold | 70.9, +8.5 | 50.5, +8.6 | +0.00 | -0.00 |
+| sf | 90.2, +2.2 | 50.2, +2.3 | +0.00 | -0.00 |
+| fs | 110.0, -2.0 | 90.0, -1.9 | +0.00 | -0.00 |
+| ss_cold | 190.1, -7.0 | 150.0, -4.0 | -0.00 | +0.01 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.19 | 3.19 | 3.13 | 3.14 | 3.60 | 0.44 | 0.59 |
-| ss_hot | 4.17 | 4.17 | 4.24 | 4.26 | 4.78 | 0.53 | 0.78 |
-| ff_cold | 2.01 | 2.01 | 3.85 | 3.85 | 2.33 | 0.48 | 0.43 |
-| sf | 3.29 | 3.28 | 3.41 | 3.41 | 3.65 | 0.46 | 0.59 |
-| fs | 3.02 | 3.02 | 4.47 | 4.47 | 3.47 | 0.92 | 0.60 |
-| ss_cold | 4.01 | 4.01 | 4.48 | 4.48 | 4.66 | 0.58 | 0.55 |
+| tt | 3.91 | 3.91 | 4.33 | 4.33 | 4.25 | 0.56 | 0.60 |
+| ss_hot | 5.04 | 5.04 | 5.55 | 5.56 | 5.62 | 0.71 | 0.79 |
+| ff_cold | 2.71 | 2.71 | 3.74 | 3.74 | 3.11 | 0.55 | 0.44 |
+| sf | 3.94 | 3.94 | 4.33 | 4.33 | 4.26 | 0.57 | 0.60 |
+| fs | 3.84 | 3.84 | 4.25 | 4.25 | 4.19 | 0.54 | 0.60 |
+| ss_cold | 4.40 | 4.41 | 5.08 | 5.08 | 5.08 | 0.65 | 0.56 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
-| tt | 5 (M4B) | 11 (M5B) | 89 (M7A) |
-| ss_hot | 9 (M4B) | 14 (M5B) | 126 (M7A) |
-| ff_cold | 0 (M4B) | 7 (M5B) | 46 (M7A) |
-| sf | 4 (M4B) | 10 (M5B) | 79 (M7A) |
-| fs | 5 (M4B) | 11 (M5B) | 100 (M7A) |
-| ss_cold | 0 (M4B) | 3 (M5B) | 60 (M7A) |
+| tt | 3 (M4B) | 9 (M5B) | 78 (M7A) |
+| ss_hot | 7 (M4B) | 11 (M5B) | 109 (M7A) |
+| ff_cold | 0 (M4B) | 6 (M5B) | 41 (M7A) |
+| sf | 3 (M4B) | 8 (M5B) | 69 (M7A) |
+| fs | 3 (M4B) | 9 (M5B) | 86 (M7A) |
+| ss_cold | 0 (M4B) | 2 (M5B) | 55 (M7A) |
 
 | Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |
 |---|---|---|
-| tt | 4.81 | 10.1 |
-| ss_hot | 2.45 | 8.4 |
-| ff_cold | 3.10 | 15.7 |
-| sf | 6.04 | 10.2 |
-| fs | 3.55 | 11.9 |
-| ss_cold | 3.12 | 12.7 |
+| tt | 3.39 | 13.2 |
+| ss_hot | 2.77 | 10.1 |
+| ff_cold | 3.62 | 16.5 |
+| sf | 7.95 | 11.2 |
+| fs | 7.70 | 11.1 |
+| ss_cold | 3.61 | 13.6 |
 
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
