@@ -80,7 +80,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
    * - R14
      - The gain error under mismatch missed the Monte Carlo row at −0.476 % (mean −0.193 %, sigma 0.094 % over 40 samples at tt), 2.5 times the sigma of the capacitors alone, with a long negative tail. No device left saturation in the worst samples (4, 32, 33 and 18), whose least margin was 56 mV. The OTA's gain in P2 fell from 69.8 dB to 61.4 dB in sample 4, and one sigma of threshold on one folding-source half moved the gain error by 0.047 %, while every other device moved it by 0.0003 % or less. The halves took their gates from X1A and X1B, so their mismatch left a conductance at X1 of about a third of the first stage's own (``jinsettle margins`` at commit c730be7; mdac_ota, Gain under mismatch).
      - high
-     - Every folding source takes its gate from one node, XCM, set by a common-mode sense of X1 (M9A, M9B) and a mirror (M10 to M12), so a mismatch of the sense devices reaches both sides alike. Half of each folding source takes XCM through a low-pass (M15) to keep the loop clear of the mirror's poles. Each NMOS cascode gets a booster (M13, M14), which replaces the NMOS cascode bias branch. C_c went to 0.42 pF.
+     - Every folding source takes its gate from one node, XCM, set by a common-mode sense of X1 (M9A, M9B) and a mirror (M10 to M12), so a mismatch of the sense devices reaches both sides alike. Half of each folding source takes XCM through a low-pass (M15) to keep the loop clear of the mirror's poles. Each NMOS cascode gets a booster (M13, M14), which replaces the NMOS cascode bias branch. C_c went to 0.44 pF.
      - The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.162 % to +0.042 % at tt (mean −0.060 %, sigma 0.034 %), inside the ±0.25 % aimed at, and the static gain error lies between −0.032 % and −0.189 % at the five corners (mdac at schematic level, Results, ``signoff run`` at commit 1677422). The OTA's DC gain is 81.1 dB to 89.5 dB at six corners with every budget of the OTA table met (mdac_ota, Results, commit eebb8e2). ``tests/test_margins.py`` holds ``jinsettle margins`` to a device 0.5 mV inside and one 0.5 mV past its margin, to a missing, garbled or short file, and to the operating point of the AC testbench within 5 mV for every device. Twelve seeds that the sign-off does not draw are run by ``make seeds`` (mdac at schematic level, Steady state).
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
@@ -138,7 +138,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - Not changed after the review. The low-pass through M15 was added because the loop did ring in attempt 3 of the repair, where a tripled P2 moved the MDAC's gain error by up to 0.32 % (mdac_ota, Gain under mismatch).
      - ``make phases`` tripling P1 and P2 in the MDAC's gain testbench at the five corners (mdac at schematic level, Steady state), the MDAC's step and start-up rows at five corners, and the OTA's common-mode steps from both rails at six corners. A loop-gain analysis of the common-mode loop and a common-mode step into X1 are not run, so its phase margin is not known.
    * - G2
-     - During slewing M4 and M5 on one side carry only the difference of the M6 current and half the tail current. If they cut off, the booster drives M4's gate to a rail and only M14's 16 µA recharges it, which gives settling that depends on step size and direction.
+     - During slewing M4 and M5 on one side carry only the difference of the M6 current and half the tail current. If they cut off, the booster drives M4's gate to a rail and only M14's current recharges it, which gives settling that depends on step size and direction.
      - high
      - Not changed. The step testbench's least-current table and tails show the case.
      - In the 1 V steps M4B falls to 0 µA at ff_cold and ss_cold and to 9 µA or less at the other corners, and the 1 V DAC steps at fs have a tail of 0.92 ns against 0.39 ns for their 10 mV copies, so the recovery is seen. Every case settles within 6.5 ns at six corners (mdac_ota, Results, commit eebb8e2), and the MDAC's step row reads 6.94 ns at ss_hot against 8 ns (``signoff run`` at commit 1677422). The M4 gate waveforms and a large step followed by a small one are not run.

@@ -110,12 +110,12 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 |---|---|
 | step | 4, each to the opposite of the residue that is stepped to next |
 | gain | 3, at zero input |
-| hd3 | 1, of the tone |
+| hd3 | 2, of the tone |
 | hd3fs | 2, of the tone |
-| supply | 1, at zero input |
+| supply | 3, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387).
+`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
 
 <!-- warm-up start -->
 Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a573f88-dirty, on the schematic, with no `[spice] options` in the sign-off configuration.
@@ -196,20 +196,20 @@ Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` 
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 1677422, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 5259954, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.3363 | 6.9384 | 4.4762 | 4.9853 | 6.1773 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.06395 | -0.18926 | -0.03179 | -0.05236 | -0.076 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.161879 to 0.0418488 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -88.764 | -68.74 | -95.281 | -82.472 | -79.595 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.649 | -56.651 | -76.489 | -60.094 | -67.08 | no |
-| supply current at 1.2 V | ≤ 2 mA | 1.8941 | 1.87497 | 1.91739 | 1.888 | 1.89979 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 9.8083 | -12.4776 | 16.2516 | 11.4408 | 7.0085 | yes |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.534 | 6.5403 | 4.6013 | 5.2551 | 7.4242 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.05788 | -0.1947 | -0.02925 | -0.04747 | -0.06979 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.155731 to 0.0478156 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -89.227 | -66.503 | -93.459 | -81.821 | -80.131 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.525 | -57.094 | -76.532 | -59.97 | -66.939 | no |
+| supply current at 1.2 V | ≤ 2 mA | 1.89185 | 1.87315 | 1.91517 | 1.88669 | 1.89651 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 11.4596 | -10.1817 | 17.432 | 12.8961 | 8.8379 | yes |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 6.94 ns at ss_hot and 6.18 ns at fs, where the OTA of commit 39d3387 took 5.97 ns and 6.20 ns. The static gain error is −0.189 % at ss_hot, and 0.111 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.162 % to +0.042 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and passes at sf by 0.1 dB. The supply row reads 1.917 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −12.5 mV to +16.3 mV. The area row waits for the layout.
+Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 7.42 ns at fs and 6.54 ns at ss_hot, where the OTA of commit 39d3387 took 6.20 ns and 5.97 ns. The 0.44 pF of C_c that the OTA's phase margin after extraction needs costs most of that (mdac_ota, Gain under mismatch). The static gain error is −0.195 % at ss_hot, and about 0.11 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.156 % to +0.048 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and now at sf too, by 0.03 dB, where it passed by 0.4 dB with the OTA of commit 39d3387. The supply row reads 1.915 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −10.2 mV to +17.4 mV. The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.

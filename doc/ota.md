@@ -15,7 +15,7 @@
 
 The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B. The folding nodes are FA and FB, and the node between M6A and M5A is PA (PB on the other side).
 
-Each NMOS cascode has its own gain-boosting amplifier. M13A is a common-source NMOS whose gate is the folding node FA and whose drain drives the gate of M4A (node GA), and the PMOS source M14A loads it from VBP with about 16 µA. If FA rises, M13A pulls GA down and M4A passes less current into FA, so the booster holds FA at its own gate-source voltage, and M13 is sized so that this leaves both M3 and M4 their saturation margin. The cascode's output resistance is multiplied by the booster's gain, and the OTA's DC gain at tt rises from 70.4 dB to 86.4 dB (Results, and the table of commit b98f033 in Gain under mismatch). M13B and M14B do the same for M4B.
+Each NMOS cascode has its own gain-boosting amplifier. M13A is a common-source NMOS whose gate is the folding node FA and whose drain drives the gate of M4A (node GA), and the PMOS source M14A loads it from VBP with about 22 µA. If FA rises, M13A pulls GA down and M4A passes less current into FA, so the booster holds FA at its own gate-source voltage, and M13 is sized so that this leaves both M3 and M4 their saturation margin. The cascode's output resistance is multiplied by the booster's gain, and the OTA's DC gain at tt rises from 70.4 dB to 86.4 dB (Results, and the table of commit b98f033 in Gain under mismatch). M13B and M14B do the same for M4B.
 
 Two common-mode loops hold the operating point, and each has one inversion:
 
@@ -32,7 +32,7 @@ The output stage is class A. No device of the second stage cuts off in the 1 V s
 
 ## Compensation
 
-XCCA (0.42 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top plate on the cascode node. The capacitor current enters the low-impedance source of M5 and the cascode passes it on to X1, so the capacitor sets the gain-bandwidth product as a Miller capacitor would, but without the feedforward path that makes a right-half-plane zero. No nulling resistor is needed, and so no pole-zero pair is left whose place moves with the corner. With the current fed back this way the second pole lies near g_m7 C_c / (C_X1 (C_L + C_c)), so the capacitance on X1 is the quantity to keep small. In the AC testbench at ff_cold, 20 fF more on X1A and X1B costs 1.8° of phase margin, while 20 fF on PA and PB costs less than 0.1° and 20 fF on FA and FB costs 0.6°. These figures come from a one-off run with capacitors added to the netlist of commit 8f080cc (0.39 pF), whose script was not kept. Moving the folding sources' gates off X1 took the gates of two 7.5 µm by 0.5 µm halves off each X1 node, and C_c went from 0.395 pF to 0.42 pF to spend part of the phase margin that this freed on the boosters.
+XCCA (0.44 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top plate on the cascode node. The capacitor current enters the low-impedance source of M5 and the cascode passes it on to X1, so the capacitor sets the gain-bandwidth product as a Miller capacitor would, but without the feedforward path that makes a right-half-plane zero. No nulling resistor is needed, and so no pole-zero pair is left whose place moves with the corner. With the current fed back this way the second pole lies near g_m7 C_c / (C_X1 (C_L + C_c)), so the capacitance on X1 is the quantity to keep small. In the AC testbench at ff_cold, 20 fF more on X1A and X1B costs 1.8° of phase margin, while 20 fF on PA and PB costs less than 0.1° and 20 fF on FA and FB costs 0.6°. These figures come from a one-off run with capacitors added to the netlist of commit 8f080cc (0.39 pF), whose script was not kept. Moving the folding sources' gates off X1 took the gates of two 7.5 µm by 0.5 µm halves off each X1 node, and C_c went from 0.395 pF to 0.42 pF to spend part of the phase margin that this freed on the boosters, and then to 0.44 pF for the phase margin after extraction (Gain under mismatch).
 
 The capacitor goes to the PMOS cascode rather than the NMOS cascode (FA and FB), because the folding node also carries the drains of the input pair and of M3, and its pole then falls near the loop crossing at ff_cold (Compensation repair, attempt 2).
 
@@ -143,34 +143,34 @@ In the step table the tail stays within 1.12 times 1/(2π f_c) at five corners, 
 The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there. The table below is of the design at commit 44b4d7d, with refresh capacitors of 50 fF, and was not run again after they grew to 150 fF (Refresh capacitors).
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 8` at commit 663dc45.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 4` at commit 5259954.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 86.4 | 850 | 264 | 65 | 1.767 | not probed |
-| ss_hot | 81.1 | 702 | 201 | 69 | 1.759 | not probed |
-| ff_cold | 89.5 | 1034 | 360 | 58 | 1.778 | not probed |
-| sf | 86.2 | 847 | 266 | 65 | 1.759 | not probed |
-| fs | 86.5 | 852 | 261 | 66 | 1.773 | not probed |
-| ss_cold | 85.4 | 971 | 292 | 71 | 1.652 | not probed |
+| tt | 86.4 | 865 | 263 | 68 | 1.765 | not probed |
+| ss_hot | 81.3 | 717 | 200 | 72 | 1.754 | not probed |
+| ff_cold | 89.4 | 1051 | 360 | 61 | 1.780 | not probed |
+| sf | 86.1 | 861 | 264 | 68 | 1.759 | not probed |
+| fs | 86.5 | 868 | 262 | 69 | 1.771 | not probed |
+| ss_cold | 85.2 | 987 | 284 | 75 | 1.656 | not probed |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 90.0, -0.5 | 70.0, -0.4 | +0.00 | -0.01 |
-| ss_hot | 190.2, -12.3 | 190.2, -13.2 | +0.00 | -0.00 |
-| ff_cold | 70.0, +8.6 | 11.3, +8.6 | -0.00 | -0.01 |
-| sf | 90.0, +1.1 | 71.6, +1.1 | +0.00 | -0.01 |
-| fs | 90.1, -2.8 | 60.8, -2.6 | +0.00 | -0.01 |
-| ss_cold | 190.1, -11.3 | 190.1, -10.3 | -0.00 | +0.00 |
+| tt | 90.0, +1.2 | 71.6, +1.2 | +0.00 | -0.01 |
+| ss_hot | 170.1, -9.9 | 190.1, -10.4 | +0.00 | -0.00 |
+| ff_cold | 70.0, +9.8 | 11.8, +9.9 | +0.00 | -0.01 |
+| sf | 71.8, +2.6 | 71.4, +2.6 | +0.00 | -0.01 |
+| fs | 90.0, -0.8 | 50.1, -0.7 | +0.00 | -0.01 |
+| ss_cold | 190.1, -10.5 | 150.1, -7.6 | +0.00 | +0.00 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.06 | 2.73 | 4.70 | 4.93 | 3.39 | 1.04 | 0.60 |
-| ss_hot | 3.84 | 3.73 | 6.50 | 6.64 | 4.49 | 1.63 | 0.79 |
-| ff_cold | 2.69 | 2.36 | 4.10 | 3.80 | 3.20 | 0.65 | 0.44 |
-| sf | 3.22 | 3.18 | 4.60 | 4.89 | 3.44 | 1.00 | 0.60 |
-| fs | 2.60 | 2.31 | 4.84 | 5.02 | 3.21 | 1.11 | 0.61 |
-| ss_cold | 3.90 | 3.86 | 4.46 | 2.79 | 4.66 | 0.53 | 0.55 |
+| tt | 3.73 | 3.75 | 4.14 | 4.02 | 4.13 | 0.67 | 0.61 |
+| ss_hot | 4.85 | 4.84 | 5.31 | 5.16 | 5.45 | 0.66 | 0.80 |
+| ff_cold | 2.82 | 2.84 | 4.25 | 4.23 | 3.29 | 0.62 | 0.44 |
+| sf | 3.76 | 3.80 | 4.18 | 4.07 | 4.15 | 0.70 | 0.60 |
+| fs | 3.66 | 3.67 | 4.06 | 3.93 | 4.07 | 0.63 | 0.61 |
+| ss_cold | 4.36 | 4.41 | 5.05 | 4.96 | 5.03 | 0.64 | 0.56 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
@@ -190,10 +190,7 @@ Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_
 | fs | not run | not run |
 | ss_cold | not run | not run |
 
-Budget misses of this run:
-
-- `jinsettle:miss:ota_phase_margin`: worst 58.3 deg at ff_cold against 60 deg
-- `jinsettle:miss:ota_step_settling`: worst 6.64 ns at ss_hot (DAC step down) against 6.5 ns
+Every budget that this run measures holds. Saturation margins are not probed here.
 <!-- ota extracted table end -->
 
 After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 62.5° on the schematic to 60.4°, in line with the wiring on X1 (38 fF on X1A and 39 fF on X1B in this extraction), the node where the phase margin is most sensitive. The slowest step settles sooner, in 6.11 ns at ss_hot against 6.34 ns. At ff_cold the extracted loop rings, so the last decade of error passes in one swing. Its tail then reads 0.23 ns against 0.46 ns for 1/(2π f_c), and the 10 mV copy settles later than the 1 V steps (3.32 ns against 3.15 ns). In these runs a step run took about 3 minutes on the schematic and about 10 minutes on the extracted netlist, with eight runs sharing eight cores.
@@ -250,7 +247,7 @@ The repair drives every folding source from one node, XCM, through the common-mo
 
 The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner in one-off operating-point runs. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
 
-Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.054 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
+The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff_cold and a 1 V DAC step of 6.64 ns at ss_hot, against 60° and 6.5 ns (`python3 -m jinsettle.ota --extracted` at commit 663dc45, the run of commit 702fbb1). In that extraction each folding node carries 50 fF to 57 fF of wiring capacitance and each booster output 22 fF to 26 fF, because both run on spines up to the bias row (read from the extracted netlist). With the boosters' loads at about 22 µA (M14 at 10 µm) the DAC step after extraction took 4.82 ns at ss_hot, and with C_c at 0.44 pF as well the phase margin after extraction was 61° at ff_cold, in one-off runs of `python3 -m jinsettle.ota --extracted` at ff_cold, ss_hot and tt on extractions of changed copies of the sizing file, whose commands were not kept. Both changes are in commit ca614cc. Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.054 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
 
 ### Result
 
