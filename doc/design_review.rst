@@ -16,17 +16,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 6.94 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit 1677422). The extracted MDAC waits for its layout (``mdac:spec:settling``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 7.42 ns at fs against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit 5259954). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its folding sources M3, whose gates were first driven from X1A and X1B in split halves and now come from a common-mode sense of X1 through a mirror (R14).
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 16.3 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` at commit 1677422). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 17.4 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` at commit 5259954). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.1 dB to 89.5 dB at six corners (mdac_ota, Results, commit eebb8e2). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.162 % to +0.042 % at tt, mean −0.060 % and sigma 0.034 % (``signoff run`` at commit 1677422). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.3 dB to 89.4 dB at six corners (mdac_ota, Results, commit ca614cc). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.156 % to +0.048 % at tt, mean −0.054 % and sigma 0.034 % (``signoff run`` at commit 5259954). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -56,7 +56,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
      - Every device keeps 50 mV of saturation margin at every corner, and the crossings run the gain testbench too.
-     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``). A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, found the case as predicted: M4A is 39 mV into triode there and the DC gain is 61.6 dB against 64 dB. With the boosters (commit eebb8e2) the gain there is 81.5 dB, but the folding-source halves M3 sit 42 mV in triode, because the booster holds FA low at fast and hot (one-off run, script not kept). It stands in ``signoff/pending`` as ``jinsettle:miss:ota_headroom_ff_hot``.
+     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings are not run yet (``jinsettle:study:crossings``). A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, found the case as predicted: M4A is 39 mV into triode there and the DC gain is 61.6 dB against 64 dB. With the boosters (commit eebb8e2) the gain there is 81.5 dB, but the folding-source halves M3 sit 42 mV in triode, because the booster holds FA low at fast and hot (one-off run, script not kept, not run again on commit ca614cc). It stands in ``signoff/pending`` as ``jinsettle:miss:ota_headroom_ff_hot``.
    * - R10
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
@@ -76,12 +76,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The closed-loop step of the OTA cost 65 s of CPU on the schematic and 18 min after RC extraction at the first review. At the second, a CI run on two cores took 42.6 min and 78 core-minutes before the MDAC had any layout, 70 of them in the spec testbenches, and one 20 ns clock cycle of the MDAC cost about 6.6 s of CPU.
      - high
      - Short forms of the testbenches that run fewer clock cycles, each held to its long form at tt and ss_hot. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
-     - ``make shortforms`` at commit 39d3387: every short form in use lies within its tolerance of its long form but the gain testbench's at ss_hot, which reads 0.0131 % more error than its long form because P2 does not complete there (``jinsettle:miss:gain_short_form``). The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 1,895 s of run time at commit 7ec8057, with warm conversions in the gain and step testbenches, and ``jinsettle cputime`` holds those times to the check's wall time (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
+     - ``make shortforms`` at commit 1d78c10: every short form in use lies within its tolerance of its long form but the gain testbench's, which reads 0.0341 % more error than its long form at tt and 0.0414 % more at ss_hot because P2 does not complete (``jinsettle:miss:gain_short_form``). At commit 39d3387 only ss_hot missed, by 0.0131 %. The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 1,895 s of run time at commit 7ec8057, with warm conversions in the gain and step testbenches, and ``jinsettle cputime`` holds those times to the check's wall time (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
    * - R14
      - The gain error under mismatch missed the Monte Carlo row at −0.476 % (mean −0.193 %, sigma 0.094 % over 40 samples at tt), 2.5 times the sigma of the capacitors alone, with a long negative tail. No device left saturation in the worst samples (4, 32, 33 and 18), whose least margin was 56 mV. The OTA's gain in P2 fell from 69.8 dB to 61.4 dB in sample 4, and one sigma of threshold on one folding-source half moved the gain error by 0.047 %, while every other device moved it by 0.0003 % or less. The halves took their gates from X1A and X1B, so their mismatch left a conductance at X1 of about a third of the first stage's own (``jinsettle margins`` at commit c730be7; mdac_ota, Gain under mismatch).
      - high
      - Every folding source takes its gate from one node, XCM, set by a common-mode sense of X1 (M9A, M9B) and a mirror (M10 to M12), so a mismatch of the sense devices reaches both sides alike. Half of each folding source takes XCM through a low-pass (M15) to keep the loop clear of the mirror's poles. Each NMOS cascode gets a booster (M13, M14), which replaces the NMOS cascode bias branch. C_c went to 0.44 pF.
-     - The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.162 % to +0.042 % at tt (mean −0.060 %, sigma 0.034 %), inside the ±0.25 % aimed at, and the static gain error lies between −0.032 % and −0.189 % at the five corners (mdac at schematic level, Results, ``signoff run`` at commit 1677422). The OTA's DC gain is 81.1 dB to 89.5 dB at six corners with every budget of the OTA table met (mdac_ota, Results, commit eebb8e2). ``tests/test_margins.py`` holds ``jinsettle margins`` to a device 0.5 mV inside and one 0.5 mV past its margin, to a missing, garbled or short file, and to the operating point of the AC testbench within 5 mV for every device. Twelve seeds that the sign-off does not draw are run by ``make seeds`` (mdac at schematic level, Steady state).
+     - The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.156 % to +0.048 % at tt (mean −0.054 %, sigma 0.034 %), inside the ±0.25 % aimed at, and the static gain error lies between −0.029 % and −0.195 % at the five corners (mdac at schematic level, Results, ``signoff run`` at commit 5259954). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners with every budget of the OTA table met on the schematic and after extraction (mdac_ota, Results, commits ca614cc and 5259954). In P2 of the gain testbench at tt, M4A and M4B keep 47.3 mV at the ±0.5 V outputs (``jinsettle:miss:ota_margin_in_p2``). ``tests/test_margins.py`` holds ``jinsettle margins`` to a device 0.5 mV inside and one 0.5 mV past its margin, to a missing, garbled or short file, and to the operating point of the AC testbench within 5 mV for every device. Twelve seeds that the sign-off does not draw are run by ``make seeds`` (mdac at schematic level, Steady state).
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high
@@ -96,7 +96,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
      - high
      - Not changed. The step testbench now prints the least drain current of M4, M5 and M7 in the 1 V steps. Raising the M6 current to the reviewer's 200 µA would take the supply above 1.8 mA, because the M3 current rises with it and M7 follows the M3 density.
-     - The least-current table of mdac_ota, Results. At commit 44b4d7d no device cut off, with 8 µA in M4B, 32 µA in M5B and 15 µA in M7A at ss_cold. With the boosters (commit eebb8e2) M4B reaches 0 µA at ff_cold and ss_cold in the 1 V steps, M5B 3 µA and M7A 46 µA or more, so the case the reviewer predicted now happens on the NMOS side, and every step still settles within 6.5 ns (G2). Mismatch of the fold currents is not simulated. This stays open for the optimiser (``jinsettle:optimiser:five_corners``).
+     - The least-current table of mdac_ota, Results. At commit 44b4d7d no device cut off, with 8 µA in M4B, 32 µA in M5B and 15 µA in M7A at ss_cold. With the boosters (commit ca614cc) M4B reaches 0 µA at ff_cold and ss_cold in the 1 V steps, M5B 2 µA and M7A 41 µA or more, so the case the reviewer predicted now happens on the NMOS side, and every step still settles within 6.5 ns (G2). Mismatch of the fold currents is not simulated. This stays open for the optimiser (``jinsettle:optimiser:five_corners``).
    * - C2
      - With C_c at PA, the rising output is charged by M8 alone, and the reviewer expected X1 on that side to fall about 0.1 V below the turn-on of M7 while slewing, with 0.2 ns to 0.3 ns of recovery.
      - medium
@@ -116,7 +116,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - Through the cascode, the capacitor current meets 1/g_m5 and the capacitance at PA, so the non-dominant poles form a complex pair and a left-half-plane zero near g_m5/(C_PA + C_c) moves with the corner. The reviewer found no slow closed-loop pole beside it, but asked for the tail and the ringing to be reported.
      - low
      - Not changed.
-     - The largest tail time constant lay within 1.16 times 1/(2π f_c) at every corner at commit 44b4d7d. With the boosters (commit eebb8e2) it lies within 1.12 times at five corners, and at fs the 1 V DAC steps have 0.92 ns against 0.60 ns while their 10 mV copies have 0.39 ns, so the longer tail is the boosters' large-signal recovery, not a slow pole (mdac_ota, Results). Ringing is not reported apart from the settling figures.
+     - The largest tail time constant lay within 1.16 times 1/(2π f_c) at every corner at commit 44b4d7d. With the boosters' loads at 16 µA (commit eebb8e2) the 1 V DAC steps at fs had 0.92 ns against 0.60 ns while their 10 mV copies had 0.39 ns, the boosters' large-signal recovery. With 22 µA (commit ca614cc) it lies within 1.25 times at every corner (mdac_ota, Results). Ringing is not reported apart from the settling figures.
    * - C6
      - The first stage's own common-mode loop through the split M3 lost the damping of the Miller capacitor on X1, and the reviewer's model put its phase margin near 60°.
      - low
@@ -141,22 +141,22 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - During slewing M4 and M5 on one side carry only the difference of the M6 current and half the tail current. If they cut off, the booster drives M4's gate to a rail and only M14's current recharges it, which gives settling that depends on step size and direction.
      - high
      - Not changed. The step testbench's least-current table and tails show the case.
-     - In the 1 V steps M4B falls to 0 µA at ff_cold and ss_cold and to 9 µA or less at the other corners, and the 1 V DAC steps at fs have a tail of 0.92 ns against 0.39 ns for their 10 mV copies, so the recovery is seen. Every case settles within 6.5 ns at six corners (mdac_ota, Results, commit eebb8e2), and the MDAC's step row reads 6.94 ns at ss_hot against 8 ns (``signoff run`` at commit 1677422). The M4 gate waveforms and a large step followed by a small one are not run.
+     - In the 1 V steps M4B falls to 0 µA at ff_cold and ss_cold and to 7 µA or less at the other corners. With the boosters' loads at 16 µA the 1 V DAC steps at fs had a tail of 0.92 ns against 0.39 ns for their 10 mV copies (commit eebb8e2), and after extraction the DAC step took 6.64 ns at ss_hot (commit 663dc45), so the loads went to 22 µA. Every case then settles within 5.62 ns at six corners on the schematic and 5.45 ns after extraction, with tails within 1.25 times 1/(2π f_c) (mdac_ota, Results, commits ca614cc and 5259954), and the MDAC's step row reads 7.42 ns at fs against 8 ns (``signoff run`` at commit 5259954). The M4 gate waveforms and a large step followed by a small one are not run.
    * - G3
      - The folding node now sits at the booster's gate-source voltage and X1 at that of M7, which track process but not temperature in the same way, so M3 or M4 can lose its margin at a corner.
      - high
      - M13 was sized so that M3 and M4 keep their margin at six corners.
-     - The least saturation margin at six corners is 53 mV, on M3A2 at fs (mdac_ota, Results, commit eebb8e2). At ff, 85 °C, 1.14 V and wcs, outside the six corners, the M3 halves sit 42 mV in triode (``jinsettle:miss:ota_headroom_ff_hot``). ``jinsettle margins`` prints every device's margin for one mismatch seed, and the spread of M13's gate-source voltage over the 40 samples is not computed.
+     - The least saturation margin at six corners is 51 mV, on M4A at ff_cold (mdac_ota, Results, commit ca614cc). In P2 of the gain testbench at tt, where the outputs swing to ±0.5 V, M4A and M4B keep 47.3 mV (``jinsettle:miss:ota_margin_in_p2``, ``jinsettle margins`` at commit 1d78c10). At ff, 85 °C, 1.14 V and wcs, outside the six corners, the M3 halves sit 42 mV in triode (``jinsettle:miss:ota_headroom_ff_hot``). ``jinsettle margins`` prints every device's margin for one mismatch seed, and the spread of M13's gate-source voltage over the 40 samples is not computed.
    * - G4
      - The section did not say where the output CMFB acts. If on M8, the second stage's current follows a chain of ratios through small devices, and the CMFB's range must cover that spread.
      - medium
      - The CMFB acts on M8 (mdac_ota, Circuit). M9 and MB10 were sized so that the CMFB node sits within about ±10 mV of VBL at every corner, after the start-up row missed by 0.85 mV at ff_cold.
-     - The OTA's common-mode steps from both rails settle at six corners, with 11.6 mV or less left after ten cycles, and the MDAC's start-up row reads −12.5 mV to +16.3 mV at five corners (mdac_ota, Results; ``signoff run`` at commit 1677422). The CMFB node over the 40 mismatch samples is not read.
+     - The OTA's common-mode steps from both rails settle at six corners, with 9.4 mV or less left after ten cycles, and the MDAC's start-up row reads −10.2 mV to +17.4 mV at five corners (mdac_ota, Results, commit ca614cc; ``signoff run`` at commit 5259954). The CMFB node over the 40 mismatch samples is not read.
    * - G5
      - The booster's unity-gain frequency must lie above the loop crossing and below the folding node's pole, and the section gave neither.
      - medium
      - The booster's own closed-loop step and the differential phase margin with the boosters in place are part of the characterisation.
-     - The booster step settles to 1 % within 6.1 ns with 15.7 % overshoot or less, and the phase margin at β = 0.23 is 63° or more at six corners (mdac_ota, Results, commit eebb8e2). The booster's loop gain and unity-gain frequency beside f_c are not reported.
+     - The booster step settles to 1 % within 7.95 ns with 16.5 % overshoot or less, and the phase margin at β = 0.23 is 66° or more at six corners on the schematic and 61° or more after extraction (mdac_ota, Results, commits ca614cc and 5259954). The booster's loop gain and unity-gain frequency beside f_c are not reported.
    * - G6
      - Half of the folding sources follow XCM only at a few megahertz, so after power-up or a large event a common-mode error decays slowly and turns differential through mismatch.
      - medium
@@ -166,12 +166,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The section gave no DC gain or Monte Carlo figure, so it did not show that the change repairs the row it was made for.
      - medium
      - The figures are in the documents.
-     - The DC gain at six corners is 81.1 dB to 89.5 dB, and the Monte Carlo row reads −0.162 % to +0.042 % at tt (R14).
+     - The DC gain at six corners is 81.3 dB to 89.4 dB, and the Monte Carlo row reads −0.156 % to +0.048 % at tt (R14).
    * - G8
      - The change adds two booster branches and a sense and mirror branch and removes the NMOS cascode bias branch, and the section gave no current figure.
      - low
      - The supply budget of the OTA table and the MDAC's supply row are run.
-     - The OTA draws 1.778 mA or less at 1.2 V at six corners against 1.8 mA (mdac_ota, Results, commit eebb8e2), and the MDAC 1.917 mA at ff_cold against 2 mA (``signoff run`` at commit 1677422). The spread over mismatch is not computed.
+     - The OTA draws 1.780 mA or less at 1.2 V at six corners against 1.8 mA (mdac_ota, Results, commit ca614cc), and the MDAC 1.915 mA at ff_cold against 2 mA (``signoff run`` at commit 5259954). The spread over mismatch is not computed.
    * - S1
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium

@@ -73,33 +73,33 @@ The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and onl
 
 The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
 
-With the warm conversions, the short form of the gain testbench misses its long form at ss_hot: it reads −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not quite complete at ss_hot (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. At tt the two lie 0.0027 % apart.
+With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it misses at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a573f88-dirty, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
-| step | `step.sp` | tt | 4.326, 4.333, 4.2867, 4.285 ns | 4.3296, 4.3363, 4.2939, 4.2921 ns | +0.00721 ns | 0.1 ns | yes |
-| step | `step.sp` | ss_hot | 6.9185, 6.9257, 6.4581, 6.4556 ns | 6.9309, 6.9384, 6.4766, 6.4739 ns | +0.0185 ns | 0.1 ns | yes |
-| gain | `gain.sp` | tt | -0.023504 % | -0.063946 % | -0.0404 % | 0.01 % | no |
-| gain | `gain.sp` | ss_hot | -0.1481 % | -0.18926 % | -0.0412 % | 0.01 % | no |
-| hd3 | `hd3.sp` | tt | -87.41 dBc | -88.764 dBc | -1.35 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | ss_hot | -69.805 dBc | -68.74 dBc | +1.06 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | tt | -87.41 dBc | -86.842 dBc | +0.568 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | ss_hot | -69.805 dBc | -67.557 dBc | +2.25 dB | 1.5 dB | no |
-| hd3fs | `hd3fs.sp` | tt | -62.625 dBc | -62.649 dBc | -0.0245 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | -56.621 dBc | -56.651 dBc | -0.0296 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | tt | -62.625 dBc | -61.697 dBc | +0.928 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -56.621 dBc | -51.887 dBc | +4.73 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | tt | -62.625 dBc | -63.302 dBc | -0.677 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -56.621 dBc | -59.203 dBc | -2.58 dB | 1.5 dB | no |
-| supply | `supply.sp` | tt | 1.8926 mA | 1.8941 mA | +0.0766 % | 0.5 % | yes |
-| supply | `supply.sp` | ss_hot | 1.855 mA | 1.8491 mA | -0.316 % | 0.5 % | yes |
-| startup | `startup.sp` | tt | -1.5724, 9.827 mV | -1.61, 9.8083 mV | -0.0376 mV | 2 mV | yes |
-| startup | `startup.sp` | ss_hot | -12.455, 1.9812 mV | -12.478, 1.9579 mV | -0.0233 mV | 2 mV | yes |
+| step | `step.sp` | tt | 4.0537, 4.0575, 4.5266, 4.5284 ns | 4.0567, 4.0613, 4.5323, 4.534 ns | +0.00562 ns | 0.1 ns | yes |
+| step | `step.sp` | ss_hot | 6.5305, 6.5337, 5.66, 5.6595 ns | 6.5369, 6.5403, 5.6762, 5.6756 ns | +0.0162 ns | 0.1 ns | yes |
+| gain | `gain.sp` | tt | -0.0238 % | -0.057878 % | -0.0341 % | 0.01 % | no |
+| gain | `gain.sp` | ss_hot | -0.15326 % | -0.1947 % | -0.0414 % | 0.01 % | no |
+| hd3 | `hd3.sp` | tt | -88.363 dBc | -89.227 dBc | -0.864 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | ss_hot | -65.908 dBc | -66.503 dBc | -0.595 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | tt | -88.363 dBc | -88.068 dBc | +0.295 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | ss_hot | -65.908 dBc | -64.534 dBc | +1.37 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | tt | -62.498 dBc | -62.525 dBc | -0.0261 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | -57.059 dBc | -57.094 dBc | -0.0351 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | tt | -62.498 dBc | -61.557 dBc | +0.942 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -57.059 dBc | -52.124 dBc | +4.93 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | tt | -62.498 dBc | -63.141 dBc | -0.643 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -57.059 dBc | -60.125 dBc | -3.07 dB | 1.5 dB | no |
+| supply | `supply.sp` | tt | 1.8916 mA | 1.8919 mA | +0.0116 % | 0.5 % | yes |
+| supply | `supply.sp` | ss_hot | 1.8511 mA | 1.8503 mA | -0.0405 % | 0.5 % | yes |
+| startup | `startup.sp` | tt | 0.0837, 11.483 mV | 0.04365, 11.46 mV | -0.04 mV | 2 mV | yes |
+| startup | `startup.sp` | ss_hot | -10.146, 4.2508 mV | -10.182, 4.2229 mV | -0.0353 mV | 2 mV | yes |
 <!-- short forms end -->
 
 ### Steady state
@@ -115,57 +115,57 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 | supply | 3, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
+`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moves them by 0.0218 ns at ss_hot, just past the 0.02 ns limit, which stands as `jinsettle:miss:step_warm_up` (`make shortforms` at commit 1d78c10). The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
 
 <!-- warm-up start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a573f88-dirty, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
 |---|---|---|---|---|---|---|---|---|
-| gain | `gain.sp` | tt | 3 | -0.063946 % | -0.064114 % | -0.000168 % | 0.002 % | yes |
-| gain | `gain.sp` | ss_hot | 3 | -0.18926 % | -0.18777 % | +0.00149 % | 0.002 % | yes |
-| gain | `long/gain.sp` | tt | 3 | -0.023504 % | -0.023505 % | -1.28e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | ss_hot | 3 | -0.1481 % | -0.14807 % | +3.72e-05 % | 0.002 % | yes |
-| step | `step.sp` | ss_hot | 4 | 6.9309, 6.9384, 6.4766, 6.4739 ns | 6.9401, 6.9477, 6.4669, 6.4641 ns | -0.00977 ns | 0.02 ns | yes |
-| hd3 | `hd3.sp` | ss_hot | 1 | -68.74 dBc | -70.764 dBc | -2.02 dB | 0.3 dB | no |
-| hd3fs | `hd3fs.sp` | ss_hot | 2 | -56.651 dBc | -56.651 dBc | +0.000149 dB | 0.3 dB | yes |
-| supply | `supply.sp` | ss_hot | 1 | 1.8491 mA | 1.8526 mA | +0.19 % | 0.1 % | no |
+| gain | `gain.sp` | tt | 3 | -0.057878 % | -0.05812 % | -0.000242 % | 0.002 % | yes |
+| gain | `gain.sp` | ss_hot | 3 | -0.1947 % | -0.1938 % | +0.000909 % | 0.002 % | yes |
+| gain | `long/gain.sp` | tt | 3 | -0.0238 % | -0.0238 % | +5.2e-07 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ss_hot | 3 | -0.15326 % | -0.15324 % | +1.93e-05 % | 0.002 % | yes |
+| step | `step.sp` | ss_hot | 4 | 6.5369, 6.5403, 5.6762, 5.6756 ns | 6.5405, 6.544, 5.6544, 5.6538 ns | -0.0218 ns | 0.02 ns | no |
+| hd3 | `hd3.sp` | ss_hot | 2 | -66.503 dBc | -66.601 dBc | -0.0978 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | 2 | -57.094 dBc | -57.099 dBc | -0.00558 dB | 0.3 dB | yes |
+| supply | `supply.sp` | ss_hot | 3 | 1.8503 mA | 1.8511 mA | +0.0422 % | 0.1 % | yes |
 <!-- warm-up end -->
 
-Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA, P1 moves it by 0.111 % at ss_hot, and P2 moves it by 0.015 % to 0.054 % at all five corners, most at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
+Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA, P1 moves it by 0.114 % at ss_hot, and P2 moves it by 0.012 % to 0.047 % at all five corners, most at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
 
 <!-- phase table start -->
-Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 64e493d, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
+Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
 
 | Corner | Normal clock (%) | P1 tripled (%) | Moved by (%) | P2 tripled (%) | Moved by (%) | Complete |
 |---|---|---|---|---|---|---|
-| tt | -0.0639 | -0.0635 | +0.0004 | -0.0236 | +0.0403 | no, P2 |
-| ss_hot | -0.1893 | -0.0786 | +0.1106 | -0.1510 | +0.0382 | no, P1 and P2 |
-| ff_cold | -0.0318 | -0.0318 | +0.0000 | -0.0168 | +0.0150 | no, P2 |
-| sf | -0.0524 | -0.0510 | +0.0014 | -0.0260 | +0.0264 | no, P2 |
-| fs | -0.0760 | -0.0759 | +0.0001 | -0.0224 | +0.0536 | no, P2 |
+| tt | -0.0579 | -0.0576 | +0.0003 | -0.0239 | +0.0340 | no, P2 |
+| ss_hot | -0.1947 | -0.0804 | +0.1143 | -0.1552 | +0.0395 | no, P1 and P2 |
+| ff_cold | -0.0293 | -0.0292 | +0.0000 | -0.0171 | +0.0122 | no, P2 |
+| sf | -0.0475 | -0.0461 | +0.0014 | -0.0266 | +0.0209 | no, P2 |
+| fs | -0.0698 | -0.0698 | -0.0000 | -0.0225 | +0.0473 | no, P2 |
 <!-- phase table end -->
 
-`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.018 %.
+`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.025 %.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 949fc8f, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
-| 7013 | -0.0534 | yes |
-| 7014 | -0.1061 | yes |
-| 7015 | -0.1020 | yes |
-| 7016 | -0.0527 | yes |
-| 7017 | -0.0650 | yes |
-| 7018 | -0.0427 | yes |
-| 7019 | 0.0182 | yes |
-| 7020 | -0.0613 | yes |
-| 7021 | -0.0131 | yes |
-| 7022 | -0.0020 | yes |
-| 7023 | -0.1315 | yes |
-| 7024 | -0.0152 | yes |
-| mean and sigma | -0.0522 and 0.0451 | |
+| 7013 | -0.0471 | yes |
+| 7014 | -0.0998 | yes |
+| 7015 | -0.0956 | yes |
+| 7016 | -0.0469 | yes |
+| 7017 | -0.0589 | yes |
+| 7018 | -0.0362 | yes |
+| 7019 | 0.0245 | yes |
+| 7020 | -0.0554 | yes |
+| 7021 | -0.0076 | yes |
+| 7022 | 0.0039 | yes |
+| 7023 | -0.1258 | yes |
+| 7024 | -0.0089 | yes |
+| mean and sigma | -0.0461 and 0.0451 | |
 <!-- extra seeds end -->
 
 ### Run time

@@ -36,7 +36,7 @@ XCCA (0.44 pF) runs from OUTP to PA and XCCB from OUTN to PB, each with its top 
 
 The capacitor goes to the PMOS cascode rather than the NMOS cascode (FA and FB), because the folding node also carries the drains of the input pair and of M3, and its pole then falls near the loop crossing at ff_cold (Compensation repair, attempt 2).
 
-The cap_cmim capacitors move with the PDK's capacitor corner, by +10 % at wcs (ss_hot and ss_cold) and −10 % at bcs (ff_cold). The compensation capacitor therefore narrows the bandwidth where the input pair's transconductance is lowest and widens it where it is highest. In the Results the loop crossing at β = 0.23 moves by a factor of 1.80 between ss_hot and ff_cold. The settling time at ss_hot and the phase margin at ff_cold are therefore the two budgets that bound C_c.
+The cap_cmim capacitors move with the PDK's capacitor corner, by +10 % at wcs (ss_hot and ss_cold) and −10 % at bcs (ff_cold). The compensation capacitor therefore narrows the bandwidth where the input pair's transconductance is lowest and widens it where it is highest. In the Results the loop crossing at β = 0.23 moves by a factor of 1.82 between ss_hot and ff_cold. The settling time at ss_hot and the phase margin at ff_cold are therefore the two budgets that bound C_c.
 
 ## Layout
 
@@ -46,7 +46,7 @@ X1A and X1B run as narrow spines from the switch band past M5, M4 and M3 to the 
 
 Every device group sits inside a closed guard ring of tap diffusion with contacts and Metal1: a ptap ring tied to VSS around NMOS groups, and an ntap ring in NWell around PMOS groups, tied to VDD, except for the input pair's ring, which is tied to TAIL. The ports are labelled on metal in the top cell. The extracted netlist has no capacitance between INP or INN and OUTP, OUTN, X1A or X1B.
 
-`signoff run signoff/mdac.toml` at commit b98f033 gave 10,157 µm² (`mdac_ota.area_um2`), and the boosted design at commit 9213051 gives 12,784 µm² in `signoff run signoff/mdac.toml --only drc,lvs`. The figures of X1 below are from the extraction at commit 44b4d7d, whose refresh capacitors were 50 fF and whose area was 8,934 µm², with 559 fF of extracted wiring capacitance. In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
+`signoff run signoff/mdac.toml` at commit b98f033 gave 10,157 µm² (`mdac_ota.area_um2`), and the boosted design gives 12,642 µm² (`signoff run signoff/mdac.toml` at commit 5259954). The figures of X1 below are from the extraction at commit 44b4d7d, whose refresh capacitors were 50 fF and whose area was 8,934 µm², with 559 fF of extracted wiring capacitance. In that extraction X1A carries 38 fF of wiring capacitance and X1B 39 fF.
 
 ## First-cut sizing
 
@@ -136,11 +136,11 @@ Written by `python3 -m jinsettle.ota --doc doc/ota.md --workers 6` at commit ca6
 Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
 
-In the step table the tail stays within 1.12 times 1/(2π f_c) at five corners, as a clean loop does, and exceeds it only at fs, where the 1 V DAC steps have a tail of 0.92 ns against 0.60 ns. The 10 mV copies of the same steps have tails of 0.39 ns there, below 1/(2π f_c), so the small-signal loop has no slow doublet from the boosters. The longer tail of the 1 V steps at fs is the boosters' recovery after slewing: M4B carries 5 µA or less in those steps, and its booster drives the gate towards a rail and back. These per-case tails are read from the step runs of the same characterisation (`jinsettle.ota.step_figures` on the run folders in `build/ota`). The booster's own step settles to 1 % within 6.1 ns and overshoots by 15.7 % at most, at ff_cold.
+In the step table the tail of the 1 V steps lies within 1.25 times 1/(2π f_c) at every corner, most at ff_cold (0.55 ns against 0.44 ns, on the DAC step). The 10 mV copies have tails of 0.47 ns at ff_cold and up to 0.75 ns at ss_cold (against 0.56 ns), so no slow doublet from the boosters shows in the small-signal response either. In the 1 V steps M4B carries 7 µA or less and falls to 0 µA at ff_cold and ss_cold, so the booster drives its gate towards a rail and back while the first stage slews, and the steps still settle within 5.62 ns. The per-case tails are read from the step runs of the same characterisation (`jinsettle.ota.step_figures` on the run folders in `build/ota`). The booster's own step settles to 1 % within 7.95 ns and overshoots by 16.5 % at most, at ff_cold.
 
 ### After extraction
 
-The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there. The table below is of the design at commit 44b4d7d, with refresh capacitors of 50 fF, and was not run again after they grew to 150 fF (Refresh capacitors).
+The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
 Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 4` at commit 5259954.
@@ -193,9 +193,9 @@ Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_
 Every budget that this run measures holds. Saturation margins are not probed here.
 <!-- ota extracted table end -->
 
-After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 62.5° on the schematic to 60.4°, in line with the wiring on X1 (38 fF on X1A and 39 fF on X1B in this extraction), the node where the phase margin is most sensitive. The slowest step settles sooner, in 6.11 ns at ss_hot against 6.34 ns. At ff_cold the extracted loop rings, so the last decade of error passes in one swing. Its tail then reads 0.23 ns against 0.46 ns for 1/(2π f_c), and the 10 mV copy settles later than the 1 V steps (3.32 ns against 3.15 ns). In these runs a step run took about 3 minutes on the schematic and about 10 minutes on the extracted netlist, with eight runs sharing eight cores.
+After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 66° on the schematic to 61°, and the slowest step, the 10 mV copy at ss_hot, settles in 5.45 ns against 5.62 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 663dc45, with C_c at 0.42 pF and the boosters' loads at 16 µA, the extracted OTA missed two budgets, 58.3° at ff_cold and 6.64 ns at ss_hot (Gain under mismatch). The characterisation took 2 min 51 s of wall time on six cores on the schematic (commit ca614cc) and 21 min 16 s on four cores after extraction (commit 5259954).
 
-The common-mode steps from both rails settle at every corner, so neither loop latches. With the 150 fF refresh capacitors they enter ±20 mV between 31 ns and 170 ns after release, and the worst error at the sample at the end of the tenth P2 is −3.0 mV at ss_cold (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
+The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 50 ns and 190 ns after release, and the worst error at the sample at the end of the tenth P2 is −9.4 mV at ss_hot (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
 
 ## Gain under mismatch
 
@@ -247,11 +247,11 @@ The repair drives every folding source from one node, XCM, through the common-mo
 
 The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner in one-off operating-point runs. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
 
-The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff_cold and a 1 V DAC step of 6.64 ns at ss_hot, against 60° and 6.5 ns (`python3 -m jinsettle.ota --extracted` at commit 663dc45, the run of commit 702fbb1). In that extraction each folding node carries 50 fF to 57 fF of wiring capacitance and each booster output 22 fF to 26 fF, because both run on spines up to the bias row (read from the extracted netlist). With the boosters' loads at about 22 µA (M14 at 10 µm) the DAC step after extraction took 4.82 ns at ss_hot, and with C_c at 0.44 pF as well the phase margin after extraction was 61° at ff_cold, in one-off runs of `python3 -m jinsettle.ota --extracted` at ff_cold, ss_hot and tt on extractions of changed copies of the sizing file, whose commands were not kept. Both changes are in commit ca614cc. Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.054 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
+The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff_cold and a 1 V DAC step of 6.64 ns at ss_hot, against 60° and 6.5 ns (`python3 -m jinsettle.ota --extracted` at commit 663dc45, the run of commit 702fbb1). In that extraction each folding node carries 50 fF to 57 fF of wiring capacitance and each booster output 22 fF to 26 fF, because both run on spines up to the bias row (read from the extracted netlist). With the boosters' loads at about 22 µA (M14 at 10 µm) the DAC step after extraction took 4.82 ns at ss_hot, and with C_c at 0.44 pF as well the phase margin after extraction was 61° at ff_cold, in one-off runs of `python3 -m jinsettle.ota --extracted` at ff_cold, ss_hot and tt on extractions of changed copies of the sizing file, whose commands were not kept. Both changes are in commit ca614cc. Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.047 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
 
 ### Result
 
-On the MDAC's schematic the Monte Carlo row now reads −0.162 % to +0.042 % at tt, with a mean of −0.060 % and a sigma of 0.034 % over the sign-off's 40 samples, and the static gain error lies between −0.032 % and −0.189 % at the five corners (`signoff run` at commit 1677422). The sigma is close to the 0.037 % that the capacitors give by hand, and the worst sample, 23, reads −0.130 %. In that sample the least saturation margin in P2 is 72.2 mV (M3B2) and the OTA's gain in P2 is 83.1 dB, against 66.4 mV (M4A) and 83.5 dB without mismatch (`jinsettle margins` at commit a573f88). Twelve seeds that the sign-off does not draw read −0.132 % to +0.018 % (`make seeds` at commit 949fc8f). The OTA's DC gain is 81.1 dB to 89.5 dB at six corners, and every budget of the OTA table holds (Results).
+On the MDAC's schematic the Monte Carlo row now reads −0.156 % to +0.048 % at tt, with a mean of −0.054 % and a sigma of 0.034 % over the sign-off's 40 samples, and the static gain error lies between −0.029 % and −0.195 % at the five corners (`signoff run` at commit 5259954). The sigma is close to the 0.037 % that the capacitors give by hand, and the worst sample, 23, reads −0.125 %. Twelve seeds that the sign-off does not draw read −0.126 % to +0.025 % (`jinsettle seeds` at commit 1d78c10). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners, and every budget of the OTA table holds on the schematic and after extraction (Results). In P2 of the gain testbench the least saturation margin falls where the output swings to ±0.5 V. Without mismatch M4A and M4B keep 47.3 mV there, below the 50 mV budget, which the characterisation's operating point with zero output (68 mV on M4A) does not show, and in sample 23 M4B keeps 53.7 mV. The OTA's gain in P2 is 83.8 dB and 83.3 dB (`jinsettle margins` at commit 1d78c10). The case stands as `jinsettle:miss:ota_margin_in_p2`. Before the boosters' loads went to 22 µA and C_c to 0.44 pF (commit eebb8e2), the least margin in P2 was 66.4 mV on M4A (`jinsettle margins` at commit a573f88).
 
 ## Compensation repair
 
