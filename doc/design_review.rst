@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The first stage's common-mode loop now has two mirror poles (XS, XCM), and the low-pass through M15 does nothing for the XS pole. A differential step on a symmetric schematic barely excites this loop, so a marginal or ringing loop could pass the stated checks.
      - high
      - Not changed after the review. The low-pass through M15 was added because the loop did ring in attempt 3 of the repair, where a tripled P2 moved the MDAC's gain error by up to 0.32 % (mdac_ota, Gain under mismatch).
-     - ``make phases`` tripling P1 and P2 in the MDAC's gain testbench at the five corners (mdac at schematic level, Steady state), the MDAC's step and start-up rows at five corners, and the OTA's common-mode steps from both rails at six corners. A loop-gain analysis of the common-mode loop and a common-mode step into X1 are not run, so its phase margin is not known.
+     - ``make phases`` tripling P1 and P2 in the MDAC's gain testbench at the five corners, where a tripled P2 moves the gain error by up to 0.047 % through the slow half of the loop (``jinsettle:miss:p2_incomplete``; mdac at schematic level, Steady state), the MDAC's step and start-up rows at five corners, and the OTA's common-mode steps from both rails at six corners. A loop-gain analysis of the common-mode loop and a common-mode step into X1 are not run, so its phase margin is not known.
    * - G2
      - During slewing M4 and M5 on one side carry only the difference of the M6 current and half the tail current. If they cut off, the booster drives M4's gate to a rail and only M14's current recharges it, which gives settling that depends on step size and direction.
      - high

@@ -210,6 +210,6 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 7.42 ns at fs and 6.54 ns at ss_hot, where the OTA of commit 39d3387 took 6.20 ns and 5.97 ns. The 0.44 pF of C_c that the OTA's phase margin after extraction needs costs most of that (mdac_ota, Gain under mismatch). The static gain error is −0.195 % at ss_hot, and about 0.11 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.156 % to +0.048 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and now at sf too, by 0.03 dB, where it passed by 0.4 dB with the OTA of commit 39d3387. The supply row reads 1.915 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −10.2 mV to +17.4 mV. The area row waits for the layout.
+Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 7.42 ns at fs and 6.54 ns at ss_hot, where the OTA of commit 39d3387 took 6.20 ns and 5.97 ns. With C_c at 0.42 pF and the boosters' loads at 16 µA they took 6.18 ns at fs and 6.94 ns at ss_hot (`signoff run` at commit 1677422), so the change that the OTA's phase margin after extraction needed (commit ca614cc, mdac_ota, Gain under mismatch) costs 1.24 ns at fs. The static gain error is −0.195 % at ss_hot, and about 0.11 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.156 % to +0.048 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and now at sf too, by 0.03 dB, where it passed by 0.4 dB with the OTA of commit 39d3387. The supply row reads 1.915 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −10.2 mV to +17.4 mV. The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.

@@ -15,20 +15,20 @@
 
 The input pair (M1A, M1B) sits in an NWell of its own tied to the tail node, which removes its body effect and gives the tail source M0 about 60 mV more headroom at ss_hot. The pair folds into NMOS sources M3 and NMOS cascodes M4, and the PMOS cascodes M5 on the sources M6 complete the first stage's output nodes X1A and X1B. The folding nodes are FA and FB, and the node between M6A and M5A is PA (PB on the other side).
 
-Each NMOS cascode has its own gain-boosting amplifier. M13A is a common-source NMOS whose gate is the folding node FA and whose drain drives the gate of M4A (node GA), and the PMOS source M14A loads it from VBP with about 22 µA. If FA rises, M13A pulls GA down and M4A passes less current into FA, so the booster holds FA at its own gate-source voltage, and M13 is sized so that this leaves both M3 and M4 their saturation margin. The cascode's output resistance is multiplied by the booster's gain, and the OTA's DC gain at tt rises from 70.4 dB to 86.4 dB (Results, and the table of commit b98f033 in Gain under mismatch). M13B and M14B do the same for M4B.
+Each NMOS cascode has its own gain-boosting amplifier. M13A is a common-source NMOS whose gate is the folding node FA and whose drain drives the gate of M4A (node GA), and the PMOS source M14A loads it from VBP with about 22 µA. If FA rises, M13A pulls GA down and M4A passes less current into FA, so the booster holds FA at its own gate-source voltage, and M13 is sized so that this leaves both M3 and M4 their saturation margin. The cascode's output resistance is multiplied by the booster's gain, and the OTA's DC gain at tt rises from 70.4 dB (`make characterise` at commit b98f033) to 86.4 dB (Results). M13B and M14B do the same for M4B.
 
 Two common-mode loops hold the operating point, and each has one inversion:
 
 - The first stage's own loop senses X1 with two small NMOS devices, M9A (gate X1A) and M9B (gate X1B), whose drains join at XS on the PMOS diode M10. The PMOS mirror M11 copies that current into the NMOS diode M12, and its node XCM drives the gates of the folding sources. A common-mode rise at X1 raises the current of M9A and M9B, then XCM and the M3 current, which pulls X1 back down. M9 has the channel length of M7 and nearly its current density, so the second stage's current follows the first stage's. A differential signal on X1 cancels in the sum of M9A and M9B, and whatever mismatch of M9A against M9B leaves reaches both sides' folding sources alike, as a common-mode current (Gain under mismatch).
 - The switched-capacitor CMFB senses OUTP and OUTN through XCSA and XCSB onto the node CMFB, which drives the gates of the output loads M8A and M8B. During P1 the refresh capacitors XCRA and XCRB (150 fF, three times the 50 fF sense capacitors) are charged between VCM and VBL, the gate voltage of the diode MB10 that carries the output loads' current density. During P2 they sit in parallel with the sense capacitors. A rise of the output common mode raises CMFB and lowers the M8 current, which is negative feedback.
 
-The mirror puts two poles, at XS and XCM, into a loop that is as fast as the first stage. To keep the loop clear of them, only half of each side's folding source (M3A1, M3B1) takes XCM directly. The other half (M3A2, M3B2) takes XCM through M15, a 0.3 µm by 10 µm NMOS in triode with its gate on VDD, which with those gates low-passes XCM to a few megahertz. At DC every folding source sits at XCM, and above a few megahertz only half of them follow the loop. With every M3 gate on XCM directly, the MDAC's output rang after the DAC step and the static gain error moved by up to 0.32 % when P2 was tripled (Gain under mismatch, attempts 3 and 4).
+The mirror puts two poles, at XS and XCM, into a loop that is as fast as the first stage. To keep the loop clear of them, only half of each side's folding source (M3A1, M3B1) takes XCM directly. The other half (M3A2, M3B2) takes XCM through M15, a 0.3 µm by 10 µm NMOS in triode with its gate on VDD, which with those gates forms a low-pass that is slow against the loop. At DC every folding source sits at XCM, and at the loop's own speed only half of them follow it. With every M3 gate on XCM directly, the MDAC's output rang after the DAC step and the static gain error moved by up to 0.32 % when P2 was tripled (Gain under mismatch, attempts 3 and 4).
 
 During P1 a transmission gate (MXN, MXP) shorts X1A to X1B. The MDAC shorts its outputs in P1, and without this switch the compensation capacitors push the last residue through the PMOS cascodes into X1A and X1B, so the next P2 first drives towards the old residue (Design review findings, S2).
 
 The bias is made from IBIAS. MB1 and MB2 set VBP for the PMOS sources and the boosters' loads, MB7 to MB9 set the PMOS cascode gate VCP, and MB11 with MB10 sets VBL. The VBP, VCP and VBL branches carry 10 µA each. MB8 sits in triode at the foot of the PMOS cascode bias stack. The boosters replace the NMOS cascode bias branch of the earlier design. The clock buffers (MI1 to MI4) make P1B, P1D, P2B and P2D, so every switch gate is driven by a gate of the cell.
 
-The output stage is class A. No device of the second stage cuts off in the 1 V steps at any corner (Results), so no class-AB stage was added. In the 1 V steps M4B and M5B nearly cut off while the first stage slews, and the boosters then recover from their rails, which sets the tail of the 1 V DAC steps (Results).
+The output stage is class A. No device of the second stage cuts off in the 1 V steps at any corner (Results), so no class-AB stage was added. In the 1 V steps M4B cuts off at ff_cold and ss_cold and M5B nearly does while the first stage slews, and the booster then recovers from its rail within the settling figures (Results).
 
 ## Compensation
 
@@ -81,7 +81,7 @@ A step figure is given only where the step lies within 5 % of its intended size,
 
 Devices meant to be in triode or off are left out of the saturation margin: MB8, M15, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, every case of the step testbench settled in 6.5 ns or less, 1.8 mA or less from VDD at 1.2 V, a common-mode step that settles from both rails, and less than 1 mV left in the P2 after a residue. The booster step must not overshoot by more than 25 %, which stands for about 45° of phase margin in the booster's own loop, and this budget is the project's own. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
 
-The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin), of a single RC (settling time), and of a two-pole loop whose first node carries a series RC with its zero at 10 MHz, below the 40 MHz crossing (tail time constant and settling time against the slow closed-loop pole of 18.04 ns and its analytic step response), in `tests/test_measure.py`.
+The booster step's figures were compared with the analytic step of a second-order loop, whose overshoot is exp(−πζ/√(1 − ζ²)), in `tests/test_ota.py` and `tests/test_measure.py`. The measurement code (`jinsettle/measure.py`) was compared with hand calculation on ngspice runs of a one-pole and a two-pole network (DC gain, unity-gain frequency, phase margin), of a single RC (settling time), and of a two-pole loop whose first node carries a series RC with its zero at 10 MHz, below the 40 MHz crossing (tail time constant and settling time against the slow closed-loop pole of 18.04 ns and its analytic step response), in `tests/test_measure.py`.
 
 ## Results
 
@@ -203,7 +203,7 @@ With the folding sources of the earlier design, whose halves took their gates fr
 
 ### Mechanism
 
-`jinsettle margins --seed N` reruns the gain testbench at tt with the kit's mismatch for one seed and prints, at the five sample points, the saturation margin of every OTA device and the OTA's gain in P2, the slope of the output against the summing-node difference. The sign-off's sample N uses seed N. The table is from runs at commit c730be7, the design before the repair. No device leaves saturation in the worst samples, and the least margin at any of the five points is 56 mV. The gain itself moves, from 69.8 dB without mismatch down to 61.4 dB in sample 4.
+`jinsettle margins --seed N` reruns the gain testbench at tt with the kit's mismatch for one seed and prints, at the five sample points, the saturation margin of every OTA device and the OTA's gain in P2, the slope of the output against the summing-node difference. The sign-off's sample N uses seed N. The table is from runs at commit c730be7, the design before the repair. `tests/test_margins.py` holds the margins at the middle sample point, where the output is zero, to those of the AC testbench's operating point within 5 mV for every device, and the gain in P2 without mismatch, 69.8 dB, lies 0.6 dB from the AC testbench's DC gain of that design, 70.4 dB (`make characterise` at commit b98f033). No device leaves saturation in the worst samples, and the least margin at any of the five points is 56 mV. The gain itself moves, from 69.8 dB without mismatch down to 61.4 dB in sample 4.
 
 | Run at tt | Gain error (%) | OTA gain in P2 (dB) | Least saturation margin in P2 (mV) |
 |---|---|---|---|
@@ -236,18 +236,18 @@ The repair drives every folding source from one node, XCM, through the common-mo
 
 | Attempt | Change | Result | Kept |
 |---|---|---|---|
-| 1 | Folding-source halves at 2 µm and 20 µm wide, ten times the gate area, to cut their mismatch | The gain error read +0.84 % at tt and −0.83 % at ss_hot, because the larger gates sit on X1 and the loop lost its phase margin | No |
+| 1 | Folding-source halves at 2 µm and 20 µm wide, ten times the gate area, to cut their mismatch | The gain error read +0.84 % at tt and −0.83 % at ss_hot, because the larger gates sit on X1, the node that the phase margin depends on most (Compensation) | No |
 | 2 | One gate node for the folding sources, through the sense devices and mirror (M9 to M12), no boosters | Sigma 0.033 %, mean −0.200 %, mean less 3 sigma −0.299 %. Static gain error −0.466 % at ss_hot. 6.31 ns for the OTA's DAC step at ss_hot | No |
 | 3 | As 2, with the boosters | Mean less 3 sigma −0.293 %. Gain error −0.140 % at tt and +0.175 % at ss_hot, and a tripled P2 moved them by 0.118 % and 0.32 %: the MDAC's output rang for about 10 ns after P2 began, through the mirror's poles in the common-mode loop | No |
 | 4 | As 3 with the folding sources and M12 at 0.26 µm, which moves the XCM pole up | −0.032 % at tt, −0.123 % at ss_hot, Monte Carlo −0.185 % to +0.105 %. The MDAC's DAC step settled in 7.36 ns at tt and 7.79 ns at fs, against 8 ns | No |
 | 5 | As 4 with half of each folding source through M15 | Monte Carlo −0.151 % to +0.044 %. The slowest MDAC step 6.94 ns at ss_hot | Yes, then centred (below) |
-| 6 | The committed design with M15 at 1 µm instead of 10 µm, a faster low-pass | Tripled P2 moves the gain error by 0.0001 % at tt but by 0.143 % at ss_hot, and the MDAC's step row reads 9.72 ns at ss_hot against 8 ns | No |
+| 6 | The design of commit eebb8e2 with M15 at 1 µm instead of 10 µm, a faster low-pass | Tripled P2 moves the gain error by 0.0001 % at tt but by 0.143 % at ss_hot, and the MDAC's step row reads 9.72 ns at ss_hot against 8 ns | No |
 | 7 | As 6 with M15 at 4 µm | Tripled P2 moves the gain error by 0.028 % at tt and 0.121 % at ss_hot, and the step row reads 8.22 ns at fs | No |
 | 8 | As 6 with M15 at 2.5 µm and a quarter of the folding sources on XCM directly | The step row reads 14.3 ns at ss_hot | No |
 
 The design of attempt 5 was then centred in steps that the commits record. M11 went from 5.6 µm to 5.2 µm (commit 9213051), and M9 went to 1.0 µm with M11 at 3.1 µm and MB10 to 1.13 µm (commit eebb8e2), so that the output loads carry the second stage's current at VBL within about ±10 mV of the CMFB node at every corner in one-off operating-point runs. The sign-off run at commit 31af5e7 (the design of commit 9213051) missed the start-up row at ff_cold by 0.85 mV (20.85 mV), and eebb8e2 is the result of a one-off start-up run of two candidates, whose script was not kept.
 
-The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff_cold and a 1 V DAC step of 6.64 ns at ss_hot, against 60° and 6.5 ns (`python3 -m jinsettle.ota --extracted` at commit 663dc45, the run of commit 702fbb1). In that extraction each folding node carries 50 fF to 57 fF of wiring capacitance and each booster output 22 fF to 26 fF, because both run on spines up to the bias row (read from the extracted netlist). With the boosters' loads at about 22 µA (M14 at 10 µm) the DAC step after extraction took 4.82 ns at ss_hot, and with C_c at 0.44 pF as well the phase margin after extraction was 61° at ff_cold, in one-off runs of `python3 -m jinsettle.ota --extracted` at ff_cold, ss_hot and tt on extractions of changed copies of the sizing file, whose commands were not kept. Both changes are in commit ca614cc. Attempts 6 to 8 are one-off runs of the same kind on the centred design. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.047 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
+The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff_cold and a 1 V DAC step of 6.64 ns at ss_hot, against 60° and 6.5 ns (`python3 -m jinsettle.ota --extracted` at commit 663dc45, the run of commit 702fbb1). In that extraction each folding node carries 50 fF to 57 fF of wiring capacitance and each booster output 22 fF to 26 fF, because both run on spines up to the bias row (read from the extracted netlist). With the boosters' loads at about 22 µA (M14 at 10 µm) the DAC step after extraction took 4.82 ns at ss_hot, and with C_c at 0.44 pF as well the phase margin after extraction was 61° at ff_cold, in one-off runs of `python3 -m jinsettle.ota --extracted` at ff_cold, ss_hot and tt on extractions of changed copies of the sizing file, whose commands were not kept. Both changes are in commit ca614cc. Attempts 6 to 8 are one-off runs of the same kind on the centred design of commit eebb8e2. With M15 at 10 µm the low-pass is slow against P2, and tripling P2 moves the gain error by up to 0.047 % (mdac at schematic level, Steady state), which stands as `jinsettle:miss:p2_incomplete`. A faster low-pass completes P2 at tt and fs but not at ss_hot, where the loop rings, so M15 stays at 10 µm and the incomplete P2 stays listed.
 
 ### Result
 
