@@ -86,10 +86,10 @@ def read(folder, names):
     """(summing-node difference, output difference, {device: (vds, vdsat) arrays}) at the five sample edges."""
     path = Path(folder) / DATA
     try:
-        header = path.read_text(errors="replace").split("\n", 1)[0].split()
-    except OSError:
-        raise MarginError(f"{path}: file missing") from None
-    if tuple(header[1:]) != tuple(names):
+        header = post.vector_names(folder, DATA)
+    except post.PostError as error:
+        raise MarginError(str(error)) from None
+    if header != tuple(names):
         raise MarginError(f"{path}: the header does not name the {len(names)} vectors that the deck writes")
     try:
         t, waves = spice.read_wrdata(path, len(names))

@@ -164,6 +164,20 @@ class StepResponse(NamedTuple):
     size: float
 
 
+def _step(t, v, before, edge, end):
+    """(t, v, final value at end, size from before to end) of one step, with its times checked."""
+    for name, value in (("before", before), ("edge", edge), ("end", end)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is undecided: {value}")
+    if not before <= edge < end:
+        raise MeasureError(f"times out of order: before {before:.4g}, edge {edge:.4g}, end {end:.4g}")
+    t, v = _waveform(t, v)
+    if not (t[0] <= before and end <= t[-1]):
+        raise MeasureError(f"step from {before:.4g} to {end:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
+    final = float(np.interp(end, t, v))
+    return t, v, final, final - float(np.interp(before, t, v))
+
+
 def step_response(t, v, before, edge, end, intended, band):
     """Settling time, tail time constant and size of one step of v.
 
@@ -174,20 +188,13 @@ def step_response(t, v, before, edge, end, intended, band):
     even where the step settles in time. A step that is not within 5 % of
     intended, a dead output among them, raises MeasureError.
     """
-    for name, value in (("before", before), ("edge", edge), ("end", end), ("intended", intended)):
-        if value is None or not math.isfinite(value):
-            raise MeasureError(f"{name} is undecided: {value}")
+    if intended is None or not math.isfinite(intended):
+        raise MeasureError(f"intended is undecided: {intended}")
     if intended == 0:
         raise MeasureError("the intended step is zero")
-    if not before <= edge < end:
-        raise MeasureError(f"times out of order: before {before:.4g}, edge {edge:.4g}, end {end:.4g}")
-    t, v = _waveform(t, v)
-    if not (t[0] <= before and end <= t[-1]):
-        raise MeasureError(f"step from {before:.4g} to {end:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
+    t, v, final, size = _step(t, v, before, edge, end)
 
     # check the step against its intended size
-    final = float(np.interp(end, t, v))
-    size = final - float(np.interp(before, t, v))
     if abs(size - intended) > STEP_TOLERANCE * abs(intended):
         raise MeasureError(f"step of {size:+.4g} is not within {STEP_TOLERANCE:.0%} of the intended {intended:+.4g}")
 
@@ -205,16 +212,7 @@ def overshoot(t, v, before, edge, end):
     overshoot is the largest excursion past the final value after edge, in
     the direction of the step. A step that never passes its final value gives 0.
     """
-    for name, value in (("before", before), ("edge", edge), ("end", end)):
-        if value is None or not math.isfinite(value):
-            raise MeasureError(f"{name} is undecided: {value}")
-    if not before <= edge < end:
-        raise MeasureError(f"times out of order: before {before:.4g}, edge {edge:.4g}, end {end:.4g}")
-    t, v = _waveform(t, v)
-    if not (t[0] <= before and end <= t[-1]):
-        raise MeasureError(f"step from {before:.4g} to {end:.4g} lies outside the waveform {t[0]:.4g} to {t[-1]:.4g}")
-    final = float(np.interp(end, t, v))
-    size = final - float(np.interp(before, t, v))
+    t, v, final, size = _step(t, v, before, edge, end)
     if size == 0:
         raise MeasureError("the waveform does not step")
     window = (t >= edge) & (t <= end)

@@ -34,7 +34,7 @@ def _columns(folder, name, vectors):
     return values
 
 
-def _names(folder, name):
+def vector_names(folder, name):
     """Vector names on the first line that wr_vecnames writes, after the scale."""
     path = Path(folder) / name
     try:
@@ -47,8 +47,8 @@ def _names(folder, name):
 def step(folder):
     """[(case, settle_ns or None, reason)] for the four cases of benches/step.sp."""
     t, waves = _read(folder, "step.dat", len(STEP_CASES))
-    if _names(folder, "step.dat") != STEP_CASES:
-        raise PostError(f"step.dat holds {' '.join(_names(folder, 'step.dat'))}, expected {' '.join(STEP_CASES)}")
+    if vector_names(folder, "step.dat") != STEP_CASES:
+        raise PostError(f"step.dat holds {' '.join(vector_names(folder, 'step.dat'))}, expected {' '.join(STEP_CASES)}")
     edges, ends, intended = _columns(folder, "step_cases.dat", 3)
     if edges.size != len(STEP_CASES):
         raise PostError(f"step_cases.dat holds {edges.size} cases, expected {len(STEP_CASES)}")

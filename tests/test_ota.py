@@ -237,16 +237,20 @@ def test_booster_overshoot_just_past_limit_both_orders():
     assert "ota_booster_overshoot" not in names(ota.misses({"tt": row(boost_overshoot=math.nan)}, probes=False))
 
 
-def write_boost(folder, zeta=0.5, shrink=1.0, other=1.0):
-    """An ota_boost.dat whose folding nodes step by -1 mV as a second-order loop of damping zeta."""
+def write_boost(folder, zeta=0.5, zeta_b=None, other=1.0):
+    """An ota_boost.dat whose folding nodes step by -1 mV, FB by other times that, as second-order loops."""
     folder.mkdir(parents=True, exist_ok=True)
     time = np.arange(0, 40e-9, 2e-12)
     omega = 2 * np.pi * 1e9
     late = np.clip(time - ota.BOOST_EDGE, 0, None)
-    damped = omega * np.sqrt(1 - zeta ** 2)
-    shape = 1 - np.exp(-zeta * omega * late) * (np.cos(damped * late) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * late))
-    fa = 0.3 - ota.BOOST_STEP * shrink * shape
-    fb = 0.3 - ota.BOOST_STEP * other * shape
+
+    def shape(damping):
+        damped = omega * np.sqrt(1 - damping ** 2)
+        return 1 - np.exp(-damping * omega * late) * (np.cos(damped * late)
+                                                      + damping / np.sqrt(1 - damping ** 2) * np.sin(damped * late))
+
+    fa = 0.3 - ota.BOOST_STEP * shape(zeta)
+    fb = 0.3 - ota.BOOST_STEP * other * shape(zeta if zeta_b is None else zeta_b)
     np.savetxt(folder / "ota_boost.dat", np.column_stack([time, fa, fb]))
     return spice.Run({}, folder, folder / "deck.log")
 
@@ -260,15 +264,12 @@ def test_boost_figures_against_the_second_order_step(tmp_path):
     assert 0.5 * bound < figures["boost_settle_ns"] <= bound
 
 
-def test_boost_figures_take_the_worse_side(tmp_path):
-    for zeta_a, zeta_b in ((0.3, 0.7), (0.7, 0.3)):
-        folder = tmp_path / f"run_{zeta_a}"
-        low = write_boost(folder, zeta=zeta_a)
-        time, (fa, _) = spice.read_wrdata(folder / "ota_boost.dat", vectors=2)
-        _, (fb, _) = spice.read_wrdata(write_boost(tmp_path / f"other_{zeta_b}", zeta=zeta_b).folder / "ota_boost.dat", vectors=2)
-        np.savetxt(folder / "ota_boost.dat", np.column_stack([time, fa, fb]))
-        expected = math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09))
-        assert ota.boost_figures(low, "tt")["boost_overshoot"] == pytest.approx(expected, abs=0.002)
+@pytest.mark.parametrize("zeta_a, zeta_b", [(0.3, 0.7), (0.7, 0.3)])
+def test_boost_figures_take_the_worse_side(tmp_path, zeta_a, zeta_b):
+    print(f"damping {zeta_a} on FA and {zeta_b} on FB: the overshoot of damping 0.3")
+    run = write_boost(tmp_path / "run", zeta=zeta_a, zeta_b=zeta_b)
+    expected = math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09))
+    assert ota.boost_figures(run, "tt")["boost_overshoot"] == pytest.approx(expected, abs=0.002)
 
 
 @pytest.mark.parametrize("other, passes", [(0.801, True), (0.79, False), (1.049, True), (1.06, False), (-1.0, False)])

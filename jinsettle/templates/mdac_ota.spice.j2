@@ -25,8 +25,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ size.w }}u l
 {{ mos("M1B", "pmos", "FB", "INN", "TAIL", "TAIL", dev.m1) }}
 
 * folding sources, set by the first-stage common-mode loop
-* The A2 and B2 halves take XCM through M15, so only half of M3 follows the
-* loop above a few megahertz, which keeps the loop clear of its mirror poles.
+* The A2 and B2 halves take XCM through M15, a slow low-pass, so only half of
+* M3 follows the loop at its own speed, which keeps it clear of its mirror poles.
 {{ mos("M3A1", "nmos", "FA", "XCM", "VSS", "VSS", dev.m3) }}
 {{ mos("M3A2", "nmos", "FA", "XCML", "VSS", "VSS", dev.m3) }}
 {{ mos("M3B1", "nmos", "FB", "XCM", "VSS", "VSS", dev.m3) }}
