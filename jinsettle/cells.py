@@ -28,6 +28,7 @@ CAPS_ARRAY = (
     "D CS0P D    D    CS0N D",
     "D D    D    D    D    D",
 )
+INPUT_SWITCHES = ("transmission_gate", "bootstrapped")
 MDAC_PORTS = ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "P1", "P1E", "P2",
               "UP0", "UP1", "UP2", "DN0", "DN1", "DN2", "VDD", "VSS")
 CAPS_PORTS = ("SUMP", "SUMN", "CFP", "CFN", "CS0P", "CS1P", "CS2P", "CS0N", "CS1N", "CS2N", "VSS")
@@ -127,7 +128,14 @@ def _devices(cell, section, path, where):
 
 def mdac_context(sizing, path=SIZING):
     mdac = _section(sizing, "mdac", path)
-    return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac")}
+    for key in ("input_switch", "cboot"):
+        if key not in mdac:
+            raise SizingError(f"{path}: missing sizing key 'mdac.{key}'")
+    if mdac["input_switch"] not in INPUT_SWITCHES:
+        raise SizingError(f"{path}: mdac.input_switch is '{mdac['input_switch']}', where one of "
+                          f"{', '.join(INPUT_SWITCHES)} is needed")
+    return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac"),
+            "input_switch": mdac["input_switch"], "cboot_side": cmim_side_um(mdac["cboot"])}
 
 
 def series_source(netlist, device, source):

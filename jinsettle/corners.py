@@ -94,3 +94,16 @@ def header(corner, mismatch=False):
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
     return "\n".join(lines) + "\n"
+
+
+def limits(row, path=LIMITS):
+    """(min, max) of one row of the specification, None where the row sets no such limit."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            found = [entry for entry in tomllib.load(handle).get("spec", []) if entry.get("name") == row]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{path}: {error}") from None
+    if len(found) != 1 or not ({"min", "max"} & set(found[0])):
+        raise CornerError(f"{path}: no row {row} with a limit")
+    return found[0].get("min"), found[0].get("max")

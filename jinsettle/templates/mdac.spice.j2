@@ -2,9 +2,20 @@
 {%- import "switch_tg.spice.j2" as tg %}
 {%- import "switch_nmos.spice.j2" as nsw %}
 {%- import "switch_pmos.spice.j2" as psw %}
+{%- import "switch_boot.spice.j2" as boot %}
 {%- import "gates.spice.j2" as gates %}
+{%- if input_switch == "bootstrapped" %}
+
+{{ boot.driver("mdac_boot", dev.bootcharge, dev.bootlow, dev.boothold, dev.bootin, dev.bootpass,
+               dev.bootfollow, dev.bootrelease, dev.bootcascode, dev.bootoff, dev.bootlaten, dev.bootlatep, dev.bootlatecap, dev.bootload,
+               cboot_side) }}
+{{ nsw.subckt("mdac_sw_in", dev.inb) }}
+{{ gates.inverter("mdac_buf_p1", dev.bootbufn, dev.bootbufp) }}
+{%- else %}
 
 {{ tg.subckt("mdac_sw_in", dev.inn, dev.inp) }}
+{{ gates.inverter("mdac_buf_p1", dev.bufn, dev.bufp) }}
+{%- endif %}
 {{ tg.subckt("mdac_sw_fb", dev.fbn, dev.fbp) }}
 {{ tg.subckt("mdac_sw_cm", dev.cmn, dev.cmp) }}
 {{ tg.subckt("mdac_sw_short", dev.shn, dev.shp) }}
@@ -24,16 +35,23 @@ XOTA SN SP OUTP OUTN VCM IBIAS P1 P2 VDD VSS mdac_ota
 * capacitor array
 XCAPS SP SN CFP CFN CS0P CS1P CS2P CS0N CS1N CS2N VSS mdac_caps
 
-* clock buffers: B is the complement, D the buffered phase
+* clock buffers: B is the complement, D the buffered phase, whose P1 buffer is sized for the input switches
 {%- for phase in ("P1", "P1E", "P2") %}
 XB{{ phase }} {{ phase }} {{ phase }}B VDD VSS mdac_buf
-XD{{ phase }} {{ phase }}B {{ phase }}D VDD VSS mdac_buf
+XD{{ phase }} {{ phase }}B {{ phase }}D VDD VSS {{ "mdac_buf_p1" if phase == "P1" else "mdac_buf" }}
 {%- endfor %}
 
 * sampling: every bottom plate to its input in P1, summing nodes to VCMI until P1E falls
 {%- for side, input in (("P", "INP"), ("N", "INN")) %}
+{%- if input_switch == "bootstrapped" %}
+XBOOT{{ side }} {{ input }} G{{ side }} P1D P1B VDD VSS mdac_boot
+{%- endif %}
 {%- for plate in ("CF", "CS0", "CS1", "CS2") %}
+{%- if input_switch == "bootstrapped" %}
+XIN{{ plate }}{{ side }} {{ input }} {{ plate }}{{ side }} G{{ side }} VSS mdac_sw_in
+{%- else %}
 XIN{{ plate }}{{ side }} {{ input }} {{ plate }}{{ side }} P1D P1B VDD VSS mdac_sw_in
+{%- endif %}
 {%- endfor %}
 XTOP{{ side }} S{{ side }} VCMI P1ED VSS mdac_sw_top
 {%- endfor %}

@@ -1,0 +1,197 @@
+"""Device voltages of the bootstrapped input switch."""
+
+import math
+import re
+import time
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import benches, cells, corners, post, spice
+from . import doc as docs
+
+DECK = "boot.sp"
+DATA = "boot.dat"
+WORKDIR = cells.ROOT / "build" / "boot"
+START = "<!-- boot table start -->"
+END = "<!-- boot table end -->"
+
+# Every gate-source, gate-drain and drain-source voltage of an lv device stays within this, in V.
+LIMIT = 1.32
+PAIRS = ("gs", "gd", "ds")
+
+# instances of the deck and the nets on their ports
+INSTANCES = (
+    ("xboot", "mdac_boot", ("in", "g", "p1d", "p1b", "vdd", "0")),
+    ("x0", "mdac_sw_in", ("in", "pl0", "g", "0")),
+    ("x1", "mdac_sw_in", ("in", "pl1", "g", "0")),
+    ("x2", "mdac_sw_in", ("in", "pl2", "g", "0")),
+    ("x3", "mdac_sw_in", ("in", "pl3", "g", "0")),
+)
+MOS = re.compile(r"^sg13_lv_[np]mos$", re.I)
+
+
+class BootError(ValueError):
+    pass
+
+
+class Device(NamedTuple):
+    name: str
+    drain: str
+    gate: str
+    source: str
+
+
+class Stress(NamedTuple):
+    device: str
+    pair: str
+    volts: float
+    seconds: float
+
+
+def subckt_devices(netlist, name):
+    """(ports, [Device]) of one subckt of a netlist, with the MOS devices on the subckt's own nets."""
+    lines = [line.split() for line in netlist.splitlines()]
+    starts = [index for index, words in enumerate(lines)
+              if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower()]
+    if len(starts) != 1:
+        raise BootError(f"subckt {name} is defined {len(starts)} times in the netlist, where once is needed")
+    ports = [word.lower() for word in lines[starts[0]][2:]]
+    found = []
+    for words in lines[starts[0] + 1:]:
+        if words and words[0].lower() == ".ends":
+            return ports, found
+        if len(words) >= 6 and words[0][:1].lower() == "x" and MOS.match(words[5]):
+            found.append(Device(words[0].lower(), *(word.lower() for word in words[1:4])))
+    raise BootError(f"subckt {name} has no .ends")
+
+
+def devices(netlist, instances=INSTANCES):
+    """Every MOS device of the deck's instances, named and wired as the deck's nets."""
+    found = []
+    for instance, subckt, nets in instances:
+        ports, inner = subckt_devices(netlist, subckt)
+        if len(ports) != len(nets):
+            raise BootError(f"subckt {subckt} has {len(ports)} ports, and {instance} gives {len(nets)}")
+        wiring = dict(zip(ports, nets))
+
+        def net(node):
+            return wiring.get(node, f"{instance}.{node}")
+
+        for device in inner:
+            found.append(Device(f"{instance}.{device.name}", net(device.drain), net(device.gate), net(device.source)))
+    if not found:
+        raise BootError("no MOS device in the deck's instances")
+    return found
+
+
+def read(folder):
+    """(time, {net: voltage}) from the file that the deck writes."""
+    folder = Path(folder)
+    try:
+        names = post.vector_names(folder, DATA)
+        scale, values = spice.read_wrdata(folder / DATA, len(names))
+    except (post.PostError, spice.SpiceError) as error:
+        raise BootError(f"{folder}: {error}") from None
+    waves = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\((.+)\)", name.lower())
+        if not match:
+            raise BootError(f"{folder / DATA}: column {name} is not a node voltage")
+        waves[match.group(1)] = value
+    if len(scale) < 2 or np.any(np.diff(scale) <= 0):
+        raise BootError(f"{folder / DATA}: the time column does not rise")
+    return scale, waves
+
+
+def stresses(found, scale, waves):
+    """The largest gate-source, gate-drain and drain-source voltage of each device, with its sign and time."""
+    def wave(node):
+        if node == "0":
+            return np.zeros_like(scale)
+        if node not in waves:
+            raise BootError(f"no waveform of net {node}")
+        return waves[node]
+
+    result = []
+    for device in found:
+        drain, gate, source = wave(device.drain), wave(device.gate), wave(device.source)
+        for pair, values in zip(PAIRS, (gate - source, gate - drain, drain - source)):
+            if not np.all(np.isfinite(values)):
+                raise BootError(f"{device.name}: a voltage is not a number")
+            index = int(np.argmax(np.abs(values)))
+            result.append(Stress(device.name, pair, float(values[index]), float(scale[index])))
+    return result
+
+
+def over(found, limit=LIMIT):
+    """The stresses whose magnitude is above limit."""
+    return [item for item in found if abs(item.volts) > limit]
+
+
+def worst(found):
+    """The stress of largest magnitude."""
+    if not found:
+        raise BootError("no device voltages to choose from")
+    return max(found, key=lambda item: abs(item.volts))
+
+
+def check(folder, netlist):
+    """Every device's stresses from one run of the deck."""
+    scale, waves = read(folder)
+    return stresses(devices(netlist), scale, waves)
+
+
+def run(workdir=WORKDIR, corner_names=None, netlist=benches.MDAC_NETLISTS[2], workers=None):
+    """{corner: [Stress]} of the deck at each corner, on the given mdac netlist."""
+    workdir = Path(workdir)
+    netlist = Path(netlist)
+    corner_names = corner_names or [corner.name for corner in corners.schematic()]
+    jobs = [spice.Job(name, benches.prepare(DECK, corners.by_name(name), netlist), workdir / name)
+            for name in corner_names]
+    print(f"boot: {len(jobs)} runs of {DECK}", flush=True)
+    start = time.time()
+    results = spice.run_many(jobs, workers=workers)
+    print(f"boot: every run done in {time.time() - start:.0f} s", flush=True)
+    text = netlist.read_text()
+    return {name: check(result.folder, text) for name, result in zip(corner_names, results)}
+
+
+def table(found):
+    corner_names = list(found)
+    names = list(dict.fromkeys(item.device for item in found[corner_names[0]]))
+    lines = ["| Device | " + " | ".join(corner_names) + " |", "|---|" + "---|" * len(corner_names)]
+    for name in names:
+        parts = []
+        for corner in corner_names:
+            item = worst([stress for stress in found[corner] if stress.device == name])
+            parts.append(f"{item.volts:+.3f} ({item.pair})")
+        lines.append(f"| {name.upper()} | " + " | ".join(parts) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = docs.study_parser("boot", "device voltages of the bootstrapped input switch at the schematic corners",
+                               WORKDIR)
+    args = parser.parse_args(argv)
+    found = run(docs.empty_folder(args.workdir, "boot"))
+    text = table(found)
+    print(text)
+    if args.doc:
+        block = (f"Written by `python3 -m jinsettle.boot --doc {args.doc}` at commit {args.commit or docs.commit()}, "
+                 f"from `{DECK}` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of "
+                 f"the device and the pair it is across, in V.\n\n{text}")
+        docs.replace(args.doc, START, END, block, BootError)
+        print(f"wrote {args.doc}")
+    failures = [(corner, item) for corner, items in found.items() for item in over(items)]
+    for corner, item in failures:
+        print(f"boot: {item.device} at {corner}: {item.pair} of {item.volts:+.3f} V at {item.seconds * 1e9:.2f} ns, "
+              f"past {LIMIT} V")
+    if not failures:
+        print(f"boot: every device within {LIMIT} V at every corner")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
