@@ -14,7 +14,7 @@ TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms phases seeds cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms phases seeds switches boot choice cputime pending clean
 
 all: views signoff
 
@@ -65,6 +65,18 @@ phases: netlists
 seeds: netlists
 	rm -rf build/seeds
 	$(PYTHON) -m jinsettle.seeds --seeds $(SEEDS) --doc doc/mdac_schematic.md
+
+switches: netlists
+	rm -rf build/switches
+	$(PYTHON) -m jinsettle.switches --doc doc/mdac_schematic.md
+
+boot: netlists
+	rm -rf build/boot
+	$(PYTHON) -m jinsettle.boot --doc doc/mdac_schematic.md
+
+choice: netlists
+	rm -rf build/choice
+	$(PYTHON) -m jinsettle.choice --doc doc/mdac_schematic.md
 
 cputime:
 	$(PYTHON) -m jinsettle.cputime --cores $(CORES) --doc doc/mdac_schematic.md

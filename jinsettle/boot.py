@@ -62,6 +62,8 @@ def subckt_devices(netlist, name):
     for words in lines[starts[0] + 1:]:
         if words and words[0].lower() == ".ends":
             return ports, found
+        if words and words[0].lower() == ".subckt":
+            break
         if len(words) >= 6 and words[0][:1].lower() == "x" and MOS.match(words[5]):
             found.append(Device(words[0].lower(), *(word.lower() for word in words[1:4])))
     raise BootError(f"subckt {name} has no .ends")

@@ -2,7 +2,8 @@
 
 import sys
 
-from . import cells, cputime, ideal, layoutcheck, margins, ota, parasitics, phases, seeds, shortforms, spectable, switches
+from . import (boot, cells, choice, cputime, ideal, layoutcheck, margins, ota, parasitics, phases, seeds,
+               shortforms, spectable, switches)
 
 COMMANDS = {
     "cell": (cells.main, "render a cell netlist from its template and the sizing file"),
@@ -16,7 +17,9 @@ COMMANDS = {
     "seeds": (seeds.main, "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw"),
     "cputime": (cputime.main, "time of each testbench run in the folders of the last signoff run"),
     "margins": (margins.main, "saturation margin of each OTA device in P2 of the gain testbench, for one seed"),
-    "switches": (switches.main, "switch on-resistance and the settling model's first cut of the feedback switch"),
+    "switches": (switches.main, "on-resistance of every switch across its range, the feedback switch against its targets"),
+    "boot": (boot.main, "device voltages of the bootstrapped input switch at the six schematic corners"),
+    "choice": (choice.main, "full-scale HD3 with each input and summing-node switch at the five corners"),
 }
 
 

@@ -102,3 +102,37 @@ def test_bench_header_follows_title(tmp_path):
     assert f".include {netlist.resolve()}" in lines
     with pytest.raises(benches.BenchError, match="netlist missing"):
         benches.prepare("ota_ac.sp", corners.by_name("tt"), tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("kind", cells.INPUT_SWITCHES)
+def test_mdac_has_no_ideal_element(kind, tmp_path):
+    print(f"every element of mdac with the {kind} input switch is a kit device or one of its own cells")
+    text = (ROOT / "design" / "mdac.toml").read_text().replace('input_switch = "bootstrapped"',
+                                                                 f'input_switch = "{kind}"')
+    sizing = tmp_path / "mdac.toml"
+    sizing.write_text(text)
+    netlist = cells.render("mdac", sizing)
+    defined = {line.split()[1] for line in netlist.splitlines() if line.startswith(".subckt")}
+    used = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        assert words[0].upper().startswith("X"), line
+        cell = [word for word in words if "=" not in word][-1]
+        used.add(cell)
+    assert used <= defined | {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "mdac_ota", "mdac_caps"}
+    assert ("mdac_boot" in defined) == (kind == "bootstrapped")
+
+
+@pytest.mark.parametrize("line, replacement, message", [
+    ('input_switch = "bootstrapped"', "", "mdac.input_switch"),
+    ('input_switch = "bootstrapped"', 'input_switch = "nokit_switch"', "nokit_switch"),
+    ("cboot = 1.5e-12", "", "mdac.cboot"),
+])
+def test_input_switch_keys(tmp_path, line, replacement, message):
+    print(f"a sizing file with '{line}' changed to '{replacement}' stops the mdac netlist")
+    broken = tmp_path / "mdac.toml"
+    broken.write_text((ROOT / "design" / "mdac.toml").read_text().replace(line, replacement))
+    with pytest.raises(cells.SizingError, match=message):
+        cells.render("mdac", broken)

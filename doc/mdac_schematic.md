@@ -1,6 +1,6 @@
 # mdac at schematic level
 
-`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`), and the static gates of the buffers and decoders are in `gates.spice.j2`. No element of the cell is ideal. Its layout is not drawn yet, so every row of the specification is judged here on the schematic.
+`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`, and `switch_boot` for the boosting circuit of the input switches), and the static gates of the buffers and decoders are in `gates.spice.j2`. No element of the cell is ideal. Its layout is not drawn yet, so every row of the specification is judged here on the schematic.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,27 +16,67 @@
 
 ## Operation
 
-During P1 each of the eight bottom plates follows its input through a transmission gate, the summing nodes SP and SN are held at VCMI by an NMOS switch on P1E, and a transmission gate shorts OUTP to OUTN. P1E falls 0.2 ns before P1, so the charge is taken when the summing nodes are released and the input switches open afterwards. During P2 the bottom plate of each C_f returns to its output through the feedback switch, and each C_s unit goes to VREFP, VREFN or VCM as its code selects. UP on unit k takes the P-side unit to VREFP and the N-side unit to VREFN, and so lowers the residue by 0.5 V differential, so the residue is 4 V_in − 0.5 V · D with D the count of UP less that of DN. SP drives the OTA's INN and SN its INP, which closes both loops with negative feedback.
+During P1 each of the eight bottom plates follows its input through a bootstrapped NMOS switch, the summing nodes SP and SN are held at VCMI by an NMOS switch on P1E, and a transmission gate shorts OUTP to OUTN. P1E falls 0.2 ns before P1, so the charge is taken when the summing nodes are released and the input switches open afterwards. During P2 the bottom plate of each C_f returns to its output through the feedback switch, and each C_s unit goes to VREFP, VREFN or VCM as its code selects. UP on unit k takes the P-side unit to VREFP and the N-side unit to VREFN, and so lowers the residue by 0.5 V differential, so the residue is 4 V_in − 0.5 V · D with D the count of UP less that of DN. SP drives the OTA's INN and SN its INP, which closes both loops with negative feedback.
 
 Each phase passes through two inverters of the cell, which give its complement (P1B, P1EB, P2B) and a buffered copy (P1D, P1ED, P2D). For each unit a NAND of P2D with UP and one with DN give the PMOS gates of the VREFP switches, an inverter after each gives the NMOS gates of the VREFN switches, and a NOR of UP and DN selects the VCM gate. The code therefore reaches a reference only while P2 is high.
 
 ## Switches
 
-The widths in `design/mdac.toml` are a first cut. `jinsettle switches` holds each switch on with 10 mV across it at tt and prints V / I beside 1 / g_ds, and then the settling model's figures at the MDAC's own values. The table is from `jinsettle switches` at commit b98f033.
+Each switch is a kit device or a pair of them, and every gate is driven from the cell's own clock buffers or decoders.
 
-| Switch | Devices (W in µm, L = 0.13 µm) | Level (V) | On-resistance at tt (Ω) |
+| Switch | Devices (W in µm, L = 0.13 µm) | Carries |
+|---|---|---|
+| Input, one per unit | NMOS 20, gate lifted by the boosting circuit of its side | The input, 0.35 V to 0.85 V |
+| Summing node to VCMI | NMOS 16 | VCMI, 0.4 V, and the node's own swing while the input moves |
+| Feedback | NMOS 5.2 and PMOS 5.2 | The output, 0.35 V to 0.85 V |
+| VREFN, one per unit | NMOS 6 | 0.35 V |
+| VREFP, one per unit | PMOS 14 | 0.85 V |
+| VCM, one per unit | NMOS 12 and PMOS 12 | 0.6 V |
+| Output short | NMOS 10 and PMOS 10 | 0.6 V |
+
+### On-resistance across the signal
+
+`jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits. The bootstrapped switch needs its clock, so it is swept in a transient of one side's boosting circuit and its four switches, with the input on a new level in each clock cycle and the resistance read 0.75 ns before P1 falls. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gate of the first cut is swept beside the bootstrapped switch, because the choice rests on the two.
+
+<!-- switch sweep start -->
+<!-- switch sweep end -->
+
+The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.04 Ω against 51.06 Ω.
+
+### Feedback switch against its targets
+
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the model's settling-optimal r_f by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where both of its devices are weakest. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. The locked corners do not include ss_cold, and the step testbench has not been run there (`jinsettle:study:crossings`). The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
+
+### Input switch choice
+
+The tracking error of a bottom plate is its switch resistance times C_u times the input slope. If the resistance across the input range is R0 + R2 v², the error of a tone v = A sin ωt carries a third harmonic of R2 A³ ω C_u / 4, and R2 A² is the spread of the resistance across the range. The predicted HD3 is therefore the spread times C_u times the tone's steepest slope A ω, over 4 A. The prediction uses the full spread, which also holds the odd part of R(v) that the differential input cancels, so it bounds the effect from above. It was compared with the FFT of a tone tracked through such a resistance and agrees within 0.01 dB (`tests/test_switches.py`). The last table of `jinsettle switches` gives it for both input switches against the full-scale testbench's tone. The transmission gate is predicted at −55.2 dBc at ss_hot and −43.3 dBc at ss_cold, and the bootstrapped switch at −76.7 dBc or better, so the bootstrapped switch is chosen.
+
+Each side has one boosting circuit that drives the gates of its four input switches (`jinsettle/templates/switch_boot.spice.j2`). While P1 is low, MT charges the top plate T of C_B (1.5 pF of cap_cmim) to VDD and MBA and MBB hold the bottom plate B on VSS, and the gate G sits on VSS through MG1 and its cascode MG2. When P1D rises, MX2 takes X to B, so MP joins G to T and G takes its charge from C_B. MBB stays on until ENL, a complement of P1D that falls late, turns it off, and MI then takes B to the input, which lifts G to the input plus about 1.08 V. MX1 keeps X on B while B follows the input. When P1B rises, MBA pulls B down, which brings T and G down with it, MXD lifts X so that MP opens once B has fallen, and MG1 pulls G to VSS through MG2. The PMOS devices MT and MP sit in an N-well on T. A MOS capacitor on P1D and one on ENL keep the kick of each edge, which couples through the driving gate, within the device limits, and the P1 buffer of the cell is sized for this load.
+
+| Device | Type, W / L (µm) | Drain, gate, source | Function |
 |---|---|---|---|
-| Input, one per unit | NMOS 80 and PMOS 80 | 0.35, 0.60, 0.85 | 17.6, 67.3, 50.2 |
-| Summing node to VCMI | NMOS 4 | 0.40 | 449 |
-| Feedback | NMOS 5.2 and PMOS 5.2 | 0.35, 0.60, 0.85 | 295, 1177, 763 |
-| VREFN, one per unit | NMOS 6 | 0.35 | 251 |
-| VREFP, one per unit | PMOS 14 | 0.85 | 285 |
-| VCM, one per unit | NMOS 12 and PMOS 12 | 0.60 | 497 |
-| Output short | NMOS 10 and PMOS 10 | 0.60 | 539 |
+| MT | PMOS 4 / 0.13 | T, G, VDD | Charges C_B while G is low |
+| MBA | NMOS 4 / 0.13 | B, P1B, VSS | Pulls B down from the start of the off phase |
+| MBB | NMOS 12 / 0.13 | B, ENL, VSS | Holds B while G takes its charge |
+| CB | cap_cmim 1.5 pF | T, B | Boosting capacitor |
+| MP | PMOS 4 / 0.13 | G, X, T | Joins G to T |
+| MX1, MX2 | NMOS 2 / 0.13 | X, G or P1D, B | Keep the gate of MP on B |
+| MI | NMOS 4 / 0.13 | B, G, input | Takes B to the input |
+| MXD | PMOS 4 / 0.13 | X, P1D, VDD | Lifts X at turn-off |
+| MG2 | NMOS 32 / 0.13 | G, VDD, K | Cascode of the pull-down |
+| MG1 | NMOS 2 / 0.13 | K, P1B, VSS | Pulls G down |
+| MLN, MLP | NMOS 2 / 0.5, PMOS 2 / 0.13 | ENL, P1D | Late complement of P1D |
+| MLC, MEC | NMOS 8 / 3, 8 / 2 | VSS, ENL or P1D, VSS | MOS capacitors |
 
-The VREFP switch sets r_s,unit at 285 Ω, so the lumped r_s of the settling model is r_s,unit / 3, 95 Ω. With the OTA taken as one stage of g_m = 6.23 mS (its unity-gain frequency into the 1.1 pF of its AC testbench), C_pi = 282 fF, C_L = 0.6 pF and C_u = 400 fF, the reference's r_f_opt is 928 Ω, and its cancellation condition fails (2.40 pF against 1.91 pF), so r_f_opt names no optimum here. The model with C_pi and r_L (Settling model) puts the settling-optimal r_f at 1133 Ω, and the feedback switch was sized to 1177 Ω at mid-scale, 4 % above it. Its resistance changes by a factor of four across the output range. A transistor-level sweep of the feedback switch has not been run yet (`jinsettle:study:feedback_switch_sweep`).
+Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
 
-The input switches are transmission gates. The tracking error of each bottom plate is its switch resistance times C_u times the input slope, and the resistance changes with the input, so the full-scale HD3 testbench reads the input switches' distortion. At tt it read −53.6 dBc with gates of 20 µm, −58.5 dBc with 40 µm (with the clock buffers doubled to 16 µm and 32 µm) and −62.7 dBc with 80 µm, in one-off runs of `benches/hd3fs.sp` on the working tree before commit b98f033 whose script was not kept. The 80 µm gates are kept, and they still miss at ss_hot (Results). A bootstrapped switch is the other choice of the plan, and it is not built yet (`jinsettle:switch:choice_by_hd3`).
+<!-- boot table start -->
+<!-- boot table end -->
+
+The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
+
+<!-- switch choice start -->
+<!-- switch choice end -->
 
 ## Testbenches
 
