@@ -167,7 +167,7 @@ def boot_deck(corner, paths):
              "b1 o1 0 v = v(in) + " + str(PROBE),
              ".control", "set wr_singlescale", "set wr_vecnames",
              "save all @n.x0.xn.nsg13_lv_nmos[gds]",
-             f"tran 10p {(POINTS + 1) * PERIOD:.4g}",
+             f"tran 10p {(POINTS + 1) * PERIOD:.4g} 0 50p",
              f"let r = {PROBE} / abs(i(vi0))", "let gds = @n.x0.xn.nsg13_lv_nmos[gds]",
              "let level = v(in)", "let gate = v(g)",
              "wrdata boot.dat level r gds gate", ".endc", ".end"]

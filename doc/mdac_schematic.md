@@ -71,6 +71,28 @@ Each side has one boosting circuit that drives the gates of its four input switc
 Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
 
 <!-- boot table start -->
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 1425fe8, from `boot.sp` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+
+| Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
+|---|---|---|---|---|---|---|
+| XBOOT.XMEC | +1.225 (gs) | +1.165 (gs) | +1.284 (gs) | +1.227 (gs) | +1.224 (gs) | +1.167 (gs) |
+| XBOOT.XMLN | -1.265 (gd) | -1.207 (gd) | -1.314 (gd) | -1.261 (gd) | -1.268 (gd) | -1.217 (gd) |
+| XBOOT.XMLP | -1.266 (gs) | -1.208 (gs) | -1.317 (ds) | -1.262 (gs) | -1.269 (gs) | -1.217 (gs) |
+| XBOOT.XMLC | +1.204 (gs) | +1.144 (gs) | +1.264 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
+| XBOOT.XMT | -1.226 (gd) | -1.165 (gd) | -1.288 (gd) | -1.225 (gd) | -1.226 (gd) | -1.166 (gd) |
+| XBOOT.XMBA | +1.264 (gs) | +1.221 (gs) | +1.308 (gs) | +1.263 (gs) | +1.264 (gs) | +1.240 (gd) |
+| XBOOT.XMBB | +1.210 (gd) | +1.150 (gd) | +1.270 (gd) | +1.210 (gd) | +1.210 (gd) | +1.149 (gd) |
+| XBOOT.XMP | +1.252 (gd) | +1.186 (gd) | +1.314 (gd) | +1.254 (gd) | +1.250 (gd) | +1.199 (gd) |
+| XBOOT.XMX1 | -1.252 (gd) | -1.186 (gd) | -1.314 (gd) | -1.254 (gd) | -1.250 (gd) | -1.199 (gd) |
+| XBOOT.XMX2 | -1.258 (gd) | -1.199 (gd) | -1.309 (gd) | -1.255 (gd) | -1.260 (gd) | -1.206 (gd) |
+| XBOOT.XMI | +1.224 (gd) | +1.167 (gd) | +1.269 (gd) | +1.213 (gd) | +1.230 (gd) | +1.165 (gd) |
+| XBOOT.XMXD | -1.266 (gs) | -1.208 (gs) | -1.314 (gs) | -1.262 (gs) | -1.269 (gs) | -1.217 (gs) |
+| XBOOT.XMG2 | +1.220 (gd) | +1.221 (ds) | +1.280 (gs) | +1.231 (ds) | +1.221 (gd) | +1.298 (ds) |
+| XBOOT.XMG1 | +1.264 (gs) | +1.221 (gs) | +1.308 (gs) | +1.263 (gs) | +1.264 (gs) | +1.240 (gs) |
+| X0.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
+| X1.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
+| X2.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
+| X3.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
 <!-- boot table end -->
 
 The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
