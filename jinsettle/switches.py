@@ -512,8 +512,9 @@ def main(argv=None):
         print(f"switches: wrote {path}")
     try:
         chosen = choose(predictions, limit)
-        verdict = (f"The predicted choice is the {NAMES[chosen.switch].lower()} switch, at {chosen.hd3_dbc:.1f} dBc "
-                   f"at {chosen.corner} against {limit:g} dBc.")
+        kind = "transmission gate" if chosen.switch == "input" else "bootstrapped NMOS"
+        verdict = (f"The prediction chooses the {kind}, at {chosen.hd3_dbc:.1f} dBc at {chosen.corner} "
+                   f"against {limit:g} dBc.")
         status = 0
     except SwitchError as error:
         verdict = f"No input switch is predicted to meet the row: {error}."

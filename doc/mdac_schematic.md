@@ -39,6 +39,57 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits. The bootstrapped switch needs its clock, so it is swept in a transient of one side's boosting circuit and its four switches, with the input on a new level in each clock cycle and the resistance read 0.75 ns before P1 falls. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gate of the first cut is swept beside the bootstrapped switch, because the choice rests on the two.
 
 <!-- switch sweep start -->
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 37e4af2, with 21 points across each range and 10 mV across each switch.
+
+On-resistance in Ω, least to greatest across the range:
+
+| Switch | Range (V) | tt | ss_hot | ff_cold | sf | fs | ss_cold |
+|---|---|---|---|---|---|---|---|
+| Input, transmission gate | 0.35 to 0.85 | 18 to 85 | 27 to 164 | 13 to 49 | 19 to 82 | 16 to 88 | 30 to 568 |
+| Summing node to VCMI | 0.35 to 0.45 | 91 to 146 | 140 to 264 | 65 to 93 | 99 to 166 | 83 to 127 | 155 to 365 |
+| Feedback | 0.35 to 0.85 | 295 to 1388 | 462 to 2746 | 209 to 795 | 322 to 1340 | 269 to 1439 | 517 to 10310 |
+| VREFN | 0.35 | 251 | 392 | 178 | 274 | 230 | 436 |
+| VREFP | 0.85 | 285 | 356 | 221 | 250 | 324 | 354 |
+| VCM | 0.60 | 497 | 1160 | 251 | 533 | 440 | 4329 |
+| Output short | 0.60 | 539 | 1255 | 277 | 584 | 476 | 4542 |
+| Input, bootstrapped NMOS | 0.35 to 0.85 | 42 to 51 | 54 to 66 | 35 to 42 | 44 to 53 | 41 to 49 | 48 to 62 |
+
+At the middle of each range at tt:
+
+| Switch | Level (V) | V / I (Ω) | 1 / g_ds (Ω) |
+|---|---|---|---|
+| Input, transmission gate | 0.60 | 67.3 | 71.7 |
+| Summing node to VCMI | 0.40 | 112.3 | 115.2 |
+| Feedback | 0.60 | 1176.6 | 1255.8 |
+| VREFN | 0.35 | 250.9 | 256.3 |
+| VREFP | 0.85 | 285.4 | 290.3 |
+| VCM | 0.60 | 496.7 | 529.8 |
+| Output short | 0.60 | 538.8 | 573.3 |
+| Input, bootstrapped NMOS | 0.60 | 46.4 | 47.0 |
+
+The feedback switch against its targets:
+
+| Corner | r_s (Ω) | r_f_opt (Ω) | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 95 | 891 | 1078 | 1.96 | 295 | 0.35 | -73 % | 4.70 |
+| ss_hot | 119 | 1088 | 1317 | 2.33 | 2746 | 0.60 | +109 % | 6.14 |
+| ff_cold | 74 | 722 | 885 | 1.58 | 209 | 0.35 | -76 % | 3.92 |
+| sf | 83 | 859 | 1065 | 1.88 | 322 | 0.35 | -70 % | 4.59 |
+| fs | 108 | 930 | 1108 | 1.97 | 269 | 0.35 | -76 % | 4.84 |
+| ss_cold | 118 | 883 | 1022 | 1.75 | 10310 | 0.60 | +909 % | 28.46 |
+
+The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
+
+| Corner | Input, transmission gate: spread (Ω), error (mV), HD3 (dBc) | Input, bootstrapped NMOS: spread (Ω), error (mV), HD3 (dBc) |
+|---|---|---|
+| tt | 67.1, 0.857, -61.3 | 9.0, 0.114, -78.8 |
+| ss_hot | 136.4, 1.742, -55.2 | 11.9, 0.152, -76.4 |
+| ff_cold | 36.6, 0.467, -66.6 | 6.9, 0.089, -81.0 |
+| sf | 62.6, 0.799, -61.9 | 9.8, 0.125, -78.0 |
+| fs | 71.5, 0.913, -60.8 | 7.9, 0.101, -79.9 |
+| ss_cold | 538.1, 6.871, -43.3 | 13.8, 0.176, -75.1 |
+
+The predicted choice is the input, bootstrapped nmos switch, at -75.1 dBc at ss_cold against -60 dBc.
 <!-- switch sweep end -->
 
 The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.04 Ω against 51.06 Ω.
