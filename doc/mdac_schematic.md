@@ -309,20 +309,20 @@ Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` 
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 5259954, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 2fa7107, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.534 | 6.5403 | 4.6013 | 5.2551 | 7.4242 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.05788 | -0.1947 | -0.02925 | -0.04747 | -0.06979 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.155731 to 0.0478156 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -89.227 | -66.503 | -93.459 | -81.821 | -80.131 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -62.525 | -57.094 | -76.532 | -59.97 | -66.939 | no |
-| supply current at 1.2 V | ≤ 2 mA | 1.89185 | 1.87315 | 1.91517 | 1.88669 | 1.89651 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 11.4596 | -10.1817 | 17.432 | 12.8961 | 8.8379 | yes |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.7749 | 6.3549 | 4.3326 | 5.0386 | 6.2324 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.03771 | -0.06387 | -0.02349 | -0.03034 | -0.04789 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.135862 to 0.0671895 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -103.511 | -76.034 | -106.261 | -99.112 | -89.379 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -87.71 | -81.665 | -91.758 | -88.999 | -85.892 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.90138 | 1.88361 | 1.92378 | 1.89374 | 1.9082 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 11.0579 | -10.4464 | 17.2242 | 12.521 | 8.50745 | yes |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row but the full-scale HD3 row holds on the schematic with the boosted OTA (mdac_ota, Gain under mismatch). The DAC steps are the slowest cases of the settling row, 7.42 ns at fs and 6.54 ns at ss_hot, where the OTA of commit 39d3387 took 6.20 ns and 5.97 ns. With C_c at 0.42 pF and the boosters' loads at 16 µA they took 6.18 ns at fs and 6.94 ns at ss_hot (`signoff run` at commit 1677422), so the change that the OTA's phase margin after extraction needed (commit ca614cc, mdac_ota, Gain under mismatch) costs 1.24 ns at fs. The static gain error is −0.195 % at ss_hot, and about 0.11 % of that is a P1 that does not complete there (Steady state). The mismatch row reads −0.156 % to +0.048 %, with a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. Before the repair it missed at −0.476 %, and the static row at −0.439 % at ss_hot (`signoff run` at commit 39d3387). The full-scale HD3 row misses at ss_hot, where the input switches are slowest (Switches), and now at sf too, by 0.03 dB, where it passed by 0.4 dB with the OTA of commit 39d3387. The supply row reads 1.915 mA at ff_cold, with the boosters and the OTA's common-mode sense included. The start-up row was missed with the OTA's first refresh capacitors of 50 fF, held with 150 fF (mdac_ota, Refresh capacitors), and holds with the boosted OTA at −10.2 mV to +17.4 mV. The area row waits for the layout.
+Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates, and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits, against 1.915 mA with the transmission gates, because the clock buffers no longer charge the gates of sixteen 80 µm devices but the MOS capacitors on P1D and the boosting capacitors take about as much. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.
