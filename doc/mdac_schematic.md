@@ -149,6 +149,14 @@ Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 142
 The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
 
 <!-- switch choice start -->
+Written by `python3 -m jinsettle.choice --doc doc/mdac_schematic.md` at commit cc1ce19-dirty, with `hd3fs.sp` as the sign-off runs it, HD3 in dBc against -60 dBc.
+
+| Input switch, summing-node switch | tt | ss_hot | ff_cold | sf | fs | Meets the row |
+|---|---|---|---|---|---|---|
+| transmission gate, 4 µm reset | -62.5 | -57.1 | -76.5 | -60.0 | -66.9 | no, ss_hot |
+| transmission gate, 16 µm reset | -63.3 | -52.0 | -76.6 | -61.2 | -67.4 | no, ss_hot |
+| bootstrapped, 4 µm reset | -77.1 | -53.8 | -91.2 | -72.9 | -81.3 | no, ss_hot |
+| bootstrapped, 16 µm reset | -87.7 | -81.7 | -91.8 | -89.0 | -85.9 | yes |
 <!-- switch choice end -->
 
 ## Testbenches
@@ -245,40 +253,40 @@ Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at comm
 | supply | `supply.sp` | ss_hot | 3 | 1.8503 mA | 1.8511 mA | +0.0422 % | 0.1 % | yes |
 <!-- warm-up end -->
 
-Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA, P1 moves it by 0.114 % at ss_hot, and P2 moves it by 0.012 % to 0.047 % at all five corners, most at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). The design review traces the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). Both stand in `signoff/pending` (`jinsettle:miss:p1_incomplete`, `jinsettle:miss:p2_incomplete`). A wider reset switch cuts the P1 share, but it made the full-scale HD3 worse at ss_hot (Design review findings, R17), so it is sized with the input switches.
+Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA and the transmission gates, P1 moved it by 0.114 % at ss_hot, and P2 by 0.012 % to 0.047 % at all five corners (`make phases` at commit 1d78c10). The design review traced the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which did not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). With the 16 µm reset switch, chosen together with the bootstrapped input switches (Switches), P1 moves the figure by 0.005 % or less at every corner, and P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). It stands in `signoff/pending` as `jinsettle:miss:p2_incomplete`.
 
 <!-- phase table start -->
-Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
+Written by `python3 -m jinsettle.phases --doc doc/mdac_schematic.md` at commit cc1ce19, on the schematic, with `gain.sp` as the sign-off runs it and with P1 or P2 of 29.75 ns.
 
 | Corner | Normal clock (%) | P1 tripled (%) | Moved by (%) | P2 tripled (%) | Moved by (%) | Complete |
 |---|---|---|---|---|---|---|
-| tt | -0.0579 | -0.0576 | +0.0003 | -0.0239 | +0.0340 | no, P2 |
-| ss_hot | -0.1947 | -0.0804 | +0.1143 | -0.1552 | +0.0395 | no, P1 and P2 |
-| ff_cold | -0.0293 | -0.0292 | +0.0000 | -0.0171 | +0.0122 | no, P2 |
-| sf | -0.0475 | -0.0461 | +0.0014 | -0.0266 | +0.0209 | no, P2 |
-| fs | -0.0698 | -0.0698 | -0.0000 | -0.0225 | +0.0473 | no, P2 |
+| tt | -0.0377 | -0.0376 | +0.0001 | -0.0255 | +0.0122 | no, P2 |
+| ss_hot | -0.0639 | -0.0593 | +0.0046 | -0.0466 | +0.0173 | no, P2 |
+| ff_cold | -0.0235 | -0.0234 | +0.0001 | -0.0189 | +0.0045 | yes |
+| sf | -0.0303 | -0.0301 | +0.0002 | -0.0262 | +0.0042 | yes |
+| fs | -0.0479 | -0.0478 | +0.0001 | -0.0252 | +0.0227 | no, P2 |
 <!-- phase table end -->
 
-`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.025 %.
+`make seeds` runs the gain testbench at tt with the PDK's mismatch sections for seeds that the sign-off does not draw (its 40 samples take seeds 1 to 40). With seeds 1 and 4 and no warm conversions it gave −0.06109 % and −0.47442 %, against −0.06109 % and −0.47441 % for samples 1 and 4 of a sign-off run at commit 6ede6b4 (one-off runs, script not kept). With the OTA of commit 39d3387 seed 7019 read −0.448 %, outside the Monte Carlo row. With the boosted OTA every seed lies inside it, and 7019 reads +0.049 % with the bootstrapped input switches.
 
 <!-- extra seeds start -->
-Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
+Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schematic.md` at commit cc1ce19, on the schematic, with `gain.sp` at tt and the kit's mismatch sections.
 
 | Seed | Gain error (%) | Within -0.3 % to 0.3 % |
 |---|---|---|
-| 7013 | -0.0471 | yes |
-| 7014 | -0.0998 | yes |
-| 7015 | -0.0956 | yes |
-| 7016 | -0.0469 | yes |
-| 7017 | -0.0589 | yes |
-| 7018 | -0.0362 | yes |
-| 7019 | 0.0245 | yes |
-| 7020 | -0.0554 | yes |
-| 7021 | -0.0076 | yes |
-| 7022 | 0.0039 | yes |
-| 7023 | -0.1258 | yes |
-| 7024 | -0.0089 | yes |
-| mean and sigma | -0.0461 and 0.0451 | |
+| 7013 | -0.0269 | yes |
+| 7014 | -0.0759 | yes |
+| 7015 | -0.0755 | yes |
+| 7016 | -0.0269 | yes |
+| 7017 | -0.0351 | yes |
+| 7018 | -0.0157 | yes |
+| 7019 | 0.0486 | yes |
+| 7020 | -0.0347 | yes |
+| 7021 | 0.0077 | yes |
+| 7022 | 0.0215 | yes |
+| 7023 | -0.1026 | yes |
+| 7024 | 0.0115 | yes |
+| mean and sigma | -0.0253 and 0.0441 | |
 <!-- extra seeds end -->
 
 ### Run time
