@@ -490,17 +490,18 @@ def main(argv=None):
                                "corners, the feedback switch against its targets, and the input switch choice",
                                cells.ROOT / "build" / "switches")
     parser.add_argument("--corners", help="comma-separated corners, by default the six schematic corners")
+    parser.add_argument("--sizing", default=str(cells.SIZING), help="sizing file, by default design/mdac.toml")
     args = parser.parse_args(argv)
     corner_names = args.corners.split(",") if args.corners else [corner.name for corner in corners.schematic()]
     folder = docs.empty_folder(args.workdir, "switches")
     try:
-        found, points, _ = sweep(folder, corner_names)
+        found, points, _ = sweep(folder, corner_names, args.sizing)
     except (SwitchError, spice.SpiceError) as error:
         print(f"switches: {error}")
         return 2
 
     # tables of resistance, targets and the choice
-    c_u = cells.cmim_capacitance(cells.caps_context(cells.load_sizing())["side"])
+    c_u = cells.cmim_capacitance(cells.caps_context(cells.load_sizing(args.sizing))["side"])
     amplitude, frequency = full_scale_tone()
     predictions = choices(found, c_u, amplitude, frequency)
     _, limit = corners.limits("hd3_full_scale")
