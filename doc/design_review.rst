@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. H1 is the miss of the full-scale HD3 row that the switch choice repairs. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
      - The model uses the lumped r_s = r_s,unit / m, reports the cancellation condition, and finds the settling-optimal r_f of its own sweep. The optimiser holds the feedback switch within ±20 % of it.
-     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). The settling-optimal r_f at the MDAC's own values, the two-stage extension and the feedback switch sweep are not built yet (``jinsettle:study:feedback_switch_sweep``).
+     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there: −70 % to −76 % at 0.35 V at four corners, +109 % at ss_hot and +909 % at ss_cold at 0.6 V (mdac at schematic level, Switches, commit 7ef09e2). The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
    * - R5
      - The slew-limited form reads 17 % short at m = 1, because the output first moves the wrong way through C_f.
      - medium
@@ -41,7 +41,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At a quarter of full scale a transmission gate gives -73.9 dBc, but -56.9 dBc at a full-scale input, so the HD3 testbench would accept a switch that fails in use.
      - medium
      - A full-scale HD3 testbench with an ideal sub-ADC and the input reconstructed from residue and code is a binding row, and the switch choice rests on it.
-     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −56.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit c3dc2df). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The bootstrapped alternative is not built (``jinsettle:switch:choice_by_hd3``).
+     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −56.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit c3dc2df). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The switch choice rests on this row (H1): with bootstrapped input switches and a 16 µm summing-node switch it reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners (``signoff run`` at commit 2fa7107).
    * - R7
      - Two 9.5 ns phases and two 0.25 ns gaps make 19.5 ns, so a tone at 13/32 of 50 MHz is not coherent and leaks -22.5 dBc.
      - medium
@@ -85,13 +85,18 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high
-     - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure, and both forms of the step testbench run four. ``make shortforms`` checks that one more moves the gain error by less than 0.002 % at tt and ss_hot, and that one more moves every other testbench's figure at ss_hot by less than a fifth of its short-form tolerance. ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch is not widened here, because a wider one made the full-scale HD3 worse at ss_hot (R17), so its size is chosen with the input switches.
-     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 39d3387), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row misses on the schematic at ss_hot (``mdac:spec:gain_error/schematic``). Tripling P1 and tripling P2 each move the ss_hot figure by more than 0.01 %, which stands as ``jinsettle:miss:p1_incomplete`` and ``jinsettle:miss:p2_incomplete``.
+     - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure, and both forms of the step testbench run four. ``make shortforms`` checks that one more moves the gain error by less than 0.002 % at tt and ss_hot, and that one more moves every other testbench's figure at ss_hot by less than a fifth of its short-form tolerance. ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch was not widened alone, because a wider one made the full-scale HD3 worse at ss_hot (R17). It is 16 µm since it was chosen together with the input switches (H1).
+     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 39d3387), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row missed on the schematic at ss_hot until the OTA's repair (R14). With the 16 µm reset switch (H1) the static gain error is −0.064 % at ss_hot (``signoff run`` at commit 2fa7107), and tripling P1 moves it by 0.005 % or less at every corner (``make phases`` at commit cc1ce19). Tripling P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs, which stands as ``jinsettle:miss:p2_incomplete``.
    * - R17
      - At ss_hot the full-scale HD3 figure moves out of order with the tone frequency, the sample set and the amplitude: −56.2 dBc at 1 Vpp, −56.7, −57.8 and −53.7 dBc at 0.95, 0.9 and 0.8 Vpp, and −51.6 and −59.0 dBc with 16 and 13 samples. The sampled amplitude is 3 % below the input, and the largest errors of the rebuilt input fall where the input is steepest. A summing-node reset switch of 16 µm or 32 µm, which repairs most of the static gain (R16), reads −51.9 and −52.2 dBc there (Design review of the MDAC plan, R17).
      - high
      - The switch study finds the mechanism at ss_hot before a switch is chosen: each switch's resistance across its swing, the time constant of the sampling network and the tracking error at the steepest point of the input. The input and summing-node switches are then chosen together and proven on the full-scale HD3 row and the static gain row at the five corners.
-     - Not built yet (``jinsettle:switch:on_resistance_vs_input``, ``jinsettle:switch:choice_by_hd3``). The full-scale HD3 row misses on the schematic at ss_hot (``mdac:spec:hd3_full_scale/schematic``), and its shorter forms stand as ``jinsettle:miss:hd3fs_short_form`` (mdac at schematic level, Short forms).
+     - The switch sweep and the choice of H1. With the bootstrapped input switches alone the figure at ss_hot is −53.8 dBc, and with the 16 µm reset switch alone −52.0 dBc, and together −81.7 dBc (``make choice`` at commit 7ef09e2). The 4 µm reset switch's summing node moves by about 38 mV at the steepest point of the tone at ss_hot, across which its resistance moves from 562 Ω to 1,058 Ω (mdac at schematic level, Switches). Why the wider reset switch makes the transmission gates worse was not traced.
+   * - H1
+     - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit 7ef09e2).
+     - high
+     - Each input switch is an NMOS whose gate a boosting circuit lifts to the input plus about 1.08 V, one circuit per side for its four switches, and the summing-node reset switch is 16 µm. The spread of the resistance across the input range predicts −55.2 dBc at ss_hot for the transmission gate and −75.1 dBc or better at the six corners for the bootstrapped switch. The boosting circuit keeps every gate-source, gate-drain and drain-source voltage of its devices within 1.32 V.
+     - ``make choice`` runs the full-scale HD3 testbench with both input switches and both reset switches at the five corners in one run (mdac at schematic level, Switches, commit 7ef09e2). ``make switches`` sweeps every switch across its range at the six schematic corners, and ``tests/test_switches.py`` holds its reading, its prediction against the FFT of a tracked tone, and three of its points against an operating point of the switch alone. ``make boot`` and ``tests/test_boot.py`` hold every device of the boosting circuit within 1.32 V at the six corners, most closely 1.317 V at ff_cold. On the schematic the row reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners, the static gain error −0.064 % at worst, the settling row 6.35 ns, the supply 1.924 mA and the start-up row 17.2 mV (``signoff run`` at commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:hd3_full_scale``).
    * - C1
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
      - high

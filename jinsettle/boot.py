@@ -181,11 +181,9 @@ def main(argv=None):
     text = table(found)
     print(text)
     if args.doc:
-        block = (f"Written by `python3 -m jinsettle.boot --doc {args.doc}` at commit {args.commit or docs.commit()}, "
-                 f"from `{DECK}` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of "
-                 f"the device and the pair it is across, in V.\n\n{text}")
-        docs.replace(args.doc, START, END, block, BootError)
-        print(f"wrote {args.doc}")
+        docs.write(args, f"python3 -m jinsettle.boot --doc {args.doc}", START, END,
+                   f"from `{DECK}` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of "
+                   f"the device and the pair it is across, in V.", text, BootError)
     failures = [(corner, item) for corner, items in found.items() for item in over(items)]
     for corner, item in failures:
         print(f"boot: {item.device} at {corner}: {item.pair} of {item.volts:+.3f} V at {item.seconds * 1e9:.2f} ns, "

@@ -121,10 +121,8 @@ def main(argv=None):
     text = table(found, limit)
     print(text)
     if args.doc:
-        block = (f"Written by `python3 -m jinsettle.choice --doc {args.doc}` at commit {args.commit or docs.commit()}, "
-                 f"with `{DECK}` as the sign-off runs it, HD3 in dBc against {limit:g} dBc.\n\n{text}")
-        docs.replace(args.doc, START, END, block, ChoiceError)
-        print(f"wrote {args.doc}")
+        docs.write(args, f"python3 -m jinsettle.choice --doc {args.doc}", START, END,
+                   f"with `{DECK}` as the sign-off runs it, HD3 in dBc against {limit:g} dBc.", text, ChoiceError)
     return 0
 
 

@@ -25,6 +25,13 @@ def replace(doc, start, end, block, error=ValueError):
     doc.write_text(head + f"{start}\n{block}\n{end}" + tail)
 
 
+def write(args, command, start, end, about, text, error=ValueError):
+    """Put a study's tables into the document of args.doc, under a line naming the command and the commit of the run."""
+    block = f"Written by `{command}` at commit {args.commit or commit()}, {about}\n\n{text}"
+    replace(args.doc, start, end, block, error)
+    print(f"wrote {args.doc}")
+
+
 def study_parser(name, description, workdir):
     """Command line of a study that runs in a work folder of its own and may write a block of a document."""
     parser = argparse.ArgumentParser(prog=f"jinsettle {name}", description=description)

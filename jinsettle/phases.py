@@ -122,10 +122,9 @@ def main(argv=None):
     text = table(phases)
     print(text)
     if args.doc:
-        block = (f"Written by `python3 -m jinsettle.phases --doc {args.doc}` at commit {args.commit or docs.commit()}, "
-                 f"on the schematic, with `{DECK}` as the sign-off runs it and with P1 or P2 of 29.75 ns.\n\n{text}")
-        docs.replace(args.doc, START, END, block, PhaseError)
-        print(f"wrote {args.doc}")
+        docs.write(args, f"python3 -m jinsettle.phases --doc {args.doc}", START, END,
+                   f"on the schematic, with `{DECK}` as the sign-off runs it and with P1 or P2 of 29.75 ns.", text,
+                   PhaseError)
     found = misses(phases)
     for line in found:
         print(f"phases: {line}")

@@ -104,11 +104,8 @@ def main(argv=None):
     text = table(found, limits)
     print(text)
     if args.doc:
-        block = (f"Written by `python3 -m jinsettle.seeds --seeds {args.seeds} --doc {args.doc}` at commit "
-                 f"{args.commit or docs.commit()}, on the schematic, with `{DECK}` at {CORNER} and the kit's "
-                 f"mismatch sections.\n\n{text}")
-        docs.replace(args.doc, START, END, block, SeedError)
-        print(f"wrote {args.doc}")
+        docs.write(args, f"python3 -m jinsettle.seeds --seeds {args.seeds} --doc {args.doc}", START, END,
+                   f"on the schematic, with `{DECK}` at {CORNER} and the kit's mismatch sections.", text, SeedError)
     worst = outside(found, limits)
     if worst:
         print("seeds: outside the Monte Carlo row: " + ", ".join(f"{seed} ({found[seed]:.4f} %)" for seed in worst))

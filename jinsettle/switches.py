@@ -280,6 +280,8 @@ class Target(NamedTuple):
     corner: str
     r_s: float
     reference: float
+    reference_level: float
+    reference_distance: float
     optimum: float
     optimum_ns: float
     worst_level: float
@@ -298,7 +300,7 @@ def ota_at(corner):
 
 
 def targets(sweeps, c_u):
-    """The feedback switch's largest relative distance from the model's settling-optimal r_f at each corner.
+    """The feedback switch's largest relative distance from r_f_opt and from the model's settling-optimal r_f at each corner.
 
     r_s,unit is the VREFP switch at that corner, lumped over the m units."""
     found = []
@@ -311,11 +313,14 @@ def targets(sweeps, c_u):
         reference = model.rf_opt(UNITS, r_s, g_m)
         optimum, optimum_time = model.settling_optimum(UNITS, r_s, g_m, c_u, OTA_CPI, c_l, r_l, BAND, r_s,
                                                        8 * reference)
+        from_reference = feedback.ohms / reference - 1
+        farthest = int(np.argmax(np.abs(from_reference)))
         distances = feedback.ohms / optimum - 1
         worst = int(np.argmax(np.abs(distances)))
         worst_time = model.full_settling_time(UNITS, r_s, float(feedback.ohms[worst]), g_m, c_u, OTA_CPI, c_l, r_l,
                                               BAND)
-        found.append(Target(corner, r_s, reference, optimum, optimum_time * 1e9, float(feedback.levels[worst]),
+        found.append(Target(corner, r_s, reference, float(feedback.levels[farthest]),
+                            float(from_reference[farthest]), optimum, optimum_time * 1e9, float(feedback.levels[worst]),
                             float(feedback.ohms[worst]), float(distances[worst]), worst_time * 1e9))
     return found
 
@@ -408,10 +413,12 @@ def point_table(points, corner):
 
 
 def target_table(found):
-    lines = ["| Corner | r_s (Ω) | r_f_opt (Ω) | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) "
-             "| At (V) | Distance | Settling there (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) "
+             "| Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for item in found:
-        lines.append(f"| {item.corner} | {item.r_s:.0f} | {item.reference:.0f} | {item.optimum:.0f} | "
+        lines.append(f"| {item.corner} | {item.r_s:.0f} | {item.reference:.0f} | "
+                     f"{item.reference_distance * 100:+.0f} % at {item.reference_level:.2f} V | {item.optimum:.0f} | "
                      f"{item.optimum_ns:.2f} | {item.worst_ohms:.0f} | {item.worst_level:.2f} | "
                      f"{item.distance * 100:+.0f} % | {item.worst_ns:.2f} |")
     return "\n".join(lines)
@@ -523,16 +530,14 @@ def main(argv=None):
     print(verdict)
 
     if args.doc:
-        commit = args.commit or docs.commit()
-        text = (f"Written by `python3 -m jinsettle.switches --doc {args.doc}` at commit {commit}, with "
-                f"{POINTS} points across each range and {PROBE * 1e3:g} mV across each switch.\n\n"
-                f"On-resistance in Ω, least to greatest across the range:\n\n{blocks[0]}\n\n"
+        text = (f"On-resistance in Ω, least to greatest across the range:\n\n{blocks[0]}\n\n"
                 f"At the middle of each range at {corner_names[0]}:\n\n{blocks[1]}\n\n"
                 f"The feedback switch against its targets:\n\n{blocks[2]}\n\n"
                 f"The input switches' spread against the full-scale tone of {amplitude * 2:g} Vpp on each side at "
                 f"{frequency / 1e6:.2f} MHz and C_u = {c_u * 1e15:.1f} fF:\n\n{blocks[3]}\n\n{verdict}")
-        docs.replace(args.doc, START, END, text, SwitchError)
-        print(f"wrote {args.doc}")
+        docs.write(args, f"python3 -m jinsettle.switches --doc {args.doc}", START, END,
+                   f"with {POINTS} points across each range and {PROBE * 1e3:g} mV across each switch.", text,
+                   SwitchError)
     return status
 
 

@@ -142,8 +142,11 @@ def test_farthest_feedback_point_in_either_order():
     assert rising.worst_ohms == falling.worst_ohms == 4000.0
     assert rising.worst_level == pytest.approx(0.85) and falling.worst_level == pytest.approx(0.35)
     assert rising.distance == pytest.approx(4000.0 / rising.optimum - 1)
+    assert rising.reference_distance == pytest.approx(4000.0 / rising.reference - 1)
+    assert rising.reference_level == pytest.approx(0.85) and falling.reference_level == pytest.approx(0.35)
     low = switches.targets(fake_sweeps([100.0, 1000.0, 1500.0]), 400e-15)[0]
     assert low.worst_ohms == 100.0 and low.distance < 0
+    assert low.reference_distance == pytest.approx(100.0 / low.reference - 1)
 
 
 def test_reference_value_by_hand():
