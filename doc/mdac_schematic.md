@@ -192,37 +192,37 @@ Each deck also sets its own solver options: `reltol=1e-4` where the long form ha
 
 `make shortforms` runs every long form and every short form at tt and ss_hot in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record.
 
-The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. Both of its forms with 16 samples or fewer hold at tt and miss at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13. At ss_hot its figure moves with the tone frequency and with the set of input values that the samples hit, so no shorter record stands in for it. This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench holds with 16 samples at 7/16 too (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer.
+The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. With the transmission gates both of its forms with 16 samples or fewer held at tt and missed at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13 (`make shortforms` at commit 1d78c10), because the figure at ss_hot moved with the tone frequency and with the set of input values that the samples hit. With the bootstrapped switches the row holds by more than 20 dB, but both forms still miss, by 4.0 dB at tt and 2.9 dB at ss_hot with 16 samples and by 2.0 dB and 2.3 dB with 13 samples (`make shortforms` at commit 7ef09e2), so no shorter record stands in for it yet. This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench holds with 16 samples at 7/16 too (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer.
 
 The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
 
-With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it misses at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
+With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it missed at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches and the 16 µm summing-node switch it misses by 0.0122 % at tt and 0.0179 % at ss_hot (`make shortforms` at commit 7ef09e2). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 7ef09e2, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
-| step | `step.sp` | tt | 4.0537, 4.0575, 4.5266, 4.5284 ns | 4.0567, 4.0613, 4.5323, 4.534 ns | +0.00562 ns | 0.1 ns | yes |
-| step | `step.sp` | ss_hot | 6.5305, 6.5337, 5.66, 5.6595 ns | 6.5369, 6.5403, 5.6762, 5.6756 ns | +0.0162 ns | 0.1 ns | yes |
-| gain | `gain.sp` | tt | -0.0238 % | -0.057878 % | -0.0341 % | 0.01 % | no |
-| gain | `gain.sp` | ss_hot | -0.15326 % | -0.1947 % | -0.0414 % | 0.01 % | no |
-| hd3 | `hd3.sp` | tt | -88.363 dBc | -89.227 dBc | -0.864 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | ss_hot | -65.908 dBc | -66.503 dBc | -0.595 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | tt | -88.363 dBc | -88.068 dBc | +0.295 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | ss_hot | -65.908 dBc | -64.534 dBc | +1.37 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | tt | -62.498 dBc | -62.525 dBc | -0.0261 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | -57.059 dBc | -57.094 dBc | -0.0351 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | tt | -62.498 dBc | -61.557 dBc | +0.942 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -57.059 dBc | -52.124 dBc | +4.93 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | tt | -62.498 dBc | -63.141 dBc | -0.643 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -57.059 dBc | -60.125 dBc | -3.07 dB | 1.5 dB | no |
-| supply | `supply.sp` | tt | 1.8916 mA | 1.8919 mA | +0.0116 % | 0.5 % | yes |
-| supply | `supply.sp` | ss_hot | 1.8511 mA | 1.8503 mA | -0.0405 % | 0.5 % | yes |
-| startup | `startup.sp` | tt | 0.0837, 11.483 mV | 0.04365, 11.46 mV | -0.04 mV | 2 mV | yes |
-| startup | `startup.sp` | ss_hot | -10.146, 4.2508 mV | -10.182, 4.2229 mV | -0.0353 mV | 2 mV | yes |
+| step | `step.sp` | tt | 4.7693, 4.7696, 2.9939, 2.9952 ns | 4.7746, 4.7749, 2.9972, 2.9982 ns | +0.00531 ns | 0.1 ns | yes |
+| step | `step.sp` | ss_hot | 6.3386, 6.3447, 5.1034, 5.1033 ns | 6.3487, 6.3549, 5.1018, 5.1017 ns | +0.0101 ns | 0.1 ns | yes |
+| gain | `gain.sp` | tt | -0.025533 % | -0.037713 % | -0.0122 % | 0.01 % | no |
+| gain | `gain.sp` | ss_hot | -0.045986 % | -0.063865 % | -0.0179 % | 0.01 % | no |
+| hd3 | `hd3.sp` | tt | -102.73 dBc | -103.51 dBc | -0.777 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | ss_hot | -75.981 dBc | -76.034 dBc | -0.0525 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | tt | -102.73 dBc | -105.25 dBc | -2.52 dB | 1.5 dB | no |
+| hd3 | `tried/hd3_16.sp` | ss_hot | -75.981 dBc | -76.026 dBc | -0.0448 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | tt | -87.644 dBc | -87.71 dBc | -0.0656 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | -81.673 dBc | -81.665 dBc | +0.0081 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | tt | -87.644 dBc | -91.668 dBc | -4.02 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -81.673 dBc | -78.804 dBc | +2.87 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | tt | -87.644 dBc | -85.602 dBc | +2.04 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -81.673 dBc | -79.37 dBc | +2.3 dB | 1.5 dB | no |
+| supply | `supply.sp` | tt | 1.9012 mA | 1.9014 mA | +0.0116 % | 0.5 % | yes |
+| supply | `supply.sp` | ss_hot | 1.8616 mA | 1.8609 mA | -0.0344 % | 0.5 % | yes |
+| startup | `startup.sp` | tt | -0.31045, 11.1 mV | -0.3676, 11.058 mV | -0.0571 mV | 2 mV | yes |
+| startup | `startup.sp` | ss_hot | -10.462, 3.9139 mV | -10.446, 3.9334 mV | +0.0195 mV | 2 mV | yes |
 <!-- short forms end -->
 
 ### Steady state
@@ -238,21 +238,21 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 | supply | 3, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moves them by 0.0218 ns at ss_hot, just past the 0.02 ns limit, which stands as `jinsettle:miss:step_warm_up` (`make shortforms` at commit 1d78c10). The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
+`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
 
 <!-- warm-up start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 1d78c10, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 7ef09e2, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
 |---|---|---|---|---|---|---|---|---|
-| gain | `gain.sp` | tt | 3 | -0.057878 % | -0.05812 % | -0.000242 % | 0.002 % | yes |
-| gain | `gain.sp` | ss_hot | 3 | -0.1947 % | -0.1938 % | +0.000909 % | 0.002 % | yes |
-| gain | `long/gain.sp` | tt | 3 | -0.0238 % | -0.0238 % | +5.2e-07 % | 0.002 % | yes |
-| gain | `long/gain.sp` | ss_hot | 3 | -0.15326 % | -0.15324 % | +1.93e-05 % | 0.002 % | yes |
-| step | `step.sp` | ss_hot | 4 | 6.5369, 6.5403, 5.6762, 5.6756 ns | 6.5405, 6.544, 5.6544, 5.6538 ns | -0.0218 ns | 0.02 ns | no |
-| hd3 | `hd3.sp` | ss_hot | 2 | -66.503 dBc | -66.601 dBc | -0.0978 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | 2 | -57.094 dBc | -57.099 dBc | -0.00558 dB | 0.3 dB | yes |
-| supply | `supply.sp` | ss_hot | 3 | 1.8503 mA | 1.8511 mA | +0.0422 % | 0.1 % | yes |
+| gain | `gain.sp` | tt | 3 | -0.037713 % | -0.037875 % | -0.000161 % | 0.002 % | yes |
+| gain | `gain.sp` | ss_hot | 3 | -0.063865 % | -0.063496 % | +0.000369 % | 0.002 % | yes |
+| gain | `long/gain.sp` | tt | 3 | -0.025533 % | -0.025532 % | +1.16e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ss_hot | 3 | -0.045986 % | -0.045992 % | -6.4e-06 % | 0.002 % | yes |
+| step | `step.sp` | ss_hot | 4 | 6.3487, 6.3549, 5.1018, 5.1017 ns | 6.3522, 6.3584, 5.1223, 5.1221 ns | +0.0204 ns | 0.02 ns | no |
+| hd3 | `hd3.sp` | ss_hot | 2 | -76.034 dBc | -76.035 dBc | -0.000784 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | 2 | -81.665 dBc | -81.686 dBc | -0.0212 dB | 0.3 dB | yes |
+| supply | `supply.sp` | ss_hot | 3 | 1.8609 mA | 1.8617 mA | +0.043 % | 0.1 % | yes |
 <!-- warm-up end -->
 
 Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA and the transmission gates, P1 moved it by 0.114 % at ss_hot, and P2 by 0.012 % to 0.047 % at all five corners (`make phases` at commit 1d78c10). The design review traced the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which did not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). With the 16 µm reset switch, chosen together with the bootstrapped input switches (Switches), P1 moves the figure by 0.005 % or less at every corner, and P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). It stands in `signoff/pending` as `jinsettle:miss:p2_incomplete`.
