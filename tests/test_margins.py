@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from jinsettle import benches, cells, corners, margins, ota, spice
+from jinsettle import benches, cells, corners, margins, measure, ota, post, spice
 
 CASES = cells.ROOT / "tests" / "cases"
 NAMES = ["v(x1.sn)", "v(x1.sp)", "v(outp)", "v(outn)",
@@ -87,22 +87,47 @@ def test_offset_puts_a_source_in_one_gate():
         margins.offset(text, "nokit", 0.001)
 
 
-def test_middle_point_against_the_ac_testbench(tmp_path):
-    print("tt: margins at zero residue in P2 against the operating point of benches/ota_ac.sp")
+CM_MISS = "jinsettle:miss:margins_at_vcmi"
+
+
+@pytest.fixture(scope="module")
+def middle(tmp_path_factory):
+    """Margins at zero residue in P2 of the gain testbench at tt, and the summing nodes' common mode there."""
     for path in benches.MDAC_NETLISTS:
         if not path.is_file():
             pytest.fail(f"{path} missing, run make netlists first")
+    tmp_path = tmp_path_factory.mktemp("middle")
     tt = corners.by_name("tt")
     folder, _, _, _ = margins.run(tt, workdir=tmp_path / "margins")
-    summing, output, pairs = margins.read(folder, margins.deck(tt, workdir=tmp_path / "margins")[1])
+    _, _, pairs = margins.read(folder, margins.deck(tt, workdir=tmp_path / "margins")[1])
+    names = post.vector_names(folder, "margins.dat")
+    scale, values = spice.read_wrdata(folder / "margins.dat", len(names))
+    clock = values[names.index("v(samp)")]
+    common = (values[names.index("v(x1.sn)")] + values[names.index("v(x1.sp)")]) / 2
+    _, reads = measure.sample_at_edges(scale, common, clock)
+    return tmp_path, pairs, float(reads[margins.POINTS // 2])
 
+
+@pytest.mark.parametrize("level", [
+    pytest.param("vcmi", marks=pytest.mark.xfail(
+        strict=True, reason=f"listed miss {CM_MISS}: the summing nodes sit about 6 mV below VCMI in P2")),
+    "p2",
+])
+def test_middle_point_against_the_ac_testbench(middle, level):
+    tmp_path, pairs, common = middle
+    print(f"tt: margins at zero residue in P2 against the operating point of benches/ota_ac.sp, with its inputs "
+          f"at {'VCMI' if level == 'vcmi' else 'the summing nodes of P2'} ({common:.4f} V in P2)")
+    tt = corners.by_name("tt")
     figures = ["idd"] + [f"{kind}_{device}" for device in ota.SATURATED for kind in ("vds", "vdsat")]
     text = benches.prepare("ota_ac.sp", tt, benches.MDAC_NETLISTS[0], {"probes": 1})
-    op = spice.run_deck(text, tmp_path / "ac", figures)
-    middle = margins.POINTS // 2
+    if level == "p2":
+        assert text.count("vcmi vcmi 0 0.4") == 1
+        text = text.replace("vcmi vcmi 0 0.4", f"vcmi vcmi 0 {common:.6f}")
+    op = spice.run_deck(text, tmp_path / f"ac_{level}", figures)
+    middle_point = margins.POINTS // 2
     for device in ota.SATURATED:
         vds, vdsat = pairs[device]
-        here = abs(vds[middle]) - abs(vdsat[middle])
+        here = abs(vds[middle_point]) - abs(vdsat[middle_point])
         there = abs(op.figures[f"vds_{device}"]) - abs(op.figures[f"vdsat_{device}"])
         print(f"  {device:6s} {here * 1e3:6.1f} mV in P2, {there * 1e3:6.1f} mV in the AC testbench")
         assert here == pytest.approx(there, abs=0.005)

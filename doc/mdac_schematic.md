@@ -333,6 +333,6 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates, and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits, against 1.915 mA with the transmission gates, because the clock buffers no longer charge the gates of sixteen 80 µm devices but the MOS capacitors on P1D and the boosting capacitors take about as much. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
+Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates (`signoff run` at commit 5259954), and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits included, against 1.915 mA with the transmission gates. How the current of the clock buffers and the boosting circuits divides was not measured. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
 
 The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.
