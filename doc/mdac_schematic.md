@@ -96,7 +96,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the model's settling-optimal r_f by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where both of its devices are weakest. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. The locked corners do not include ss_cold, and the step testbench has not been run there (`jinsettle:study:crossings`). The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the model's settling-optimal r_f by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where both of its devices are weakest. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. ss_cold is not a corner of the specification, but it is one of the crossings that the plan runs once (`jinsettle:study:crossings`). A one-off run of `benches/step.sp` there, on the design of commit 2fa7107 with a script that was not kept, gives 14.08 ns for the DAC steps, and the P1 to P2 steps end at ±0.544 V instead of ±0.5 V, so they give no settling figure. With the transmission gates and the 4 µm summing-node switch (commit d343b89) the same run gave 14.96 ns and ±0.604 V. It stands in `signoff/pending` as `jinsettle:miss:step_ss_cold`. The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
