@@ -1,6 +1,6 @@
 # jinsettle
 
-jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, the settling model is held to an ideal netlist, and the MDAC is complete at schematic level, where `signoff` judges every row of the specification at the five corners. The MDAC layout and the rows that miss on the schematic stand as open items in `signoff/pending`.
+jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, the settling model is held to an ideal netlist, and the MDAC is complete at schematic level, where `signoff` judges every row of the specification at the five corners. Every row of the specification holds on the schematic, with bootstrapped input switches. The MDAC layout, and the misses that the project's own tests and studies list, stand as open items in `signoff/pending`.
 
 The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, the capacitor array in mdac_caps, the MDAC and its testbenches in mdac at schematic level, the settling model in Settling model, and the findings of the design review, with what covers each, in Design review findings. All five are in `doc/`.
 

@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits. The bootstrapped switch needs its clock, so it is swept in a transient of one side's boosting circuit and its four switches, with the input on a new level in each clock cycle and the resistance read 0.75 ns before P1 falls. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gate of the first cut is swept beside the bootstrapped switch, because the choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 37e4af2, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit d09b1d1, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -69,14 +69,14 @@ At the middle of each range at tt:
 
 The feedback switch against its targets:
 
-| Corner | r_s (Ω) | r_f_opt (Ω) | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 95 | 891 | 1078 | 1.96 | 295 | 0.35 | -73 % | 4.70 |
-| ss_hot | 119 | 1088 | 1317 | 2.33 | 2746 | 0.60 | +109 % | 6.14 |
-| ff_cold | 74 | 722 | 885 | 1.58 | 209 | 0.35 | -76 % | 3.92 |
-| sf | 83 | 859 | 1065 | 1.88 | 322 | 0.35 | -70 % | 4.59 |
-| fs | 108 | 930 | 1108 | 1.97 | 269 | 0.35 | -76 % | 4.84 |
-| ss_cold | 118 | 883 | 1022 | 1.75 | 10310 | 0.60 | +909 % | 28.46 |
+| Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 95 | 891 | -67 % at 0.35 V | 1078 | 1.96 | 295 | 0.35 | -73 % | 4.70 |
+| ss_hot | 119 | 1088 | +152 % at 0.60 V | 1317 | 2.33 | 2746 | 0.60 | +109 % | 6.14 |
+| ff_cold | 74 | 722 | -71 % at 0.35 V | 885 | 1.58 | 209 | 0.35 | -76 % | 3.92 |
+| sf | 83 | 859 | -62 % at 0.35 V | 1065 | 1.88 | 322 | 0.35 | -70 % | 4.59 |
+| fs | 108 | 930 | -71 % at 0.35 V | 1108 | 1.97 | 269 | 0.35 | -76 % | 4.84 |
+| ss_cold | 118 | 883 | +1068 % at 0.60 V | 1022 | 1.75 | 10310 | 0.60 | +909 % | 28.46 |
 
 The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
 
@@ -89,14 +89,14 @@ The input switches' spread against the full-scale tone of 0.5 Vpp on each side a
 | fs | 71.5, 0.913, -60.8 | 7.9, 0.101, -79.9 |
 | ss_cold | 538.1, 6.871, -43.3 | 13.8, 0.176, -75.1 |
 
-The predicted choice is the input, bootstrapped nmos switch, at -75.1 dBc at ss_cold against -60 dBc.
+The prediction chooses the bootstrapped NMOS, at -75.1 dBc at ss_cold against -60 dBc.
 <!-- switch sweep end -->
 
 The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.04 Ω against 51.06 Ω.
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the model's settling-optimal r_f by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where both of its devices are weakest. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. ss_cold is not a corner of the specification, but it is one of the crossings that the plan runs once (`jinsettle:study:crossings`). A one-off run of `benches/step.sp` there, on the design of commit 2fa7107 with a script that was not kept, gives 14.08 ns for the DAC steps, and the P1 to P2 steps end at ±0.544 V instead of ±0.5 V, so they give no settling figure. With the transmission gates and the 4 µm summing-node switch (commit d343b89) the same run gave 14.96 ns and ±0.604 V. It stands in `signoff/pending` as `jinsettle:miss:step_ss_cold`. The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the reference's r_f_opt by −62 % to −71 % at 0.35 V at four corners, and by +152 % at ss_hot and +1068 % at ss_cold at 0.6 V, where both of its devices are weakest. From the model's settling-optimal r_f it strays by −70 % to −76 % at 0.35 V and by +109 % and +909 % at 0.6 V at the same corners. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. ss_cold is not a corner of the specification, but it is one of the crossings that the plan runs once (`jinsettle:study:crossings`). A one-off run of `benches/step.sp` there, on the design of commit 2fa7107 with a script that was not kept, gives 14.08 ns for the DAC steps, and the P1 to P2 steps end at ±0.544 V instead of ±0.5 V, so they give no settling figure. With the transmission gates and the 4 µm summing-node switch (commit d343b89) the same run gave 14.96 ns and ±0.604 V. It stands in `signoff/pending` as `jinsettle:miss:step_ss_cold`. The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
@@ -122,7 +122,7 @@ Each side has one boosting circuit that drives the gates of its four input switc
 Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 1425fe8, from `boot.sp` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit d09b1d1, from `boot.sp` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
 
 | Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
 |---|---|---|---|---|---|---|
@@ -146,10 +146,12 @@ Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 142
 | X3.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
 <!-- boot table end -->
 
+The margin is thin at ff_cold. MLP reads 1.317 V there, 3 mV inside the limit, when ENL dips below VSS as B falls at the end of P1, and MP, MX1 and MXD read 1.314 V. In one-off runs of the same testbench, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV.
+
 The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
 
 <!-- switch choice start -->
-Written by `python3 -m jinsettle.choice --doc doc/mdac_schematic.md` at commit cc1ce19-dirty, with `hd3fs.sp` as the sign-off runs it, HD3 in dBc against -60 dBc.
+Written by `python3 -m jinsettle.choice --doc doc/mdac_schematic.md` at commit d09b1d1, with `hd3fs.sp` as the sign-off runs it, HD3 in dBc against -60 dBc.
 
 | Input switch, summing-node switch | tt | ss_hot | ff_cold | sf | fs | Meets the row |
 |---|---|---|---|---|---|---|
