@@ -92,7 +92,7 @@ The input switches' spread against the full-scale tone of 0.5 Vpp on each side a
 The prediction chooses the bootstrapped NMOS, at -75.1 dBc at ss_cold against -60 dBc.
 <!-- switch sweep end -->
 
-The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.04 Ω against 51.06 Ω.
+The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.18 Ω against 51.06 Ω (test run at commit 6296656).
 
 ### Feedback switch against its targets
 
