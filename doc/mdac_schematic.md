@@ -295,25 +295,25 @@ Written by `python3 -m jinsettle.seeds --seeds 7013-7024 --doc doc/mdac_schemati
 
 ### Run time
 
-The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml` on two cores, the one that `.ci/run` made on a fresh clone of commit 7ec8057 under taskset -c 0,1 with an empty HOME. Each span runs from the writing of a deck to the last write of its log. Each run is one ngspice with one working thread on a core of its own, so the span is its CPU time. `jinsettle cputime` holds the sum of the spans to the spec check's wall time in `report.json` times the cores, and refuses the folders where the two lie more than 25 % apart or where any run took under one second. Here the spans add up to 1,895 s against 970 s of wall time on two cores (−2.3 %). The table written at commit b2fe830 gave 0 s for every run, because the folders it read had lost their times, and the check now refuses such folders. The whole `.ci/run` took 25 min 50 s of wall time and 2,546 s of user CPU time (/usr/bin/time), with the faults check in 464 s of wall time.
+The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml` on two cores, made in the working copy at commit 38211ab under taskset -c 6,7. For its first nine minutes `jinsettle choice` ran on six other cores of the machine, and later a `.ci/run` ran on two others. Each span runs from the writing of a deck to the last write of its log. Each run is one ngspice with one working thread on a core of its own, so the span is its CPU time. `jinsettle cputime` holds the sum of the spans to the spec check's wall time in `report.json` times the cores, and refuses the folders where the two lie more than 25 % apart or where any run took under one second. Here the spans add up to 2,680 s against 1,376 s of wall time on two cores (−2.6 %), and the faults check took 597 s of wall time.
 
-The spec check takes about twice as long as at commit b2fe830 (944 s of spans). Three warm conversions make the gain testbench eight conversions long, and four make the step testbench 135 ns long. The full-scale HD3 testbench, which did not change, took 93 s to 104 s per corner here against 62 s to 90 s then, so this machine ran about a third slower than that one.
+At commit 7ec8057, with the transmission gates, the same check took 1,895 s of spans in a `.ci/run` on a fresh clone, and the whole `.ci/run` took 25 min 50 s of wall time and 2,546 s of user CPU time (/usr/bin/time), with the faults check in 464 s. The testbenches have not changed since, and the MDAC has gained the two boosting circuits and the wider summing-node switch. Every testbench's runs take longer, the HD3 testbench's most (55 s to 61 s per corner against 29 s to 35 s) and the full-scale HD3 testbench's 117 s to 142 s against 93 s to 104 s. How much of the growth comes from the circuit and how much from the other runs on the machine was not measured.
 
 ngspice is built with OpenMP and runs two threads per simulation unless `num_threads` is set as a number before the analysis. `signoff` sets it in its own `.spiceinit`, so its runs have one thread. The runner of `jinsettle.spice`, which the tests, the characterisation and `make shortforms` use, had left the second thread running, because neither `OMP_NUM_THREADS=1` nor `-D num_threads=1` on the command line reaches it. In one-off runs of the supply testbench at tt (script not kept), one run alone took 2.3 s, and two at once under taskset -c 0,1 took 29.7 s each that way, and 3.0 s each with `set num_threads=1` in the deck. The runner now puts that line at the head of each deck's control section, and `tests/test_spice.py` reads the thread count of a running ngspice.
 
 <!-- cpu table start -->
-Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` from the run folders of `signoff run signoff/mdac.toml` at commit 7ec8057 on 2 cores, on the schematic. The runs add up to 1895 s against 970 s of wall time of the spec check times 2 cores (-2.3 %).
+Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` from the run folders of `signoff run signoff/mdac.toml` at commit 38211ab on 2 cores, on the schematic. The runs add up to 2680 s against 1376 s of wall time of the spec check times 2 cores (-2.6 %).
 
 | Testbench | Runs | Time per run (s) | Time in all (s) |
 |---|---|---|---|
-| gain, mismatch samples | 40 | 13 to 23 | 629 |
-| hd3fs, corners | 5 | 93 to 104 | 499 |
-| step, corners | 5 | 76 to 89 | 410 |
-| hd3, corners | 5 | 29 to 35 | 153 |
-| startup, corners | 5 | 22 to 26 | 119 |
-| gain, corners | 5 | 13 to 15 | 67 |
-| supply, corners | 5 | 4 to 4 | 19 |
-| all | 70 | | 1895 (31.6 min) |
+| gain, mismatch samples | 40 | 18 to 29 | 906 |
+| hd3fs, corners | 5 | 117 to 142 | 638 |
+| step, corners | 5 | 101 to 114 | 535 |
+| hd3, corners | 5 | 55 to 61 | 289 |
+| startup, corners | 5 | 29 to 36 | 159 |
+| gain, corners | 5 | 19 to 28 | 112 |
+| supply, corners | 5 | 8 to 10 | 42 |
+| all | 70 | | 2680 (44.7 min) |
 <!-- cpu table end -->
 
 ## Results
@@ -337,4 +337,4 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 
 Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates (`signoff run` at commit 5259954), and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits included, against 1.915 mA with the transmission gates. How the current of the clock buffers and the boosting circuits divides was not measured. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
 
-The spec check of the whole table took 1,895 s of run time on two cores at commit 7ec8057 (Run time). The 40 mismatch runs of the gain testbench take the most in all, 13 s to 23 s each, and the full-scale HD3 testbench the most per run, 93 s to 104 s per corner.
+The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner.
