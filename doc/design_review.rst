@@ -95,7 +95,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
    * - H1
      - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit d09b1d1).
      - high
-     - Each input switch is an NMOS whose gate a boosting circuit lifts to the input plus about 1.08 V, one circuit per side for its four switches, and the summing-node reset switch is 16 µm. The spread of the resistance across the input range predicts −55.2 dBc at ss_hot for the transmission gate and −75.1 dBc or better at the six corners for the bootstrapped switch. The boosting circuit keeps every gate-source, gate-drain and drain-source voltage of its devices within 1.32 V.
+     - Each input switch is an NMOS whose gate a boosting circuit lifts to the input plus 1.03 V to 1.05 V at tt, one circuit per side for its four switches, and the summing-node reset switch is 16 µm. The spread of the resistance across the input range predicts −55.2 dBc at ss_hot for the transmission gate and −75.1 dBc or better at the six corners for the bootstrapped switch. The boosting circuit keeps every gate-source, gate-drain and drain-source voltage of its devices within 1.32 V.
      - ``make choice`` runs the full-scale HD3 testbench with both input switches and both reset switches at the five corners in one run (mdac at schematic level, Switches, commit d09b1d1). ``make switches`` sweeps every switch across its range at the six schematic corners, and ``tests/test_switches.py`` holds its reading, its prediction against the FFT of a tracked tone, and three of its points against an operating point of the switch alone. ``make boot`` and ``tests/test_boot.py`` hold every device of the boosting circuit within 1.32 V at the six corners, most closely 1.317 V at ff_cold. On the schematic the row reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners, the static gain error −0.064 % at worst, the settling row 6.35 ns, the supply 1.924 mA and the start-up row 17.2 mV (``signoff run`` at commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:hd3_full_scale``).
    * - C1
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.
