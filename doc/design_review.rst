@@ -41,7 +41,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At a quarter of full scale a transmission gate gives -73.9 dBc, but -56.9 dBc at a full-scale input, so the HD3 testbench would accept a switch that fails in use.
      - medium
      - A full-scale HD3 testbench with an ideal sub-ADC and the input reconstructed from residue and code is a binding row, and the switch choice rests on it.
-     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it reads −62.7 dBc at tt and −56.2 dBc at ss_hot, so the row misses there (``mdac:spec:hd3_full_scale/schematic``, ``signoff run`` at commit c3dc2df). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The switch choice rests on this row (H1): with bootstrapped input switches and a 16 µm summing-node switch it reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners (``signoff run`` at commit 2fa7107).
+     - ``benches/hd3fs.sp`` at the five corners on the schematic, with an ideal 2.5-bit sub-ADC in the testbench and the input rebuilt from residue and code. With 80 µm transmission gates at the inputs it read −62.7 dBc at tt and −56.2 dBc at ss_hot, so the row missed there (``signoff run`` at commit c3dc2df). Gates of 20 µm read −53.6 dBc at tt, close to the finding's −56.9 dBc. The switch choice rests on this row (H1): with bootstrapped input switches and a 16 µm summing-node switch it reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners (``signoff run`` at commit 2fa7107).
    * - R7
      - Two 9.5 ns phases and two 0.25 ns gaps make 19.5 ns, so a tone at 13/32 of 50 MHz is not coherent and leaks -22.5 dBc.
      - medium
@@ -61,7 +61,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
      - ss_cold joins the schematic corners and the on-resistance study, and the crossings run as soon as the schematic is sized.
-     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study and the optimiser are not built yet (``jinsettle:switch:on_resistance_vs_input``, ``jinsettle:optimiser:five_corners``).
+     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study runs ss_cold too. There the feedback gate reads 10.3 kΩ at 0.6 V and the VCM and output-short gates 4.3 kΩ and 4.5 kΩ (mdac at schematic level, Switches, commit d09b1d1), and a one-off run of the step testbench misses the settling row, which stands as ``jinsettle:miss:step_ss_cold``. The optimiser is not built and the crossings are not run yet (``jinsettle:optimiser:five_corners``, ``jinsettle:study:crossings``).
    * - R11
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
