@@ -161,9 +161,11 @@ def environment():
     )
 
 
-def render(cell, sizing_path=SIZING):
+def render(cell, sizing_path=SIZING, sizing=None):
+    """The netlist of a cell, from the sizing file or from sizing, a loaded copy of it that a study has changed."""
     sizing_path = Path(sizing_path)
-    sizing = load_sizing(sizing_path)
+    if sizing is None:
+        sizing = load_sizing(sizing_path)
     contexts = {"mdac_ota": ota_context, "mdac_caps": caps_context, "mdac": mdac_context}
     if cell not in contexts:
         raise SizingError(f"no template for cell '{cell}'")

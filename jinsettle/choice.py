@@ -51,12 +51,6 @@ def sizing_for(sizing, input_switch, top_width):
     return found
 
 
-def netlist(sizing, path):
-    """The mdac netlist of a sizing, rendered as the cell command does."""
-    context = cells.mdac_context(sizing, path)
-    return cells.environment().get_template("mdac.spice.j2").render(**context)
-
-
 def figure(folder):
     try:
         value = post.hd3fs(folder)
@@ -78,7 +72,7 @@ def run(workdir=WORKDIR, corner_names=None, sizing_path=cells.SIZING, workers=No
     for index, (name, input_switch, top_width) in enumerate(VARIANTS):
         path = workdir / "netlists" / f"mdac_{index}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist(sizing_for(sizing, input_switch, top_width), sizing_path))
+        path.write_text(cells.render("mdac", sizing_path, sizing_for(sizing, input_switch, top_width)))
         for corner in corner_names:
             text = benches.prepare(DECK, corners.by_name(corner), shared + [path])
             jobs.append(spice.Job(f"{index}_{corner}", text, workdir / f"variant{index}_{corner}"))

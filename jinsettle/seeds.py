@@ -3,7 +3,6 @@
 import math
 import statistics
 import time
-import tomllib
 from pathlib import Path
 
 from . import benches, cells, corners, measure, post, spice
@@ -24,13 +23,12 @@ class SeedError(ValueError):
 def window(path=corners.LIMITS):
     """Lower and upper limit of the Monte Carlo row of the specification, in percent."""
     try:
-        with open(path, "rb") as handle:
-            found = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == ROW]
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SeedError(f"{path}: {error}") from None
-    if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
+        low, high = corners.limits(ROW, path)
+    except corners.CornerError as error:
+        raise SeedError(str(error)) from None
+    if low is None or high is None:
         raise SeedError(f"{path}: no row {ROW} with a min and a max")
-    return float(found[0]["min"]), float(found[0]["max"])
+    return float(low), float(high)
 
 
 def parse(text):

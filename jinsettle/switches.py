@@ -84,11 +84,9 @@ class Point(NamedTuple):
 
 def variant(kind, sizing_path=cells.SIZING):
     """The mdac netlist with the input switch of the given kind and every other size as the sizing file sets it."""
-    sizing_path = Path(sizing_path)
     sizing = copy.deepcopy(cells.load_sizing(sizing_path))
-    cells._section(sizing, "mdac", sizing_path)["input_switch"] = kind
-    context = cells.mdac_context(sizing, sizing_path)
-    return cells.environment().get_template("mdac.spice.j2").render(**context)
+    sizing.setdefault("mdac", {})["input_switch"] = kind
+    return cells.render("mdac", sizing_path, sizing)
 
 
 def _netlists(folder, sizing_path):
@@ -159,7 +157,7 @@ def boot_deck(corner, paths):
     lines = ["bootstrapped input switch across its range", corners.header(corner).rstrip("\n"),
              *_includes(paths, "bootstrapped"), "vdd vdd 0 {vdd}",
              f"vp1 p1 0 pulse({{vdd}} 0 {width - 25e-12:.5g} 50p 50p {PERIOD - width - 50e-12:.5g} {PERIOD:.4g})",
-             "xb p1 p1b vdd 0 mdac_buf", "xd p1b p1d vdd 0 mdac_buf",
+             "xb p1 p1b vdd 0 mdac_buf", "xd p1b p1d vdd 0 mdac_buf_p1",
              f"vin in 0 pwl({wave})",
              "xboot in g p1d p1b vdd 0 mdac_boot",
              "x0 in o0 g 0 mdac_sw_in", "b0 c0 0 v = v(in) + " + str(PROBE), "vi0 c0 o0 0",

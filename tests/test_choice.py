@@ -16,7 +16,7 @@ def test_variants_render():
         found = choice.sizing_for(sizing, input_switch, width)
         top = found["mdac"]["device"]["top"]
         assert (found["mdac"]["input_switch"], top["w"], top["w"] / top["ng"]) == (input_switch, width, 4.0)
-        netlist = choice.netlist(found, cells.SIZING)
+        netlist = cells.render("mdac", cells.SIZING, found)
         assert ("mdac_boot" in netlist) == (input_switch == "bootstrapped")
         assert f"w={width}u l=0.13u ng={top['ng']}" in netlist
     assert sizing["mdac"]["device"]["top"]["w"] == 16.0
