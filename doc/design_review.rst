@@ -31,7 +31,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
      - The model uses the lumped r_s = r_s,unit / m, reports the cancellation condition, and finds the settling-optimal r_f of its own sweep. The optimiser holds the feedback switch within ±20 % of it.
-     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit d09b1d1). A one-off run of the step testbench at ss_cold misses there, and stands as ``jinsettle:miss:step_ss_cold``. The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
+     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit bb89693). A one-off run of the step testbench at ss_cold misses there, and stands as ``jinsettle:miss:step_ss_cold``. The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
    * - R5
      - The slew-limited form reads 17 % short at m = 1, because the output first moves the wrong way through C_f.
      - medium
@@ -61,7 +61,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
      - ss_cold joins the schematic corners and the on-resistance study, and the crossings run as soon as the schematic is sized.
-     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study runs ss_cold too. There the feedback gate reads 10.3 kΩ at 0.6 V and the VCM and output-short gates 4.3 kΩ and 4.5 kΩ (mdac at schematic level, Switches, commit d09b1d1), and a one-off run of the step testbench misses the settling row, which stands as ``jinsettle:miss:step_ss_cold``. The optimiser is not built and the crossings are not run yet (``jinsettle:optimiser:five_corners``, ``jinsettle:study:crossings``).
+     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study runs ss_cold too. There the feedback gate reads 10.3 kΩ at 0.6 V and the VCM and output-short gates 4.3 kΩ and 4.5 kΩ (mdac at schematic level, Switches, commit bb89693), and a one-off run of the step testbench misses the settling row, which stands as ``jinsettle:miss:step_ss_cold``. The optimiser is not built and the crossings are not run yet (``jinsettle:optimiser:five_corners``, ``jinsettle:study:crossings``).
    * - R11
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
@@ -93,9 +93,9 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The switch study finds the mechanism at ss_hot before a switch is chosen: each switch's resistance across its swing, the time constant of the sampling network and the tracking error at the steepest point of the input. The input and summing-node switches are then chosen together and proven on the full-scale HD3 row and the static gain row at the five corners.
      - The switch sweep and the choice of H1. With the bootstrapped input switches alone the figure at ss_hot is −53.8 dBc, and with the 16 µm reset switch alone −52.0 dBc, and together −81.7 dBc (``make choice`` at commit d09b1d1). The 4 µm reset switch's summing node moves by about 38 mV at the steepest point of the tone at ss_hot, across which its resistance moves from 562 Ω to 1,058 Ω (mdac at schematic level, Switches). Why the wider reset switch makes the transmission gates worse was not traced.
    * - H1
-     - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit d09b1d1).
+     - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit bb89693).
      - high
-     - Each input switch is an NMOS whose gate a boosting circuit lifts to the input plus 1.03 V to 1.05 V at tt, one circuit per side for its four switches, and the summing-node reset switch is 16 µm. The spread of the resistance across the input range predicts −55.2 dBc at ss_hot for the transmission gate and −75.1 dBc or better at the six corners for the bootstrapped switch. The boosting circuit keeps every gate-source, gate-drain and drain-source voltage of its devices within 1.32 V.
+     - Each input switch is an NMOS whose gate a boosting circuit lifts to the input plus 1.03 V to 1.05 V at tt, one circuit per side for its four switches, and the summing-node reset switch is 16 µm. The spread of the resistance across the input range predicts −55.2 dBc at ss_hot for the transmission gate and −74.9 dBc or better at the six corners for the bootstrapped switch. The boosting circuit keeps every gate-source, gate-drain and drain-source voltage of its devices within 1.32 V.
      - ``make choice`` runs the full-scale HD3 testbench with both input switches and both reset switches at the five corners in one run (mdac at schematic level, Switches, commit d09b1d1). ``make switches`` sweeps every switch across its range at the six schematic corners, and ``tests/test_switches.py`` holds its reading, its prediction against the FFT of a tracked tone, and three of its points against an operating point of the switch alone. ``make boot`` and ``tests/test_boot.py`` hold every device of the boosting circuit within 1.32 V at the six corners, most closely 1.317 V at ff_cold. On the schematic the row reads −81.7 dBc at ss_hot and −85.9 dBc or better at the other corners, the static gain error −0.064 % at worst, the settling row 6.35 ns, the supply 1.924 mA and the start-up row 17.2 mV (``signoff run`` at commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:hd3_full_scale``).
    * - C1
      - In a full-scale step the input pair is steered to one side, so M4 on that side keeps only the difference of the M3 and tail currents, and with C_c at PA the M5 on the side whose output falls also gives up the capacitor's slewing current. The reviewer's hand model left both near 5 µA and expected cut-off under corner and mismatch shifts, which would leave that half uncompensated as it leaves slewing.

@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits. The bootstrapped switch needs its clock, so it is swept in a transient of one side's boosting circuit and its four switches, with the input on a new level in each clock cycle and the resistance read 0.75 ns before P1 falls. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gate of the first cut is swept beside the bootstrapped switch, because the choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit d09b1d1, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit bb89693, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -82,17 +82,17 @@ The input switches' spread against the full-scale tone of 0.5 Vpp on each side a
 
 | Corner | Input, transmission gate: spread (Ω), error (mV), HD3 (dBc) | Input, bootstrapped NMOS: spread (Ω), error (mV), HD3 (dBc) |
 |---|---|---|
-| tt | 67.1, 0.857, -61.3 | 9.0, 0.114, -78.8 |
+| tt | 67.1, 0.857, -61.3 | 8.8, 0.113, -79.0 |
 | ss_hot | 136.4, 1.742, -55.2 | 11.9, 0.152, -76.4 |
-| ff_cold | 36.6, 0.467, -66.6 | 6.9, 0.089, -81.0 |
-| sf | 62.6, 0.799, -61.9 | 9.8, 0.125, -78.0 |
-| fs | 71.5, 0.913, -60.8 | 7.9, 0.101, -79.9 |
-| ss_cold | 538.1, 6.871, -43.3 | 13.8, 0.176, -75.1 |
+| ff_cold | 36.6, 0.467, -66.6 | 6.9, 0.088, -81.1 |
+| sf | 62.6, 0.799, -61.9 | 9.7, 0.123, -78.2 |
+| fs | 71.5, 0.913, -60.8 | 7.8, 0.100, -80.0 |
+| ss_cold | 538.1, 6.871, -43.3 | 14.0, 0.179, -74.9 |
 
-The prediction chooses the bootstrapped NMOS, at -75.1 dBc at ss_cold against -60 dBc.
+The prediction chooses the bootstrapped NMOS, at -74.9 dBc at ss_cold against -60 dBc.
 <!-- switch sweep end -->
 
-The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.18 Ω against 51.06 Ω (test run at commit 6296656).
+The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.07 Ω against 51.05 Ω (test run at commit bb89693).
 
 ### Feedback switch against its targets
 
@@ -100,7 +100,7 @@ The targets table takes r_s,unit from the VREFP switch at each corner and the OT
 
 ### Input switch choice
 
-The tracking error of a bottom plate is its switch resistance times C_u times the input slope. If the resistance across the input range is R0 + R2 v², the error of a tone v = A sin ωt carries a third harmonic of R2 A³ ω C_u / 4, and R2 A² is the spread of the resistance across the range. The predicted HD3 is therefore the spread times C_u times the tone's steepest slope A ω, over 4 A. The prediction uses the full spread, which also holds the odd part of R(v) that the differential input cancels, so it bounds the effect from above. It was compared with the FFT of a tone tracked through such a resistance and agrees within 0.01 dB (`tests/test_switches.py`). The last table of `jinsettle switches` gives it for both input switches against the full-scale testbench's tone. The transmission gate is predicted at −55.2 dBc at ss_hot and −43.3 dBc at ss_cold, and the bootstrapped switch at −75.1 dBc or better, so the bootstrapped switch is chosen.
+The tracking error of a bottom plate is its switch resistance times C_u times the input slope. If the resistance across the input range is R0 + R2 v², the error of a tone v = A sin ωt carries a third harmonic of R2 A³ ω C_u / 4, and R2 A² is the spread of the resistance across the range. The predicted HD3 is therefore the spread times C_u times the tone's steepest slope A ω, over 4 A. The prediction uses the full spread, which also holds the odd part of R(v) that the differential input cancels, so it bounds the effect from above. It was compared with the FFT of a tone tracked through such a resistance and agrees within 0.01 dB (`tests/test_switches.py`, run at commit bb89693). The last table of `jinsettle switches` gives it for both input switches against the full-scale testbench's tone. The transmission gate is predicted at −55.2 dBc at ss_hot and −43.3 dBc at ss_cold, and the bootstrapped switch at −74.9 dBc or better, so the bootstrapped switch is chosen.
 
 Each side has one boosting circuit that drives the gates of its four input switches (`jinsettle/templates/switch_boot.spice.j2`). While P1 is low, MT charges the top plate T of C_B (1.5 pF of cap_cmim) to VDD and MBA and MBB hold the bottom plate B on VSS, and the gate G sits on VSS through MG1 and its cascode MG2. When P1D rises, MX2 takes X to B, so MP joins G to T and G takes its charge from C_B. MBB stays on until ENL, a complement of P1D that falls late, turns it off, and MI then takes B to the input, which lifts G to the input plus 1.03 V to 1.05 V at tt and 0.99 V to 1.02 V at ss_hot (the sweep of `jinsettle switches`). MX1 keeps X on B while B follows the input. When P1B rises, MBA pulls B down, which brings T and G down with it, MXD lifts X so that MP opens once B has fallen, and MG1 pulls G to VSS through MG2. The PMOS devices MT and MP sit in an N-well on T. A MOS capacitor on P1D and one on ENL keep the kick of each edge, which couples through the driving gate, within the device limits, and the P1 buffer of the cell is sized for this load.
 
