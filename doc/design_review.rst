@@ -16,17 +16,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 7.42 ns at fs against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit 5259954). The extracted MDAC waits for its layout (``mdac:spec:settling``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 6.35 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` at commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its folding sources M3, whose gates were first driven from X1A and X1B in split halves and now come from a common-mode sense of X1 through a mirror (R14).
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 17.4 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` at commit 5259954). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 17.2 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` at commit 2fa7107). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.3 dB to 89.4 dB at six corners (mdac_ota, Results, commit ca614cc). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.156 % to +0.048 % at tt, mean −0.054 % and sigma 0.034 % (``signoff run`` at commit 5259954). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.3 dB to 89.4 dB at six corners (mdac_ota, Results, commit ca614cc). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.136 % to +0.067 % at tt, mean −0.034 % and sigma 0.034 % (``signoff run`` at commit 2fa7107). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -81,7 +81,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The gain error under mismatch missed the Monte Carlo row at −0.476 % (mean −0.193 %, sigma 0.094 % over 40 samples at tt), 2.5 times the sigma of the capacitors alone, with a long negative tail. No device left saturation in the worst samples (4, 32, 33 and 18), whose least margin was 56 mV. The OTA's gain in P2 fell from 69.8 dB to 61.4 dB in sample 4, and one sigma of threshold on one folding-source half moved the gain error by 0.047 %, while every other device moved it by 0.0003 % or less. The halves took their gates from X1A and X1B, so their mismatch left a conductance at X1 of about a third of the first stage's own (``jinsettle margins`` at commit c730be7; mdac_ota, Gain under mismatch).
      - high
      - Every folding source takes its gate from one node, XCM, set by a common-mode sense of X1 (M9A, M9B) and a mirror (M10 to M12), so a mismatch of the sense devices reaches both sides alike. Half of each folding source takes XCM through a low-pass (M15) to keep the loop clear of the mirror's poles. Each NMOS cascode gets a booster (M13, M14), which replaces the NMOS cascode bias branch. C_c went to 0.44 pF.
-     - The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.156 % to +0.048 % at tt (mean −0.054 %, sigma 0.034 %), inside the ±0.25 % aimed at, and the static gain error lies between −0.029 % and −0.195 % at the five corners (mdac at schematic level, Results, ``signoff run`` at commit 5259954). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners with every budget of the OTA table met on the schematic and after extraction (mdac_ota, Results, commits ca614cc and 5259954). In P2 of the gain testbench at tt, M4A and M4B keep 47.3 mV at the ±0.5 V outputs (``jinsettle:miss:ota_margin_in_p2``). ``tests/test_margins.py`` holds ``jinsettle margins`` to a device 0.5 mV inside and one 0.5 mV past its margin, to a missing, garbled or short file, and to the operating point of the AC testbench within 5 mV for every device. Twelve seeds that the sign-off does not draw are run by ``make seeds`` (mdac at schematic level, Steady state).
+     - With the transmission gates the Monte Carlo row of ``benches/gain.sp`` on the schematic read −0.156 % to +0.048 % at tt (mean −0.054 %, sigma 0.034 %), inside the ±0.25 % aimed at, and the static gain error lay between −0.029 % and −0.195 % at the five corners (mdac at schematic level, Results, ``signoff run`` at commit 5259954). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners with every budget of the OTA table met on the schematic and after extraction (mdac_ota, Results, commits ca614cc and 5259954). In P2 of the gain testbench at tt, M4A and M4B keep 48.2 mV at the ±0.5 V outputs (``jinsettle:miss:ota_margin_in_p2``, ``jinsettle margins`` at commit 2ccabb1). With the bootstrapped input switches (H1) the Monte Carlo row reads −0.136 % to +0.067 % (mean −0.034 %, sigma 0.034 %) and the static gain error −0.064 % at worst (``signoff run`` at commit 2fa7107). ``tests/test_margins.py`` holds ``jinsettle margins`` to a device 0.5 mV inside and one 0.5 mV past its margin, to a missing, garbled or short file, and to the operating point of the AC testbench within 5 mV for every device, with the AC testbench's inputs at the summing nodes' level in P2. At VCMI, 5.8 mV above that level, M0 differs by 5.7 mV, which stands as ``jinsettle:miss:margins_at_vcmi``. Twelve seeds that the sign-off does not draw are run by ``make seeds`` (mdac at schematic level, Steady state).
    * - R16
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high
@@ -146,17 +146,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - During slewing M4 and M5 on one side carry only the difference of the M6 current and half the tail current. If they cut off, the booster drives M4's gate to a rail and only M14's current recharges it, which gives settling that depends on step size and direction.
      - high
      - Not changed. The step testbench's least-current table and tails show the case.
-     - In the 1 V steps M4B falls to 0 µA at ff_cold and ss_cold and to 7 µA or less at the other corners. With the boosters' loads at 16 µA the 1 V DAC steps at fs had a tail of 0.92 ns against 0.39 ns for their 10 mV copies (commit eebb8e2), and after extraction the DAC step took 6.64 ns at ss_hot (commit 663dc45), so the loads went to 22 µA. Every case then settles within 5.62 ns at six corners on the schematic and 5.45 ns after extraction, with tails within 1.25 times 1/(2π f_c) (mdac_ota, Results, commits ca614cc and 5259954), and the MDAC's step row reads 7.42 ns at fs against 8 ns (``signoff run`` at commit 5259954). The M4 gate waveforms and a large step followed by a small one are not run.
+     - In the 1 V steps M4B falls to 0 µA at ff_cold and ss_cold and to 7 µA or less at the other corners. With the boosters' loads at 16 µA the 1 V DAC steps at fs had a tail of 0.92 ns against 0.39 ns for their 10 mV copies (commit eebb8e2), and after extraction the DAC step took 6.64 ns at ss_hot (commit 663dc45), so the loads went to 22 µA. Every case then settles within 5.62 ns at six corners on the schematic and 5.45 ns after extraction, with tails within 1.25 times 1/(2π f_c) (mdac_ota, Results, commits ca614cc and 5259954), and the MDAC's step row reads 6.35 ns at ss_hot against 8 ns (``signoff run`` at commit 2fa7107). The M4 gate waveforms and a large step followed by a small one are not run.
    * - G3
      - The folding node now sits at the booster's gate-source voltage and X1 at that of M7, which track process but not temperature in the same way, so M3 or M4 can lose its margin at a corner.
      - high
      - M13 was sized so that M3 and M4 keep their margin at six corners.
-     - The least saturation margin at six corners is 51 mV, on M4A at ff_cold (mdac_ota, Results, commit ca614cc). In P2 of the gain testbench at tt, where the outputs swing to ±0.5 V, M4A and M4B keep 47.3 mV (``jinsettle:miss:ota_margin_in_p2``, ``jinsettle margins`` at commit 1d78c10). At ff, 85 °C, 1.14 V and wcs, outside the six corners, the M3 halves sit 42 mV in triode (``jinsettle:miss:ota_headroom_ff_hot``). ``jinsettle margins`` prints every device's margin for one mismatch seed, and the spread of M13's gate-source voltage over the 40 samples is not computed.
+     - The least saturation margin at six corners is 51 mV, on M4A at ff_cold (mdac_ota, Results, commit ca614cc). In P2 of the gain testbench at tt, where the outputs swing to ±0.5 V, M4A and M4B keep 47.3 mV with the transmission gates (``jinsettle margins`` at commit 1d78c10) and 48.2 mV with the bootstrapped input switches (``jinsettle:miss:ota_margin_in_p2``, ``jinsettle margins`` at commit 2ccabb1). At ff, 85 °C, 1.14 V and wcs, outside the six corners, the M3 halves sit 42 mV in triode (``jinsettle:miss:ota_headroom_ff_hot``). ``jinsettle margins`` prints every device's margin for one mismatch seed, and the spread of M13's gate-source voltage over the 40 samples is not computed.
    * - G4
      - The section did not say where the output CMFB acts. If on M8, the second stage's current follows a chain of ratios through small devices, and the CMFB's range must cover that spread.
      - medium
      - The CMFB acts on M8 (mdac_ota, Circuit). M9 and MB10 were sized so that the CMFB node sits within about ±10 mV of VBL at every corner, after the start-up row missed by 0.85 mV at ff_cold.
-     - The OTA's common-mode steps from both rails settle at six corners, with 9.4 mV or less left after ten cycles, and the MDAC's start-up row reads −10.2 mV to +17.4 mV at five corners (mdac_ota, Results, commit ca614cc; ``signoff run`` at commit 5259954). The CMFB node over the 40 mismatch samples is not read.
+     - The OTA's common-mode steps from both rails settle at six corners, with 9.4 mV or less left after ten cycles, and the MDAC's start-up row reads −10.4 mV to +17.2 mV at five corners (mdac_ota, Results, commit ca614cc; ``signoff run`` at commit 2fa7107). The CMFB node over the 40 mismatch samples is not read.
    * - G5
      - The booster's unity-gain frequency must lie above the loop crossing and below the folding node's pole, and the section gave neither.
      - medium
@@ -176,7 +176,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The change adds two booster branches and a sense and mirror branch and removes the NMOS cascode bias branch, and the section gave no current figure.
      - low
      - The supply budget of the OTA table and the MDAC's supply row are run.
-     - The OTA draws 1.780 mA or less at 1.2 V at six corners against 1.8 mA (mdac_ota, Results, commit ca614cc), and the MDAC 1.915 mA at ff_cold against 2 mA (``signoff run`` at commit 5259954). The spread over mismatch is not computed.
+     - The OTA draws 1.780 mA or less at 1.2 V at six corners against 1.8 mA (mdac_ota, Results, commit ca614cc), and the MDAC 1.924 mA at ff_cold against 2 mA with the boosting circuits (``signoff run`` at commit 2fa7107). The spread over mismatch is not computed.
    * - S1
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium

@@ -251,7 +251,7 @@ The extraction of that design (commit 663dc45) left 58.3° of phase margin at ff
 
 ### Result
 
-On the MDAC's schematic the Monte Carlo row now reads −0.156 % to +0.048 % at tt, with a mean of −0.054 % and a sigma of 0.034 % over the sign-off's 40 samples, and the static gain error lies between −0.029 % and −0.195 % at the five corners (`signoff run` at commit 5259954). The sigma is close to the 0.037 % that the capacitors give by hand, and the worst sample, 23, reads −0.125 %. Twelve seeds that the sign-off does not draw read −0.126 % to +0.025 % (`jinsettle seeds` at commit 1d78c10). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners, and every budget of the OTA table holds on the schematic and after extraction (Results). In P2 of the gain testbench the least saturation margin falls where the output swings to ±0.5 V. Without mismatch M4A and M4B keep 47.3 mV there, below the 50 mV budget, which the characterisation's operating point with zero output (68 mV on M4A) does not show, and in sample 23 M4B keeps 53.7 mV. The OTA's gain in P2 is 83.8 dB and 83.3 dB (`jinsettle margins` at commit 1d78c10). The case stands as `jinsettle:miss:ota_margin_in_p2`. Before the boosters' loads went to 22 µA and C_c to 0.44 pF (commit eebb8e2), the least margin in P2 was 66.4 mV on M4A (`jinsettle margins` at commit a573f88).
+On the MDAC's schematic with the transmission gates the Monte Carlo row read −0.156 % to +0.048 % at tt, with a mean of −0.054 % and a sigma of 0.034 % over the sign-off's 40 samples, and the static gain error lies between −0.029 % and −0.195 % at the five corners (`signoff run` at commit 5259954). The sigma is close to the 0.037 % that the capacitors give by hand, and the worst sample, 23, reads −0.125 %. Twelve seeds that the sign-off does not draw read −0.126 % to +0.025 % (`jinsettle seeds` at commit 1d78c10). The OTA's DC gain is 81.3 dB to 89.4 dB at six corners, and every budget of the OTA table holds on the schematic and after extraction (Results). In P2 of the gain testbench the least saturation margin falls where the output swings to ±0.5 V. Without mismatch M4A and M4B keep 47.3 mV there, below the 50 mV budget, which the characterisation's operating point with zero output (68 mV on M4A) does not show, and in sample 23 M4B keeps 53.7 mV. The OTA's gain in P2 is 83.8 dB and 83.3 dB (`jinsettle margins` at commit 1d78c10). With the bootstrapped input switches and the 16 µm summing-node switch of the MDAC they keep 48.2 mV, and the OTA's gain in P2 is 85.0 dB (`jinsettle margins` at commit 2ccabb1). The case stands as `jinsettle:miss:ota_margin_in_p2`. With those switches the Monte Carlo row reads −0.136 % to +0.067 % and the static gain error −0.064 % at worst (mdac at schematic level, Results, `signoff run` at commit 2fa7107). Before the boosters' loads went to 22 µA and C_c to 0.44 pF (commit eebb8e2), the least margin in P2 was 66.4 mV on M4A (`jinsettle margins` at commit a573f88).
 
 ## Compensation repair
 
