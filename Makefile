@@ -13,6 +13,8 @@ TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+# stamp of the Python packages, made again whenever pyproject.toml changes
+INSTALLED := build/.installed
 
 .PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms phases seeds switches boot choice cputime pending clean
 
@@ -24,12 +26,20 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/cells/%.spice: $(TEMPLATES) jinsettle/cells.py $(SIZING)
+# install the package and its dependencies where any is missing
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m jinsettle.install
+	@mkdir -p $(@D)
+	@touch $@
+
+build/cells/%.spice: $(TEMPLATES) jinsettle/cells.py $(SIZING) | $(INSTALLED)
 	$(PYTHON) -m jinsettle.cells $* $@
 
-build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING)
+build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING) | $(INSTALLED)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
+
+pytest model characterise shortforms phases seeds switches boot choice cputime: | $(INSTALLED)
 
 test: views pytest model layoutcheck parasitics signoff
 

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import corners as corners_module
+from .errors import Error
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -11,7 +12,7 @@ BENCHES = ROOT / "benches"
 MDAC_NETLISTS = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("mdac_ota", "mdac_caps", "mdac")]
 
 
-class BenchError(ValueError):
+class BenchError(Error, ValueError):
     pass
 
 

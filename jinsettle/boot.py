@@ -1,6 +1,5 @@
 """Device voltages of the bootstrapped input switch."""
 
-import math
 import re
 import time
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 
 from . import benches, cells, corners, post, spice
 from . import doc as docs
+from .errors import Error
 
 DECK = "boot.sp"
 DATA = "boot.dat"
@@ -32,7 +32,7 @@ INSTANCES = (
 MOS = re.compile(r"^sg13_lv_[np]mos$", re.I)
 
 
-class BootError(ValueError):
+class BootError(Error, ValueError):
     pass
 
 
@@ -177,7 +177,7 @@ def main(argv=None):
     parser = docs.study_parser("boot", "device voltages of the bootstrapped input switch at the schematic corners",
                                WORKDIR)
     args = parser.parse_args(argv)
-    found = run(docs.empty_folder(args.workdir, "boot"))
+    found = run(docs.prepare(args, START, END))
     text = table(found)
     print(text)
     if args.doc:
@@ -194,4 +194,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("boot"))

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import jinja2
 
+from .errors import Error
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SIZING = ROOT / "design" / "mdac.toml"
@@ -34,7 +36,7 @@ MDAC_PORTS = ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IB
 CAPS_PORTS = ("SUMP", "SUMN", "CFP", "CFN", "CS0P", "CS1P", "CS2P", "CS0N", "CS1N", "CS2N", "VSS")
 
 
-class SizingError(ValueError):
+class SizingError(Error, ValueError):
     pass
 
 
@@ -164,11 +166,11 @@ def environment():
 def render(cell, sizing_path=SIZING, sizing=None):
     """The netlist of a cell, from the sizing file or from sizing, a loaded copy of it that a study has changed."""
     sizing_path = Path(sizing_path)
-    if sizing is None:
-        sizing = load_sizing(sizing_path)
     contexts = {"mdac_ota": ota_context, "mdac_caps": caps_context, "mdac": mdac_context}
     if cell not in contexts:
         raise SizingError(f"no template for cell '{cell}'")
+    if sizing is None:
+        sizing = load_sizing(sizing_path)
     context = contexts[cell](sizing, sizing_path)
     try:
         return environment().get_template(f"{cell}.spice.j2").render(**context)
@@ -179,16 +181,18 @@ def render(cell, sizing_path=SIZING, sizing=None):
 def main(argv=None):
     import argparse
 
-    parser = argparse.ArgumentParser(description="render a cell netlist")
+    from . import paths
+
+    parser = argparse.ArgumentParser(prog="jinsettle cell", description="render a cell netlist")
     parser.add_argument("cell")
     parser.add_argument("output")
     parser.add_argument("--sizing", default=str(SIZING))
     args = parser.parse_args(argv)
     text = render(args.cell, args.sizing)
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(text)
+    paths.writable(args.output, "netlist").write_text(text)
     print(f"wrote {args.output}")
 
 
 if __name__ == "__main__":
-    main()
+    from .cli import command
+    raise SystemExit(command("cell"))

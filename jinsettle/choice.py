@@ -8,6 +8,7 @@ from typing import NamedTuple
 
 from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
+from .errors import Error
 
 DECK = "hd3fs.sp"
 WORKDIR = cells.ROOT / "build" / "choice"
@@ -25,7 +26,7 @@ VARIANTS = (
 )
 
 
-class ChoiceError(ValueError):
+class ChoiceError(Error, ValueError):
     pass
 
 
@@ -111,7 +112,7 @@ def main(argv=None):
                                WORKDIR)
     args = parser.parse_args(argv)
     _, limit = corners.limits(ROW)
-    found = run(docs.empty_folder(args.workdir, "choice"))
+    found = run(docs.prepare(args, START, END))
     text = table(found, limit)
     print(text)
     if args.doc:
@@ -121,4 +122,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("choice"))

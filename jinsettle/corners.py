@@ -6,6 +6,8 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
+from .errors import Error
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mdac.limits.toml"
 KIT = "ihp-sg13g2"
@@ -16,7 +18,7 @@ SCHEMATIC_EXTRA = ({"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40
                     "res": "wcs", "cap": "wcs"},)
 
 
-class CornerError(ValueError):
+class CornerError(Error, ValueError):
     pass
 
 

@@ -3,12 +3,12 @@
 import argparse
 import json
 import re
-import sys
 from collections import defaultdict
 from pathlib import Path
 
-from . import cells
+from . import cells, paths
 from . import doc as docs
+from .errors import Error
 
 SPEC = cells.ROOT / "build" / "signoff" / "mdac" / "spec"
 REPORT = "report.json"
@@ -24,7 +24,7 @@ START = "<!-- cpu table start -->"
 END = "<!-- cpu table end -->"
 
 
-class TimeError(ValueError):
+class TimeError(Error, ValueError):
     pass
 
 
@@ -115,13 +115,11 @@ def main(argv=None):
     parser.add_argument("--commit", help="commit of the run, by default the working tree's")
     args = parser.parse_args(argv)
     report = Path(args.report) if args.report else Path(args.spec).parent / REPORT
-    try:
-        found = spans(args.spec)
-        wall = wall_time(report)
-        total, difference = hold(found, wall, args.cores)
-    except TimeError as error:
-        print(f"cputime: {error}", file=sys.stderr)
-        return 1
+    if args.doc:
+        paths.document(args.doc, START, END)
+    found = spans(args.spec)
+    wall = wall_time(report)
+    total, difference = hold(found, wall, args.cores)
     text = table(found)
     print(text)
     print(f"cputime: {total:.0f} s in the runs against {wall:.1f} s of wall time on {args.cores} cores "
@@ -137,4 +135,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("cputime"))

@@ -4,7 +4,7 @@ import argparse
 import subprocess
 from pathlib import Path
 
-from . import cells
+from . import cells, paths
 
 
 def commit():
@@ -41,9 +41,13 @@ def study_parser(name, description, workdir):
     return parser
 
 
-def empty_folder(workdir, name):
-    """The work folder of a study, which must be new or empty, because each run needs a folder of its own."""
-    workdir = Path(workdir)
-    if workdir.exists() and any(workdir.iterdir()):
-        raise SystemExit(f"{name}: {workdir} is not empty, remove it first")
+def prepare(args, *markers):
+    """The work folder of a study, made where it is missing, after the document of args.doc, where one is given,
+    is found to hold every marker. A bad path thus stops the study before its first run. The folder must be
+    empty, because each run needs a folder of its own."""
+    if args.doc:
+        paths.document(args.doc, *markers)
+    workdir = paths.folder(args.workdir, "work folder")
+    if any(workdir.iterdir()):
+        raise paths.PathError(f"work folder is not empty, remove it first: {workdir}")
     return workdir

@@ -8,7 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import cells, measure, model, spice
+from . import cells, measure, model, paths, spice
+from .errors import Error
 
 TEMPLATE = "ideal_mdac.spice.j2"
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,7 +61,7 @@ COMPARISON_BITS = 12
 DOCUMENTED_TIMES = {"r_s": 7.2e-9, "r_f_opt": 3.5e-9}
 
 
-class StudyError(RuntimeError):
+class StudyError(Error, RuntimeError):
     pass
 
 
@@ -267,14 +268,19 @@ def _plot(optimum, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinsettle model", description="settling model against the ideal netlist")
-    parser.add_argument("--workdir", default="build/model", help="run folders, emptied first")
-    parser.add_argument("--plot", default="build/model_settling.png", help="PNG of settling time against r_f")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "model"), help="run folders, emptied first")
+    parser.add_argument("--plot", default=str(ROOT / "build" / "model_settling.png"),
+                        help="PNG of settling time against r_f")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
 
+    # check every path before the first run
     workdir = Path(args.workdir)
-    if workdir.exists():
+    if workdir.is_dir():
         shutil.rmtree(workdir)
+    paths.folder(workdir, "work folder")
+    paths.writable(args.plot, "plot")
+
     stage = DOCUMENTED
     print(
         f"documented set: m = {stage.m:g}, r_s = {stage.r_s:g} ohm, g_m = {stage.g_m * 1e3:g} mS, "
@@ -324,4 +330,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("model"))

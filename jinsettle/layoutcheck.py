@@ -8,6 +8,9 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from . import paths
+from .errors import Error
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -21,7 +24,7 @@ CONTACT_REACH = 1.0
 CENTRE_LINE_STEP = 0.05
 
 
-class LayoutError(RuntimeError):
+class LayoutError(Error, RuntimeError):
     pass
 
 
@@ -274,16 +277,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.array and not args.rings:
         parser.error("name at least one layout")
+    for path in args.array + args.rings:
+        paths.readable(path, "layout")
 
     failed = False
-    for check, paths in ((check_array, args.array), (check_rings, args.rings)):
-        for path in paths:
-            try:
-                report = check(path)
-            except LayoutError as error:
-                print(f"FAIL {error}")
-                failed = True
-                continue
+    for check, layouts in ((check_array, args.array), (check_rings, args.rings)):
+        for path in layouts:
+            report = check(path)
             for line in report.checked:
                 print(f"checked {line}")
             for line in report.failures:
@@ -295,4 +295,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .cli import command
+    sys.exit(command("layoutcheck"))

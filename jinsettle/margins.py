@@ -4,12 +4,12 @@ import argparse
 import math
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import benches, cells, corners, measure, ota, post, spice
+from . import benches, cells, corners, measure, ota, paths, post, spice
+from .errors import Error
 
 DECK = "gain.sp"
 DATA = "margins.dat"
@@ -22,7 +22,7 @@ OUTPUTS = ("v(outp)", "v(outn)")
 CLOCK = "v(samp)"
 
 
-class MarginError(ValueError):
+class MarginError(Error, ValueError):
     pass
 
 
@@ -147,7 +147,7 @@ def run(corner, seed=None, shift=None, workdir=WORKDIR):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jinsettle.margins",
+    parser = argparse.ArgumentParser(prog="jinsettle margins",
                                      description="saturation margin of each OTA device in the gain testbench's P2")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="draw the kit's mismatch with this seed")
@@ -162,12 +162,9 @@ def main(argv=None):
             shift = (device.lower(), float(volts))
         except ValueError:
             parser.error(f"--shift wants DEVICE=VOLTS, got {args.shift}")
-    try:
-        corner = corners.by_name(args.corner)
-        folder, margins, (gain, positive), error = run(corner, args.seed, shift, args.workdir)
-    except (MarginError, corners.CornerError, spice.SpiceError, post.PostError, measure.MeasureError) as problem:
-        print(f"margins: {problem}", file=sys.stderr)
-        return 2
+    corner = corners.by_name(args.corner)
+    paths.folder(args.workdir, "work folder")
+    folder, margins, (gain, positive), error = run(corner, args.seed, shift, args.workdir)
     print(f"margins: {folder}")
     print(f"gain error {error:+.4f} %, OTA gain in P2 {gain:.1f} dB{'' if positive else ' (inverting)'}")
     for device in sorted(margins, key=margins.get):
@@ -179,4 +176,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("margins"))

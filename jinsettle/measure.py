@@ -5,6 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .errors import Error
+
 # The first AC point must sit this far below the unity-gain frequency to count as DC.
 DC_SPAN = 100.0
 
@@ -13,7 +15,7 @@ STEP_TOLERANCE = 0.05
 TAIL_DECADE = 10.0
 
 
-class MeasureError(ValueError):
+class MeasureError(Error, ValueError):
     pass
 
 

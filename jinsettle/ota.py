@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, cells, corners, measure, spice
+from . import benches, cells, corners, measure, paths, spice
+from .errors import Error
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "cells" / "mdac_ota.spice"
@@ -76,7 +77,7 @@ MARKERS = {"schematic": ("<!-- ota table start -->", "<!-- ota table end -->"),
            "extracted": ("<!-- ota extracted table start -->", "<!-- ota extracted table end -->")}
 
 
-class CharacterisationError(RuntimeError):
+class CharacterisationError(Error, RuntimeError):
     pass
 
 
@@ -446,8 +447,7 @@ def write_doc(path, results, found, command, view="schematic"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jinsettle.ota",
-                                     description="characterise mdac_ota at the schematic corners")
+    parser = argparse.ArgumentParser(prog="jinsettle ota", description="characterise mdac_ota at the schematic corners")
     parser.add_argument("--corner", action="append", help="corner name (default: all six)")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--extracted", action="store_true",
@@ -460,6 +460,13 @@ def main(argv=None):
     corner_list = ([corners.by_name(name) for name in args.corner] if args.corner
                    else corners.schematic())
     view = "extracted" if args.extracted else "schematic"
+
+    # check every path before the first run
+    paths.readable(args.netlist, "netlist")
+    if args.doc:
+        paths.document(args.doc, *MARKERS[view])
+    paths.folder(args.workdir, "work folder")
+
     results = characterise(corner_list, args.workdir, args.netlist, args.workers, probes=not args.extracted)
     print(table(results))
     found = misses(results, probes=not args.extracted)
@@ -473,4 +480,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("ota"))

@@ -7,7 +7,8 @@ from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
-from . import cells
+from . import cells, paths
+from .errors import Error
 
 # Parasitic capacitance at a summing node, as a fraction of C_f, that adds 0.05 % of gain error.
 LIMIT = 0.0005
@@ -15,7 +16,7 @@ PENDING = cells.ROOT / "signoff" / "pending"
 MISS = "jinsettle:miss:caps_summing_parasitics"
 
 
-class ParasiticError(ValueError):
+class ParasiticError(Error, ValueError):
     pass
 
 
@@ -86,19 +87,16 @@ def listed(name, path=PENDING):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinsettle parasitics",
                                      description="capacitance at the summing nodes of mdac_caps")
-    parser.add_argument("netlist", nargs="?", default="build/extracted/mdac_caps.spice")
+    parser.add_argument("netlist", nargs="?", default=str(cells.ROOT / "build" / "extracted" / "mdac_caps.spice"))
     parser.add_argument("--sizing", default=str(cells.SIZING))
     args = parser.parse_args(argv)
 
     sizing = cells.load_sizing(args.sizing)
     c_f = cells.cmim_capacitance(cells.caps_context(sizing, args.sizing)["side"])
     limit = LIMIT * c_f
-    try:
-        pairs = read_capacitors(args.netlist)
-        found = [summing(pairs, node, own) for node, own in sorted(own_plates().items())]
-    except ParasiticError as error:
-        print(f"FAIL {error}")
-        return 1
+    paths.readable(PENDING, "pending list")
+    pairs = read_capacitors(args.netlist)
+    found = [summing(pairs, node, own) for node, own in sorted(own_plates().items())]
 
     # print each node's table
     for item in found:
@@ -126,4 +124,5 @@ def verdict(found, limit, pending=PENDING):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .cli import command
+    sys.exit(command("parasitics"))

@@ -7,6 +7,7 @@ from typing import NamedTuple
 
 from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
+from .errors import Error
 
 DECK = "gain.sp"
 WORKDIR = cells.ROOT / "build" / "phases"
@@ -24,7 +25,7 @@ CLOCKS = (
 )
 
 
-class PhaseError(ValueError):
+class PhaseError(Error, ValueError):
     pass
 
 
@@ -118,7 +119,7 @@ def misses(phases):
 def main(argv=None):
     parser = docs.study_parser("phases", "gain error with each clock phase tripled at the five corners", WORKDIR)
     args = parser.parse_args(argv)
-    phases = run(docs.empty_folder(args.workdir, "phases"))
+    phases = run(docs.prepare(args, START, END))
     text = table(phases)
     print(text)
     if args.doc:
@@ -132,4 +133,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("phases"))

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice
+from .errors import Error
 
 BAND = 1e-3
 BEFORE = 0.1e-9
@@ -17,7 +18,7 @@ REFERENCE_STEP = 0.5
 NOMINAL_GAIN = 4.0
 
 
-class PostError(RuntimeError):
+class PostError(Error, RuntimeError):
     pass
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
+from .errors import Error
 
 DECK = "gain.sp"
 CORNER = "tt"
@@ -16,7 +17,7 @@ END = "<!-- extra seeds end -->"
 ROW = "gain_error_mc"
 
 
-class SeedError(ValueError):
+class SeedError(Error, ValueError):
     pass
 
 
@@ -98,7 +99,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     seeds = parse(args.seeds)
     limits = window()
-    found = run(seeds, docs.empty_folder(args.workdir, "seeds"))
+    found = run(seeds, docs.prepare(args, START, END))
     text = table(found, limits)
     print(text)
     if args.doc:
@@ -111,4 +112,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("seeds"))

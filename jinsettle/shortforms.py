@@ -9,6 +9,7 @@ from typing import NamedTuple
 
 from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
+from .errors import Error
 
 CORNERS = ("tt", "ss_hot")
 WORKDIR = cells.ROOT / "build" / "shortforms"
@@ -18,7 +19,7 @@ WARM_START = "<!-- warm-up start -->"
 WARM_END = "<!-- warm-up end -->"
 
 
-class ShortFormError(ValueError):
+class ShortFormError(Error, ValueError):
     pass
 
 
@@ -287,7 +288,7 @@ def main(argv=None):
     parser = docs.study_parser("shortforms", "run the long and short forms of the MDAC testbenches and compare them",
                                WORKDIR)
     args = parser.parse_args(argv)
-    comparisons, warmings = run(docs.empty_folder(args.workdir, "shortforms"))
+    comparisons, warmings = run(docs.prepare(args, START, END, WARM_START, WARM_END))
     text = table(comparisons)
     warm_text = warm_table(warmings)
     print(text)
@@ -311,4 +312,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("shortforms"))

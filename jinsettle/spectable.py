@@ -7,8 +7,9 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from . import cells, corners
+from . import cells, corners, paths
 from . import doc as docs
+from .errors import Error
 
 LIMITS = cells.ROOT / "signoff" / "mdac.limits.toml"
 VALUES = cells.ROOT / "build" / "signoff" / "mdac" / "spec" / "values.csv"
@@ -16,7 +17,7 @@ START = "<!-- spec table start -->"
 END = "<!-- spec table end -->"
 
 
-class TableError(ValueError):
+class TableError(Error, ValueError):
     pass
 
 
@@ -118,6 +119,9 @@ def main(argv=None):
     parser.add_argument("--doc", help="write the table between the markers of this document")
     parser.add_argument("--commit", help="commit of the run, by default the working tree's")
     args = parser.parse_args(argv)
+    paths.readable(LIMITS, "limits file")
+    if args.doc:
+        paths.document(args.doc, START, END)
     names = [corner.name for corner in corners.locked()]
     text = table(read_values(args.values), rows(), names)
     print(text)
@@ -128,4 +132,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("spectable"))

@@ -11,6 +11,8 @@ from typing import NamedTuple, Sequence
 
 import numpy as np
 
+from .errors import Error
+
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 DECK = "deck.sp"
@@ -37,7 +39,7 @@ ERRORS = (
 SEED = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.IGNORECASE | re.MULTILINE)
 
 
-class SpiceError(RuntimeError):
+class SpiceError(Error, RuntimeError):
     pass
 
 
@@ -141,9 +143,12 @@ def _prepare(text, folder, seed):
             raise SpiceError(f"run folder {folder} is a file")
         if any(folder.iterdir()):
             raise SpiceError(f"run folder {folder} is not empty, refusing to reuse it")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(text)
-    shutil.copyfile(spiceinit, folder / SPICEINIT)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / DECK).write_text(text)
+        shutil.copyfile(spiceinit, folder / SPICEINIT)
+    except OSError as error:
+        raise SpiceError(f"run folder {folder} cannot be written: {error.strerror}") from None
     return folder
 
 
@@ -199,7 +204,7 @@ def run_many(jobs, workers=None, strict=True):
     if workers is None:
         workers = cores()
     if int(workers) < 1:
-        raise ValueError(f"workers must be at least 1, got {workers}")
+        raise SpiceError(f"workers must be at least 1, got {workers}")
     if not jobs:
         return []
 

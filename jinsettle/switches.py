@@ -9,6 +9,7 @@ import numpy as np
 
 from . import benches, cells, corners, model, spice
 from . import doc as docs
+from .errors import Error
 
 # Each plain switch: its subckt in the mdac netlist, its gate drive, and the range it carries in V.
 # The summing-node switch carries VCMI plus the node's own swing while the input moves.
@@ -51,7 +52,7 @@ OTA_CPO = 0.1e-12
 BAND = 1e-3
 
 
-class SwitchError(ValueError):
+class SwitchError(Error, ValueError):
     pass
 
 
@@ -498,18 +499,19 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(cells.SIZING), help="sizing file, by default design/mdac.toml")
     args = parser.parse_args(argv)
     corner_names = args.corners.split(",") if args.corners else [corner.name for corner in corners.schematic()]
-    folder = docs.empty_folder(args.workdir, "switches")
-    try:
-        found, points, _ = sweep(folder, corner_names, args.sizing)
-    except (SwitchError, spice.SpiceError) as error:
-        print(f"switches: {error}")
-        return 2
+
+    # read every input and check every path before the first run
+    for name in corner_names:
+        corners.by_name(name)
+    c_u = cells.cmim_capacitance(cells.caps_context(cells.load_sizing(args.sizing), args.sizing)["side"])
+    amplitude, frequency = full_scale_tone()
+    _, limit = corners.limits("hd3_full_scale")
+    folder = docs.prepare(args, START, END)
+
+    found, points, _ = sweep(folder, corner_names, args.sizing)
 
     # tables of resistance, targets and the choice
-    c_u = cells.cmim_capacitance(cells.caps_context(cells.load_sizing(args.sizing))["side"])
-    amplitude, frequency = full_scale_tone()
     predictions = choices(found, c_u, amplitude, frequency)
-    _, limit = corners.limits("hd3_full_scale")
     blocks = [resistance_table(found, corner_names), point_table(points, corner_names[0]),
               target_table(targets(found, c_u)), choice_table(predictions, corner_names)]
     for block in blocks:
@@ -544,4 +546,5 @@ END = "<!-- switch sweep end -->"
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import command
+    raise SystemExit(command("switches"))

@@ -5,6 +5,7 @@ import os
 import pytest
 
 from jinsettle import cputime
+from jinsettle.cli import command
 from jinsettle.cputime import TimeError
 
 
@@ -99,12 +100,13 @@ def test_report_missing_or_garbled(tmp_path):
     assert cputime.wall_time(report(tmp_path / "good.json", 489.0)) == 489.0
 
 
-def test_command_fails_without_its_report(tmp_path):
+def test_command_fails_without_its_report(tmp_path, capsys):
     print("the command on run folders without a report.json beside them")
     spec = tmp_path / "mdac" / "spec"
     folder(spec, "supply", "tt", 10.0)
-    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 1
+    assert command("cputime", ["--spec", str(spec), "--cores", "2"]) == 1
+    assert "report of the signoff run missing" in capsys.readouterr().err
     report(tmp_path / "mdac" / "report.json", 3.0)
-    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 1
+    assert command("cputime", ["--spec", str(spec), "--cores", "2"]) == 1
     report(tmp_path / "mdac" / "report.json", 5.5)
-    assert cputime.main(["--spec", str(spec), "--cores", "2"]) == 0
+    assert command("cputime", ["--spec", str(spec), "--cores", "2"]) == 0

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from jinsettle import cells, layoutcheck
+from jinsettle.cli import command
 from jinsettle.layoutcheck import LayoutError, check_array, check_rings
 
 ACT_SPACE = 0.21
@@ -222,7 +223,9 @@ def test_missing_and_garbled_files(tmp_path):
 
 def test_command_line(built, tmp_path, capsys):
     print("the command passes the built layouts and fails a missing one")
-    assert layoutcheck.main(["--array", str(built["caps"]), "--rings", str(built["ota"])]) == 0
-    assert layoutcheck.main(["--array", str(built["caps"]), "--rings", str(tmp_path / "absent.gds")]) == 1
-    printed = capsys.readouterr().out
-    assert "pass " in printed and "FAIL " in printed and "missing" in printed
+    assert command("layoutcheck", ["--array", str(built["caps"]), "--rings", str(built["ota"])]) == 0
+    assert "pass " in capsys.readouterr().out
+    assert command("layoutcheck", ["--array", str(built["caps"]), "--rings", str(tmp_path / "absent.gds")]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"jinsettle layoutcheck: layout missing: {tmp_path / 'absent.gds'}\n"

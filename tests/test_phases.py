@@ -5,6 +5,7 @@ import math
 import pytest
 
 from jinsettle import phases
+from jinsettle.paths import PathError
 from jinsettle.phases import PhaseError
 
 
@@ -59,5 +60,5 @@ def test_table_verdicts():
 def test_work_folder_must_be_empty(tmp_path):
     print("a work folder that still holds an earlier run is refused")
     (tmp_path / "tt_normal").mkdir()
-    with pytest.raises(SystemExit, match="not empty"):
+    with pytest.raises(PathError, match="not empty"):
         phases.main(["--workdir", str(tmp_path)])

@@ -220,7 +220,7 @@ def test_run_many_reports_failure(tmp_path):
 
 def test_run_many_bad_workers(tmp_path):
     print("zero workers")
-    with pytest.raises(ValueError):
+    with pytest.raises(SpiceError, match="workers"):
         run_many([Job("a", ONE_POLE, tmp_path / "a")], workers=0)
 
 

@@ -11,6 +11,10 @@ On a fresh machine, from the repository's root:
     make          # builds every view and runs the sign-off
     make test     # runs the tests and the sign-off, as CI does
 
+Both commands first install jinsettle and its Python dependencies with pip into the Python that `PYTHON` names (`python3` by default) where any of them is missing, and again whenever `pyproject.toml` changes. With a virtual environment active, they go into it.
+
+Every `jinsettle` command checks the files and folders that it reads or writes before its first simulation. Bad input, a missing or unwritable path and a failed run end in one line on standard error that names the command, the problem and the path, with exit status 1. A usage error exits with status 2.
+
 `make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `make switches` sweeps the on-resistance of each MDAC switch across the voltages it carries at the six schematic corners, plots it into `build/switches/plots`, holds the feedback switch against the settling model's targets and predicts the full-scale HD3 of each input switch. `make boot` checks every device voltage of the bootstrapped input switch at the six corners, and `make choice` runs the full-scale HD3 testbench with each input and summing-node switch at the five corners. Each writes its tables into the MDAC document. After a sign-off run, `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make shortforms` runs the long forms of the MDAC testbenches, kept in `benches/long/`, beside the short forms that the sign-off uses, and each testbench once more with one more warm conversion, and writes both comparisons into the MDAC document. `jinsettle margins --seed N` prints the saturation margin of each OTA device at the five sample points of the gain testbench for one mismatch seed, with the OTA's gain in the amplification phase, and `--shift DEVICE=VOLTS` adds a source in series with one device's gate. `make phases` runs the gain testbench with each clock phase tripled at the five corners, and `make seeds` runs it at tt for mismatch seeds that the sign-off does not use (`SEEDS=7013-7024` by default). After a sign-off run, `make cputime CORES=2` writes the time of each testbench run into the MDAC document, and refuses run folders whose times do not add up to the spec check's wall time on that many cores. `make pending` prints the open items.
 
 ## Tools
@@ -25,7 +29,7 @@ You need these tools on the machine:
 | Magic and Netgen | Used by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | Models, PCells and rule decks |
 
-The Python dependencies are listed in `pyproject.toml` (`pip install -e .`).
+The Python dependencies are listed in `pyproject.toml`, and `make` installs them.
 
 ## Sign-off
 
