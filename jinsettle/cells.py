@@ -7,6 +7,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import paths
 from .errors import Error
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -180,8 +181,6 @@ def render(cell, sizing_path=SIZING, sizing=None):
 
 def main(argv=None):
     import argparse
-
-    from . import paths
 
     parser = argparse.ArgumentParser(prog="jinsettle cell", description="render a cell netlist")
     parser.add_argument("cell")

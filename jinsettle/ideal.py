@@ -275,11 +275,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # check every path before the first run
+    paths.writable(args.plot, "plot")
     workdir = Path(args.workdir)
     if workdir.is_dir():
         shutil.rmtree(workdir)
     paths.folder(workdir, "work folder")
-    paths.writable(args.plot, "plot")
 
     stage = DOCUMENTED
     print(

@@ -154,6 +154,13 @@ def test_missing_vector_raises(tmp_path, line, message):
         run_deck(deck, tmp_path / "run", figures=("gdc",))
 
 
+def test_folder_under_a_file_refused(tmp_path):
+    print("run folder that cannot be made, because its parent is a file")
+    (tmp_path / "afile").write_text("\n")
+    with pytest.raises(SpiceError, match="cannot be written"):
+        run_deck(ONE_POLE, tmp_path / "afile" / "run", figures=("gdc",))
+
+
 def test_nonempty_folder_refused(tmp_path):
     print("run folder reuse")
     folder = tmp_path / "used"
