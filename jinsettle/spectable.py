@@ -119,7 +119,6 @@ def main(argv=None):
     parser.add_argument("--doc", help="write the table between the markers of this document")
     parser.add_argument("--commit", help="commit of the run, by default the working tree's")
     args = parser.parse_args(argv)
-    paths.readable(LIMITS, "limits file")
     if args.doc:
         paths.document(args.doc, START, END)
     names = [corner.name for corner in corners.locked()]
