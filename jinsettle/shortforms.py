@@ -11,7 +11,6 @@ from . import benches, cells, corners, measure, post, spice
 from . import doc as docs
 from .errors import Error
 
-CORNERS = ("tt", "ss_hot")
 WORKDIR = cells.ROOT / "build" / "shortforms"
 START = "<!-- short forms start -->"
 END = "<!-- short forms end -->"
@@ -50,15 +49,15 @@ WARM_LIMITS = {
     "supply": Tolerance("idd_ma", 0.1, "%", relative=True),
 }
 
-# Decks run once more with one more warm conversion, and the corners of each.
-# The start-up testbench measures the start itself, so it has none.
+# Decks run once more with one more warm conversion at each corner of the
+# comparison. The start-up testbench measures the start itself, so it has none.
 WARM_RUNS = (
-    ("gain", "gain.sp", ("tt", "ss_hot")),
-    ("gain", "long/gain.sp", ("tt", "ss_hot")),
-    ("step", "step.sp", ("ss_hot",)),
-    ("hd3", "hd3.sp", ("ss_hot",)),
-    ("hd3fs", "hd3fs.sp", ("ss_hot",)),
-    ("supply", "supply.sp", ("ss_hot",)),
+    ("gain", "gain.sp"),
+    ("gain", "long/gain.sp"),
+    ("step", "step.sp"),
+    ("hd3", "hd3.sp"),
+    ("hd3fs", "hd3fs.sp"),
+    ("supply", "supply.sp"),
 )
 
 # Figures that each testbench prints, one per case, and their unit
@@ -217,14 +216,20 @@ def deck(name, corner, options="", extra_warm=0):
     return text
 
 
-def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, warm_runs=WARM_RUNS, workers=None):
+def locked_corners():
+    """Names of the specification's corners, at which the sign-off runs every short form."""
+    return tuple(corner.name for corner in corners.locked())
+
+
+def run(workdir=WORKDIR, forms=FORMS, corner_names=None, warm_runs=WARM_RUNS, workers=None):
     """Run the long form and each short form at each corner in one pool and compare them, and run each
-    deck of warm_runs with one more warm conversion and compare it with itself."""
+    deck of warm_runs with one more warm conversion at each corner and compare it with itself."""
     workdir = Path(workdir)
+    corner_names = tuple(corner_names or locked_corners())
     options = solver_options()
     decks = sorted({(bench, f"long/{bench}.sp") for bench, _ in forms} | set(forms))
     runs = [(bench, name, corner, 0) for bench, name in decks for corner in corner_names]
-    runs += [(bench, name, corner, 1) for bench, name, names in warm_runs for corner in names]
+    runs += [(bench, name, corner, 1) for bench, name in warm_runs for corner in corner_names]
 
     # add the [spice] options of the sign-off to the short forms only, as the long forms ran without any
     jobs = []
@@ -244,7 +249,7 @@ def run(workdir=WORKDIR, forms=FORMS, corner_names=CORNERS, warm_runs=WARM_RUNS,
     comparisons = [compare(bench, corner, found[f"long/{bench}.sp", corner, 0], found[name, corner, 0], name)
                    for bench, name in forms for corner in corner_names]
     warmings = [converge(bench, corner, warm(name), found[name, corner, 0], found[name, corner, 1], name)
-                for bench, name, names in warm_runs for corner in names]
+                for bench, name in warm_runs for corner in corner_names]
     return comparisons, warmings
 
 

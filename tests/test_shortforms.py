@@ -155,7 +155,7 @@ def test_run_that_gives_no_figure_fails(tmp_path):
 
 def test_warm_count_of_each_deck():
     print("each deck of the warm-up runs has a warm count, one more goes into its deck, start-up has none")
-    for _, name, _ in shortforms.WARM_RUNS:
+    for _, name in shortforms.WARM_RUNS:
         assert shortforms.warm(name) >= 1, name
     assert shortforms.warm("gain.sp") == shortforms.warm("long/gain.sp") == 3
     assert shortforms.warm("step.sp") == shortforms.warm("long/step.sp") == 4
@@ -168,3 +168,28 @@ def test_warm_table_units():
     print("the warm-up table gives the gain's figures and limit in percent")
     rows = shortforms.warm_table([shortforms.converge("gain", "ss_hot", 3, [-0.43895], [-0.43955], "gain.sp")])
     assert "| gain | `gain.sp` | ss_hot | 3 | -0.43895 % | -0.43955 % | -0.0006 % | 0.002 % | yes |" in rows
+
+
+def test_every_form_runs_at_the_five_locked_corners(monkeypatch, tmp_path):
+    print("each long form, each short form and each warm-up deck runs at every corner of the specification")
+    names = shortforms.locked_corners()
+    assert names == tuple(corner.name for corner in shortforms.corners.locked()) and len(names) == 5
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def run_many(jobs, workers=None):
+        seen.extend(job.label for job in jobs)
+        raise Stop
+
+    monkeypatch.setattr(shortforms.spice, "run_many", run_many)
+    with pytest.raises(Stop):
+        shortforms.run(tmp_path)
+    decks = {name for _, name in shortforms.FORMS} | {f"long/{bench}.sp" for bench in shortforms.TOLERANCES}
+    for corner in names:
+        for name in decks:
+            assert f"{name.removesuffix('.sp').replace('/', '_')}_{corner}" in seen, (name, corner)
+        for _, name in shortforms.WARM_RUNS:
+            assert f"{name.removesuffix('.sp').replace('/', '_')}_{corner}_warm_plus_1" in seen, (name, corner)
+    assert len(seen) == len(decks) * 5 + len(shortforms.WARM_RUNS) * 5
