@@ -193,3 +193,14 @@ def test_every_form_runs_at_the_five_locked_corners(monkeypatch, tmp_path):
         for _, name in shortforms.WARM_RUNS:
             assert f"{name.removesuffix('.sp').replace('/', '_')}_{corner}_warm_plus_1" in seen, (name, corner)
     assert len(seen) == len(decks) * 5 + len(shortforms.WARM_RUNS) * 5
+
+
+def test_document_table_covers_the_five_corners():
+    print("the MDAC document's short-form table has a row for every form at every corner of the specification")
+    text = (shortforms.cells.ROOT / "doc" / "mdac_schematic.md").read_text()
+    block = text.split(shortforms.START)[1].split(shortforms.END)[0]
+    rows = {tuple(cell.strip().strip("`") for cell in line.split("|")[1:4]) for line in block.splitlines()
+            if line.startswith("| ") and "`" in line}
+    for bench, name in shortforms.FORMS:
+        for corner in shortforms.locked_corners():
+            assert (bench, name, corner) in rows, (bench, name, corner)

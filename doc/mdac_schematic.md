@@ -192,39 +192,66 @@ The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on 
 
 Each deck also sets its own solver options: `reltol=1e-4` where the long form had 1e-5 (step, gain and both HD3 testbenches), and a largest time step of 100 ps in the HD3, supply and start-up testbenches and of 200 ps in the gain testbench, where the long forms had 20 ps and 50 ps. The step testbench keeps its 50 ps step. The supply and start-up testbenches keep ngspice's default reltol, as their long forms did. The sign-off configuration has no `[spice] options`, because one set of options does not suit every testbench.
 
-`make shortforms` runs every long form and every short form at tt and ss_hot in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record.
+`make shortforms` runs every long form and every short form at the five corners of the specification in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record. Before commit a7477a1 the comparison ran at tt and ss_hot only, while the sign-off runs the short forms at all five corners. At the five corners (`make shortforms` at commit a7477a1) two forms in use lie outside their tolerance: the gain testbench at tt, ss_hot and fs, and the HD3 testbench at ff_cold.
 
-The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. With the transmission gates both of its forms with 16 samples or fewer held at tt and missed at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13 (`make shortforms` at commit 1d78c10), because the figure at ss_hot moved with the tone frequency and with the set of input values that the samples hit. With the bootstrapped switches the row holds by more than 20 dB, but both forms still miss, by 4.0 dB at tt and 2.9 dB at ss_hot with 16 samples and by 2.0 dB and 2.3 dB with 13 samples (`make shortforms` at commit 7ef09e2), so no shorter record stands in for it yet. This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench holds with 16 samples at 7/16 too (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer.
+The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. With the transmission gates both of its forms with 16 samples or fewer held at tt and missed at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13 (`make shortforms` at commit 1d78c10), because the figure at ss_hot moved with the tone frequency and with the set of input values that the samples hit. With the bootstrapped switches the row holds by more than 20 dB, but both forms still miss, by 4.0 dB at tt and 2.9 dB at ss_hot with 16 samples and by 2.0 dB and 2.3 dB with 13 samples (`make shortforms` at commit 7ef09e2), so no shorter record stands in for it yet. At the five corners both miss everywhere, the 16-sample form by 3.5 dB to 5.3 dB and the 13-sample form by 1.8 dB to 2.8 dB (`make shortforms` at commit a7477a1). This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench held with 16 samples at 7/16 too at ss_hot (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer. At ff_cold the 13-sample form reads −106.26 dBc against −103.15 dBc for the long form, 3.11 dB apart against 1.5 dB, and the 16-sample form −106.57 dBc, 3.42 dB apart (`make shortforms` at commit a7477a1). There the figure lies 43 dB below the row's −60 dBc, and one more warm conversion moves the short form's figure by 3.72 dB, to −102.54 dBc, 0.61 dB from the long form (Steady state), so at this level the figure follows the start of the record more than the length of the tone. Whether the long form's figure moves with one more warm conversion as well was not run. The 13-sample form is kept, its worst corner ss_hot lies 0.05 dB from the long form, and the miss stands in `signoff/pending` as `jinsettle:miss:hd3_short_form`.
 
 The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
 
-With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it missed at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches and the 16 µm summing-node switch it misses by 0.0122 % at tt and 0.0179 % at ss_hot (`make shortforms` at commit 7ef09e2). The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
+With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it missed at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches and the 16 µm summing-node switch it missed by 0.0122 % at tt and 0.0179 % at ss_hot (`make shortforms` at commit 7ef09e2). At the five corners it misses by 0.0122 % at tt, 0.0179 % at ss_hot and 0.0226 % at fs, and lies within at ff_cold and sf, 0.0047 % and 0.0043 % apart (`make shortforms` at commit a7477a1). The order follows the P2 error of `jinsettle:miss:p2_incomplete`, which is largest at fs. The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 7ef09e2, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a7477a1, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
 | step | `step.sp` | tt | 4.7693, 4.7696, 2.9939, 2.9952 ns | 4.7746, 4.7749, 2.9972, 2.9982 ns | +0.00531 ns | 0.1 ns | yes |
 | step | `step.sp` | ss_hot | 6.3386, 6.3447, 5.1034, 5.1033 ns | 6.3487, 6.3549, 5.1018, 5.1017 ns | +0.0101 ns | 0.1 ns | yes |
+| step | `step.sp` | ff_cold | 4.328, 4.3272, 2.8896, 2.8943 ns | 4.3326, 4.3318, 2.8905, 2.8955 ns | +0.00469 ns | 0.1 ns | yes |
+| step | `step.sp` | sf | 5.0359, 5.0324, 3.1284, 3.1323 ns | 5.0386, 5.0351, 3.1285, 3.1324 ns | +0.00273 ns | 0.1 ns | yes |
+| step | `step.sp` | fs | 6.1849, 6.2536, 3.8039, 3.8059 ns | 6.1485, 6.2324, 3.8049, 3.807 ns | -0.0364 ns | 0.1 ns | yes |
 | gain | `gain.sp` | tt | -0.025533 % | -0.037713 % | -0.0122 % | 0.01 % | no |
 | gain | `gain.sp` | ss_hot | -0.045986 % | -0.063865 % | -0.0179 % | 0.01 % | no |
+| gain | `gain.sp` | ff_cold | -0.018809 % | -0.02349 % | -0.00468 % | 0.01 % | yes |
+| gain | `gain.sp` | sf | -0.026065 % | -0.030344 % | -0.00428 % | 0.01 % | yes |
+| gain | `gain.sp` | fs | -0.025271 % | -0.047889 % | -0.0226 % | 0.01 % | no |
 | hd3 | `hd3.sp` | tt | -102.73 dBc | -103.51 dBc | -0.777 dB | 1.5 dB | yes |
 | hd3 | `hd3.sp` | ss_hot | -75.981 dBc | -76.034 dBc | -0.0525 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | ff_cold | -103.15 dBc | -106.26 dBc | -3.11 dB | 1.5 dB | no |
+| hd3 | `hd3.sp` | sf | -99.863 dBc | -99.112 dBc | +0.751 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | fs | -89.286 dBc | -89.379 dBc | -0.0925 dB | 1.5 dB | yes |
 | hd3 | `tried/hd3_16.sp` | tt | -102.73 dBc | -105.25 dBc | -2.52 dB | 1.5 dB | no |
 | hd3 | `tried/hd3_16.sp` | ss_hot | -75.981 dBc | -76.026 dBc | -0.0448 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | ff_cold | -103.15 dBc | -106.57 dBc | -3.42 dB | 1.5 dB | no |
+| hd3 | `tried/hd3_16.sp` | sf | -99.863 dBc | -100.17 dBc | -0.307 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | fs | -89.286 dBc | -89.867 dBc | -0.58 dB | 1.5 dB | yes |
 | hd3fs | `hd3fs.sp` | tt | -87.644 dBc | -87.71 dBc | -0.0656 dB | 1.5 dB | yes |
 | hd3fs | `hd3fs.sp` | ss_hot | -81.673 dBc | -81.665 dBc | +0.0081 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ff_cold | -91.989 dBc | -91.758 dBc | +0.231 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | sf | -89.245 dBc | -88.998 dBc | +0.247 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | fs | -85.887 dBc | -85.892 dBc | -0.00551 dB | 1.5 dB | yes |
 | hd3fs | `tried/hd3fs_16.sp` | tt | -87.644 dBc | -91.668 dBc | -4.02 dB | 1.5 dB | no |
 | hd3fs | `tried/hd3fs_16.sp` | ss_hot | -81.673 dBc | -78.804 dBc | +2.87 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | ff_cold | -91.989 dBc | -95.473 dBc | -3.48 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | sf | -89.245 dBc | -93.499 dBc | -4.25 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | fs | -85.887 dBc | -91.166 dBc | -5.28 dB | 1.5 dB | no |
 | hd3fs | `tried/hd3fs_13.sp` | tt | -87.644 dBc | -85.602 dBc | +2.04 dB | 1.5 dB | no |
 | hd3fs | `tried/hd3fs_13.sp` | ss_hot | -81.673 dBc | -79.37 dBc | +2.3 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | ff_cold | -91.989 dBc | -89.236 dBc | +2.75 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | sf | -89.245 dBc | -87.421 dBc | +1.82 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | fs | -85.887 dBc | -83.102 dBc | +2.78 dB | 1.5 dB | no |
 | supply | `supply.sp` | tt | 1.9012 mA | 1.9014 mA | +0.0116 % | 0.5 % | yes |
 | supply | `supply.sp` | ss_hot | 1.8616 mA | 1.8609 mA | -0.0344 % | 0.5 % | yes |
+| supply | `supply.sp` | ff_cold | 1.9544 mA | 1.955 mA | +0.0327 % | 0.5 % | yes |
+| supply | `supply.sp` | sf | 1.8933 mA | 1.8937 mA | +0.0232 % | 0.5 % | yes |
+| supply | `supply.sp` | fs | 1.9079 mA | 1.9082 mA | +0.0173 % | 0.5 % | yes |
 | startup | `startup.sp` | tt | -0.31045, 11.1 mV | -0.3676, 11.058 mV | -0.0571 mV | 2 mV | yes |
 | startup | `startup.sp` | ss_hot | -10.462, 3.9139 mV | -10.446, 3.9334 mV | +0.0195 mV | 2 mV | yes |
+| startup | `startup.sp` | ff_cold | 7.8022, 17.235 mV | 7.7763, 17.224 mV | -0.0259 mV | 2 mV | yes |
+| startup | `startup.sp` | sf | 1.4532, 12.54 mV | 1.4358, 12.521 mV | -0.0195 mV | 2 mV | yes |
+| startup | `startup.sp` | fs | -2.5604, 8.509 mV | -2.5618, 8.5075 mV | -0.0015 mV | 2 mV | yes |
 <!-- short forms end -->
 
 ### Steady state
@@ -240,21 +267,43 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 | supply | 3, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at ss_hot, and the gain testbench at tt too in both forms. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four.
+`make shortforms` runs each testbench in use once more with one more warm conversion at the five corners, and the gain testbench in both forms. Before commit a7477a1 it did so at ss_hot only, and the gain testbench at tt too. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. At the five corners a fifth moves them by 0.0204 ns at ss_hot and by 0.0669 ns at fs, where the first case rises from 6.15 ns to 6.22 ns, and by 0.018 ns at most at tt, ff_cold and sf (`make shortforms` at commit a7477a1). The fs figure is 9 times the one-off run's of commit 39d3387 on an earlier design, and lies 1.7 ns inside the 8 ns row. Both misses stand in the same row. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four. At the five corners a third warm conversion moves the HD3 testbench's figure by 0.0008 dB at ss_hot, where the row's worst figure lies, and past the 0.3 dB limit at the four others: by 0.865 dB at tt, 3.72 dB at ff_cold, 0.547 dB at sf and 0.451 dB at fs, where the figure lies between −89 dBc and −106 dBc (`make shortforms` at commit a7477a1). This stands as `jinsettle:miss:hd3_warm_up`. The full-scale HD3, supply and gain testbenches stay within their limits at every corner.
 
 <!-- warm-up start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 7ef09e2, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a7477a1, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
 |---|---|---|---|---|---|---|---|---|
 | gain | `gain.sp` | tt | 3 | -0.037713 % | -0.037875 % | -0.000161 % | 0.002 % | yes |
 | gain | `gain.sp` | ss_hot | 3 | -0.063865 % | -0.063496 % | +0.000369 % | 0.002 % | yes |
+| gain | `gain.sp` | ff_cold | 3 | -0.02349 % | -0.023709 % | -0.000219 % | 0.002 % | yes |
+| gain | `gain.sp` | sf | 3 | -0.030344 % | -0.030408 % | -6.36e-05 % | 0.002 % | yes |
+| gain | `gain.sp` | fs | 3 | -0.047889 % | -0.048045 % | -0.000156 % | 0.002 % | yes |
 | gain | `long/gain.sp` | tt | 3 | -0.025533 % | -0.025532 % | +1.16e-06 % | 0.002 % | yes |
 | gain | `long/gain.sp` | ss_hot | 3 | -0.045986 % | -0.045992 % | -6.4e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ff_cold | 3 | -0.018809 % | -0.01881 % | -1.16e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | sf | 3 | -0.026065 % | -0.026064 % | +1.44e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | fs | 3 | -0.025271 % | -0.025269 % | +1.52e-06 % | 0.002 % | yes |
+| step | `step.sp` | tt | 4 | 4.7746, 4.7749, 2.9972, 2.9982 ns | 4.7723, 4.7727, 3.0148, 3.0154 ns | +0.0177 ns | 0.02 ns | yes |
 | step | `step.sp` | ss_hot | 4 | 6.3487, 6.3549, 5.1018, 5.1017 ns | 6.3522, 6.3584, 5.1223, 5.1221 ns | +0.0204 ns | 0.02 ns | no |
+| step | `step.sp` | ff_cold | 4 | 4.3326, 4.3318, 2.8905, 2.8955 ns | 4.3317, 4.3309, 2.8836, 2.8884 ns | -0.0071 ns | 0.02 ns | yes |
+| step | `step.sp` | sf | 4 | 5.0386, 5.0351, 3.1285, 3.1324 ns | 5.0381, 5.0347, 3.1201, 3.1242 ns | -0.00836 ns | 0.02 ns | yes |
+| step | `step.sp` | fs | 4 | 6.1485, 6.2324, 3.8049, 3.807 ns | 6.2154, 6.2801, 3.8129, 3.8149 ns | +0.0669 ns | 0.02 ns | no |
+| hd3 | `hd3.sp` | tt | 2 | -103.51 dBc | -102.65 dBc | +0.865 dB | 0.3 dB | no |
 | hd3 | `hd3.sp` | ss_hot | 2 | -76.034 dBc | -76.035 dBc | -0.000784 dB | 0.3 dB | yes |
+| hd3 | `hd3.sp` | ff_cold | 2 | -106.26 dBc | -102.54 dBc | +3.72 dB | 0.3 dB | no |
+| hd3 | `hd3.sp` | sf | 2 | -99.112 dBc | -99.659 dBc | -0.547 dB | 0.3 dB | no |
+| hd3 | `hd3.sp` | fs | 2 | -89.379 dBc | -88.928 dBc | +0.451 dB | 0.3 dB | no |
+| hd3fs | `hd3fs.sp` | tt | 2 | -87.71 dBc | -87.73 dBc | -0.0195 dB | 0.3 dB | yes |
 | hd3fs | `hd3fs.sp` | ss_hot | 2 | -81.665 dBc | -81.686 dBc | -0.0212 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ff_cold | 2 | -91.758 dBc | -91.739 dBc | +0.019 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | sf | 2 | -88.998 dBc | -88.994 dBc | +0.00433 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | fs | 2 | -85.892 dBc | -85.936 dBc | -0.0433 dB | 0.3 dB | yes |
+| supply | `supply.sp` | tt | 3 | 1.9014 mA | 1.9012 mA | -0.00999 % | 0.1 % | yes |
 | supply | `supply.sp` | ss_hot | 3 | 1.8609 mA | 1.8617 mA | +0.043 % | 0.1 % | yes |
+| supply | `supply.sp` | ff_cold | 3 | 1.955 mA | 1.9538 mA | -0.0604 % | 0.1 % | yes |
+| supply | `supply.sp` | sf | 3 | 1.8937 mA | 1.8939 mA | +0.01 % | 0.1 % | yes |
+| supply | `supply.sp` | fs | 3 | 1.9082 mA | 1.908 mA | -0.00838 % | 0.1 % | yes |
 <!-- warm-up end -->
 
 Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA and the transmission gates, P1 moved it by 0.114 % at ss_hot, and P2 by 0.012 % to 0.047 % at all five corners (`make phases` at commit 1d78c10). The design review traced the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which did not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). With the 16 µm reset switch, chosen together with the bootstrapped input switches (Switches), P1 moves the figure by 0.005 % or less at every corner, and P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). It stands in `signoff/pending` as `jinsettle:miss:p2_incomplete`.
