@@ -67,7 +67,7 @@ def run(workdir=WORKDIR, corner_names=None, sizing_path=cells.SIZING, workers=No
     workdir = Path(workdir)
     sizing_path = Path(sizing_path)
     sizing = cells.load_sizing(sizing_path)
-    corner_names = corner_names or [corner.name for corner in corners.locked()]
+    corner_names = corner_names or corners.locked_names()
     shared = benches.MDAC_NETLISTS[:2]
     jobs, keys = [], []
     for index, (name, input_switch, top_width) in enumerate(VARIANTS):

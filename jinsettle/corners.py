@@ -69,6 +69,11 @@ def locked(path=LIMITS):
     return [_corner(entry, path) for entry in entries]
 
 
+def locked_names(path=LIMITS):
+    """Names of the specification's corners, in the order of the limits file."""
+    return tuple(corner.name for corner in locked(path))
+
+
 def schematic(path=LIMITS):
     return locked(path) + [_corner(entry, "jinsettle.corners") for entry in SCHEMATIC_EXTRA]
 

@@ -77,7 +77,7 @@ def deck(corner, widths):
 def run(workdir=WORKDIR, corner_names=None, workers=None):
     """Run the gain testbench with the normal clock and with each phase tripled at each corner."""
     workdir = Path(workdir)
-    corner_names = corner_names or [corner.name for corner in corners.locked()]
+    corner_names = corner_names or corners.locked_names()
     runs = [(corner, clock, widths) for corner in corner_names for clock, widths in CLOCKS]
     jobs = [spice.Job(f"{corner}_{clock}", deck(corner, widths), workdir / f"{corner}_{clock}")
             for corner, clock, widths in runs]

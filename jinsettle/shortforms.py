@@ -216,16 +216,11 @@ def deck(name, corner, options="", extra_warm=0):
     return text
 
 
-def locked_corners():
-    """Names of the specification's corners, at which the sign-off runs every short form."""
-    return tuple(corner.name for corner in corners.locked())
-
-
 def run(workdir=WORKDIR, forms=FORMS, corner_names=None, warm_runs=WARM_RUNS, workers=None):
     """Run the long form and each short form at each corner in one pool and compare them, and run each
     deck of warm_runs with one more warm conversion at each corner and compare it with itself."""
     workdir = Path(workdir)
-    corner_names = tuple(corner_names or locked_corners())
+    corner_names = tuple(corner_names or corners.locked_names())
     options = solver_options()
     decks = sorted({(bench, f"long/{bench}.sp") for bench, _ in forms} | set(forms))
     runs = [(bench, name, corner, 0) for bench, name in decks for corner in corner_names]

@@ -121,7 +121,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.doc:
         paths.document(args.doc, START, END)
-    names = [corner.name for corner in corners.locked()]
+    names = corners.locked_names()
     text = table(read_values(args.values), rows(), names)
     print(text)
     if args.doc:

@@ -172,8 +172,8 @@ def test_warm_table_units():
 
 def test_every_form_runs_at_the_five_locked_corners(monkeypatch, tmp_path):
     print("each long form, each short form and each warm-up deck runs at every corner of the specification")
-    names = shortforms.locked_corners()
-    assert names == tuple(corner.name for corner in shortforms.corners.locked()) and len(names) == 5
+    names = shortforms.corners.locked_names()
+    assert names == ("tt", "ss_hot", "ff_cold", "sf", "fs")
     seen = []
 
     class Stop(Exception):
@@ -202,5 +202,5 @@ def test_document_table_covers_the_five_corners():
     rows = {tuple(cell.strip().strip("`") for cell in line.split("|")[1:4]) for line in block.splitlines()
             if line.startswith("| ") and "`" in line}
     for bench, name in shortforms.FORMS:
-        for corner in shortforms.locked_corners():
+        for corner in shortforms.corners.locked_names():
             assert (bench, name, corner) in rows, (bench, name, corner)
