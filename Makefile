@@ -16,7 +16,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms phases seeds switches boot choice cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms crossings phases seeds switches boot choice cputime pending clean
 
 all: views signoff
 
@@ -39,7 +39,7 @@ build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING) | $(INSTALLED)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
-pytest model characterise shortforms phases seeds switches boot choice cputime: | $(INSTALLED)
+pytest model characterise shortforms crossings phases seeds switches boot choice cputime: | $(INSTALLED)
 
 test: views pytest model layoutcheck parasitics signoff
 
@@ -67,6 +67,10 @@ build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
 shortforms: netlists
 	rm -rf build/shortforms
 	$(PYTHON) -m jinsettle.shortforms --doc doc/mdac_schematic.md
+
+crossings: netlists
+	rm -rf build/crossings
+	$(PYTHON) -m jinsettle.crossings --doc doc/mdac_schematic.md
 
 phases: netlists
 	rm -rf build/phases

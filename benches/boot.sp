@@ -1,8 +1,9 @@
 mdac bootstrapped input switch, device voltages
 * The boosting circuits of both sides drive their four input switches
 * each from the MDAC's own clock buffers, which also drive the output
-* short switch, as in the cell. The P input sits at 0.35 V or 0.85 V in
-* turn, changing while P1 is low, and the N input at the other level.
+* short switch and its boosting circuit, as in the cell. The P input
+* sits at 0.35 V or 0.85 V in turn, changing while P1 is low, and the N
+* input at the other level.
 * During P2 an ideal switch takes each plate to the level opposite its
 * input, as a reference or the output may leave it, so each P1 edge meets
 * the largest difference between input and plate. The deck writes the
@@ -22,7 +23,9 @@ xd p1b p1d vdd 0 mdac_buf_p1
 * inputs: P high in odd cycles, changing 5 ns before P1 rises
 vin in 0 pulse({low} {high} {period-5n} 1n 1n {period-1n} {2*period})
 binn inn 0 v = {low + high} - v(in)
-xshort outp outn p1d p1b vdd 0 mdac_sw_short
+vcm vcm 0 0.6
+xliftsh vcm gsh p1d p1b vdd 0 mdac_lift
+xshort outp outn gsh 0 mdac_sw_short
 rshortp outp 0 1meg
 rshortn outn 0 1meg
 

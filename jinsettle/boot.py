@@ -1,4 +1,4 @@
-"""Device voltages of the bootstrapped input switch."""
+"""Device voltages of the boosting circuits and their switches."""
 
 import re
 import time
@@ -11,8 +11,6 @@ from . import benches, cells, corners, post, spice
 from . import doc as docs
 from .errors import Error
 
-DECK = "boot.sp"
-DATA = "boot.dat"
 WORKDIR = cells.ROOT / "build" / "boot"
 START = "<!-- boot table start -->"
 END = "<!-- boot table end -->"
@@ -21,14 +19,41 @@ END = "<!-- boot table end -->"
 LIMIT = 1.32
 PAIRS = ("gs", "gd", "ds")
 
-# instances of the deck and the nets on their ports
-INSTANCES = (
-    ("xboot", "mdac_boot", ("in", "g", "p1d", "p1b", "vdd", "0")),
-    ("x0", "mdac_sw_in", ("in", "pl0", "g", "0")),
-    ("x1", "mdac_sw_in", ("in", "pl1", "g", "0")),
-    ("x2", "mdac_sw_in", ("in", "pl2", "g", "0")),
-    ("x3", "mdac_sw_in", ("in", "pl3", "g", "0")),
-)
+
+
+class Circuit(NamedTuple):
+    deck: str
+    data: str
+    instances: tuple
+
+
+# Each boosting circuit: its deck, the file of node voltages that the deck writes, and
+# the instances of the deck with the nets on their ports. One circuit of each kind is
+# checked, the P side's where a side has its own.
+CIRCUITS = {
+    "input": Circuit("boot.sp", "boot.dat", (
+        ("xboot", "mdac_boot", ("in", "g", "p1d", "p1b", "vdd", "0")),
+        ("x0", "mdac_sw_in", ("in", "pl0", "g", "0")),
+        ("x1", "mdac_sw_in", ("in", "pl1", "g", "0")),
+        ("x2", "mdac_sw_in", ("in", "pl2", "g", "0")),
+        ("x3", "mdac_sw_in", ("in", "pl3", "g", "0")),
+    )),
+    "feedback": Circuit("boot_mdac.sp", "boot_mdac.dat", (
+        ("x1.xliftfbp", "mdac_lift", ("outp", "x1.gfbp", "x1.p2d", "x1.p2b", "vdd", "0")),
+        ("x1.xfbp", "mdac_sw_fb", ("x1.cfp", "outp", "x1.gfbp", "0")),
+    )),
+    "vcm": Circuit("boot_mdac.sp", "boot_mdac.dat", (
+        ("x1.xliftcm0", "mdac_lift", ("vcm", "x1.gcm0", "x1.cmd0", "x1.cmb0", "vdd", "0")),
+        ("x1.xrcm0p", "mdac_sw_cm", ("x1.cs0p", "vcm", "x1.gcm0", "0")),
+        ("x1.xrcm0n", "mdac_sw_cm", ("x1.cs0n", "vcm", "x1.gcm0", "0")),
+    )),
+    "short": Circuit("boot_mdac.sp", "boot_mdac.dat", (
+        ("x1.xliftsh", "mdac_lift", ("vcm", "x1.gsh", "x1.p1d", "x1.p1b", "vdd", "0")),
+        ("x1.xshort", "mdac_sw_short", ("outp", "outn", "x1.gsh", "0")),
+    )),
+}
+TITLES = {"input": "Input switches", "feedback": "Feedback switch", "vcm": "VCM switches of unit 0",
+          "short": "Output short"}
 MOS = re.compile(r"^sg13_lv_[np]mos$", re.I)
 
 
@@ -69,7 +94,7 @@ def subckt_devices(netlist, name):
     raise BootError(f"subckt {name} has no .ends")
 
 
-def devices(netlist, instances=INSTANCES):
+def devices(netlist, instances):
     """Every MOS device of the deck's instances, named and wired as the deck's nets."""
     found = []
     for instance, subckt, nets in instances:
@@ -88,22 +113,22 @@ def devices(netlist, instances=INSTANCES):
     return found
 
 
-def read(folder):
-    """(time, {net: voltage}) from the file that the deck writes."""
+def read(folder, data):
+    """(time, {net: voltage}) from the file data that a deck writes."""
     folder = Path(folder)
     try:
-        names = post.vector_names(folder, DATA)
-        scale, values = spice.read_wrdata(folder / DATA, len(names))
+        names = post.vector_names(folder, data)
+        scale, values = spice.read_wrdata(folder / data, len(names))
     except (post.PostError, spice.SpiceError) as error:
         raise BootError(f"{folder}: {error}") from None
     waves = {}
     for name, value in zip(names, values):
         match = re.fullmatch(r"v\((.+)\)", name.lower())
         if not match:
-            raise BootError(f"{folder / DATA}: column {name} is not a node voltage")
+            raise BootError(f"{folder / data}: column {name} is not a node voltage")
         waves[match.group(1)] = value
     if len(scale) < 2 or np.any(np.diff(scale) <= 0):
-        raise BootError(f"{folder / DATA}: the time column does not rise")
+        raise BootError(f"{folder / data}: the time column does not rise")
     return scale, waves
 
 
@@ -139,25 +164,33 @@ def worst(found):
     return max(found, key=lambda item: abs(item.volts))
 
 
-def check(folder, netlist):
-    """Every device's stresses from one run of the deck."""
-    scale, waves = read(folder)
-    return stresses(devices(netlist), scale, waves)
+def check(folder, netlist, circuit):
+    """Every stress of one circuit's devices from one run of its deck."""
+    scale, waves = read(folder, circuit.data)
+    return stresses(devices(netlist, circuit.instances), scale, waves)
 
 
-def run(workdir=WORKDIR, corner_names=None, netlist=benches.MDAC_NETLISTS[2], workers=None):
-    """{corner: [Stress]} of the deck at each corner, on the given mdac netlist."""
+def run(workdir=WORKDIR, corner_names=None, netlist=benches.MDAC_NETLISTS[2], workers=None, circuits=None):
+    """{circuit: {corner: [Stress]}} of each circuit at each corner, each deck run once per corner."""
     workdir = Path(workdir)
     netlist = Path(netlist)
     corner_names = corner_names or [corner.name for corner in corners.schematic()]
-    jobs = [spice.Job(name, benches.prepare(DECK, corners.by_name(name), netlist), workdir / name)
-            for name in corner_names]
-    print(f"boot: {len(jobs)} runs of {DECK}", flush=True)
+    circuits = circuits or list(CIRCUITS)
+    decks = list(dict.fromkeys(CIRCUITS[name].deck for name in circuits))
+    included = [*benches.MDAC_NETLISTS[:2], netlist]
+    jobs = [spice.Job(f"{deck.removesuffix('.sp')}_{name}", benches.prepare(deck, corners.by_name(name), included),
+                      workdir / f"{deck.removesuffix('.sp')}_{name}")
+            for deck in decks for name in corner_names]
+    print(f"boot: {len(jobs)} runs of {', '.join(decks)}", flush=True)
     start = time.time()
     results = spice.run_many(jobs, workers=workers)
     print(f"boot: every run done in {time.time() - start:.0f} s", flush=True)
+    folders = {(job.label): result.folder for job, result in zip(jobs, results)}
     text = netlist.read_text()
-    return {name: check(result.folder, text) for name, result in zip(corner_names, results)}
+    return {circuit: {name: check(folders[f"{CIRCUITS[circuit].deck.removesuffix('.sp')}_{name}"], text,
+                                  CIRCUITS[circuit])
+                      for name in corner_names}
+            for circuit in circuits}
 
 
 def table(found):
@@ -174,22 +207,27 @@ def table(found):
 
 
 def main(argv=None):
-    parser = docs.study_parser("boot", "device voltages of the bootstrapped input switch at the schematic corners",
-                               WORKDIR)
+    parser = docs.study_parser("boot", "device voltages of every boosting circuit and its switches at the schematic "
+                               "corners", WORKDIR)
     args = parser.parse_args(argv)
     found = run(docs.prepare(args, START, END))
-    text = table(found)
+    blocks = []
+    for circuit, by_corner in found.items():
+        deck = CIRCUITS[circuit].deck
+        blocks.append(f"{TITLES[circuit]}, from `{deck}`:\n\n{table(by_corner)}")
+    text = "\n\n".join(blocks)
     print(text)
     if args.doc:
         docs.write(args, f"python3 -m jinsettle.boot --doc {args.doc}", START, END,
-                   f"from `{DECK}` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of "
-                   f"the device and the pair it is across, in V.", text, BootError)
-    failures = [(corner, item) for corner, items in found.items() for item in over(items)]
-    for corner, item in failures:
-        print(f"boot: {item.device} at {corner}: {item.pair} of {item.volts:+.3f} V at {item.seconds * 1e9:.2f} ns, "
-              f"past {LIMIT} V")
+                   "on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and "
+                   "the pair it is across, in V.", text, BootError)
+    failures = [(circuit, corner, item) for circuit, by_corner in found.items()
+                for corner, items in by_corner.items() for item in over(items)]
+    for circuit, corner, item in failures:
+        print(f"boot: {circuit} {item.device} at {corner}: {item.pair} of {item.volts:+.3f} V at "
+              f"{item.seconds * 1e9:.2f} ns, past {LIMIT} V")
     if not failures:
-        print(f"boot: every device within {LIMIT} V at every corner")
+        print(f"boot: every device of every circuit within {LIMIT} V at every corner")
     return 1 if failures else 0
 
 

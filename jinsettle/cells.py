@@ -32,6 +32,13 @@ CAPS_ARRAY = (
     "D D    D    D    D    D",
 )
 INPUT_SWITCHES = ("transmission_gate", "bootstrapped")
+# kinds of the switches that carry levels near mid-supply, plain first
+SWITCH_KINDS = {
+    "input_switch": INPUT_SWITCHES,
+    "feedback_switch": ("transmission_gate", "bootstrapped"),
+    "vcm_switch": ("transmission_gate", "boosted"),
+    "short_switch": ("transmission_gate", "boosted"),
+}
 MDAC_PORTS = ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "P1", "P1E", "P2",
               "UP0", "UP1", "UP2", "DN0", "DN1", "DN2", "VDD", "VSS")
 CAPS_PORTS = ("SUMP", "SUMN", "CFP", "CFN", "CS0P", "CS1P", "CS2P", "CS0N", "CS1N", "CS2N", "VSS")
@@ -131,14 +138,15 @@ def _devices(cell, section, path, where):
 
 def mdac_context(sizing, path=SIZING):
     mdac = _section(sizing, "mdac", path)
-    for key in ("input_switch", "cboot"):
+    for key in (*SWITCH_KINDS, "cboot", "clift"):
         if key not in mdac:
             raise SizingError(f"{path}: missing sizing key 'mdac.{key}'")
-    if mdac["input_switch"] not in INPUT_SWITCHES:
-        raise SizingError(f"{path}: mdac.input_switch is '{mdac['input_switch']}', where one of "
-                          f"{', '.join(INPUT_SWITCHES)} is needed")
+    for key, kinds in SWITCH_KINDS.items():
+        if mdac[key] not in kinds:
+            raise SizingError(f"{path}: mdac.{key} is '{mdac[key]}', where one of {', '.join(kinds)} is needed")
     return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac"),
-            "input_switch": mdac["input_switch"], "cboot_side": cmim_side_um(mdac["cboot"])}
+            **{key: mdac[key] for key in SWITCH_KINDS},
+            "cboot_side": cmim_side_um(mdac["cboot"]), "clift_side": cmim_side_um(mdac["clift"])}
 
 
 def series_source(netlist, device, source):

@@ -14,6 +14,7 @@ COMMANDS = {
     "parasitics": ("parasitics", "capacitance at the summing nodes of the extracted mdac_caps"),
     "spectable": ("spectable", "corner table of the specification rows from the last signoff run"),
     "shortforms": ("shortforms", "run the long and short forms of the MDAC testbenches and compare them"),
+    "crossings": ("crossings", "every sign-off testbench at the four crossings that the locked corners leave out"),
     "phases": ("phases", "gain error with each clock phase tripled at the five corners"),
     "seeds": ("seeds", "gain error of the gain testbench at tt for mismatch seeds that the sign-off does not draw"),
     "cputime": ("cputime", "time of each testbench run in the folders of the last signoff run"),

@@ -23,9 +23,50 @@ PLAIN = {
     "short": ("mdac_sw_short", "gate", 0.6, 0.6),
 }
 DEVICES = {"gate": ("n", "p"), "nmos": ("n",), "pmos": ("p",)}
+
+
+class Boosted(NamedTuple):
+    driver: str
+    subckt: str
+    phase: str
+    copies: int
+    low: float
+    high: float
+
+
+# Each boosted switch: its boosting circuit, its switch, the phase that turns it on, the number
+# of switches that its circuit drives in the cell, and the range it carries in V. The VCM and
+# output-short circuits take VCM as their input.
+BOOSTED = {
+    "input_boot": Boosted("mdac_boot", "mdac_sw_in", "P1", 4, 0.35, 0.85),
+    "feedback_boot": Boosted("mdac_lift", "mdac_sw_fb", "P2", 1, 0.35, 0.85),
+    "vcm_boot": Boosted("mdac_lift", "mdac_sw_cm", "P2", 2, 0.6, 0.6),
+    "short_boot": Boosted("mdac_lift", "mdac_sw_short", "P1", 1, 0.6, 0.6),
+}
 BOOT = "input_boot"
 BOOT_RANGE = (0.35, 0.85)
-SWITCHES = list(PLAIN) + [BOOT]
+SWITCHES = list(PLAIN) + list(BOOSTED)
+
+# Kinds of the netlists that the sweep renders: every switch plain, or every switch boosted.
+KINDS = {
+    "transmission_gate": {key: "transmission_gate" for key in cells.SWITCH_KINDS},
+    "bootstrapped": {key: kinds[-1] for key, kinds in cells.SWITCH_KINDS.items()},
+}
+
+# The mid-supply switches and their alternatives: the sizing key of the choice, the plain
+# and the boosted sweep, and the capacitance that the switch charges. The feedback switch
+# carries C_f and each VCM switch one C_s unit. The output short carries the two outputs in
+# series, each with the 0.5 pF load and the OTA's own output capacitance.
+MID_SUPPLY = {
+    "feedback": ("feedback_switch", "feedback", "feedback_boot"),
+    "vcm": ("vcm_switch", "vcm", "vcm_boot"),
+    "short": ("short_switch", "short", "short_boot"),
+}
+# A mid-supply switch stays plain where ln(1000) times its largest time constant, at its worst
+# corner, is no more than this: a tenth of the settling row, so that the pole it adds inside the
+# loop, or the reset of the outputs in P1, takes a small part of the phase.
+TAU_BUDGET = 0.8e-9
+TAU_BAND = math.log(1000)
 
 POINTS = 21
 PROBE = 0.01
@@ -84,9 +125,9 @@ class Point(NamedTuple):
 
 
 def variant(kind, sizing_path=cells.SIZING):
-    """The mdac netlist with the input switch of the given kind and every other size as the sizing file sets it."""
+    """The mdac netlist with every switch of KINDS[kind] and every size as the sizing file sets it."""
     sizing = copy.deepcopy(cells.load_sizing(sizing_path))
-    sizing.setdefault("mdac", {})["input_switch"] = kind
+    sizing.setdefault("mdac", {}).update(KINDS[kind])
     return cells.render("mdac", sizing_path, sizing)
 
 
@@ -98,7 +139,7 @@ def _netlists(folder, sizing_path):
     for cell in ("mdac_ota", "mdac_caps"):
         paths[cell] = folder / f"{cell}.spice"
         paths[cell].write_text(cells.render(cell, sizing_path))
-    for kind in cells.INPUT_SWITCHES:
+    for kind in KINDS:
         paths[kind] = folder / f"mdac_{kind}.spice"
         paths[kind].write_text(variant(kind, sizing_path))
     return paths
@@ -140,36 +181,40 @@ def plain_deck(corner, paths):
     return "\n".join(lines) + "\n"
 
 
-def boot_levels():
-    return np.linspace(*BOOT_RANGE, POINTS)
+def boot_levels(switch=BOOT):
+    return np.linspace(BOOSTED[switch].low, BOOSTED[switch].high, POINTS)
 
 
-def boot_deck(corner, paths):
-    """A transient of one side's boosting circuit and its four switches, with the input on a new level in each cycle.
+def boot_deck(corner, paths, switch=BOOT):
+    """A transient of one boosting circuit and its switches, with the input on a new level in each cycle.
 
-    One switch carries PROBE volts into an ideal source, the other three load the gate as in the block."""
-    levels = boot_levels()
+    One switch carries PROBE volts into an ideal source, the others load the gate as in the block."""
+    boosted = BOOSTED[switch]
+    levels = boot_levels(switch)
     steps = [(0.0, levels[0])]
     for index, level in enumerate(levels):
         edge = (index + 1) * PERIOD - 5e-9
         steps += [(edge, steps[-1][1]), (edge + 1e-9, level)]
     wave = " ".join(f"{time:.4g} {level:.4g}" for time, level in steps)
     width = PERIOD / 2 - 0.25e-9
-    lines = ["bootstrapped input switch across its range", corners.header(corner).rstrip("\n"),
+    last = {"P1": "mdac_buf_p1", "P2": "mdac_buf_p2"}[boosted.phase]
+    lines = [f"{switch} across its range", corners.header(corner).rstrip("\n"),
              *_includes(paths, "bootstrapped"), "vdd vdd 0 {vdd}",
              f"vp1 p1 0 pulse({{vdd}} 0 {width - 25e-12:.5g} 50p 50p {PERIOD - width - 50e-12:.5g} {PERIOD:.4g})",
-             "xb p1 p1b vdd 0 mdac_buf", "xd p1b p1d vdd 0 mdac_buf_p1",
+             "xb p1 p1b vdd 0 mdac_buf", f"xd p1b p1d vdd 0 {last}",
              f"vin in 0 pwl({wave})",
-             "xboot in g p1d p1b vdd 0 mdac_boot",
-             "x0 in o0 g 0 mdac_sw_in", "b0 c0 0 v = v(in) + " + str(PROBE), "vi0 c0 o0 0",
-             "x1 in o1 g 0 mdac_sw_in", "x2 in o1 g 0 mdac_sw_in", "x3 in o1 g 0 mdac_sw_in",
-             "b1 o1 0 v = v(in) + " + str(PROBE),
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             "save all @n.x0.xn.nsg13_lv_nmos[gds]",
-             f"tran 10p {(POINTS + 1) * PERIOD:.4g} 0 50p",
-             f"let r = {PROBE} / abs(i(vi0))", "let gds = @n.x0.xn.nsg13_lv_nmos[gds]",
-             "let level = v(in)", "let gate = v(g)",
-             "wrdata boot.dat level r gds gate", ".endc", ".end"]
+             f"xboot in g p1d p1b vdd 0 {boosted.driver}",
+             f"x0 in o0 g 0 {boosted.subckt}", "b0 c0 0 v = v(in) + " + str(PROBE), "vi0 c0 o0 0"]
+    for copy_index in range(1, boosted.copies):
+        lines.append(f"x{copy_index} in o1 g 0 {boosted.subckt}")
+    if boosted.copies > 1:
+        lines.append("b1 o1 0 v = v(in) + " + str(PROBE))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "save all @n.x0.xn.nsg13_lv_nmos[gds]",
+              f"tran 10p {(POINTS + 1) * PERIOD:.4g} 0 50p",
+              f"let r = {PROBE} / abs(i(vi0))", "let gds = @n.x0.xn.nsg13_lv_nmos[gds]",
+              "let level = v(in)", "let gate = v(g)",
+              "wrdata boot.dat level r gds gate", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -201,33 +246,33 @@ def read_plain(folder, corner):
     return sweeps
 
 
-def read_boot(folder, corner):
-    """Sweep of the bootstrapped switch from boot.dat, read SAMPLE into each cycle after the first.
+def read_boot(folder, corner, switch=BOOT):
+    """Sweep of a boosted switch from boot.dat, read SAMPLE into each cycle after the first.
 
     Returns the sweep and, at each level, 1 / g_ds and the gate voltage."""
     folder = Path(folder)
     try:
         time, (level, ohms, gds, gate) = spice.read_wrdata(folder / "boot.dat", 4)
     except spice.SpiceError as error:
-        raise SwitchError(f"{BOOT} at {corner}: {error}") from None
+        raise SwitchError(f"{switch} at {corner}: {error}") from None
     if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise SwitchError(f"{BOOT} at {corner}: the time column of {folder / 'boot.dat'} does not rise")
+        raise SwitchError(f"{switch} at {corner}: the time column of {folder / 'boot.dat'} does not rise")
     wanted = np.array([(index + 1) * PERIOD + SAMPLE for index in range(POINTS)])
     inside = wanted[wanted <= time[-1]]
     values = [np.interp(inside, time, vector) for vector in (level, ohms, gds, gate)]
-    sweep = _conducting(BOOT, corner, folder, values[0], values[1])
+    sweep = _conducting(switch, corner, folder, values[0], values[1])
     return sweep, 1 / values[2], values[3]
 
 
 def dc_deck(corner, paths, switch, level, gate=None):
     """An operating point of one switch at one level with PROBE volts across it, the second simulation of a point.
 
-    The bootstrapped switch takes its gate voltage from the sweep."""
-    kind = "bootstrapped" if switch == BOOT else "transmission_gate"
+    A boosted switch takes its gate voltage from the sweep."""
+    kind = "bootstrapped" if switch in BOOSTED else "transmission_gate"
     lines = [f"{switch} at {level} V", corners.header(corner).rstrip("\n"), *_includes(paths, kind),
              "vdd vdd 0 {vdd}", f"va a 0 {level}", f"vb b 0 {level + PROBE}"]
-    if switch == BOOT:
-        lines += [f"vg g 0 {gate}", "xsw a b g 0 mdac_sw_in"]
+    if switch in BOOSTED:
+        lines += [f"vg g 0 {gate}", f"xsw a b g 0 {BOOSTED[switch].subckt}"]
     else:
         subckt, drive, _, _ = PLAIN[switch]
         lines.append(_instance("sw", subckt, drive, "a", "b"))
@@ -244,7 +289,7 @@ def dc_point(folder, corner_name, switch, level, gate=None, sizing_path=cells.SI
 
 
 def sweep(folder, corner_names=None, sizing_path=cells.SIZING, workers=None):
-    """Sweep every switch at each corner: ({(switch, corner): Sweep}, [Point], {corner: boot gate voltages})."""
+    """Sweep every switch at each corner: ({(switch, corner): Sweep}, [Point], {(switch, corner): gate voltages})."""
     folder = Path(folder)
     corner_names = corner_names or [corner.name for corner in corners.schematic()]
     paths = _netlists(folder / "netlists", sizing_path)
@@ -253,23 +298,27 @@ def sweep(folder, corner_names=None, sizing_path=cells.SIZING, workers=None):
         corner = corners.by_name(name)
         figures = [f"{prefix}_{switch}" for switch in PLAIN for prefix in ("mid", "gds")]
         jobs.append(spice.Job(f"plain_{name}", plain_deck(corner, paths), folder / f"plain_{name}", figures))
-        jobs.append(spice.Job(f"boot_{name}", boot_deck(corner, paths), folder / f"boot_{name}"))
+        for switch in BOOSTED:
+            jobs.append(spice.Job(f"{switch}_{name}", boot_deck(corner, paths, switch), folder / f"{switch}_{name}"))
     print(f"switches: {len(jobs)} runs at {', '.join(corner_names)}", flush=True)
     runs = spice.run_many(jobs, workers=workers)
 
     sweeps, points, gates = {}, [], {}
+    per_corner = 1 + len(BOOSTED)
     for index, name in enumerate(corner_names):
-        plain, boot = runs[2 * index], runs[2 * index + 1]
+        plain = runs[per_corner * index]
         for found in read_plain(plain.folder, name):
             sweeps[found.switch, name] = found
             _, _, low, high = PLAIN[found.switch]
             points.append(Point(found.switch, name, (low + high) / 2, plain.figures[f"mid_{found.switch}"],
                                 1 / plain.figures[f"gds_{found.switch}"]))
-        found, gds_ohms, gate = read_boot(boot.folder, name)
-        sweeps[BOOT, name] = found
-        middle = POINTS // 2
-        points.append(Point(BOOT, name, float(found.levels[middle]), float(found.ohms[middle]), float(gds_ohms[middle])))
-        gates[name] = gate
+        for offset, switch in enumerate(BOOSTED, 1):
+            found, gds_ohms, gate = read_boot(runs[per_corner * index + offset].folder, name, switch)
+            sweeps[switch, name] = found
+            middle = POINTS // 2
+            points.append(Point(switch, name, float(found.levels[middle]), float(found.ohms[middle]),
+                                float(gds_ohms[middle])))
+            gates[switch, name] = gate
     return sweeps, points, gates
 
 
@@ -298,13 +347,13 @@ def ota_at(corner):
     return g_m, 10 ** (gain_db / 20) / g_m
 
 
-def targets(sweeps, c_u):
+def targets(sweeps, c_u, feedback_switch="feedback"):
     """The feedback switch's largest relative distance from r_f_opt and from the model's settling-optimal r_f at each corner.
 
     r_s,unit is the VREFP switch at that corner, lumped over the m units."""
     found = []
     for (switch, corner), feedback in sweeps.items():
-        if switch != "feedback":
+        if switch != feedback_switch:
             continue
         g_m, r_l = ota_at(corner)
         r_s = model.lumped_resistance(sweeps["vrefp", corner].high, UNITS)
@@ -381,11 +430,68 @@ def choose(found, limit):
                       f"{best.hd3_dbc:.1f} dBc at {best.corner}")
 
 
+# mid-supply switch choice
+
+class Pole(NamedTuple):
+    switch: str
+    kind: str
+    corner: str
+    ohms: float
+    farads: float
+
+    @property
+    def settle(self):
+        """ln(1000) times the time constant, in s."""
+        return TAU_BAND * self.ohms * self.farads
+
+
+def capacitance(name, c_u):
+    """The capacitance that a mid-supply switch charges, in F."""
+    if name in ("feedback", "vcm"):
+        return c_u
+    if name == "short":
+        return (LOAD + OTA_CPO) / 2
+    raise SwitchError(f"no mid-supply switch named {name}")
+
+
+def poles(sweeps, c_u):
+    """The worst corner of each mid-supply switch in each kind, by its largest resistance."""
+    found = []
+    for name, (_, plain, boosted) in MID_SUPPLY.items():
+        for kind, switch in (("plain", plain), ("boosted", boosted)):
+            items = [item for (key, _), item in sweeps.items() if key == switch]
+            if not items:
+                raise SwitchError(f"no sweep of {switch}")
+            worst = max(items, key=lambda item: item.high)
+            found.append(Pole(name, kind, worst.corner, worst.high, capacitance(name, c_u)))
+    return found
+
+
+def choose_mid(found, budget=TAU_BUDGET):
+    """{switch: Pole} of the chosen kind of each mid-supply switch, the plain one where it meets the budget."""
+    chosen = {}
+    for name in MID_SUPPLY:
+        kinds = {item.kind: item for item in found if item.switch == name}
+        if set(kinds) != {"plain", "boosted"}:
+            raise SwitchError(f"{name}: needs a plain and a boosted sweep, got {sorted(kinds)}")
+        for kind in ("plain", "boosted"):
+            if kinds[kind].settle <= budget:
+                chosen[name] = kinds[kind]
+                break
+        else:
+            best = kinds["boosted"]
+            raise SwitchError(f"no {name} switch meets {budget * 1e9:g} ns: the boosted one takes "
+                              f"{best.settle * 1e9:.2f} ns at {best.corner}")
+    return chosen
+
+
 # tables and plots
 
 NAMES = {
     "input": "Input, transmission gate", "input_boot": "Input, bootstrapped NMOS", "top": "Summing node to VCMI",
     "feedback": "Feedback", "vrefn": "VREFN", "vrefp": "VREFP", "vcm": "VCM", "short": "Output short",
+    "feedback_boot": "Feedback, bootstrapped NMOS", "vcm_boot": "VCM, boosted NMOS",
+    "short_boot": "Output short, boosted NMOS",
 }
 
 
@@ -420,6 +526,16 @@ def target_table(found):
                      f"{item.reference_distance * 100:+.0f} % at {item.reference_level:.2f} V | {item.optimum:.0f} | "
                      f"{item.optimum_ns:.2f} | {item.worst_ohms:.0f} | {item.worst_level:.2f} | "
                      f"{item.distance * 100:+.0f} % | {item.worst_ns:.2f} |")
+    return "\n".join(lines)
+
+
+def pole_table(found, chosen, budget=TAU_BUDGET):
+    lines = ["| Switch | Kind | Worst corner | Largest R (Ω) | C (fF) | ln(1000) R C (ns) | Budget (ns) | Chosen |",
+             "|---|---|---|---|---|---|---|---|"]
+    for item in found:
+        picked = "yes" if chosen.get(item.switch) == item else "no"
+        lines.append(f"| {NAMES[item.switch]} | {item.kind} | {item.corner} | {item.ohms:.0f} | "
+                     f"{item.farads * 1e15:.0f} | {item.settle * 1e9:.2f} | {budget * 1e9:g} | {picked} |")
     return "\n".join(lines)
 
 
@@ -493,7 +609,8 @@ def full_scale_tone(deck="hd3fs.sp"):
 
 def main(argv=None):
     parser = docs.study_parser("switches", "on-resistance of every MDAC switch across its range at the schematic "
-                               "corners, the feedback switch against its targets, and the input switch choice",
+                               "corners, the feedback switch against its targets, and the choice of the input and "
+                               "mid-supply switches",
                                cells.ROOT / "build" / "switches")
     parser.add_argument("--corners", help="comma-separated corners, by default the six schematic corners")
     parser.add_argument("--sizing", default=str(cells.SIZING), help="sizing file, by default design/mdac.toml")
@@ -503,17 +620,33 @@ def main(argv=None):
     # read every input and check every path before the first run
     for name in corner_names:
         corners.by_name(name)
-    c_u = cells.cmim_capacitance(cells.caps_context(cells.load_sizing(args.sizing), args.sizing)["side"])
+    sizing = cells.load_sizing(args.sizing)
+    c_u = cells.cmim_capacitance(cells.caps_context(sizing, args.sizing)["side"])
+    in_use = cells.mdac_context(sizing, args.sizing)
+    feedback = "feedback_boot" if in_use["feedback_switch"] == "bootstrapped" else "feedback"
     amplitude, frequency = full_scale_tone()
     _, limit = corners.limits("hd3_full_scale")
     folder = docs.prepare(args, START, END)
 
     found, points, _ = sweep(folder, corner_names, args.sizing)
 
-    # tables of resistance, targets and the choice
+    # tables of resistance, targets and the choices
     predictions = choices(found, c_u, amplitude, frequency)
+    found_poles = poles(found, c_u)
+    try:
+        chosen_mid = choose_mid(found_poles)
+        mid_verdict = "The budget chooses " + ", ".join(
+            f"the {item.kind} {NAMES[name].lower()} switch" for name, item in chosen_mid.items()) + "."
+        differing = [name for name, item in chosen_mid.items()
+                     if (item.kind == "plain") != (in_use[MID_SUPPLY[name][0]] == "transmission_gate")]
+        if differing:
+            mid_verdict += " The sizing file takes the other kind for " + ", ".join(differing) + "."
+        mid_status = 1 if differing else 0
+    except SwitchError as error:
+        chosen_mid, mid_verdict, mid_status = {}, f"No kind meets the budget: {error}.", 1
     blocks = [resistance_table(found, corner_names), point_table(points, corner_names[0]),
-              target_table(targets(found, c_u)), choice_table(predictions, corner_names)]
+              target_table(targets(found, c_u, feedback)), choice_table(predictions, corner_names),
+              pole_table(found_poles, chosen_mid)]
     for block in blocks:
         print(block + "\n")
     for path in plot(found, corner_names, folder / "plots"):
@@ -528,17 +661,20 @@ def main(argv=None):
         verdict = f"No input switch is predicted to meet the row: {error}."
         status = 1
     print(verdict)
+    print(mid_verdict)
 
     if args.doc:
         text = (f"On-resistance in Ω, least to greatest across the range:\n\n{blocks[0]}\n\n"
                 f"At the middle of each range at {corner_names[0]}:\n\n{blocks[1]}\n\n"
-                f"The feedback switch against its targets:\n\n{blocks[2]}\n\n"
+                f"The feedback switch in use ({NAMES[feedback]}) against its targets:\n\n{blocks[2]}\n\n"
                 f"The input switches' spread against the full-scale tone of {amplitude * 2:g} Vpp on each side at "
-                f"{frequency / 1e6:.2f} MHz and C_u = {c_u * 1e15:.1f} fF:\n\n{blocks[3]}\n\n{verdict}")
+                f"{frequency / 1e6:.2f} MHz and C_u = {c_u * 1e15:.1f} fF:\n\n{blocks[3]}\n\n{verdict}\n\n"
+                f"The mid-supply switches, plain and boosted, at the corner of their largest resistance:\n\n"
+                f"{blocks[4]}\n\n{mid_verdict}")
         docs.write(args, f"python3 -m jinsettle.switches --doc {args.doc}", START, END,
                    f"with {POINTS} points across each range and {PROBE * 1e3:g} mV across each switch.", text,
                    SwitchError)
-    return status
+    return max(status, mid_status)
 
 
 START = "<!-- switch sweep start -->"

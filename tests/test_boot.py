@@ -1,4 +1,4 @@
-"""Device-voltage check of the bootstrapped input switch."""
+"""Device-voltage check of the boosting circuits."""
 
 import numpy as np
 import pytest
@@ -15,12 +15,13 @@ XM1 P Q I VSS sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends two
 """
 INSTANCES = (("xa", "one", ("in", "out", "g", "0")),)
+DATA = "boot.dat"
 
 
 def write(folder, names, rows):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [" ".join(["time"] + names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
-    (folder / boot.DATA).write_text("\n".join(lines) + "\n")
+    (folder / DATA).write_text("\n".join(lines) + "\n")
     return folder
 
 
@@ -100,7 +101,7 @@ def test_no_stress_fails():
 def test_missing_waveform_fails(tmp_path):
     print("a device net without a waveform stops the check")
     folder = write(tmp_path / "run", ["v(in)", "v(g)"], [[0, 0.5, 1.0], [1e-9, 0.5, 1.0]])
-    scale, waves = boot.read(folder)
+    scale, waves = boot.read(folder, DATA)
     with pytest.raises(boot.BootError, match="net out"):
         boot.stresses(boot.devices(NETLIST, INSTANCES), scale, waves)
 
@@ -108,31 +109,43 @@ def test_missing_waveform_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     print("a run without its waveform file stops the check")
     with pytest.raises(boot.BootError, match="missing"):
-        boot.read(tmp_path)
+        boot.read(tmp_path, DATA)
 
 
 def test_garbled_file_fails(tmp_path):
     print("a waveform file with a word among its numbers stops the check")
     folder = write(tmp_path / "run", ["v(in)"], [[0, 0.5], [1e-9, 0.5]])
-    path = folder / boot.DATA
+    path = folder / DATA
     path.write_text(path.read_text() + "2e-9 oops\n")
     with pytest.raises(boot.BootError, match="not numeric"):
-        boot.read(folder)
+        boot.read(folder, DATA)
 
 
 def test_column_that_is_not_a_voltage_fails(tmp_path):
     folder = write(tmp_path / "run", ["i(vdd)"], [[0, 0.5], [1e-9, 0.5]])
     with pytest.raises(boot.BootError, match="not a node voltage"):
-        boot.read(folder)
+        boot.read(folder, DATA)
 
 
-def test_deck_keeps_every_device_within_the_limit(tmp_path):
-    print("benches/boot.sp on the mdac netlist: every device within 1.32 V at the six schematic corners")
+def test_circuit_instances_are_in_the_netlist():
+    print("every instance of every circuit names a subckt of the mdac netlist with as many ports")
+    text = benches.MDAC_NETLISTS[2].read_text()
+    for name, circuit in boot.CIRCUITS.items():
+        found = boot.devices(text, circuit.instances)
+        print(f"  {name}: {len(found)} devices")
+        assert found
+
+
+def test_decks_keep_every_device_within_the_limit(tmp_path):
+    print("benches/boot.sp and benches/boot_mdac.sp on the mdac netlist: every device of every boosting circuit "
+          "within 1.32 V at the six schematic corners")
     names = [corner.name for corner in corners.schematic()]
     found = boot.run(tmp_path, names, benches.MDAC_NETLISTS[2])
-    assert list(found) == names
-    for corner, items in found.items():
-        worst = boot.worst(items)
-        print(f"  {corner}: {worst.device} {worst.pair} {worst.volts:+.3f} V")
-        assert len({item.device for item in items}) == len(items) // 3
-    assert [item for items in found.values() for item in boot.over(items)] == []
+    assert list(found) == list(boot.CIRCUITS)
+    for circuit, by_corner in found.items():
+        assert list(by_corner) == names
+        for corner, items in by_corner.items():
+            worst = boot.worst(items)
+            print(f"  {circuit} at {corner}: {worst.device} {worst.pair} {worst.volts:+.3f} V")
+            assert len({item.device for item in items}) == len(items) // 3
+    assert [item for by_corner in found.values() for items in by_corner.values() for item in boot.over(items)] == []

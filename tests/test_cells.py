@@ -1,5 +1,6 @@
 # Cell netlists, corners and bench decks
 
+import re
 import shutil
 
 import pytest
@@ -104,11 +105,14 @@ def test_bench_header_follows_title(tmp_path):
         benches.prepare("ota_ac.sp", corners.by_name("tt"), tmp_path / "absent.spice")
 
 
-@pytest.mark.parametrize("kind", cells.INPUT_SWITCHES)
+@pytest.mark.parametrize("kind", ["transmission_gate", "bootstrapped"])
 def test_mdac_has_no_ideal_element(kind, tmp_path):
-    print(f"every element of mdac with the {kind} input switch is a kit device or one of its own cells")
-    text = (ROOT / "design" / "mdac.toml").read_text().replace('input_switch = "bootstrapped"',
-                                                                 f'input_switch = "{kind}"')
+    print(f"every element of mdac with every switch plain or every switch boosted ({kind}) is a kit device or "
+          f"one of its own cells")
+    text = (ROOT / "design" / "mdac.toml").read_text()
+    for key, kinds in cells.SWITCH_KINDS.items():
+        text = re.sub(rf'^{key} = "\w+"', f'{key} = "{kinds[0] if kind == "transmission_gate" else kinds[-1]}"',
+                      text, flags=re.M)
     sizing = tmp_path / "mdac.toml"
     sizing.write_text(text)
     netlist = cells.render("mdac", sizing)
@@ -123,12 +127,18 @@ def test_mdac_has_no_ideal_element(kind, tmp_path):
         used.add(cell)
     assert used <= defined | {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "mdac_ota", "mdac_caps"}
     assert ("mdac_boot" in defined) == (kind == "bootstrapped")
+    assert ("mdac_lift" in defined) == (kind == "bootstrapped")
 
 
 @pytest.mark.parametrize("line, replacement, message", [
     ('input_switch = "bootstrapped"', "", "mdac.input_switch"),
     ('input_switch = "bootstrapped"', 'input_switch = "nokit_switch"', "nokit_switch"),
     ("cboot = 1.5e-12", "", "mdac.cboot"),
+    ("clift = 0.3e-12", "", "mdac.clift"),
+    ('feedback_switch = "bootstrapped"', "", "mdac.feedback_switch"),
+    ('feedback_switch = "bootstrapped"', 'feedback_switch = "boosted"', "mdac.feedback_switch is 'boosted'"),
+    ('vcm_switch = "boosted"', 'vcm_switch = "nokit_switch"', "mdac.vcm_switch is 'nokit_switch'"),
+    ('short_switch = "boosted"', "", "mdac.short_switch"),
 ])
 def test_input_switch_keys(tmp_path, line, replacement, message):
     print(f"a sizing file with '{line}' changed to '{replacement}' stops the mdac netlist")

@@ -53,6 +53,7 @@ BAD_INPUT = [
     ("switches", ["--corners", "tt,no_such_corner", "--workdir", "{place}/work"], "no corner named 'no_such_corner'"),
     ("switches", ["--workdir", "{place}/afile"], "work folder is a file: {place}/afile"),
     ("boot", ["--workdir", "{place}/full"], "work folder is not empty, remove it first: {place}/full"),
+    ("crossings", ["--workdir", "{place}/full"], "work folder is not empty, remove it first: {place}/full"),
     ("choice", ["--doc", MDAC_DOC, "--workdir", "{place}/afile/choice"],
      "work folder cannot be made: {place}/afile/choice"),
 ]

@@ -18,7 +18,10 @@ def test_every_switch_across_its_range(swept):
     found, points, _ = swept
     assert sorted(switch for switch, _ in found) == sorted(switches.SWITCHES)
     for (switch, _), item in found.items():
-        low, high = switches.BOOT_RANGE if switch == switches.BOOT else switches.PLAIN[switch][2:]
+        if switch in switches.BOOSTED:
+            low, high = switches.BOOSTED[switch].low, switches.BOOSTED[switch].high
+        else:
+            low, high = switches.PLAIN[switch][2:]
         assert len(item.ohms) == switches.POINTS
         assert item.levels[0] == pytest.approx(low) and item.levels[-1] == pytest.approx(high)
     assert [point.switch for point in points] == switches.SWITCHES
@@ -39,23 +42,26 @@ def test_transmission_gate_is_weakest_inside_its_range(swept):
     assert found[switches.BOOT, "tt"].spread < gate.spread / 4
 
 
-@pytest.mark.parametrize("switch, index", [("input", 10), ("feedback", 0), (switches.BOOT, 20)])
+@pytest.mark.parametrize("switch, index", [("input", 10), ("feedback", 0), (switches.BOOT, 20),
+                                           ("feedback_boot", 10)])
 def test_sweep_against_its_own_operating_point(swept, tmp_path, switch, index):
     print(f"{switch}: a point of the sweep against V / I of an operating point at the same level, within 5 %")
     found, _, gates = swept
     item = found[switch, "tt"]
     level = float(item.levels[index])
-    gate = float(gates["tt"][index]) if switch == switches.BOOT else None
+    gate = float(gates[switch, "tt"][index]) if switch in switches.BOOSTED else None
     second = switches.dc_point(tmp_path, "tt", switch, level, gate)
     print(f"  at {level:.3f} V: {item.ohms[index]:.2f} ohm in the sweep, {second:.2f} ohm alone")
     assert item.ohms[index] == pytest.approx(second, rel=0.05)
 
 
-def test_boot_gate_lifts_by_nearly_vdd(swept):
-    print("the bootstrapped gate sits 1.0 V to 1.2 V above its input at every level at tt")
+@pytest.mark.parametrize("switch", list(switches.BOOSTED))
+def test_boot_gate_lifts_by_nearly_vdd(swept, switch):
+    print(f"{switch}: the gate sits 0.9 V to 1.2 V above its input at every level at tt")
     found, _, gates = swept
-    lift = gates["tt"] - found[switches.BOOT, "tt"].levels
-    assert np.all(lift > 1.0) and np.all(lift < 1.2)
+    lift = gates[switch, "tt"] - found[switch, "tt"].levels
+    print(f"  {lift.min():.3f} V to {lift.max():.3f} V")
+    assert np.all(lift > 0.9) and np.all(lift < 1.2)
 
 
 # reading a sweep
@@ -219,6 +225,60 @@ def test_no_switch_meeting_the_row_fails():
         switches.choose(found, -60)
     with pytest.raises(switches.SwitchError):
         switches.choose([], -60)
+
+
+# mid-supply switch choice
+
+def mid_sweeps(plain_ohms, boosted_ohms, corner_names=("tt", "ss_cold")):
+    """Sweeps of every mid-supply switch with the largest resistance of each kind at each corner."""
+    found = {}
+    for _, plain, boosted in switches.MID_SUPPLY.values():
+        for switch, values in ((plain, plain_ohms), (boosted, boosted_ohms)):
+            for corner, ohms in zip(corner_names, values):
+                found[switch, corner] = switches.Sweep(switch, corner, np.array([0.5, 0.6]), np.array([ohms / 2, ohms]))
+    return found
+
+
+def budget_ohms(name, c_u=400e-15):
+    return switches.TAU_BUDGET / (switches.TAU_BAND * switches.capacitance(name, c_u))
+
+
+def test_pole_by_hand():
+    print("the feedback gate at 1 kohm with C_f of 400 fF settles in ln(1000) 0.4 ns, 2.76 ns")
+    pole = switches.Pole("feedback", "plain", "tt", 1000.0, 400e-15)
+    assert pole.settle == pytest.approx(2.763e-9, rel=1e-3)
+    assert switches.capacitance("short", 400e-15) == pytest.approx(0.3e-12)
+    with pytest.raises(switches.SwitchError):
+        switches.capacitance("nokit_switch", 400e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_is_the_largest_resistance_in_either_order(order):
+    print("the pole of each kind is taken at the corner of its largest resistance, in either order")
+    names = ("tt", "ss_cold")[::order]
+    found = switches.poles(mid_sweeps((500.0, 4000.0)[::order], (100.0, 300.0)[::order], names), 400e-15)
+    for item in found:
+        assert item.corner == "ss_cold"
+        assert item.ohms == (4000.0 if item.kind == "plain" else 300.0)
+
+
+@pytest.mark.parametrize("scale, kind", [(0.99, "plain"), (1.01, "boosted")])
+def test_plain_switch_kept_just_inside_the_budget(scale, kind):
+    print(f"a plain switch at {scale} of the budget's resistance: the {kind} one is chosen")
+    for name in switches.MID_SUPPLY:
+        worst = budget_ohms(name) * scale
+        found = switches.poles(mid_sweeps((worst / 2, worst), (50.0, 60.0)), 400e-15)
+        assert switches.choose_mid(found)[name].kind == kind
+
+
+def test_no_mid_supply_switch_meeting_the_budget_fails():
+    found = switches.poles(mid_sweeps((1e5, 1e5), (budget_ohms("short") * 1.01, 10.0)), 400e-15)
+    with pytest.raises(switches.SwitchError, match=r"no feedback switch meets 0.8 ns: the boosted one takes"):
+        switches.choose_mid(found)
+    with pytest.raises(switches.SwitchError, match="needs a plain and a boosted sweep"):
+        switches.choose_mid([item for item in found if item.kind == "plain"])
+    with pytest.raises(switches.SwitchError, match="no sweep of"):
+        switches.poles({}, 400e-15)
 
 
 def test_tone_of_the_full_scale_testbench():

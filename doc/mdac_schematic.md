@@ -1,6 +1,6 @@
 # mdac at schematic level
 
-`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`, and `switch_boot` for the boosting circuit of the input switches), and the static gates of the buffers and decoders are in `gates.spice.j2`. No element of the cell is ideal. Its layout is not drawn yet, so every row of the specification is judged here on the schematic.
+`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`, and `switch_boot` for the boosting circuits), and the static gates of the buffers and decoders are in `gates.spice.j2`. `switch_boot` gives two circuits of the same topology, `mdac_boot` for the input switches and the smaller `mdac_lift` for the feedback, VCM and output-short switches. No element of the cell is ideal. Its layout is not drawn yet, so every row of the specification is judged here on the schematic.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,9 +16,9 @@
 
 ## Operation
 
-During P1 each of the eight bottom plates follows its input through a bootstrapped NMOS switch, the summing nodes SP and SN are held at VCMI by an NMOS switch on P1E, and a transmission gate shorts OUTP to OUTN. P1E falls 0.2 ns before P1, so the charge is taken when the summing nodes are released and the input switches open afterwards. During P2 the bottom plate of each C_f returns to its output through the feedback switch, and each C_s unit goes to VREFP, VREFN or VCM as its code selects. UP on unit k takes the P-side unit to VREFP and the N-side unit to VREFN, and so lowers the residue by 0.5 V differential, so the residue is 4 V_in − 0.5 V · D with D the count of UP less that of DN. SP drives the OTA's INN and SN its INP, which closes both loops with negative feedback.
+During P1 each of the eight bottom plates follows its input through a bootstrapped NMOS switch, the summing nodes SP and SN are held at VCMI by an NMOS switch on P1E, and an NMOS with a boosted gate shorts OUTP to OUTN. P1E falls 0.2 ns before P1, so the charge is taken when the summing nodes are released and the input switches open afterwards. During P2 the bottom plate of each C_f returns to its output through the feedback switch, and each C_s unit goes to VREFP, VREFN or VCM as its code selects. UP on unit k takes the P-side unit to VREFP and the N-side unit to VREFN, and so lowers the residue by 0.5 V differential, so the residue is 4 V_in − 0.5 V · D with D the count of UP less that of DN. SP drives the OTA's INN and SN its INP, which closes both loops with negative feedback.
 
-Each phase passes through two inverters of the cell, which give its complement (P1B, P1EB, P2B) and a buffered copy (P1D, P1ED, P2D). For each unit a NAND of P2D with UP and one with DN give the PMOS gates of the VREFP switches, an inverter after each gives the NMOS gates of the VREFN switches, and a NOR of UP and DN selects the VCM gate. The code therefore reaches a reference only while P2 is high.
+Each phase passes through two inverters of the cell, which give its complement (P1B, P1EB, P2B) and a buffered copy (P1D, P1ED, P2D). For each unit a NAND of P2D with UP and one with DN give the PMOS gates of the VREFP switches, an inverter after each gives the NMOS gates of the VREFN switches, and a NOR of UP and DN selects the VCM switches through a NAND with P2D and an inverter, whose output enables the boosting circuit of that unit's VCM switches. The code therefore reaches a reference only while P2 is high. The P2 buffer's last inverter is small (NMOS 4 µm, PMOS 8 µm), so that its edges stay slow enough for the boosting circuits of the feedback switches (Mid-supply switches).
 
 ## Switches
 
@@ -28,11 +28,11 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 |---|---|---|
 | Input, one per unit | NMOS 20, gate lifted by the boosting circuit of its side | The input, 0.35 V to 0.85 V |
 | Summing node to VCMI | NMOS 16 | VCMI, 0.4 V, and the node's own swing while the input moves |
-| Feedback | NMOS 5.2 and PMOS 5.2 | The output, 0.35 V to 0.85 V |
+| Feedback, one per side | NMOS 4, gate lifted from the output by its own boosting circuit | The output, 0.35 V to 0.85 V |
 | VREFN, one per unit | NMOS 6 | 0.35 V |
 | VREFP, one per unit | PMOS 14 | 0.85 V |
-| VCM, one per unit | NMOS 12 and PMOS 12 | 0.6 V |
-| Output short | NMOS 10 and PMOS 10 | 0.6 V |
+| VCM, one per unit and side | NMOS 6, gate lifted from VCM by one boosting circuit per unit | 0.6 V |
+| Output short | NMOS 8, gate lifted from VCM by its own boosting circuit | 0.6 V |
 
 ### On-resistance across the signal
 
@@ -387,3 +387,10 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates (`signoff run` at commit 5259954), and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits included, against 1.915 mA with the transmission gates. How the current of the clock buffers and the boosting circuits divides was not measured. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
 
 The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner.
+
+## Crossings
+
+The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
+
+<!-- crossings start -->
+<!-- crossings end -->
