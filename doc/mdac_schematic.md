@@ -36,7 +36,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 
 ### On-resistance across the signal
 
-`jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits. The bootstrapped switch needs its clock, so it is swept in a transient of one side's boosting circuit and its four switches, with the input on a new level in each clock cycle and the resistance read 0.75 ns before P1 falls. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gate of the first cut is swept beside the bootstrapped switch, because the choice rests on the two.
+`jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
 Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit bb89693, with 21 points across each range and 10 mV across each switch.
@@ -393,4 +393,32 @@ The spec check of the whole table took 2,680 s of run time on two cores at commi
 The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
 
 <!-- crossings start -->
+Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 7cf2b51-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+
+| Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.9255 ns; dacrise 4.9246 ns; p2rise 4.8559 ns; p2fall 4.8565 ns | 4.9255 ns (dacfall) | ≤ 8 ns | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.025336 % | -0.025336 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -95.569 dBc | -95.569 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.115 dBc | -82.115 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6711 mA | 1.6711 mA | ≤ 2 mA | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -9.2725 mV; from_ground -0.644 mV | -9.2725 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.2027 ns; dacrise 5.199 ns; p2rise 4.1723 ns; p2fall 4.1607 ns | 5.2027 ns (dacfall) | ≤ 8 ns | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.03725 % | -0.03725 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -95.612 dBc | -95.612 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -88.797 dBc | -88.797 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9522 mA | 1.9522 mA | ≤ 2 mA | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -10.185 mV; from_ground -1.0254 mV | -10.185 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 4.3528 ns; dacrise 4.3481 ns; p2rise 3.5958 ns; p2fall 3.6137 ns | 4.3528 ns (dacfall) | ≤ 8 ns | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.035973 % | -0.035973 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -96.898 dBc | -96.898 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -88.896 dBc | -88.896 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7767 mA | 1.7767 mA | ≤ 2 mA | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -13.941 mV; from_ground -4.7043 mV | -13.941 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 3.7321 ns; dacrise 3.7226 ns; p2rise 3.8718 ns; p2fall 3.8701 ns | 3.8718 ns (p2rise) | ≤ 8 ns | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.019337 % | -0.019337 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -109.44 dBc | -109.44 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.891 dBc | -93.891 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8324 mA | 1.8324 mA | ≤ 2 mA | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 9.2573 mV; from_ground 17.014 mV | 17.014 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
