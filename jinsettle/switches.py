@@ -53,20 +53,20 @@ KINDS = {
     "bootstrapped": {key: kinds[-1] for key, kinds in cells.SWITCH_KINDS.items()},
 }
 
-# The mid-supply switches and their alternatives: the sizing key of the choice, the plain
-# and the boosted sweep, and the capacitance that the switch charges. The feedback switch
-# carries C_f and each VCM switch one C_s unit. The output short carries the two outputs in
-# series, each with the 0.5 pF load and the OTA's own output capacitance.
+# The mid-supply switches and their alternatives: the sizing key of the choice, and the plain
+# and the boosted sweep.
 MID_SUPPLY = {
     "feedback": ("feedback_switch", "feedback", "feedback_boot"),
     "vcm": ("vcm_switch", "vcm", "vcm_boot"),
     "short": ("short_switch", "short", "short_boot"),
 }
-# A mid-supply switch stays plain where ln(1000) times its largest time constant, at its worst
-# corner, is no more than this: a tenth of the settling row, so that the pole it adds inside the
-# loop, or the reset of the outputs in P1, takes a small part of the phase.
-TAU_BUDGET = 0.8e-9
-TAU_BAND = math.log(1000)
+# Width sets a switch's resistance at every corner alike, so the kind is chosen by the ratio of
+# its largest resistance at any corner to its largest at tt, which width cannot change. A
+# mid-supply switch stays plain where the ratio is at most this. tt settles in under 5 ns, so a
+# switch whose resistance grows more than twice at another corner can take that corner past
+# the 8 ns of the settling row.
+SPREAD_CORNER = "tt"
+SPREAD_LIMIT = 2.0
 
 POINTS = 21
 PROBE = 0.01
@@ -432,56 +432,48 @@ def choose(found, limit):
 
 # mid-supply switch choice
 
-class Pole(NamedTuple):
+class Spread(NamedTuple):
     switch: str
     kind: str
     corner: str
     ohms: float
-    farads: float
+    reference_ohms: float
 
     @property
-    def settle(self):
-        """ln(1000) times the time constant, in s."""
-        return TAU_BAND * self.ohms * self.farads
+    def ratio(self):
+        return self.ohms / self.reference_ohms
 
 
-def capacitance(name, c_u):
-    """The capacitance that a mid-supply switch charges, in F."""
-    if name in ("feedback", "vcm"):
-        return c_u
-    if name == "short":
-        return (LOAD + OTA_CPO) / 2
-    raise SwitchError(f"no mid-supply switch named {name}")
-
-
-def poles(sweeps, c_u):
-    """The worst corner of each mid-supply switch in each kind, by its largest resistance."""
+def spreads(sweeps, reference=SPREAD_CORNER):
+    """The corner of largest resistance of each mid-supply switch in each kind, against its largest at reference."""
     found = []
     for name, (_, plain, boosted) in MID_SUPPLY.items():
         for kind, switch in (("plain", plain), ("boosted", boosted)):
             items = [item for (key, _), item in sweeps.items() if key == switch]
             if not items:
                 raise SwitchError(f"no sweep of {switch}")
+            if (switch, reference) not in sweeps:
+                raise SwitchError(f"no sweep of {switch} at {reference}")
             worst = max(items, key=lambda item: item.high)
-            found.append(Pole(name, kind, worst.corner, worst.high, capacitance(name, c_u)))
+            found.append(Spread(name, kind, worst.corner, worst.high, sweeps[switch, reference].high))
     return found
 
 
-def choose_mid(found, budget=TAU_BUDGET):
-    """{switch: Pole} of the chosen kind of each mid-supply switch, the plain one where it meets the budget."""
+def choose_mid(found, limit=SPREAD_LIMIT):
+    """{switch: Spread} of the chosen kind of each mid-supply switch, the plain one where it meets the limit."""
     chosen = {}
     for name in MID_SUPPLY:
         kinds = {item.kind: item for item in found if item.switch == name}
         if set(kinds) != {"plain", "boosted"}:
             raise SwitchError(f"{name}: needs a plain and a boosted sweep, got {sorted(kinds)}")
         for kind in ("plain", "boosted"):
-            if kinds[kind].settle <= budget:
+            if kinds[kind].ratio <= limit:
                 chosen[name] = kinds[kind]
                 break
         else:
             best = kinds["boosted"]
-            raise SwitchError(f"no {name} switch meets {budget * 1e9:g} ns: the boosted one takes "
-                              f"{best.settle * 1e9:.2f} ns at {best.corner}")
+            raise SwitchError(f"no {name} switch meets {limit:g} times its resistance at {SPREAD_CORNER}: the "
+                              f"boosted one reaches {best.ratio:.2f} times at {best.corner}")
     return chosen
 
 
@@ -529,13 +521,13 @@ def target_table(found):
     return "\n".join(lines)
 
 
-def pole_table(found, chosen, budget=TAU_BUDGET):
-    lines = ["| Switch | Kind | Worst corner | Largest R (Ω) | C (fF) | ln(1000) R C (ns) | Budget (ns) | Chosen |",
+def spread_table(found, chosen, limit=SPREAD_LIMIT):
+    lines = [f"| Switch | Kind | Largest R at {SPREAD_CORNER} (Ω) | Largest R (Ω) | At | Ratio | Limit | Chosen |",
              "|---|---|---|---|---|---|---|---|"]
     for item in found:
         picked = "yes" if chosen.get(item.switch) == item else "no"
-        lines.append(f"| {NAMES[item.switch]} | {item.kind} | {item.corner} | {item.ohms:.0f} | "
-                     f"{item.farads * 1e15:.0f} | {item.settle * 1e9:.2f} | {budget * 1e9:g} | {picked} |")
+        lines.append(f"| {NAMES[item.switch]} | {item.kind} | {item.reference_ohms:.0f} | {item.ohms:.0f} | "
+                     f"{item.corner} | {item.ratio:.2f} | {limit:g} | {picked} |")
     return "\n".join(lines)
 
 
@@ -632,10 +624,10 @@ def main(argv=None):
 
     # tables of resistance, targets and the choices
     predictions = choices(found, c_u, amplitude, frequency)
-    found_poles = poles(found, c_u)
+    found_spreads = spreads(found)
     try:
-        chosen_mid = choose_mid(found_poles)
-        mid_verdict = "The budget chooses " + ", ".join(
+        chosen_mid = choose_mid(found_spreads)
+        mid_verdict = "The spread chooses " + ", ".join(
             f"the {item.kind} {NAMES[name].lower()} switch" for name, item in chosen_mid.items()) + "."
         differing = [name for name, item in chosen_mid.items()
                      if (item.kind == "plain") != (in_use[MID_SUPPLY[name][0]] == "transmission_gate")]
@@ -643,10 +635,10 @@ def main(argv=None):
             mid_verdict += " The sizing file takes the other kind for " + ", ".join(differing) + "."
         mid_status = 1 if differing else 0
     except SwitchError as error:
-        chosen_mid, mid_verdict, mid_status = {}, f"No kind meets the budget: {error}.", 1
+        chosen_mid, mid_verdict, mid_status = {}, f"No kind meets the limit: {error}.", 1
     blocks = [resistance_table(found, corner_names), point_table(points, corner_names[0]),
               target_table(targets(found, c_u, feedback)), choice_table(predictions, corner_names),
-              pole_table(found_poles, chosen_mid)]
+              spread_table(found_spreads, chosen_mid)]
     for block in blocks:
         print(block + "\n")
     for path in plot(found, corner_names, folder / "plots"):
@@ -669,7 +661,8 @@ def main(argv=None):
                 f"The feedback switch in use ({NAMES[feedback]}) against its targets:\n\n{blocks[2]}\n\n"
                 f"The input switches' spread against the full-scale tone of {amplitude * 2:g} Vpp on each side at "
                 f"{frequency / 1e6:.2f} MHz and C_u = {c_u * 1e15:.1f} fF:\n\n{blocks[3]}\n\n{verdict}\n\n"
-                f"The mid-supply switches, plain and boosted, at the corner of their largest resistance:\n\n"
+                f"The mid-supply switches, plain and boosted, at the corner of their largest resistance against "
+                f"{SPREAD_CORNER}:\n\n"
                 f"{blocks[4]}\n\n{mid_verdict}")
         docs.write(args, f"python3 -m jinsettle.switches --doc {args.doc}", START, END,
                    f"with {POINTS} points across each range and {PROBE * 1e3:g} mV across each switch.", text,

@@ -239,46 +239,41 @@ def mid_sweeps(plain_ohms, boosted_ohms, corner_names=("tt", "ss_cold")):
     return found
 
 
-def budget_ohms(name, c_u=400e-15):
-    return switches.TAU_BUDGET / (switches.TAU_BAND * switches.capacitance(name, c_u))
-
-
-def test_pole_by_hand():
-    print("the feedback gate at 1 kohm with C_f of 400 fF settles in ln(1000) 0.4 ns, 2.76 ns")
-    pole = switches.Pole("feedback", "plain", "tt", 1000.0, 400e-15)
-    assert pole.settle == pytest.approx(2.763e-9, rel=1e-3)
-    assert switches.capacitance("short", 400e-15) == pytest.approx(0.3e-12)
-    with pytest.raises(switches.SwitchError):
-        switches.capacitance("nokit_switch", 400e-15)
+def test_spread_by_hand():
+    print("10.3 kohm at ss_cold against 1.39 kohm at tt is a ratio of 7.4")
+    found = switches.spreads(mid_sweeps((1388.0, 10310.0), (244.0, 321.0)))
+    plain = next(item for item in found if item.switch == "feedback" and item.kind == "plain")
+    assert (plain.corner, plain.ohms, plain.reference_ohms) == ("ss_cold", 10310.0, 1388.0)
+    assert plain.ratio == pytest.approx(7.428, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_is_the_largest_resistance_in_either_order(order):
-    print("the pole of each kind is taken at the corner of its largest resistance, in either order")
+    print("each kind is judged at the corner of its largest resistance, in either order")
     names = ("tt", "ss_cold")[::order]
-    found = switches.poles(mid_sweeps((500.0, 4000.0)[::order], (100.0, 300.0)[::order], names), 400e-15)
+    found = switches.spreads(mid_sweeps((500.0, 4000.0)[::order], (300.0, 100.0)[::order], names))
     for item in found:
-        assert item.corner == "ss_cold"
-        assert item.ohms == (4000.0 if item.kind == "plain" else 300.0)
+        assert item.corner == ("ss_cold" if item.kind == "plain" else "tt")
+        assert item.ratio == pytest.approx(8.0 if item.kind == "plain" else 1.0)
 
 
-@pytest.mark.parametrize("scale, kind", [(0.99, "plain"), (1.01, "boosted")])
-def test_plain_switch_kept_just_inside_the_budget(scale, kind):
-    print(f"a plain switch at {scale} of the budget's resistance: the {kind} one is chosen")
-    for name in switches.MID_SUPPLY:
-        worst = budget_ohms(name) * scale
-        found = switches.poles(mid_sweeps((worst / 2, worst), (50.0, 60.0)), 400e-15)
-        assert switches.choose_mid(found)[name].kind == kind
+@pytest.mark.parametrize("ratio, kind", [(1.99, "plain"), (2.01, "boosted")])
+def test_plain_switch_kept_just_inside_the_limit(ratio, kind):
+    print(f"a plain switch {ratio} times its tt resistance at its worst corner: the {kind} one is chosen")
+    chosen = switches.choose_mid(switches.spreads(mid_sweeps((100.0, 100.0 * ratio), (50.0, 60.0))))
+    assert {item.kind for item in chosen.values()} == {kind}
 
 
-def test_no_mid_supply_switch_meeting_the_budget_fails():
-    found = switches.poles(mid_sweeps((1e5, 1e5), (budget_ohms("short") * 1.01, 10.0)), 400e-15)
-    with pytest.raises(switches.SwitchError, match=r"no feedback switch meets 0.8 ns: the boosted one takes"):
+def test_no_mid_supply_switch_meeting_the_limit_fails():
+    found = switches.spreads(mid_sweeps((100.0, 1000.0), (100.0, 201.0)))
+    with pytest.raises(switches.SwitchError, match="no feedback switch meets 2 times its resistance at tt"):
         switches.choose_mid(found)
     with pytest.raises(switches.SwitchError, match="needs a plain and a boosted sweep"):
         switches.choose_mid([item for item in found if item.kind == "plain"])
     with pytest.raises(switches.SwitchError, match="no sweep of"):
-        switches.poles({}, 400e-15)
+        switches.spreads({})
+    with pytest.raises(switches.SwitchError, match="no sweep of feedback at tt"):
+        switches.spreads(mid_sweeps((100.0, 100.0), (50.0, 60.0), ("ss_hot", "ss_cold")))
 
 
 def test_tone_of_the_full_scale_testbench():

@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit bb89693, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit e5a7921, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -53,6 +53,9 @@ On-resistance in Ω, least to greatest across the range:
 | VCM | 0.60 | 497 | 1160 | 251 | 533 | 440 | 4329 |
 | Output short | 0.60 | 539 | 1255 | 277 | 584 | 476 | 4542 |
 | Input, bootstrapped NMOS | 0.35 to 0.85 | 42 to 51 | 54 to 66 | 35 to 42 | 44 to 53 | 41 to 49 | 48 to 62 |
+| Feedback, bootstrapped NMOS | 0.35 to 0.85 | 207 to 244 | 267 to 321 | 179 to 206 | 213 to 255 | 203 to 238 | 238 to 302 |
+| VCM, boosted NMOS | 0.60 | 171 | 222 | 142 | 177 | 165 | 209 |
+| Output short, boosted NMOS | 0.60 | 119 | 154 | 99 | 124 | 116 | 141 |
 
 At the middle of each range at tt:
 
@@ -66,17 +69,20 @@ At the middle of each range at tt:
 | VCM | 0.60 | 496.7 | 529.8 |
 | Output short | 0.60 | 538.8 | 573.3 |
 | Input, bootstrapped NMOS | 0.60 | 46.4 | 47.0 |
+| Feedback, bootstrapped NMOS | 0.60 | 227.0 | 231.5 |
+| VCM, boosted NMOS | 0.60 | 170.6 | 174.7 |
+| Output short, boosted NMOS | 0.60 | 119.4 | 121.1 |
 
-The feedback switch against its targets:
+The feedback switch in use (Feedback, bootstrapped NMOS) against its targets:
 
 | Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 95 | 891 | -67 % at 0.35 V | 1078 | 1.96 | 295 | 0.35 | -73 % | 4.70 |
-| ss_hot | 119 | 1088 | +152 % at 0.60 V | 1317 | 2.33 | 2746 | 0.60 | +109 % | 6.14 |
-| ff_cold | 74 | 722 | -71 % at 0.35 V | 885 | 1.58 | 209 | 0.35 | -76 % | 3.92 |
-| sf | 83 | 859 | -62 % at 0.35 V | 1065 | 1.88 | 322 | 0.35 | -70 % | 4.59 |
-| fs | 108 | 930 | -71 % at 0.35 V | 1108 | 1.97 | 269 | 0.35 | -76 % | 4.84 |
-| ss_cold | 118 | 883 | +1068 % at 0.60 V | 1022 | 1.75 | 10310 | 0.60 | +909 % | 28.46 |
+| tt | 95 | 891 | -77 % at 0.35 V | 1078 | 1.96 | 207 | 0.35 | -81 % | 4.85 |
+| ss_hot | 119 | 1088 | -75 % at 0.35 V | 1317 | 2.33 | 267 | 0.35 | -80 % | 5.86 |
+| ff_cold | 74 | 722 | -75 % at 0.35 V | 885 | 1.58 | 179 | 0.35 | -80 % | 3.97 |
+| sf | 83 | 859 | -75 % at 0.35 V | 1065 | 1.88 | 213 | 0.35 | -80 % | 4.78 |
+| fs | 108 | 930 | -78 % at 0.35 V | 1108 | 1.97 | 203 | 0.35 | -82 % | 4.95 |
+| ss_cold | 118 | 883 | -73 % at 0.35 V | 1022 | 1.75 | 238 | 0.35 | -77 % | 4.39 |
 
 The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
 
@@ -90,6 +96,19 @@ The input switches' spread against the full-scale tone of 0.5 Vpp on each side a
 | ss_cold | 538.1, 6.871, -43.3 | 14.0, 0.179, -74.9 |
 
 The prediction chooses the bootstrapped NMOS, at -74.9 dBc at ss_cold against -60 dBc.
+
+The mid-supply switches, plain and boosted, at the corner of their largest resistance:
+
+| Switch | Kind | Worst corner | Largest R (Ω) | C (fF) | ln(1000) R C (ns) | Budget (ns) | Chosen |
+|---|---|---|---|---|---|---|---|
+| Feedback | plain | ss_cold | 10310 | 400 | 28.50 | 0.8 | no |
+| Feedback | boosted | ss_hot | 321 | 400 | 0.89 | 0.8 | no |
+| VCM | plain | ss_cold | 4329 | 400 | 11.97 | 0.8 | no |
+| VCM | boosted | ss_hot | 222 | 400 | 0.61 | 0.8 | no |
+| Output short | plain | ss_cold | 4542 | 300 | 9.41 | 0.8 | no |
+| Output short | boosted | ss_hot | 154 | 300 | 0.32 | 0.8 | no |
+
+No kind meets the budget: no feedback switch meets 0.8 ns: the boosted one takes 0.89 ns at ss_hot.
 <!-- switch sweep end -->
 
 The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.07 Ω against 51.05 Ω (test run at commit bb89693).
@@ -122,28 +141,91 @@ Each side has one boosting circuit that drives the gates of its four input switc
 Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit d09b1d1, from `boot.sp` on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit e5a7921-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+
+Input switches, from `boot.sp`:
 
 | Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
 |---|---|---|---|---|---|---|
-| XBOOT.XMEC | +1.225 (gs) | +1.165 (gs) | +1.284 (gs) | +1.227 (gs) | +1.224 (gs) | +1.167 (gs) |
-| XBOOT.XMLN | -1.265 (gd) | -1.207 (gd) | -1.314 (gd) | -1.261 (gd) | -1.268 (gd) | -1.217 (gd) |
-| XBOOT.XMLP | -1.266 (gs) | -1.208 (gs) | -1.317 (ds) | -1.262 (gs) | -1.269 (gs) | -1.217 (gs) |
-| XBOOT.XMLC | +1.204 (gs) | +1.144 (gs) | +1.264 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
-| XBOOT.XMT | -1.226 (gd) | -1.165 (gd) | -1.288 (gd) | -1.225 (gd) | -1.226 (gd) | -1.166 (gd) |
-| XBOOT.XMBA | +1.264 (gs) | +1.221 (gs) | +1.308 (gs) | +1.263 (gs) | +1.264 (gs) | +1.240 (gd) |
-| XBOOT.XMBB | +1.210 (gd) | +1.150 (gd) | +1.270 (gd) | +1.210 (gd) | +1.210 (gd) | +1.149 (gd) |
-| XBOOT.XMP | +1.252 (gd) | +1.186 (gd) | +1.314 (gd) | +1.254 (gd) | +1.250 (gd) | +1.199 (gd) |
-| XBOOT.XMX1 | -1.252 (gd) | -1.186 (gd) | -1.314 (gd) | -1.254 (gd) | -1.250 (gd) | -1.199 (gd) |
-| XBOOT.XMX2 | -1.258 (gd) | -1.199 (gd) | -1.309 (gd) | -1.255 (gd) | -1.260 (gd) | -1.206 (gd) |
-| XBOOT.XMI | +1.224 (gd) | +1.167 (gd) | +1.269 (gd) | +1.213 (gd) | +1.230 (gd) | +1.165 (gd) |
-| XBOOT.XMXD | -1.266 (gs) | -1.208 (gs) | -1.314 (gs) | -1.262 (gs) | -1.269 (gs) | -1.217 (gs) |
-| XBOOT.XMG2 | +1.220 (gd) | +1.221 (ds) | +1.280 (gs) | +1.231 (ds) | +1.221 (gd) | +1.298 (ds) |
-| XBOOT.XMG1 | +1.264 (gs) | +1.221 (gs) | +1.308 (gs) | +1.263 (gs) | +1.264 (gs) | +1.240 (gs) |
+| XBOOT.XMEC | +1.214 (gs) | +1.154 (gs) | +1.272 (gs) | +1.215 (gs) | +1.213 (gs) | +1.155 (gs) |
+| XBOOT.XMLN | -1.243 (gd) | -1.185 (gd) | -1.294 (gd) | -1.240 (gd) | -1.245 (gd) | -1.191 (gd) |
+| XBOOT.XMLP | -1.253 (ds) | -1.196 (ds) | -1.309 (ds) | -1.250 (ds) | -1.256 (ds) | -1.192 (ds) |
+| XBOOT.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
+| XBOOT.XMT | -1.224 (gd) | -1.163 (gd) | -1.286 (gd) | -1.224 (gd) | -1.225 (gd) | -1.165 (gd) |
+| XBOOT.XMBA | +1.264 (gs) | +1.222 (gs) | +1.308 (gs) | +1.263 (gs) | +1.265 (gs) | +1.240 (gd) |
+| XBOOT.XMBB | +1.210 (gd) | +1.150 (gd) | +1.270 (gd) | +1.210 (gd) | +1.210 (gd) | +1.150 (gd) |
+| XBOOT.XMP | +1.246 (gd) | +1.179 (gd) | +1.308 (gd) | +1.247 (gd) | +1.243 (gd) | +1.191 (gd) |
+| XBOOT.XMX1 | -1.246 (gd) | -1.179 (gd) | -1.308 (gd) | -1.247 (gd) | -1.243 (gd) | -1.191 (gd) |
+| XBOOT.XMX2 | -1.238 (gd) | -1.179 (gd) | +1.295 (ds) | -1.236 (gd) | -1.239 (gd) | -1.185 (gd) |
+| XBOOT.XMI | +1.223 (gd) | +1.167 (gd) | +1.268 (gd) | +1.213 (gd) | +1.230 (gd) | +1.165 (gd) |
+| XBOOT.XMXD | -1.244 (gs) | -1.186 (gs) | -1.295 (gs) | -1.241 (gs) | -1.246 (gs) | -1.192 (gs) |
+| XBOOT.XMG2 | +1.220 (gs) | +1.222 (ds) | +1.280 (gd) | +1.233 (ds) | +1.220 (gs) | +1.298 (ds) |
+| XBOOT.XMG1 | +1.264 (gs) | +1.222 (gs) | +1.308 (gs) | +1.263 (gs) | +1.265 (gs) | +1.240 (gs) |
 | X0.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
 | X1.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
 | X2.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
 | X3.XN | +1.046 (gd) | +1.010 (gd) | +1.076 (gd) | +1.050 (gd) | +1.042 (gd) | +1.011 (gd) |
+
+Feedback switch, from `boot_mdac.sp`:
+
+| Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
+|---|---|---|---|---|---|---|
+| X1.XLIFTFBP.XMEC | +1.211 (gs) | +1.152 (gs) | +1.271 (gs) | +1.212 (gs) | +1.210 (gs) | +1.152 (gs) |
+| X1.XLIFTFBP.XMLN | -1.230 (gd) | -1.174 (gd) | -1.288 (gd) | -1.227 (gd) | -1.233 (gd) | -1.178 (gd) |
+| X1.XLIFTFBP.XMLP | -1.244 (ds) | -1.183 (ds) | -1.305 (ds) | -1.243 (ds) | -1.245 (ds) | -1.179 (gs) |
+| X1.XLIFTFBP.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
+| X1.XLIFTFBP.XMT | -1.247 (gd) | -1.188 (gd) | -1.300 (gd) | -1.246 (gd) | -1.248 (gd) | -1.195 (gd) |
+| X1.XLIFTFBP.XMBA | +1.269 (gs) | +1.232 (gs) | +1.311 (gs) | +1.266 (gs) | +1.270 (gs) | +1.262 (gs) |
+| X1.XLIFTFBP.XMBB | +1.217 (gd) | +1.158 (gd) | +1.277 (gd) | +1.216 (gd) | +1.217 (gd) | +1.158 (gd) |
+| X1.XLIFTFBP.XMP | -1.247 (ds) | -1.188 (ds) | +1.303 (gd) | -1.246 (ds) | -1.248 (ds) | -1.195 (ds) |
+| X1.XLIFTFBP.XMX1 | -1.240 (gd) | -1.175 (gd) | -1.303 (gd) | -1.241 (gd) | -1.239 (gd) | -1.183 (gd) |
+| X1.XLIFTFBP.XMX2 | -1.225 (gd) | -1.168 (gd) | +1.284 (ds) | -1.224 (gd) | -1.227 (gd) | -1.172 (gd) |
+| X1.XLIFTFBP.XMI | +1.168 (gd) | +1.117 (gd) | +1.209 (gd) | +1.159 (gd) | +1.173 (gd) | +1.119 (gd) |
+| X1.XLIFTFBP.XMXD | -1.231 (gs) | -1.175 (gs) | -1.289 (gs) | -1.228 (gs) | -1.233 (gs) | -1.179 (gs) |
+| X1.XLIFTFBP.XMG2 | +1.245 (gd) | +1.186 (gd) | +1.299 (gs) | +1.243 (gd) | +1.244 (gs) | +1.193 (gd) |
+| X1.XLIFTFBP.XMG1 | +1.271 (gd) | +1.233 (gd) | +1.313 (gd) | +1.268 (gd) | +1.273 (gd) | +1.262 (gd) |
+| X1.XFBP.XN | +1.076 (gd) | +1.038 (gd) | +1.113 (gd) | +1.079 (gd) | +1.073 (gd) | +1.041 (gd) |
+
+VCM switches of unit 0, from `boot_mdac.sp`:
+
+| Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
+|---|---|---|---|---|---|---|
+| X1.XLIFTCM0.XMEC | +1.210 (gs) | +1.150 (gs) | +1.267 (gs) | +1.211 (gs) | +1.209 (gs) | +1.152 (gs) |
+| X1.XLIFTCM0.XMLN | -1.211 (gd) | -1.153 (gd) | -1.271 (gd) | -1.211 (gd) | -1.212 (gd) | -1.159 (gd) |
+| X1.XLIFTCM0.XMLP | -1.236 (ds) | -1.176 (ds) | -1.294 (ds) | -1.234 (ds) | -1.238 (ds) | -1.170 (ds) |
+| X1.XLIFTCM0.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
+| X1.XLIFTCM0.XMT | -1.222 (gd) | -1.165 (gd) | -1.279 (gd) | -1.222 (gd) | -1.221 (gd) | -1.167 (gd) |
+| X1.XLIFTCM0.XMBA | +1.219 (gd) | +1.157 (gd) | +1.280 (gs) | +1.220 (gs) | +1.217 (gs) | +1.163 (gs) |
+| X1.XLIFTCM0.XMBB | +1.203 (gs) | +1.143 (gs) | +1.263 (gd) | +1.203 (gs) | +1.203 (gd) | +1.143 (gs) |
+| X1.XLIFTCM0.XMP | +1.224 (gd) | +1.166 (gd) | +1.284 (gd) | +1.226 (gd) | +1.223 (gd) | +1.174 (gd) |
+| X1.XLIFTCM0.XMX1 | -1.224 (gd) | -1.166 (gd) | -1.284 (gd) | -1.226 (gd) | -1.223 (gd) | -1.174 (gd) |
+| X1.XLIFTCM0.XMX2 | +1.216 (ds) | +1.154 (ds) | +1.277 (ds) | +1.216 (ds) | +1.215 (ds) | +1.164 (ds) |
+| X1.XLIFTCM0.XMI | +1.115 (gd) | +1.068 (gd) | +1.124 (gd) | +1.111 (gd) | +1.115 (gd) | +1.071 (gd) |
+| X1.XLIFTCM0.XMXD | -1.225 (ds) | -1.163 (ds) | -1.288 (ds) | -1.227 (ds) | -1.223 (ds) | -1.167 (ds) |
+| X1.XLIFTCM0.XMG2 | +1.219 (gd) | +1.164 (gs) | +1.275 (gd) | +1.219 (gd) | +1.218 (gs) | +1.165 (gd) |
+| X1.XLIFTCM0.XMG1 | +1.226 (gd) | +1.163 (gd) | +1.286 (gd) | +1.227 (gd) | +1.224 (gd) | +1.169 (gd) |
+| X1.XRCM0P.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
+| X1.XRCM0N.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
+
+Output short, from `boot_mdac.sp`:
+
+| Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
+|---|---|---|---|---|---|---|
+| X1.XLIFTSH.XMEC | +1.214 (gs) | +1.154 (gs) | +1.273 (gs) | +1.215 (gs) | +1.213 (gs) | +1.155 (gs) |
+| X1.XLIFTSH.XMLN | -1.244 (gd) | -1.186 (gd) | -1.299 (gd) | -1.241 (gd) | -1.246 (gd) | -1.193 (gd) |
+| X1.XLIFTSH.XMLP | -1.245 (ds) | -1.186 (gs) | -1.303 (ds) | -1.243 (ds) | -1.248 (ds) | -1.194 (gs) |
+| X1.XLIFTSH.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
+| X1.XLIFTSH.XMT | -1.230 (gd) | -1.174 (gd) | -1.289 (gd) | -1.232 (gd) | -1.231 (gd) | -1.176 (gd) |
+| X1.XLIFTSH.XMBA | +1.265 (gs) | +1.223 (gs) | +1.309 (gs) | +1.263 (gs) | +1.265 (gs) | +1.246 (gs) |
+| X1.XLIFTSH.XMBB | +1.214 (gd) | +1.154 (gd) | +1.274 (gd) | +1.214 (gd) | +1.214 (gd) | +1.153 (gd) |
+| X1.XLIFTSH.XMP | +1.244 (gd) | +1.181 (gd) | +1.305 (gd) | +1.246 (gd) | +1.242 (gd) | +1.190 (gd) |
+| X1.XLIFTSH.XMX1 | -1.244 (gd) | -1.181 (gd) | -1.305 (gd) | -1.246 (gd) | -1.242 (gd) | -1.190 (gd) |
+| X1.XLIFTSH.XMX2 | -1.238 (gd) | -1.180 (gd) | +1.295 (ds) | -1.236 (gd) | -1.240 (gd) | -1.187 (gd) |
+| X1.XLIFTSH.XMI | +1.142 (gd) | +1.096 (gd) | +1.178 (gd) | +1.138 (gd) | +1.144 (gd) | +1.099 (gd) |
+| X1.XLIFTSH.XMXD | -1.245 (gs) | -1.186 (gs) | -1.300 (gs) | -1.242 (gs) | -1.247 (gs) | -1.194 (gs) |
+| X1.XLIFTSH.XMG2 | +1.225 (gd) | +1.170 (gd) | +1.283 (gd) | +1.227 (gs) | +1.227 (gd) | +1.173 (gd) |
+| X1.XLIFTSH.XMG1 | +1.266 (gd) | +1.225 (gd) | +1.309 (gs) | +1.265 (gd) | +1.266 (gd) | +1.247 (gd) |
+| X1.XSHORT.XN | +1.149 (gd) | +1.124 (gd) | +1.167 (gd) | +1.150 (gd) | +1.147 (gd) | +1.146 (gd) |
 <!-- boot table end -->
 
 The margin is thin at ff_cold. MLP reads 1.317 V there, 3 mV inside the limit, when ENL dips below VSS as B falls at the end of P1, and MP, MX1 and MXD read 1.314 V. In one-off runs of the same testbench, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV.
@@ -370,17 +452,17 @@ Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` 
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 2fa7107, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 7cf2b51, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.7749 | 6.3549 | 4.3326 | 5.0386 | 6.2324 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.03771 | -0.06387 | -0.02349 | -0.03034 | -0.04789 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.135862 to 0.0671895 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -103.511 | -76.034 | -106.261 | -99.112 | -89.379 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -87.71 | -81.665 | -91.758 | -88.999 | -85.892 | yes |
-| supply current at 1.2 V | ≤ 2 mA | 1.90138 | 1.88361 | 1.92378 | 1.89374 | 1.9082 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 11.0579 | -10.4464 | 17.2242 | 12.521 | 8.50745 | yes |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.5879 | 5.7512 | 4.7577 | 4.6541 | 4.5249 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.02529 | -0.0338 | -0.02014 | -0.0249 | -0.02578 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.123678 to 0.079352 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -101.661 | -95.082 | -108.673 | -102.639 | -101.067 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -91.733 | -88.759 | -93.459 | -91.773 | -91.085 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.80263 | 1.78126 | 1.82802 | 1.78954 | 1.81462 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 8.19095 | -11.0805 | 15.9728 | 14.1168 | -6.5858 | yes |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
