@@ -66,6 +66,7 @@ MID_SUPPLY = {
 # switch whose resistance grows more than twice at another corner can take that corner past
 # the 8 ns of the settling row.
 SPREAD_CORNER = "tt"
+MID_WORDS = {"feedback": "feedback switches", "vcm": "VCM switches", "short": "output short"}
 SPREAD_LIMIT = 2.0
 
 POINTS = 21
@@ -628,7 +629,7 @@ def main(argv=None):
     try:
         chosen_mid = choose_mid(found_spreads)
         mid_verdict = "The spread chooses " + ", ".join(
-            f"the {item.kind} {NAMES[name].lower()} switch" for name, item in chosen_mid.items()) + "."
+            f"the {item.kind} {MID_WORDS[name]}" for name, item in chosen_mid.items()) + "."
         differing = [name for name, item in chosen_mid.items()
                      if (item.kind == "plain") != (in_use[MID_SUPPLY[name][0]] == "transmission_gate")]
         if differing:
