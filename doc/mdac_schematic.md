@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit e5a7921, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 23ce53c, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -97,18 +97,18 @@ The input switches' spread against the full-scale tone of 0.5 Vpp on each side a
 
 The prediction chooses the bootstrapped NMOS, at -74.9 dBc at ss_cold against -60 dBc.
 
-The mid-supply switches, plain and boosted, at the corner of their largest resistance:
+The mid-supply switches, plain and boosted, at the corner of their largest resistance against tt:
 
-| Switch | Kind | Worst corner | Largest R (Ω) | C (fF) | ln(1000) R C (ns) | Budget (ns) | Chosen |
+| Switch | Kind | Largest R at tt (Ω) | Largest R (Ω) | At | Ratio | Limit | Chosen |
 |---|---|---|---|---|---|---|---|
-| Feedback | plain | ss_cold | 10310 | 400 | 28.50 | 0.8 | no |
-| Feedback | boosted | ss_hot | 321 | 400 | 0.89 | 0.8 | no |
-| VCM | plain | ss_cold | 4329 | 400 | 11.97 | 0.8 | no |
-| VCM | boosted | ss_hot | 222 | 400 | 0.61 | 0.8 | no |
-| Output short | plain | ss_cold | 4542 | 300 | 9.41 | 0.8 | no |
-| Output short | boosted | ss_hot | 154 | 300 | 0.32 | 0.8 | no |
+| Feedback | plain | 1388 | 10310 | ss_cold | 7.43 | 2 | no |
+| Feedback | boosted | 244 | 321 | ss_hot | 1.31 | 2 | yes |
+| VCM | plain | 497 | 4329 | ss_cold | 8.72 | 2 | no |
+| VCM | boosted | 171 | 222 | ss_hot | 1.30 | 2 | yes |
+| Output short | plain | 539 | 4542 | ss_cold | 8.43 | 2 | no |
+| Output short | boosted | 119 | 154 | ss_hot | 1.29 | 2 | yes |
 
-No kind meets the budget: no feedback switch meets 0.8 ns: the boosted one takes 0.89 ns at ss_hot.
+The spread chooses the boosted feedback switches, the boosted VCM switches, the boosted output short.
 <!-- switch sweep end -->
 
 The middle table compares V / I with 1 / g_ds of the same operating point, and they agree within 10 % for every switch. `tests/test_switches.py` also compares three points of the sweep at tt with an operating point of the switch alone at the same voltage, the bootstrapped switch with its gate held at the level that the transient gave it: the input gate at 0.6 V reads 67.34 Ω in both, the feedback gate at 0.35 V 294.87 Ω in both, and the bootstrapped switch at 0.85 V 51.07 Ω against 51.05 Ω (test run at commit bb89693).
@@ -141,7 +141,7 @@ Each side has one boosting circuit that drives the gates of its four input switc
 Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit e5a7921-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 23ce53c-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
 
 Input switches, from `boot.sp`:
 
