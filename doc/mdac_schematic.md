@@ -115,7 +115,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. Across the output range the feedback gate strays from the reference's r_f_opt by −62 % to −71 % at 0.35 V at four corners, and by +152 % at ss_hot and +1068 % at ss_cold at 0.6 V, where both of its devices are weakest. From the model's settling-optimal r_f it strays by −70 % to −76 % at 0.35 V and by +109 % and +909 % at 0.6 V at the same corners. At ss_cold the model puts settling at 28.5 ns there, against 1.75 ns at its optimum. ss_cold is not a corner of the specification, but it is one of the crossings that the plan runs once (`jinsettle:study:crossings`). A one-off run of `benches/step.sp` there, on the design of commit 2fa7107 with a script that was not kept, gives 14.08 ns for the DAC steps, and the P1 to P2 steps end at ±0.544 V instead of ±0.5 V, so they give no settling figure. With the transmission gates and the 4 µm summing-node switch (commit d343b89) the same run gave 14.96 ns and ±0.604 V. It stands in `signoff/pending` as `jinsettle:miss:step_ss_cold`. The transistor-level sweep of the feedback switch width is not run yet (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc, before the bias cut of Mid-supply switches, which lowers both a little). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 73 % to 82 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
@@ -138,7 +138,57 @@ Each side has one boosting circuit that drives the gates of its four input switc
 | MLN, MLP | NMOS 2 / 0.5, PMOS 2 / 0.13 | ENL, P1D | Late complement of P1D |
 | MLC, MEC | NMOS 8 / 3, 8 / 2 | VSS, ENL or P1D, VSS | MOS capacitors |
 
-Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit.
+Every gate-source, gate-drain and drain-source voltage of an lv device must stay at 1.32 V or less, and `signoff` does not check device voltages, so `jinsettle boot` (`make boot`) checks them. `benches/boot.sp` drives the boosting circuits of both sides and their switches from the cell's own clock buffers, with the P input at 0.35 V and 0.85 V in turn and each plate taken to the opposite level during P2, so that each P1 edge meets the largest difference between input and plate. The command reads every MOS device of the circuit from the netlist and its nets from the waveforms, and fails on a device past the limit, on a missing or garbled waveform and on a netlist that it cannot read. `tests/test_boot.py` runs it at the six corners and holds every device within the limit. The tables are under Mid-supply switches, Device voltages.
+
+The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
+
+<!-- switch choice start -->
+Written by `python3 -m jinsettle.choice --doc doc/mdac_schematic.md` at commit d09b1d1, with `hd3fs.sp` as the sign-off runs it, HD3 in dBc against -60 dBc.
+
+| Input switch, summing-node switch | tt | ss_hot | ff_cold | sf | fs | Meets the row |
+|---|---|---|---|---|---|---|
+| transmission gate, 4 µm reset | -62.5 | -57.1 | -76.5 | -60.0 | -66.9 | no, ss_hot |
+| transmission gate, 16 µm reset | -63.3 | -52.0 | -76.6 | -61.2 | -67.4 | no, ss_hot |
+| bootstrapped, 4 µm reset | -77.1 | -53.8 | -91.2 | -72.9 | -81.3 | no, ss_hot |
+| bootstrapped, 16 µm reset | -87.7 | -81.7 | -91.8 | -89.0 | -85.9 | yes |
+<!-- switch choice end -->
+
+Neither change alone meets the row at ss_hot. The bootstrapped switches lift tt from −62.5 dBc to −77.1 dBc but leave ss_hot at −53.8 dBc with the 4 µm reset switch, and the 16 µm reset switch makes the transmission gates worse there (−52.0 dBc), as the design review found (Design review findings, R17). Together they give −81.7 dBc at ss_hot and −85.9 dBc or better elsewhere. The sweep shows why the 4 µm reset switch fails on its own. It carries the current of the whole array, 4 C_u times the input slope, so at the steepest point of the tone its summing node moves by about 744 Ω · 51 µA = 38 mV at ss_hot, and across 0.35 V to 0.45 V its resistance moves from 562 Ω to 1,058 Ω (`jinsettle switches --corners ss_hot,tt` at commit 0f49dd0, with `--sizing` on a copy of `design/mdac.toml` whose summing-node switch is 4 µm), which distorts the charge that is taken when P1E falls. Why the wider reset switch makes the transmission gates worse at ss_hot was not traced. Its larger channel charge, split at P1E through input switches whose resistance moves with the input, would fit, but that has not been checked by simulation. The input and summing-node switches of `design/mdac.toml` are therefore the bootstrapped NMOS and the 16 µm NMOS.
+
+### Mid-supply switches
+
+The feedback switch, the VCM switches and the output short carry levels near 0.6 V. At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), a crossing of the operating range that the five corners leave out, neither device of a transmission gate has much more than its threshold there, and the first cut's gates read 10.3 kΩ (feedback), 4.3 kΩ (VCM) and 4.5 kΩ (output short) at 0.6 V against 1.4 kΩ, 0.5 kΩ and 0.5 kΩ at tt (Design review findings, R18). With those gates the step testbench at ss_cold settled the DAC steps in 14.08 ns, and its P1 to P2 steps ended at ±0.544 V, so they gave no figure (one-off run on the design of commit df1e6ef, script not kept, the same figures as the design review's run at commit 3390879).
+
+Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.32 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower (one-off run at commit 7cf2b51 with the width changed, script not kept), as the design review found for the reference's optimum (R19). The targets table above puts the 4 µm switch 77 % to 82 % below the model's optimum at every corner, and the model's settling times serve only to rank.
+
+Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt.
+
+| Device | Type, W / L (µm) | Function |
+|---|---|---|
+| MT | PMOS 2 / 0.13 | Charges C_B while G is low |
+| MBA, MBB | NMOS 2 / 0.13, 4 / 0.13 | Pull B down, hold B while G takes its charge |
+| CB | cap_cmim 0.3 pF | Boosting capacitor |
+| MP | PMOS 3 / 0.13 | Joins G to T |
+| MX1, MX2 | NMOS 1 / 0.13 | Keep the gate of MP on B |
+| MI | NMOS 2 / 0.13 | Takes B to the input |
+| MXD | PMOS 2 / 0.13 | Lifts X at turn-off |
+| MG2, MG1 | NMOS 8 / 0.13, 0.5 / 0.13 | Cascode and pull-down of G |
+| MLN, MLP | NMOS 1 / 0.5, PMOS 1 / 0.13 | Late complement of the enable |
+| MLC, MEC | NMOS 4 / 3, 8 / 2 | MOS capacitors on ENL and on the enable |
+
+| Switch | Devices | Boosting circuits |
+|---|---|---|
+| Feedback | NMOS 4 / 0.13, one per side | 2, input OUTP or OUTN, enable P2D |
+| VCM | NMOS 6 / 0.13 in two fingers, one per unit and side | 3, input VCM, enable CMD of the unit |
+| Output short | NMOS 8 / 0.13 in two fingers | 1, input VCM, enable P1D |
+
+The first sizing of the circuit, with MP of 2 µm, MG1 of 1 µm, MEC of 4 µm by 2 µm and the P2 buffer's last inverter at 16 µm and 32 µm, put devices past 1.32 V at ff_cold: MLP of the feedback circuit at −1.362 V and its MP at +1.359 V, as the fast P2D edge kicked X above VDD and G below VSS, and MP of the output-short circuit at +1.323 V (`jinsettle boot` on a working copy of commit df1e6ef with the new circuits, and one-off runs of `benches/boot_mdac.sp` at ff_cold on variants of the sizing, script not kept). The P2 buffer's last inverter of 4 µm and 8 µm slows that edge, and MP of 3 µm, MEC of 8 µm by 2 µm and MG1 of 0.5 µm bring every device within the limit at ff_cold, the feedback circuit's MG1 at 1.313 V being the closest (Device voltages). A narrower MG1 slows the fall of G at the end of its phase, which only delays the switch's turn-off after the phase has ended.
+
+When a feedback switch turns off, MBA pulls B down while MI is still on, so it draws charge from the output. At ff_cold the output moved by 34 mV in the first 0.2 ns after P2 fell, in a one-off run of `benches/boot_mdac.sp` whose script was not kept. The next stage has taken its sample by then, and the output short clears the outputs in P1, so the residue that the next stage sees does not carry it. A testbench that read the residue after P2 falls would see it.
+
+#### Device voltages
+
+`jinsettle boot` checks every boosting circuit of the block. `benches/boot.sp` holds the input switches' circuits as above. `benches/boot_mdac.sp` runs one MDAC in normal clocking with the ideal sub-ADC of the full-scale HD3 testbench and an input that steps once per period through ±0.5 V, ±0.0624 V and 0 V differential, so that the outputs and plates swing across their range between unlike codes and unit 0 passes in and out of mid code. It writes every node of the P side's feedback circuit, of unit 0's VCM circuit and of the output-short circuit, and the command reads each device's three voltages from them. One circuit of each kind is checked, because the others are copies on the same nets of the other side or unit.
 
 <!-- boot table start -->
 Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 23ce53c-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
@@ -228,22 +278,28 @@ Output short, from `boot_mdac.sp`:
 | X1.XSHORT.XN | +1.149 (gd) | +1.124 (gd) | +1.167 (gd) | +1.150 (gd) | +1.147 (gd) | +1.146 (gd) |
 <!-- boot table end -->
 
-The margin is thin at ff_cold. MLP reads 1.317 V there, 3 mV inside the limit, when ENL dips below VSS as B falls at the end of P1, and MP, MX1 and MXD read 1.314 V. In one-off runs of the same testbench, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV.
+The margin is thin at ff_cold. The input switches' MLP reads 1.309 V there when ENL dips below VSS as B falls at the end of P1, and it read 1.317 V before the output short's boosting circuit joined P1D (`jinsettle boot` at commit d09b1d1). In one-off runs of `benches/boot.sp`, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV. The feedback circuit's MG1 reads 1.313 V at ff_cold and the output-short circuit's MBA 1.309 V.
 
-The choice is proven on the full-scale HD3 testbench by `jinsettle choice` (`make choice`), which runs the testbench with both input switches and with the summing-node switch at 4 µm and 16 µm, at the five corners in one run.
+#### Supply current and start-up
 
-<!-- switch choice start -->
-Written by `python3 -m jinsettle.choice --doc doc/mdac_schematic.md` at commit d09b1d1, with `hd3fs.sp` as the sign-off runs it, HD3 in dBc against -60 dBc.
+The boosting circuits draw current from VDD in every cycle. On the schematic with the new switches and the first cut's OTA, the supply testbench read 2.009 mA at tt, 2.032 mA at ff_cold and 2.160 mA at mos_ff, 85 °C and 1.2 V (ff_hot), against 2 mA. With the six circuits, the clock buffers and the code gates on supplies of their own, at tt the circuits drew 68 µA, the buffers 74 µA, the code gates 22 µA and the OTA with IBIAS 1.845 mA, and at ff_hot 73 µA, 79 µA, 24 µA and 1.983 mA (one-off runs, script not kept). The OTA alone exceeded its budget of 1.8 mA at ff_hot, so the row could not be met at that crossing by the switches alone.
 
-| Input switch, summing-node switch | tt | ss_hot | ff_cold | sf | fs | Meets the row |
-|---|---|---|---|---|---|---|
-| transmission gate, 4 µm reset | -62.5 | -57.1 | -76.5 | -60.0 | -66.9 | no, ss_hot |
-| transmission gate, 16 µm reset | -63.3 | -52.0 | -76.6 | -61.2 | -67.4 | no, ss_hot |
-| bootstrapped, 4 µm reset | -77.1 | -53.8 | -91.2 | -72.9 | -81.3 | no, ss_hot |
-| bootstrapped, 16 µm reset | -87.7 | -81.7 | -91.8 | -89.0 | -85.9 | yes |
-<!-- switch choice end -->
+The OTA's currents were therefore cut (mdac_ota, Supply at the crossings). MB1, the diode that takes IBIAS, grew from 4 µm to 4.25 µm, so every mirrored current falls by about 6 %, and the second stage's M7 was narrowed from 6.35 µm to 4.7 µm per instance with its sense device M9 from 1 µm to 0.85 µm, so that the common mode of X1, and with it the cascodes' margin, does not fall. C_c grew from 0.44 pF to 0.455 pF for the phase margin, and MB10 from 1.13 µm to 1.33 µm to keep the output loads centred. The CMFB switches (`swn`, `swp`) grew from 1 µm and 2 µm to 3 µm and 6 µm. They carry VCM and VBL near mid-supply too, and at ss_cold they left the start-up copy from VDD 17 mV below VCM while the copy from ground sat 2 mV above it (one-off run, script not kept). With them 3 µm and 6 µm wide, the two copies lie within 9 mV of each other at every corner that was run. A first cut by MB1 alone, with M9 widened (the design of commit 7cf2b51), met every row but left the OTA's cascode M4A 39 mV of margin at ff_cold and its DAC step 6.56 ns at ss_hot, against 50 mV and 6.5 ns. The supply figures of the committed design are in Crossings and Results.
 
-Neither change alone meets the row at ss_hot. The bootstrapped switches lift tt from −62.5 dBc to −77.1 dBc but leave ss_hot at −53.8 dBc with the 4 µm reset switch, and the 16 µm reset switch makes the transmission gates worse there (−52.0 dBc), as the design review found (Design review findings, R17). Together they give −81.7 dBc at ss_hot and −85.9 dBc or better elsewhere. The sweep shows why the 4 µm reset switch fails on its own. It carries the current of the whole array, 4 C_u times the input slope, so at the steepest point of the tone its summing node moves by about 744 Ω · 51 µA = 38 mV at ss_hot, and across 0.35 V to 0.45 V its resistance moves from 562 Ω to 1,058 Ω (`jinsettle switches --corners ss_hot,tt` at commit 0f49dd0, with `--sizing` on a copy of `design/mdac.toml` whose summing-node switch is 4 µm), which distorts the charge that is taken when P1E falls. Why the wider reset switch makes the transmission gates worse at ss_hot was not traced. Its larger channel charge, split at P1E through input switches whose resistance moves with the input, would fit, but that has not been checked by simulation. The input and summing-node switches of `design/mdac.toml` are therefore the bootstrapped NMOS and the 16 µm NMOS.
+#### Area
+
+The layout of the new circuits is issue 16's. Their area is estimated here from the sizes, each device as (W / ng + 0.6 µm) by (L + 0.9 µm) per finger for its contacts and spacing, and each cap_cmim as its side plus 1.2 µm squared for the spacing of the MIM layer.
+
+| Part | Count | Estimate (µm²) |
+|---|---|---|
+| mdac_ota, drawn | 1 | 13,154 |
+| mdac_caps, drawn | 1 | 14,651 |
+| Input boosting circuit (1.5 pF) | 2 | 2,452 |
+| `mdac_lift`, devices 80 µm² and C_B 235 µm² | 6 | 1,891 |
+| Boosted feedback, VCM and short switches, and the VCM enables | 12 | 86 |
+| Sum of the above | | 32,234 |
+
+The remaining 7,766 µm² of the 40,000 µm² row must hold the other switches, the buffers, the decoders and the wiring between the cells. The boosted switches replace transmission gates of about 227 µm² by the same rule.
 
 ## Testbenches
 
@@ -466,9 +522,9 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row holds on the schematic with the bootstrapped input switches and the 16 µm summing-node switch (Switches). The DAC steps are the slowest cases of the settling row, 6.35 ns at ss_hot and 6.23 ns at fs. With the transmission gates and the 4 µm summing-node switch they took 6.54 ns and 7.42 ns (`signoff run` at commit 5259954). The static gain error is −0.064 % at ss_hot, where it was −0.195 %, because the wider summing-node switch completes P1 there (Steady state). The mismatch row reads −0.136 % to +0.067 %, with a mean of −0.034 % and a sigma of 0.034 % over the 40 samples, close to the 0.037 % that the array's capacitors give by hand. It read −0.156 % to +0.048 % with the transmission gates (`signoff run` at commit 5259954), and −0.476 % before the repair of the OTA (`signoff run` at commit 39d3387). The full-scale HD3 row, which missed at −57.1 dBc at ss_hot with the transmission gates, reads −81.7 dBc there. The supply row reads 1.924 mA at ff_cold with both boosting circuits included, against 1.915 mA with the transmission gates. How the current of the clock buffers and the boosting circuits divides was not measured. The start-up row holds at −10.4 mV to +17.2 mV. The area row waits for the layout.
+Every row holds on the schematic with the boosted mid-supply switches and the OTA's bias cut by a ninth (Mid-supply switches). The run began on the working copy that was committed as 7cf2b51, and only comments of `design/mdac.toml` and `benches/boot.sp` changed after it began, so its netlists are those of that commit. The DAC steps are the slowest cases of the settling row, 5.75 ns at ss_hot, where they took 6.35 ns with the transmission gates of commit 2fa7107. The static gain error is −0.034 % at ss_hot, where it was −0.064 %. The mismatch row reads −0.124 % to +0.079 %, a mean of −0.022 % and a sigma of 0.034 % over the 40 samples, against −0.136 % to +0.067 % before. HD3 reads −95.1 dBc at ss_hot, where it read −76.0 dBc, and the full-scale HD3 row −88.8 dBc, where it read −81.7 dBc, so neither moved the wrong way at any corner. The supply row reads 1.828 mA at ff_cold with all eight boosting circuits included, against 1.924 mA before. The start-up row holds at −11.1 mV to +16.0 mV, against −10.4 mV to +17.2 mV. The area row waits for the layout, and the estimate of Mid-supply switches, Area, leaves 7,766 µm² of the row for what is not drawn yet.
 
-The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner.
+The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner. The sign-off run of the boosted switches ran on eight cores beside other runs, so its times were not tabled, and its faults check took 575 s.
 
 ## Crossings
 
@@ -504,3 +560,5 @@ Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commi
 | ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8324 mA | 1.8324 mA | ≤ 2 mA | yes |
 | ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 9.2573 mV; from_ground 17.014 mV | 17.014 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
+
+Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.93 ns or less, and its P1 to P2 steps now give their figure. The supply current reads 1.952 mA at ff_hot with VDD at 1.2 V, 48 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 17.0 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).
