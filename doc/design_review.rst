@@ -16,17 +16,17 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A 1 V differential step from the P1 reset must end at 1.10 V and 0.10 V, outside the output range, and never enters the 1 mV band at ss_hot.
      - high
      - The step testbench makes its 1 V step inside one long P2 (a DAC step through r_s) and judges the P1 to P2 transitions to ±0.5 V against the same band.
-     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 5.75 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` on the netlists of commit 7cf2b51), and 6.35 ns before the mid-supply switches were boosted (commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:settling``).
+     - ``benches/step.sp`` at the five corners on the schematic: a DAC step of one unit from DN to UP and back inside one P2, and the P1 to P2 transitions to ±0.5 V, each judged against ±1 mV of its output 30 ns after its edge, after four warm conversions. The slowest case takes 5.11 ns at ss_hot against 8 ns (mdac at schematic level, Results, ``signoff run`` on the netlists of commit a1c5b43), and 6.35 ns before the mid-supply switches were boosted (commit 2fa7107). The extracted MDAC waits for its layout (``mdac:spec:settling``).
    * - R2
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its folding sources M3, whose gates were first driven from X1A and X1B in split halves and now come from a common-mode sense of X1 through a mirror (R14).
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 16.0 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` on the netlists of commit 7cf2b51), and within 17.0 mV at the four crossings (``jinsettle crossings``). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 14.8 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` on the netlists of commit a1c5b43), and within 17.0 mV at the four crossings (``jinsettle crossings``). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
      - The gain budget is 70 dB at tt and 64 dB at every corner, C_u is 400 fF, and the NMOS cascodes get gain boosting where the schematic's mean plus 3 sigma exceeds 0.25 %.
-     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.3 dB to 89.4 dB at six corners (mdac_ota, Results, commit ca614cc). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.124 % to +0.079 % at tt, mean −0.022 % and sigma 0.034 % (``signoff run`` on the netlists of commit 7cf2b51). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
+     - The DC gain of the OTA characterisation at six corners (mdac_ota, Results). The capacitor array mdac_caps uses 400 fF units in a common-centroid pattern inside a ring of dummies (mdac_caps, Placement). Its extracted summing nodes have 0.136 fF (SUMP) and 0.149 fF (SUMN) to the other side's C_f plate, under the 0.2 fF line, and 0.35 fF to the other side's C_s plates, but 49.8 fF in all to nets other than their own plates, which stands as ``jinsettle:miss:caps_summing_parasitics`` (``make parasitics`` at commit 3f2cb25, mdac_caps, Parasitics at the summing nodes). The kit's cap_cmim mismatch, 1 % over the square root of the area in µm², gives by hand 3 sigma of 0.11 % on the differential gain. The NMOS cascodes are boosted since the repair of R14, and the OTA's DC gain is 81.3 dB to 89.4 dB at six corners (mdac_ota, Results, commit ca614cc). The Monte Carlo row of ``benches/gain.sp`` on the schematic reads −0.126 % to +0.076 % at tt, mean −0.025 % and sigma 0.034 % (``signoff run`` on the netlists of commit a1c5b43). Before the repair it missed at −0.476 % (``signoff run`` at commit 39d3387).
    * - R4
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
@@ -96,12 +96,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), inside the operating range, the transmission gates that carry levels near 0.6 V are nearly off: the feedback switch reads 10.3 kΩ, the VCM switches 4.3 kΩ and the output short 4.5 kΩ. The step testbench settles the DAC steps in 14.08 ns against 8 ns, and its P1 to P2 steps end at ±0.544 V, so they give no figure (schematic at 3390879, and the same in a one-off run at df1e6ef).
      - high
      - The feedback, VCM and output-short switches are NMOS devices whose gates are lifted by boosting circuits of lv devices and cap_cmim, the feedback switch from its output and the others from VCM. Each kind is chosen from the sweep by the ratio of its largest resistance at six corners to its largest at tt, which width cannot change. The P2 buffer is smaller and the circuits are sized so that every device stays within 1.32 V.
-     - ``jinsettle switches`` at six corners: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings``: the step testbench at ss_cold settles in 4.93 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` holds every device of the eight boosting circuits within 1.32 V at six corners, 1.313 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.75 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
+     - ``jinsettle switches`` at six corners: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings``: the step testbench at ss_cold settles in 4.93 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` holds every device of the eight boosting circuits within 1.32 V at six corners, 1.313 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
    * - R20
      - At mos_ff and 85 °C with VDD at 1.2 V, the supply row's own condition, the MDAC draws 2.037 mA against 2 mA, and at ss_cold the start-up copy that begins with its outputs at VDD reads −20.8 mV against ±20 mV (schematic at 3390879, and the same in one-off runs at df1e6ef). With the boosting circuits of R18 the supply current at that crossing rose to 2.160 mA.
      - high
-     - The OTA's bias is cut by a ninth (MB1 of 4.5 µm) and its second stage by a further 5 % (M9 of 1.05 µm), MB10 of 1.15 µm keeps the output loads centred, and the CMFB switches grow to 3 µm and 6 µm so that the start-up copies from both rails converge at ss_cold. The boosting circuits count against the same 2 mA.
-     - ``jinsettle crossings``: 1.952 mA at mos_ff, 85 °C and 1.2 V, start-up within −13.9 mV to +17.0 mV at the four crossings, −9.3 mV at ss_cold (mdac at schematic level, Crossings). ``signoff run``: 1.828 mA at most and start-up within −11.1 mV to +16.0 mV at the five corners (Results).
+     - The OTA's mirrored currents are cut by about 6 % (MB1 of 4.25 µm) and its second stage narrowed with its sense device (M7 of 4.7 µm, M9 of 0.85 µm) so that the cascodes keep their margin, C_c grows to 0.455 pF for the phase margin, MB10 of 1.33 µm keeps the output loads centred, and the CMFB switches grow to 3 µm and 6 µm so that the start-up copies from both rails converge at ss_cold. The boosting circuits count against the same 2 mA.
+     - ``jinsettle crossings``: 1.952 mA at mos_ff, 85 °C and 1.2 V, start-up within −13.9 mV to +17.0 mV at the four crossings, −9.3 mV at ss_cold (mdac at schematic level, Crossings). ``signoff run``: 1.823 mA at most and start-up within −12.7 mV to +14.8 mV at the five corners (Results).
    * - H1
      - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit bb89693).
      - high

@@ -81,11 +81,11 @@ PERIOD = 20e-9
 SAMPLE = 9e-9
 
 # The OTA as one stage for the settling model at each corner: g_m gives the unity-gain frequency
-# into the 1.1 pF of the AC testbench, and r_L the DC gain (mdac_ota, Results, commit ca614cc).
+# into the 1.1 pF of the AC testbench, and r_L the DC gain (mdac_ota, Results, commit a1c5b43).
 # C_pi is the input capacitance of one side at VCMI from a one-off AC run at tt.
 OTA_CORNERS = {
-    "tt": (955e6, 86.4), "ss_hot": (790e6, 81.3), "ff_cold": (1154e6, 89.4),
-    "sf": (951e6, 86.1), "fs": (955e6, 86.5), "ss_cold": (1094e6, 85.2),
+    "tt": (844e6, 86.2), "ss_hot": (697e6, 80.9), "ff_cold": (1020e6, 89.2),
+    "sf": (839e6, 85.9), "fs": (845e6, 86.4), "ss_cold": (978e6, 85.0),
 }
 OTA_LOAD = 1.1e-12
 OTA_CPI = 282e-15

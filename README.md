@@ -1,6 +1,6 @@
 # jinsettle
 
-jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, the settling model is held to an ideal netlist, and the MDAC is complete at schematic level, where `signoff` judges every row of the specification at the five corners. Every row of the specification holds on the schematic, with bootstrapped input switches. The MDAC layout, and the misses that the project's own tests and studies list, stand as open items in `signoff/pending`.
+jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the OTA and the capacitor array are drawn and taken through sign-off, the settling model is held to an ideal netlist, and the MDAC is complete at schematic level, where `signoff` judges every row of the specification at the five corners. Every row of the specification holds on the schematic at the five corners and at the four crossings of the operating range that they leave out, with bootstrapped input switches and boosted mid-supply switches. The MDAC layout, and the misses that the project's own tests and studies list, stand as open items in `signoff/pending`.
 
 The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, the capacitor array in mdac_caps, the MDAC and its testbenches in mdac at schematic level, the settling model in Settling model, and the findings of the design review, with what covers each, in Design review findings. All five are in `doc/`.
 
@@ -15,7 +15,7 @@ Both commands first install jinsettle and its Python dependencies with pip into 
 
 Every `jinsettle` command checks the files and folders that it reads or writes before its first simulation. Bad input, a missing or unwritable path and a failed run end in one line on standard error that names the command, the problem and the path, with exit status 1. A usage error exits with status 2.
 
-`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `make switches` sweeps the on-resistance of each MDAC switch across the voltages it carries at the six schematic corners, plots it into `build/switches/plots`, holds the feedback switch against the settling model's targets and predicts the full-scale HD3 of each input switch. `make boot` checks every device voltage of the bootstrapped input switch at the six corners, and `make choice` runs the full-scale HD3 testbench with each input and summing-node switch at the five corners. Each writes its tables into the MDAC document. After a sign-off run, `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make shortforms` runs the long forms of the MDAC testbenches, kept in `benches/long/`, beside the short forms that the sign-off uses, and each testbench once more with one more warm conversion, and writes both comparisons into the MDAC document. `jinsettle margins --seed N` prints the saturation margin of each OTA device at the five sample points of the gain testbench for one mismatch seed, with the OTA's gain in the amplification phase, and `--shift DEVICE=VOLTS` adds a source in series with one device's gate. `make phases` runs the gain testbench with each clock phase tripled at the five corners, and `make seeds` runs it at tt for mismatch seeds that the sign-off does not use (`SEEDS=7013-7024` by default). After a sign-off run, `make cputime CORES=2` writes the time of each testbench run into the MDAC document, and refuses run folders whose times do not add up to the spec check's wall time on that many cores. `make pending` prints the open items.
+`make characterise` reruns the OTA characterisation at the six schematic corners and rewrites the results in `doc/ota.md`, and `make characterise-extracted` does the same on the netlist extracted from the layout. `jinsettle model` (or `make model`) checks the settling model against its ideal netlist and plots settling time against the feedback switch resistance. `make layoutcheck` checks the dummies of the capacitor array and the guard rings of the OTA in the built layouts, and `make parasitics` extracts the array and lists the capacitance at its summing nodes. `make switches` sweeps the on-resistance of each MDAC switch across the voltages it carries at the six schematic corners, plots it into `build/switches/plots`, holds the feedback switch against the settling model's targets, predicts the full-scale HD3 of each input switch and chooses the kind of each mid-supply switch. `make boot` checks every device voltage of every boosting circuit at the six corners, `make crossings` runs every testbench of the specification at the crossings of the operating range that the five corners leave out, and `make choice` runs the full-scale HD3 testbench with each input and summing-node switch at the five corners. Each writes its tables into the MDAC document. After a sign-off run, `jinsettle spectable --doc doc/mdac_schematic.md` writes its corner table into the MDAC document. `make shortforms` runs the long forms of the MDAC testbenches, kept in `benches/long/`, beside the short forms that the sign-off uses, and each testbench once more with one more warm conversion, and writes both comparisons into the MDAC document. `jinsettle margins --seed N` prints the saturation margin of each OTA device at the five sample points of the gain testbench for one mismatch seed, with the OTA's gain in the amplification phase, and `--shift DEVICE=VOLTS` adds a source in series with one device's gate. `make phases` runs the gain testbench with each clock phase tripled at the five corners, and `make seeds` runs it at tt for mismatch seeds that the sign-off does not use (`SEEDS=7013-7024` by default). After a sign-off run, `make cputime CORES=2` writes the time of each testbench run into the MDAC document, and refuses run folders whose times do not add up to the spec check's wall time on that many cores. `make pending` prints the open items.
 
 ## Tools
 

@@ -115,7 +115,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit ca614cc, before the bias cut of Mid-supply switches, which lowers both a little). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 73 % to 82 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 73 % to 82 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
@@ -508,21 +508,21 @@ Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_schematic.md` 
 `signoff run signoff/mdac.toml` judges each row on the schematic at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit 7cf2b51, on the schematic.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the values of `signoff run signoff/mdac.toml` at commit a1c5b43, on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.5879 | 5.7512 | 4.7577 | 4.6541 | 4.5249 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.02529 | -0.0338 | -0.02014 | -0.0249 | -0.02578 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.123678 to 0.079352 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -101.661 | -95.082 | -108.673 | -102.639 | -101.067 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -91.733 | -88.759 | -93.459 | -91.773 | -91.085 | yes |
-| supply current at 1.2 V | ≤ 2 mA | 1.80263 | 1.78126 | 1.82802 | 1.78954 | 1.81462 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 8.19095 | -11.0805 | 15.9728 | 14.1168 | -6.5858 | yes |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 4.5521 | 5.112 | 4.7901 | 4.6088 | 4.5169 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.02818 | -0.04034 | -0.02169 | -0.02799 | -0.0285 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.126325 to 0.0763336 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -99.984 | -94.811 | -109.089 | -99.83 | -98.822 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -91.05 | -87.02 | -92.962 | -90.967 | -90.623 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.80036 | 1.78237 | 1.82294 | 1.78998 | 1.80984 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 6.5709 | -12.7176 | 14.8084 | 11.8087 | -7.19745 | yes |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-Every row holds on the schematic with the boosted mid-supply switches and the OTA's bias cut by a ninth (Mid-supply switches). The run began on the working copy that was committed as 7cf2b51, and only comments of `design/mdac.toml` and `benches/boot.sp` changed after it began, so its netlists are those of that commit. The DAC steps are the slowest cases of the settling row, 5.75 ns at ss_hot, where they took 6.35 ns with the transmission gates of commit 2fa7107. The static gain error is −0.034 % at ss_hot, where it was −0.064 %. The mismatch row reads −0.124 % to +0.079 %, a mean of −0.022 % and a sigma of 0.034 % over the 40 samples, against −0.136 % to +0.067 % before. HD3 reads −95.1 dBc at ss_hot, where it read −76.0 dBc, and the full-scale HD3 row −88.8 dBc, where it read −81.7 dBc, so neither moved the wrong way at any corner. The supply row reads 1.828 mA at ff_cold with all eight boosting circuits included, against 1.924 mA before. The start-up row holds at −11.1 mV to +16.0 mV, against −10.4 mV to +17.2 mV. The area row waits for the layout, and the estimate of Mid-supply switches, Area, leaves 7,766 µm² of the row for what is not drawn yet.
+Every row holds on the schematic with the boosted mid-supply switches and the OTA's currents cut (Mid-supply switches). The run began on the working copy that was committed as a1c5b43 while it ran, and no netlist changed in between. The DAC steps are the slowest cases of the settling row, 5.11 ns at ss_hot, where they took 6.35 ns with the transmission gates of commit 2fa7107. The static gain error is −0.040 % at ss_hot, where it was −0.064 %. The mismatch row reads −0.126 % to +0.076 %, a mean of −0.025 % and a sigma of 0.034 % over the 40 samples, against −0.136 % to +0.067 % before. HD3 reads −94.8 dBc at ss_hot, where it read −76.0 dBc, and the full-scale HD3 row −87.0 dBc, where it read −81.7 dBc. Neither row moved the wrong way at any corner. The supply row reads 1.823 mA at ff_cold with all eight boosting circuits included, against 1.924 mA before. The start-up row holds at −12.7 mV to +14.8 mV, against −10.4 mV to +17.2 mV. The area row waits for the layout, and the estimate of Mid-supply switches, Area, leaves 7,766 µm² of the row for what is not drawn yet.
 
 The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner. The sign-off run of the boosted switches ran on eight cores beside other runs, so its times were not tabled, and its faults check took 575 s.
 

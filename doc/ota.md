@@ -86,60 +86,57 @@ The booster step's figures were compared with the analytic step of a second-orde
 ## Results
 
 <!-- ota table start -->
-Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit 4d055e0.
+Written by `python3 -m jinsettle.ota --doc doc/ota.md` at commit a1c5b43.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 87.2 | 860 | 241 | 72 | 1.521 | 54 (M4A) |
-| ss_hot | 83.2 | 724 | 184 | 76 | 1.507 | 71 (M6A) |
-| ff_cold | 89.9 | 1034 | 335 | 64 | 1.537 | 39 (M4A) |
-| sf | 87.0 | 856 | 242 | 71 | 1.512 | 56 (M4A) |
-| fs | 87.3 | 861 | 241 | 71 | 1.529 | 51 (M4A) |
-| ss_cold | 86.4 | 998 | 257 | 79 | 1.409 | 59 (M4A) |
+| tt | 86.2 | 844 | 243 | 70 | 1.519 | 76 (M6A) |
+| ss_hot | 80.9 | 697 | 184 | 74 | 1.508 | 67 (M5A) |
+| ff_cold | 89.2 | 1020 | 337 | 63 | 1.531 | 67 (M4A) |
+| sf | 85.9 | 839 | 244 | 70 | 1.513 | 74 (M6A) |
+| fs | 86.4 | 845 | 243 | 70 | 1.524 | 73 (M3A2) |
+| ss_cold | 85.0 | 978 | 259 | 78 | 1.411 | 65 (M6A) |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 190.5, -1.0 | 190.5, -1.0 | +0.00 | -0.00 |
-| ss_hot | 192.2, -10.3 | 192.3, -10.7 | -0.00 | +0.00 |
-| ff_cold | 190.1, +7.8 | 190.1, +7.9 | +0.00 | -0.00 |
-| sf | 190.2, +4.1 | 190.2, +4.1 | +0.00 | -0.00 |
-| fs | 191.4, -6.9 | 191.4, -6.9 | +0.00 | -0.00 |
-| ss_cold | 191.7, -3.9 | 191.6, -3.6 | -0.00 | +0.00 |
+| tt | 190.9, -1.8 | 190.9, -1.8 | +0.00 | -0.00 |
+| ss_hot | 192.5, -11.8 | 192.6, -12.0 | +0.00 | +0.00 |
+| ff_cold | 190.1, +7.1 | 190.1, +7.2 | -0.00 | -0.00 |
+| sf | 190.3, +3.2 | 190.3, +3.2 | +0.00 | -0.00 |
+| fs | 191.5, -7.6 | 191.5, -7.5 | +0.00 | -0.00 |
+| ss_cold | 191.7, -4.0 | 191.6, -3.8 | -0.00 | +0.00 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.35 | 4.35 | 4.74 | 4.74 | 4.83 | 0.82 | 0.66 |
-| ss_hot | 5.73 | 5.73 | 6.56 | 6.56 | 6.11 | 0.91 | 0.87 |
-| ff_cold | 3.09 | 3.09 | 3.76 | 3.76 | 3.60 | 0.64 | 0.47 |
-| sf | 4.40 | 4.40 | 4.75 | 4.75 | 4.88 | 0.85 | 0.66 |
-| fs | 4.27 | 4.27 | 4.70 | 4.70 | 4.78 | 0.80 | 0.66 |
-| ss_cold | 4.76 | 4.75 | 5.46 | 5.45 | 5.17 | 0.72 | 0.62 |
+| tt | 4.21 | 4.20 | 4.54 | 4.54 | 4.66 | 0.82 | 0.65 |
+| ss_hot | 5.37 | 5.37 | 5.91 | 5.90 | 5.77 | 0.83 | 0.87 |
+| ff_cold | 3.03 | 3.03 | 4.51 | 4.52 | 3.58 | 0.65 | 0.47 |
+| sf | 4.24 | 4.23 | 4.51 | 4.51 | 4.70 | 0.82 | 0.65 |
+| fs | 4.14 | 4.14 | 4.55 | 4.55 | 4.62 | 0.81 | 0.65 |
+| ss_cold | 4.58 | 4.58 | 5.26 | 5.26 | 5.04 | 0.69 | 0.61 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
-| tt | 2 (M4B) | 8 (M5B) | 49 (M7A) |
-| ss_hot | 6 (M4B) | 9 (M5B) | 76 (M7A) |
-| ff_cold | 0 (M4B) | 6 (M5B) | 19 (M7A) |
-| sf | 2 (M4B) | 8 (M5B) | 42 (M7A) |
-| fs | 2 (M4B) | 9 (M5B) | 55 (M7A) |
-| ss_cold | 0 (M4B) | 2 (M5B) | 34 (M7A) |
+| tt | 3 (M4B) | 8 (M5B) | 32 (M7A) |
+| ss_hot | 5 (M4B) | 10 (M5B) | 52 (M7A) |
+| ff_cold | 0 (M4B) | 6 (M5B) | 9 (M7A) |
+| sf | 2 (M4B) | 6 (M5B) | 25 (M7A) |
+| fs | 3 (M4B) | 9 (M5B) | 38 (M7A) |
+| ss_cold | 0 (M4B) | 0 (M5B) | 17 (M7A) |
 
 | Corner | Booster step, settled to 1 % (ns) | Booster step, overshoot (%) |
 |---|---|---|
-| tt | 3.65 | 13.6 |
-| ss_hot | 3.96 | 10.8 |
-| ff_cold | 3.88 | 16.8 |
-| sf | 3.63 | 13.8 |
-| fs | 3.64 | 13.4 |
-| ss_cold | 3.92 | 14.1 |
+| tt | 3.48 | 13.3 |
+| ss_hot | 2.23 | 9.9 |
+| ff_cold | 3.66 | 16.6 |
+| sf | 3.45 | 13.5 |
+| fs | 8.14 | 11.1 |
+| ss_cold | 3.08 | 13.7 |
 
-Budget misses of this run:
-
-- `jinsettle:miss:ota_saturation_margin`: worst 39 mV on M4A at ff_cold against 50 mV
-- `jinsettle:miss:ota_step_settling`: worst 6.56 ns at ss_hot (DAC step up) against 6.5 ns
+Every budget of the plan's OTA table holds in this run.
 <!-- ota table end -->
 
-In the step table the tail of the 1 V steps lies within 1.25 times 1/(2π f_c) at every corner, most at ff_cold (0.55 ns against 0.44 ns, on the DAC step). The 10 mV copies have tails of 0.47 ns at ff_cold and up to 0.75 ns at ss_cold (against 0.56 ns), so no slow doublet from the boosters shows in the small-signal response either. In the 1 V steps M4B carries 7 µA or less and falls to 0 µA at ff_cold and ss_cold, so the booster drives its gate towards a rail and back while the first stage slews, and the steps still settle within 5.62 ns. The per-case tails are read from the step runs of the same characterisation (`jinsettle.ota.step_figures` on the run folders in `build/ota`). The booster's own step settles to 1 % within 7.95 ns and overshoots by 16.5 % at most, at ff_cold.
+In the step table the largest tail time constant lies within 1.4 times 1/(2π f_c) at every corner, most at ff_cold (0.65 ns against 0.47 ns), and the 10 mV copies settle within 5.77 ns, so no slow doublet from the boosters shows in the small-signal response either. In the 1 V steps M4B carries 5 µA or less and falls to 0 µA at ff_cold and ss_cold, so the booster drives its gate towards a rail and back while the first stage slews, and the steps still settle within 5.91 ns. The per-case tails are read from the step runs of the same characterisation (`jinsettle.ota.step_figures` on the run folders in `build/ota`). The booster's own step settles to 1 % within 8.14 ns, at fs, and overshoots by 16.6 % at most, at ff_cold. Before the currents were cut for the supply row (Supply at the crossings), the steps settled within 5.62 ns and the phase margin was 66° at ff_cold (`make characterise` at commit ca614cc).
 
 ### After extraction
 
@@ -309,7 +306,7 @@ At mos_ff, 85 °C and VDD at 1.2 V, a crossing of the operating range that the f
 | 7 | As 6 with MB1 at 4 µm | 2.041 | | No |
 | 8 | MB1 4.25 µm, M9 0.85 µm, M7 4.7 µm, MB10 1.3 µm | 1.949 | M4A 67 mV, 61° at ff_cold, DAC step 5.28 ns at ss_hot | No |
 | 9 | As 8 with MB10 1.33 µm, and C_c 0.44 pF or 0.47 pF | 1.948 | 61° or 65° at ff_cold, DAC step 5.27 ns or 6.40 ns at ss_hot | No |
-| 10 | As 9 with C_c 0.455 pF | see mdac at schematic level, Crossings | Results | Yes |
+| 10 | As 9 with C_c 0.455 pF | see mdac at schematic level, Crossings | Every budget holds: 63° and 67 mV at ff_cold, DAC step 5.91 ns at ss_hot, 1.531 mA at most (Results, commit a1c5b43) | Yes |
 
 MB1 takes IBIAS, so widening it cuts every mirrored current alike. The second stage's current follows the first stage's through M9, whose gate voltage sets the common mode of X1, and a wider M9 lowers X1 and with it the drain of the cascode M4 (attempt 1). The second stage is therefore cut by a narrower M7, and M9 is narrowed with it so that X1 sits higher and M4 gains margin (attempts 6 and 8). MB10 follows the output loads' current density, which centres the start-up copies from both rails. The narrower M7 moves the second pole down, so C_c grew to 0.455 pF, between the phase margin of 0.44 pF and the settling of 0.47 pF. The extracted OTA was not characterised again, so its phase margin after extraction with these sizes is not known. The layout adds wiring capacitance to X1, which cost about 2° before (After extraction), so the margin at ff_cold may fall near 60° there.
 
