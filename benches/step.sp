@@ -83,7 +83,9 @@ c4n outn4 0 0.5p
 s4 x4.xota.cmfb x4.xota.vbl start 0 hold
 
 .csparam t_p2={t_p2} t_dac={t_dac} window={window} tstop={t_dac+window}
-.option reltol=1e-4
+* The operating point of the four copies at ss_cold needs more than the
+* 100 DC iterations that ngspice allows by default.
+.option reltol=1e-4 itl1=500
 .control
 set wr_singlescale
 set wr_vecnames

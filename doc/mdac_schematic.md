@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 23ce53c, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 864b14a, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -77,12 +77,12 @@ The feedback switch in use (Feedback, bootstrapped NMOS) against its targets:
 
 | Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 95 | 891 | -77 % at 0.35 V | 1078 | 1.96 | 207 | 0.35 | -81 % | 4.85 |
-| ss_hot | 119 | 1088 | -75 % at 0.35 V | 1317 | 2.33 | 267 | 0.35 | -80 % | 5.86 |
-| ff_cold | 74 | 722 | -75 % at 0.35 V | 885 | 1.58 | 179 | 0.35 | -80 % | 3.97 |
-| sf | 83 | 859 | -75 % at 0.35 V | 1065 | 1.88 | 213 | 0.35 | -80 % | 4.78 |
-| fs | 108 | 930 | -78 % at 0.35 V | 1108 | 1.97 | 203 | 0.35 | -82 % | 4.95 |
-| ss_cold | 118 | 883 | -73 % at 0.35 V | 1022 | 1.75 | 238 | 0.35 | -77 % | 4.39 |
+| tt | 95 | 971 | -79 % at 0.35 V | 1203 | 2.11 | 207 | 0.35 | -83 % | 5.45 |
+| ss_hot | 119 | 1186 | -77 % at 0.35 V | 1455 | 2.64 | 267 | 0.35 | -82 % | 6.59 |
+| ff_cold | 74 | 788 | -77 % at 0.35 V | 978 | 1.79 | 179 | 0.35 | -82 % | 4.46 |
+| sf | 83 | 940 | -77 % at 0.35 V | 1176 | 2.17 | 213 | 0.35 | -82 % | 5.39 |
+| fs | 108 | 1009 | -80 % at 0.35 V | 1224 | 2.18 | 203 | 0.35 | -83 % | 5.54 |
+| ss_cold | 118 | 946 | -75 % at 0.35 V | 1118 | 1.88 | 238 | 0.35 | -79 % | 4.86 |
 
 The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
 
@@ -191,7 +191,7 @@ When a feedback switch turns off, MBA pulls B down while MI is still on, so it d
 `jinsettle boot` checks every boosting circuit of the block. `benches/boot.sp` holds the input switches' circuits as above. `benches/boot_mdac.sp` runs one MDAC in normal clocking with the ideal sub-ADC of the full-scale HD3 testbench and an input that steps once per period through ±0.5 V, ±0.0624 V and 0 V differential, so that the outputs and plates swing across their range between unlike codes and unit 0 passes in and out of mid code. It writes every node of the P side's feedback circuit, of unit 0's VCM circuit and of the output-short circuit, and the command reads each device's three voltages from them. One circuit of each kind is checked, because the others are copies on the same nets of the other side or unit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 23ce53c-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 864b14a-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
 
 Input switches, from `boot.sp`:
 
@@ -221,20 +221,20 @@ Feedback switch, from `boot_mdac.sp`:
 | Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
 |---|---|---|---|---|---|---|
 | X1.XLIFTFBP.XMEC | +1.211 (gs) | +1.152 (gs) | +1.271 (gs) | +1.212 (gs) | +1.210 (gs) | +1.152 (gs) |
-| X1.XLIFTFBP.XMLN | -1.230 (gd) | -1.174 (gd) | -1.288 (gd) | -1.227 (gd) | -1.233 (gd) | -1.178 (gd) |
-| X1.XLIFTFBP.XMLP | -1.244 (ds) | -1.183 (ds) | -1.305 (ds) | -1.243 (ds) | -1.245 (ds) | -1.179 (gs) |
+| X1.XLIFTFBP.XMLN | -1.231 (gd) | -1.174 (gd) | -1.288 (gd) | -1.228 (gd) | -1.233 (gd) | -1.178 (gd) |
+| X1.XLIFTFBP.XMLP | -1.244 (ds) | -1.182 (ds) | -1.305 (ds) | -1.243 (ds) | -1.245 (ds) | -1.178 (gs) |
 | X1.XLIFTFBP.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
-| X1.XLIFTFBP.XMT | -1.247 (gd) | -1.188 (gd) | -1.300 (gd) | -1.246 (gd) | -1.248 (gd) | -1.195 (gd) |
-| X1.XLIFTFBP.XMBA | +1.269 (gs) | +1.232 (gs) | +1.311 (gs) | +1.266 (gs) | +1.270 (gs) | +1.262 (gs) |
+| X1.XLIFTFBP.XMT | -1.247 (gd) | -1.189 (gd) | -1.303 (gd) | -1.244 (gd) | -1.249 (gd) | -1.195 (gd) |
+| X1.XLIFTFBP.XMBA | +1.269 (gs) | +1.232 (gs) | +1.311 (gs) | +1.267 (gs) | +1.270 (gs) | +1.262 (gs) |
 | X1.XLIFTFBP.XMBB | +1.217 (gd) | +1.158 (gd) | +1.277 (gd) | +1.216 (gd) | +1.217 (gd) | +1.158 (gd) |
-| X1.XLIFTFBP.XMP | -1.247 (ds) | -1.188 (ds) | +1.303 (gd) | -1.246 (ds) | -1.248 (ds) | -1.195 (ds) |
+| X1.XLIFTFBP.XMP | -1.247 (ds) | -1.189 (ds) | -1.303 (ds) | -1.244 (ds) | -1.249 (ds) | -1.195 (ds) |
 | X1.XLIFTFBP.XMX1 | -1.240 (gd) | -1.175 (gd) | -1.303 (gd) | -1.241 (gd) | -1.239 (gd) | -1.183 (gd) |
 | X1.XLIFTFBP.XMX2 | -1.225 (gd) | -1.168 (gd) | +1.284 (ds) | -1.224 (gd) | -1.227 (gd) | -1.172 (gd) |
 | X1.XLIFTFBP.XMI | +1.168 (gd) | +1.117 (gd) | +1.209 (gd) | +1.159 (gd) | +1.173 (gd) | +1.119 (gd) |
-| X1.XLIFTFBP.XMXD | -1.231 (gs) | -1.175 (gs) | -1.289 (gs) | -1.228 (gs) | -1.233 (gs) | -1.179 (gs) |
-| X1.XLIFTFBP.XMG2 | +1.245 (gd) | +1.186 (gd) | +1.299 (gs) | +1.243 (gd) | +1.244 (gs) | +1.193 (gd) |
-| X1.XLIFTFBP.XMG1 | +1.271 (gd) | +1.233 (gd) | +1.313 (gd) | +1.268 (gd) | +1.273 (gd) | +1.262 (gd) |
-| X1.XFBP.XN | +1.076 (gd) | +1.038 (gd) | +1.113 (gd) | +1.079 (gd) | +1.073 (gd) | +1.041 (gd) |
+| X1.XLIFTFBP.XMXD | -1.231 (gs) | -1.175 (gs) | -1.289 (gs) | -1.228 (gs) | -1.234 (gs) | -1.178 (gs) |
+| X1.XLIFTFBP.XMG2 | +1.245 (gd) | +1.186 (gd) | +1.298 (gd) | +1.243 (gd) | +1.246 (gd) | +1.194 (gs) |
+| X1.XLIFTFBP.XMG1 | +1.271 (gd) | +1.233 (gd) | +1.314 (gd) | +1.268 (gd) | +1.272 (gd) | +1.263 (gd) |
+| X1.XFBP.XN | +1.076 (gd) | +1.038 (gd) | +1.113 (gd) | +1.080 (gd) | +1.073 (gd) | +1.041 (gd) |
 
 VCM switches of unit 0, from `boot_mdac.sp`:
 
@@ -244,15 +244,15 @@ VCM switches of unit 0, from `boot_mdac.sp`:
 | X1.XLIFTCM0.XMLN | -1.211 (gd) | -1.153 (gd) | -1.271 (gd) | -1.211 (gd) | -1.212 (gd) | -1.159 (gd) |
 | X1.XLIFTCM0.XMLP | -1.236 (ds) | -1.176 (ds) | -1.294 (ds) | -1.234 (ds) | -1.238 (ds) | -1.170 (ds) |
 | X1.XLIFTCM0.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
-| X1.XLIFTCM0.XMT | -1.222 (gd) | -1.165 (gd) | -1.279 (gd) | -1.222 (gd) | -1.221 (gd) | -1.167 (gd) |
-| X1.XLIFTCM0.XMBA | +1.219 (gd) | +1.157 (gd) | +1.280 (gs) | +1.220 (gs) | +1.217 (gs) | +1.163 (gs) |
+| X1.XLIFTCM0.XMT | -1.220 (gd) | -1.165 (gd) | -1.280 (gd) | -1.222 (gd) | -1.221 (gd) | -1.166 (gd) |
+| X1.XLIFTCM0.XMBA | +1.219 (gs) | +1.157 (gd) | +1.280 (gs) | +1.220 (gd) | +1.217 (gs) | +1.163 (gs) |
 | X1.XLIFTCM0.XMBB | +1.203 (gs) | +1.143 (gs) | +1.263 (gd) | +1.203 (gs) | +1.203 (gd) | +1.143 (gs) |
-| X1.XLIFTCM0.XMP | +1.224 (gd) | +1.166 (gd) | +1.284 (gd) | +1.226 (gd) | +1.223 (gd) | +1.174 (gd) |
-| X1.XLIFTCM0.XMX1 | -1.224 (gd) | -1.166 (gd) | -1.284 (gd) | -1.226 (gd) | -1.223 (gd) | -1.174 (gd) |
-| X1.XLIFTCM0.XMX2 | +1.216 (ds) | +1.154 (ds) | +1.277 (ds) | +1.216 (ds) | +1.215 (ds) | +1.164 (ds) |
+| X1.XLIFTCM0.XMP | +1.224 (gd) | +1.166 (gd) | +1.284 (gd) | +1.226 (gd) | +1.223 (gd) | +1.173 (gd) |
+| X1.XLIFTCM0.XMX1 | -1.224 (gd) | -1.166 (gd) | -1.284 (gd) | -1.226 (gd) | -1.223 (gd) | -1.173 (gd) |
+| X1.XLIFTCM0.XMX2 | +1.216 (ds) | +1.154 (ds) | +1.277 (ds) | +1.216 (ds) | +1.215 (ds) | +1.163 (ds) |
 | X1.XLIFTCM0.XMI | +1.115 (gd) | +1.068 (gd) | +1.124 (gd) | +1.111 (gd) | +1.115 (gd) | +1.071 (gd) |
-| X1.XLIFTCM0.XMXD | -1.225 (ds) | -1.163 (ds) | -1.288 (ds) | -1.227 (ds) | -1.223 (ds) | -1.167 (ds) |
-| X1.XLIFTCM0.XMG2 | +1.219 (gd) | +1.164 (gs) | +1.275 (gd) | +1.219 (gd) | +1.218 (gs) | +1.165 (gd) |
+| X1.XLIFTCM0.XMXD | -1.224 (ds) | -1.163 (ds) | -1.287 (ds) | -1.227 (ds) | -1.224 (ds) | -1.167 (ds) |
+| X1.XLIFTCM0.XMG2 | +1.218 (gs) | +1.164 (gs) | +1.275 (gd) | +1.219 (gd) | +1.220 (gd) | +1.165 (gd) |
 | X1.XLIFTCM0.XMG1 | +1.226 (gd) | +1.163 (gd) | +1.286 (gd) | +1.227 (gd) | +1.224 (gd) | +1.169 (gd) |
 | X1.XRCM0P.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
 | X1.XRCM0N.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
@@ -265,17 +265,17 @@ Output short, from `boot_mdac.sp`:
 | X1.XLIFTSH.XMLN | -1.244 (gd) | -1.186 (gd) | -1.299 (gd) | -1.241 (gd) | -1.246 (gd) | -1.193 (gd) |
 | X1.XLIFTSH.XMLP | -1.245 (ds) | -1.186 (gs) | -1.303 (ds) | -1.243 (ds) | -1.248 (ds) | -1.194 (gs) |
 | X1.XLIFTSH.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
-| X1.XLIFTSH.XMT | -1.230 (gd) | -1.174 (gd) | -1.289 (gd) | -1.232 (gd) | -1.231 (gd) | -1.176 (gd) |
+| X1.XLIFTSH.XMT | -1.231 (gd) | -1.174 (gd) | -1.289 (gd) | -1.232 (gd) | -1.230 (gd) | -1.176 (gd) |
 | X1.XLIFTSH.XMBA | +1.265 (gs) | +1.223 (gs) | +1.309 (gs) | +1.263 (gs) | +1.265 (gs) | +1.246 (gs) |
 | X1.XLIFTSH.XMBB | +1.214 (gd) | +1.154 (gd) | +1.274 (gd) | +1.214 (gd) | +1.214 (gd) | +1.153 (gd) |
 | X1.XLIFTSH.XMP | +1.244 (gd) | +1.181 (gd) | +1.305 (gd) | +1.246 (gd) | +1.242 (gd) | +1.190 (gd) |
 | X1.XLIFTSH.XMX1 | -1.244 (gd) | -1.181 (gd) | -1.305 (gd) | -1.246 (gd) | -1.242 (gd) | -1.190 (gd) |
 | X1.XLIFTSH.XMX2 | -1.238 (gd) | -1.180 (gd) | +1.295 (ds) | -1.236 (gd) | -1.240 (gd) | -1.187 (gd) |
-| X1.XLIFTSH.XMI | +1.142 (gd) | +1.096 (gd) | +1.178 (gd) | +1.138 (gd) | +1.144 (gd) | +1.099 (gd) |
+| X1.XLIFTSH.XMI | +1.143 (gd) | +1.096 (gd) | +1.178 (gd) | +1.138 (gd) | +1.144 (gd) | +1.099 (gd) |
 | X1.XLIFTSH.XMXD | -1.245 (gs) | -1.186 (gs) | -1.300 (gs) | -1.242 (gs) | -1.247 (gs) | -1.194 (gs) |
-| X1.XLIFTSH.XMG2 | +1.225 (gd) | +1.170 (gd) | +1.283 (gd) | +1.227 (gs) | +1.227 (gd) | +1.173 (gd) |
+| X1.XLIFTSH.XMG2 | +1.226 (gd) | +1.171 (gs) | +1.283 (gd) | +1.228 (gs) | +1.227 (gs) | +1.173 (gd) |
 | X1.XLIFTSH.XMG1 | +1.266 (gd) | +1.225 (gd) | +1.309 (gs) | +1.265 (gd) | +1.266 (gd) | +1.247 (gd) |
-| X1.XSHORT.XN | +1.149 (gd) | +1.124 (gd) | +1.167 (gd) | +1.150 (gd) | +1.147 (gd) | +1.146 (gd) |
+| X1.XSHORT.XN | +1.151 (gd) | +1.127 (gd) | +1.166 (gd) | +1.151 (gd) | +1.149 (gd) | +1.136 (gd) |
 <!-- boot table end -->
 
 The margin is thin at ff_cold. The input switches' MLP reads 1.309 V there when ENL dips below VSS as B falls at the end of P1, and it read 1.317 V before the output short's boosting circuit joined P1D (`jinsettle boot` at commit d09b1d1). In one-off runs of `benches/boot.sp`, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV. The feedback circuit's MG1 reads 1.313 V at ff_cold and the output-short circuit's MBA 1.309 V.
@@ -328,7 +328,7 @@ The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on 
 - The supply testbench averages over two periods after one, where the long form averaged over ten after two.
 - The start-up testbench keeps its ten cycles after power-up.
 
-Each deck also sets its own solver options: `reltol=1e-4` where the long form had 1e-5 (step, gain and both HD3 testbenches), and a largest time step of 100 ps in the HD3, supply and start-up testbenches and of 200 ps in the gain testbench, where the long forms had 20 ps and 50 ps. The step testbench keeps its 50 ps step. The supply and start-up testbenches keep ngspice's default reltol, as their long forms did. The sign-off configuration has no `[spice] options`, because one set of options does not suit every testbench.
+Each deck also sets its own solver options: `reltol=1e-4` where the long form had 1e-5 (step, gain and both HD3 testbenches), and a largest time step of 100 ps in the HD3, supply and start-up testbenches and of 200 ps in the gain testbench, where the long forms had 20 ps and 50 ps. The step testbench keeps its 50 ps step, and allows 500 DC iterations (`itl1`) where ngspice allows 100, because its operating point at ss_cold failed with the default at commit 864b14a (`make crossings`). The limit acts on the operating point alone, so it leaves every figure of a run whose operating point converged before as it was. The supply and start-up testbenches keep ngspice's default reltol, as their long forms did. The sign-off configuration has no `[spice] options`, because one set of options does not suit every testbench.
 
 `make shortforms` runs every long form and every short form at the five corners of the specification in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record. Before commit a7477a1 the comparison ran at tt and ss_hot only, while the sign-off runs the short forms at all five corners. At the five corners (`make shortforms` at commit a7477a1) two forms in use lie outside their tolerance: the gain testbench at tt, ss_hot and fs, and the HD3 testbench at ff_cold.
 
