@@ -320,6 +320,8 @@ The testbenches were checked on an ideal stand-in for the block (`tests/cases/id
 
 ### Short forms
 
+The comparisons of this section and of Steady state ran on the design before the mid-supply switches were boosted and the OTA's currents cut (Mid-supply switches), and `make shortforms`, `make phases` and `make seeds` were not run again on the present design. Their figures, and the rows of `signoff/pending` that quote them, stand for that design.
+
 The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on two cores at commit 19c1a1a (Design review of the MDAC plan, R13 at the second review). The cost of a transient is set by its clock cycles, and each short form runs fewer of them:
 
 - The step testbench judges each case against its output 30 ns after the edge, where the long form waits 60 ns.
@@ -531,34 +533,34 @@ The spec check of the whole table took 2,680 s of run time on two cores at commi
 The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
 
 <!-- crossings start -->
-Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 7cf2b51-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 7391928-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
 
 | Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.9255 ns; dacrise 4.9246 ns; p2rise 4.8559 ns; p2fall 4.8565 ns | 4.9255 ns (dacfall) | ≤ 8 ns | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.025336 % | -0.025336 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -95.569 dBc | -95.569 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.115 dBc | -82.115 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6711 mA | 1.6711 mA | ≤ 2 mA | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -9.2725 mV; from_ground -0.644 mV | -9.2725 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.2027 ns; dacrise 5.199 ns; p2rise 4.1723 ns; p2fall 4.1607 ns | 5.2027 ns (dacfall) | ≤ 8 ns | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.03725 % | -0.03725 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -95.612 dBc | -95.612 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -88.797 dBc | -88.797 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9522 mA | 1.9522 mA | ≤ 2 mA | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -10.185 mV; from_ground -1.0254 mV | -10.185 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 4.3528 ns; dacrise 4.3481 ns; p2rise 3.5958 ns; p2fall 3.6137 ns | 4.3528 ns (dacfall) | ≤ 8 ns | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.035973 % | -0.035973 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -96.898 dBc | -96.898 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -88.896 dBc | -88.896 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7767 mA | 1.7767 mA | ≤ 2 mA | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -13.941 mV; from_ground -4.7043 mV | -13.941 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 3.7321 ns; dacrise 3.7226 ns; p2rise 3.8718 ns; p2fall 3.8701 ns | 3.8718 ns (p2rise) | ≤ 8 ns | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.019337 % | -0.019337 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -109.44 dBc | -109.44 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.891 dBc | -93.891 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8324 mA | 1.8324 mA | ≤ 2 mA | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 9.2573 mV; from_ground 17.014 mV | 17.014 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.7103 ns; dacrise 4.706 ns; p2rise 4.6455 ns; p2fall 4.6436 ns | 4.7103 ns (dacfall) | ≤ 8 ns | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.029413 % | -0.029413 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -92.562 dBc | -92.562 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.662 dBc | -82.662 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6728 mA | 1.6728 mA | ≤ 2 mA | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -8.9397 mV; from_ground -0.9778 mV | -8.9397 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.1499 ns; dacrise 5.1492 ns; p2rise 4.6028 ns; p2fall 4.5956 ns | 5.1499 ns (dacfall) | ≤ 8 ns | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.041459 % | -0.041459 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -93.8 dBc | -93.8 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -87.802 dBc | -87.802 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9467 mA | 1.9467 mA | ≤ 2 mA | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -11.582 mV; from_ground -3.3065 mV | -11.582 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 5.137 ns; dacrise 5.1299 ns; p2rise 4.1988 ns; p2fall 4.1986 ns | 5.137 ns (dacfall) | ≤ 8 ns | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.044677 % | -0.044677 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -93.787 dBc | -93.787 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -86.698 dBc | -86.698 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7778 mA | 1.7778 mA | ≤ 2 mA | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -15.302 mV; from_ground -6.8754 mV | -15.302 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 4.8223 ns; dacrise 4.8077 ns; p2rise 3.7779 ns; p2fall 3.7752 ns | 4.8223 ns (dacfall) | ≤ 8 ns | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020864 % | -0.020864 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -106.38 dBc | -106.38 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.256 dBc | -93.256 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.827 mA | 1.827 mA | ≤ 2 mA | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.4981 mV; from_ground 15.546 mV | 15.546 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
 
 Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.93 ns or less, and its P1 to P2 steps now give their figure. The supply current reads 1.952 mA at ff_hot with VDD at 1.2 V, 48 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 17.0 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).
