@@ -115,7 +115,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 73 % to 82 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 75 % to 83 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
@@ -159,7 +159,7 @@ Neither change alone meets the row at ss_hot. The bootstrapped switches lift tt 
 
 The feedback switch, the VCM switches and the output short carry levels near 0.6 V. At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), a crossing of the operating range that the five corners leave out, neither device of a transmission gate has much more than its threshold there, and the first cut's gates read 10.3 kΩ (feedback), 4.3 kΩ (VCM) and 4.5 kΩ (output short) at 0.6 V against 1.4 kΩ, 0.5 kΩ and 0.5 kΩ at tt (Design review findings, R18). With those gates the step testbench at ss_cold settled the DAC steps in 14.08 ns, and its P1 to P2 steps ended at ±0.544 V, so they gave no figure (one-off run on the design of commit df1e6ef, script not kept, the same figures as the design review's run at commit 3390879).
 
-Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.32 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower (one-off run at commit 7cf2b51 with the width changed, script not kept), as the design review found for the reference's optimum (R19). The targets table above puts the 4 µm switch 77 % to 82 % below the model's optimum at every corner, and the model's settling times serve only to rank.
+Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower (one-off run at commit 7cf2b51 with the width changed, script not kept), as the design review found for the reference's optimum (R19). The targets table above puts the 4 µm switch 77 % to 82 % below the model's optimum at every corner, and the model's settling times serve only to rank.
 
 Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt.
 
@@ -182,7 +182,7 @@ Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller co
 | VCM | NMOS 6 / 0.13 in two fingers, one per unit and side | 3, input VCM, enable CMD of the unit |
 | Output short | NMOS 8 / 0.13 in two fingers | 1, input VCM, enable P1D |
 
-The first sizing of the circuit, with MP of 2 µm, MG1 of 1 µm, MEC of 4 µm by 2 µm and the P2 buffer's last inverter at 16 µm and 32 µm, put devices past 1.32 V at ff_cold: MLP of the feedback circuit at −1.362 V and its MP at +1.359 V, as the fast P2D edge kicked X above VDD and G below VSS, and MP of the output-short circuit at +1.323 V (`jinsettle boot` on a working copy of commit df1e6ef with the new circuits, and one-off runs of `benches/boot_mdac.sp` at ff_cold on variants of the sizing, script not kept). The P2 buffer's last inverter of 4 µm and 8 µm slows that edge, and MP of 3 µm, MEC of 8 µm by 2 µm and MG1 of 0.5 µm bring every device within the limit at ff_cold, the feedback circuit's MG1 at 1.313 V being the closest (Device voltages). A narrower MG1 slows the fall of G at the end of its phase, which only delays the switch's turn-off after the phase has ended.
+The first sizing of the circuit, with MP of 2 µm, MG1 of 1 µm, MEC of 4 µm by 2 µm and the P2 buffer's last inverter at 16 µm and 32 µm, put devices past 1.32 V at ff_cold: MLP of the feedback circuit at −1.362 V and its MP at +1.359 V, as the fast P2D edge kicked X above VDD and G below VSS, and MP of the output-short circuit at +1.323 V (`jinsettle boot` on a working copy of commit df1e6ef with the new circuits, and one-off runs of `benches/boot_mdac.sp` at ff_cold on variants of the sizing, script not kept). The P2 buffer's last inverter of 4 µm and 8 µm slows that edge, and MP of 3 µm, MEC of 8 µm by 2 µm and MG1 of 0.5 µm bring every device within the limit at ff_cold, the feedback circuit's MG1 at 1.314 V being the closest (Device voltages). A narrower MG1 slows the fall of G at the end of its phase, which only delays the switch's turn-off after the phase has ended.
 
 When a feedback switch turns off, MBA pulls B down while MI is still on, so it draws charge from the output. At ff_cold the output moved by 34 mV in the first 0.2 ns after P2 fell, in a one-off run of `benches/boot_mdac.sp` whose script was not kept. The next stage has taken its sample by then, and the output short clears the outputs in P1, so the residue that the next stage sees does not carry it. A testbench that read the residue after P2 falls would see it.
 
@@ -191,7 +191,7 @@ When a feedback switch turns off, MBA pulls B down while MI is still on, so it d
 `jinsettle boot` checks every boosting circuit of the block. `benches/boot.sp` holds the input switches' circuits as above. `benches/boot_mdac.sp` runs one MDAC in normal clocking with the ideal sub-ADC of the full-scale HD3 testbench and an input that steps once per period through ±0.5 V, ±0.0624 V and 0 V differential, so that the outputs and plates swing across their range between unlike codes and unit 0 passes in and out of mid code. It writes every node of the P side's feedback circuit, of unit 0's VCM circuit and of the output-short circuit, and the command reads each device's three voltages from them. One circuit of each kind is checked, because the others are copies on the same nets of the other side or unit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 864b14a-dirty, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 58cbc6b, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
 
 Input switches, from `boot.sp`:
 
@@ -278,7 +278,7 @@ Output short, from `boot_mdac.sp`:
 | X1.XSHORT.XN | +1.151 (gd) | +1.127 (gd) | +1.166 (gd) | +1.151 (gd) | +1.149 (gd) | +1.136 (gd) |
 <!-- boot table end -->
 
-The margin is thin at ff_cold. The input switches' MLP reads 1.309 V there when ENL dips below VSS as B falls at the end of P1, and it read 1.317 V before the output short's boosting circuit joined P1D (`jinsettle boot` at commit d09b1d1). In one-off runs of `benches/boot.sp`, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV. The feedback circuit's MG1 reads 1.313 V at ff_cold and the output-short circuit's MBA 1.309 V.
+The margin is thin at ff_cold. The input switches' MLP reads 1.309 V there when ENL dips below VSS as B falls at the end of P1, and it read 1.317 V before the output short's boosting circuit joined P1D (`jinsettle boot` at commit d09b1d1). In one-off runs of `benches/boot.sp`, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV. The feedback circuit's MG1 reads 1.314 V at ff_cold and the output-short circuit's MBA 1.309 V.
 
 #### Supply current and start-up
 
@@ -533,7 +533,7 @@ The spec check of the whole table took 2,680 s of run time on two cores at commi
 The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
 
 <!-- crossings start -->
-Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 7391928-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 58cbc6b-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
 
 | Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
 |---|---|---|---|---|---|---|
@@ -563,4 +563,4 @@ Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commi
 | ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.4981 mV; from_ground 15.546 mV | 15.546 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
 
-Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.93 ns or less, and its P1 to P2 steps now give their figure. The supply current reads 1.952 mA at ff_hot with VDD at 1.2 V, 48 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 17.0 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).
+The run's mark of uncommitted changes stood for the device-voltage table that `make boot` had just written into this document. Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.71 ns or less, and its P1 to P2 steps now give their figure. The supply current reads 1.947 mA at ff_hot with VDD at 1.2 V, 53 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.5 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).

@@ -297,7 +297,7 @@ At mos_ff, 85 °C and VDD at 1.2 V, a crossing of the operating range that the f
 
 | Attempt | Change from the design of commit df1e6ef | MDAC supply at ff_hot (mA) | OTA figures | Kept |
 |---|---|---|---|---|
-| 1 | MB1 4.5 µm, M9 1.05 µm, MB10 1.15 µm | 1.952 | M4A 39 mV at ff_cold, DAC step 6.56 ns at ss_hot (`make characterise` at commit 4d055e0) | No |
+| 1 | MB1 4.5 µm, M9 1.05 µm, MB10 1.15 µm | 1.952 (`make crossings` at commit 7cf2b51) | M4A 39 mV at ff_cold, DAC step 6.56 ns at ss_hot (`make characterise` at commit 4d055e0) | No |
 | 2 | MB1 4.5 µm, MB10 1.2 µm | 1.989 | DAC step 6.68 ns at ss_hot, M4A 45 mV, common-mode step −22.6 mV from VCM after ten cycles at ss_hot | No |
 | 3 | MB1 4.5 µm, M7 5.7 µm, MB10 1.25 µm | 1.896 | M4A 45 mV at ff_cold | No |
 | 4 | MB1 4.25 µm, M7 5.7 µm, MB10 1.25 µm | 1.988 | M4A 48 mV at ff_cold | No |
