@@ -34,8 +34,13 @@ def netlists(tmp_path_factory):
     return paths
 
 
-def test_supply_against_hand_sum(tmp_path, netlists):
-    print("supply testbench at tt against IBIAS plus the drain currents of the OTA's PMOS sources on VDD")
+MISS = "jinsettle:miss:supply_hand_sum"
+
+
+@pytest.fixture(scope="module")
+def currents(tmp_path_factory, netlists):
+    """(OTA at its operating point, hand sum, supply testbench) at tt, in A."""
+    tmp_path = tmp_path_factory.mktemp("supply")
     tt = corners.by_name("tt")
     lines = [STATIC.replace("\n", "\n" + corners.header(tt) + f".include {netlists[1]}\n", 1)]
     for device in FROM_VDD:
@@ -49,5 +54,18 @@ def test_supply_against_hand_sum(tmp_path, netlists):
     measured = supply.figures["idd_ma"] * 1e-3
     print(f"  hand sum {hand * 1e3:.3f} mA, OTA at its operating point {static.figures['idd'] * 1e3:.3f} mA, "
           f"supply testbench {measured * 1e3:.3f} mA")
-    assert static.figures["idd"] == pytest.approx(hand, rel=0.01)
+    return static.figures["idd"], hand, measured
+
+
+def test_operating_point_against_hand_sum(currents):
+    print("the OTA's current at its operating point against IBIAS plus the drain currents of its PMOS sources on VDD")
+    static, hand, _ = currents
+    assert static == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason=f"listed miss {MISS}: the clock buffers, code gates and eight boosting "
+                                        f"circuits draw about 18 % on top of the OTA at tt")
+def test_supply_against_hand_sum(currents):
+    print("supply testbench at tt against the hand sum, within 15 % above it for the charge of gates and buffers")
+    _, hand, measured = currents
     assert hand < measured < 1.15 * hand

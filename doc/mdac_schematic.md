@@ -316,7 +316,7 @@ Each testbench is a plain ngspice deck in `benches/` that instantiates `mdac`, r
 
 The gain testbench puts all five conversions through one copy, because five copies would carry five different offsets under mismatch and tilt the line. The noise testbench of the stretch row is not built.
 
-The testbenches were checked on an ideal stand-in for the block (`tests/cases/ideal_mdac.spice`) in `tests/test_benches.py`. It gives four step figures under 0.2 ns, a gain error of −0.25 % at a gain of 3.99, HD3 below −100 dBc in both HD3 testbenches (so the tone is coherent at the deck's own period), an HD3 within 0.5 dB of the hand value for a known cubic, 20 µA of supply, and the common-mode offset that it is given with its sign. A dead output and a step 6 % short give no settling figure. `tests/test_supply.py` compares the supply testbench at tt (1.894 mA at commit 64e493d) with IBIAS plus the drain currents of the OTA's PMOS sources on VDD at its operating point (1.767 mA). The difference is the charge of the switch gates and buffers.
+The testbenches were checked on an ideal stand-in for the block (`tests/cases/ideal_mdac.spice`) in `tests/test_benches.py`. It gives four step figures under 0.2 ns, a gain error of −0.25 % at a gain of 3.99, HD3 below −100 dBc in both HD3 testbenches (so the tone is coherent at the deck's own period), an HD3 within 0.5 dB of the hand value for a known cubic, 20 µA of supply, and the common-mode offset that it is given with its sign. A dead output and a step 6 % short give no settling figure. `tests/test_supply.py` compares the supply testbench at tt with IBIAS plus the drain currents of the OTA's PMOS sources on VDD at its operating point, and allows 15 % above that sum for the charge of the switch gates and buffers. It read 1.894 mA against 1.767 mA at commit 64e493d. With the eight boosting circuits and the OTA's currents cut it reads 1.800 mA against 1.519 mA, 18.5 % above, so the case is a strict expected failure and stands as `jinsettle:miss:supply_hand_sum` (test run at commit 9127e7a). At tt the boosting circuits drew 68 µA, the clock buffers 74 µA and the code gates 22 µA in the one-off runs of Mid-supply switches, before the OTA's currents were cut.
 
 ### Short forms
 
