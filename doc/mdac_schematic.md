@@ -343,55 +343,55 @@ With the warm conversions, the short form of the gain testbench missed its long 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
 <!-- short forms start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a7477a1, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 482b5e5, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Long form | Short form | Largest difference | Tolerance | Within |
 |---|---|---|---|---|---|---|---|
-| step | `step.sp` | tt | 4.7693, 4.7696, 2.9939, 2.9952 ns | 4.7746, 4.7749, 2.9972, 2.9982 ns | +0.00531 ns | 0.1 ns | yes |
-| step | `step.sp` | ss_hot | 6.3386, 6.3447, 5.1034, 5.1033 ns | 6.3487, 6.3549, 5.1018, 5.1017 ns | +0.0101 ns | 0.1 ns | yes |
-| step | `step.sp` | ff_cold | 4.328, 4.3272, 2.8896, 2.8943 ns | 4.3326, 4.3318, 2.8905, 2.8955 ns | +0.00469 ns | 0.1 ns | yes |
-| step | `step.sp` | sf | 5.0359, 5.0324, 3.1284, 3.1323 ns | 5.0386, 5.0351, 3.1285, 3.1324 ns | +0.00273 ns | 0.1 ns | yes |
-| step | `step.sp` | fs | 6.1849, 6.2536, 3.8039, 3.8059 ns | 6.1485, 6.2324, 3.8049, 3.807 ns | -0.0364 ns | 0.1 ns | yes |
-| gain | `gain.sp` | tt | -0.025533 % | -0.037713 % | -0.0122 % | 0.01 % | no |
-| gain | `gain.sp` | ss_hot | -0.045986 % | -0.063865 % | -0.0179 % | 0.01 % | no |
-| gain | `gain.sp` | ff_cold | -0.018809 % | -0.02349 % | -0.00468 % | 0.01 % | yes |
-| gain | `gain.sp` | sf | -0.026065 % | -0.030344 % | -0.00428 % | 0.01 % | yes |
-| gain | `gain.sp` | fs | -0.025271 % | -0.047889 % | -0.0226 % | 0.01 % | no |
-| hd3 | `hd3.sp` | tt | -102.73 dBc | -103.51 dBc | -0.777 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | ss_hot | -75.981 dBc | -76.034 dBc | -0.0525 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | ff_cold | -103.15 dBc | -106.26 dBc | -3.11 dB | 1.5 dB | no |
-| hd3 | `hd3.sp` | sf | -99.863 dBc | -99.112 dBc | +0.751 dB | 1.5 dB | yes |
-| hd3 | `hd3.sp` | fs | -89.286 dBc | -89.379 dBc | -0.0925 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | tt | -102.73 dBc | -105.25 dBc | -2.52 dB | 1.5 dB | no |
-| hd3 | `tried/hd3_16.sp` | ss_hot | -75.981 dBc | -76.026 dBc | -0.0448 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | ff_cold | -103.15 dBc | -106.57 dBc | -3.42 dB | 1.5 dB | no |
-| hd3 | `tried/hd3_16.sp` | sf | -99.863 dBc | -100.17 dBc | -0.307 dB | 1.5 dB | yes |
-| hd3 | `tried/hd3_16.sp` | fs | -89.286 dBc | -89.867 dBc | -0.58 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | tt | -87.644 dBc | -87.71 dBc | -0.0656 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | -81.673 dBc | -81.665 dBc | +0.0081 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | ff_cold | -91.989 dBc | -91.758 dBc | +0.231 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | sf | -89.245 dBc | -88.998 dBc | +0.247 dB | 1.5 dB | yes |
-| hd3fs | `hd3fs.sp` | fs | -85.887 dBc | -85.892 dBc | -0.00551 dB | 1.5 dB | yes |
-| hd3fs | `tried/hd3fs_16.sp` | tt | -87.644 dBc | -91.668 dBc | -4.02 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -81.673 dBc | -78.804 dBc | +2.87 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_16.sp` | ff_cold | -91.989 dBc | -95.473 dBc | -3.48 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_16.sp` | sf | -89.245 dBc | -93.499 dBc | -4.25 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_16.sp` | fs | -85.887 dBc | -91.166 dBc | -5.28 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | tt | -87.644 dBc | -85.602 dBc | +2.04 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -81.673 dBc | -79.37 dBc | +2.3 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | ff_cold | -91.989 dBc | -89.236 dBc | +2.75 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | sf | -89.245 dBc | -87.421 dBc | +1.82 dB | 1.5 dB | no |
-| hd3fs | `tried/hd3fs_13.sp` | fs | -85.887 dBc | -83.102 dBc | +2.78 dB | 1.5 dB | no |
-| supply | `supply.sp` | tt | 1.9012 mA | 1.9014 mA | +0.0116 % | 0.5 % | yes |
-| supply | `supply.sp` | ss_hot | 1.8616 mA | 1.8609 mA | -0.0344 % | 0.5 % | yes |
-| supply | `supply.sp` | ff_cold | 1.9544 mA | 1.955 mA | +0.0327 % | 0.5 % | yes |
-| supply | `supply.sp` | sf | 1.8933 mA | 1.8937 mA | +0.0232 % | 0.5 % | yes |
-| supply | `supply.sp` | fs | 1.9079 mA | 1.9082 mA | +0.0173 % | 0.5 % | yes |
-| startup | `startup.sp` | tt | -0.31045, 11.1 mV | -0.3676, 11.058 mV | -0.0571 mV | 2 mV | yes |
-| startup | `startup.sp` | ss_hot | -10.462, 3.9139 mV | -10.446, 3.9334 mV | +0.0195 mV | 2 mV | yes |
-| startup | `startup.sp` | ff_cold | 7.8022, 17.235 mV | 7.7763, 17.224 mV | -0.0259 mV | 2 mV | yes |
-| startup | `startup.sp` | sf | 1.4532, 12.54 mV | 1.4358, 12.521 mV | -0.0195 mV | 2 mV | yes |
-| startup | `startup.sp` | fs | -2.5604, 8.509 mV | -2.5618, 8.5075 mV | -0.0015 mV | 2 mV | yes |
+| step | `step.sp` | tt | 4.553, 4.5471, 4.1349, 4.1387 ns | 4.5521, 4.5462, 4.1359, 4.1397 ns | +0.00104 ns | 0.1 ns | yes |
+| step | `step.sp` | ss_hot | 4.9314, 4.9244, 5.1076, 5.1123 ns | 4.9305, 4.9235, 5.1074, 5.112 ns | -0.000959 ns | 0.1 ns | yes |
+| step | `step.sp` | ff_cold | 4.7896, 4.7823, 3.3331, 3.3392 ns | 4.7901, 4.7829, 3.3356, 3.3416 ns | +0.00246 ns | 0.1 ns | yes |
+| step | `step.sp` | sf | 4.6095, 4.6032, 4.1457, 4.1494 ns | 4.6088, 4.6025, 4.1468, 4.1504 ns | +0.00117 ns | 0.1 ns | yes |
+| step | `step.sp` | fs | 4.5181, 4.5126, 4.116, 4.1204 ns | 4.5169, 4.5113, 4.1162, 4.1208 ns | -0.00129 ns | 0.1 ns | yes |
+| gain | `gain.sp` | tt | -0.026221 % | -0.028183 % | -0.00196 % | 0.01 % | yes |
+| gain | `gain.sp` | ss_hot | -0.047217 % | -0.040342 % | +0.00687 % | 0.01 % | yes |
+| gain | `gain.sp` | ff_cold | -0.019513 % | -0.021692 % | -0.00218 % | 0.01 % | yes |
+| gain | `gain.sp` | sf | -0.026813 % | -0.027989 % | -0.00118 % | 0.01 % | yes |
+| gain | `gain.sp` | fs | -0.025915 % | -0.028497 % | -0.00258 % | 0.01 % | yes |
+| hd3 | `hd3.sp` | tt | -100.33 dBc | -99.983 dBc | +0.343 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | ss_hot | -93.133 dBc | -94.811 dBc | -1.68 dB | 1.5 dB | no |
+| hd3 | `hd3.sp` | ff_cold | -109.6 dBc | -109.09 dBc | +0.51 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | sf | -101.14 dBc | -99.83 dBc | +1.31 dB | 1.5 dB | yes |
+| hd3 | `hd3.sp` | fs | -99.661 dBc | -98.822 dBc | +0.839 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | tt | -100.33 dBc | -99.936 dBc | +0.39 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | ss_hot | -93.133 dBc | -92.729 dBc | +0.404 dB | 1.5 dB | yes |
+| hd3 | `tried/hd3_16.sp` | ff_cold | -109.6 dBc | -111.22 dBc | -1.62 dB | 1.5 dB | no |
+| hd3 | `tried/hd3_16.sp` | sf | -101.14 dBc | -103.03 dBc | -1.88 dB | 1.5 dB | no |
+| hd3 | `tried/hd3_16.sp` | fs | -99.661 dBc | -99.311 dBc | +0.35 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | tt | -91.02 dBc | -91.05 dBc | -0.0301 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | -87.11 dBc | -87.02 dBc | +0.0901 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | ff_cold | -93.18 dBc | -92.962 dBc | +0.218 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | sf | -91.057 dBc | -90.967 dBc | +0.09 dB | 1.5 dB | yes |
+| hd3fs | `hd3fs.sp` | fs | -90.679 dBc | -90.623 dBc | +0.056 dB | 1.5 dB | yes |
+| hd3fs | `tried/hd3fs_16.sp` | tt | -91.02 dBc | -94.053 dBc | -3.03 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | ss_hot | -87.11 dBc | -88.7 dBc | -1.59 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | ff_cold | -93.18 dBc | -94.726 dBc | -1.55 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | sf | -91.057 dBc | -92.993 dBc | -1.94 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_16.sp` | fs | -90.679 dBc | -92.931 dBc | -2.25 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | tt | -91.02 dBc | -88.686 dBc | +2.33 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | ss_hot | -87.11 dBc | -85.325 dBc | +1.78 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | ff_cold | -93.18 dBc | -90.433 dBc | +2.75 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | sf | -91.057 dBc | -89.024 dBc | +2.03 dB | 1.5 dB | no |
+| hd3fs | `tried/hd3fs_13.sp` | fs | -90.679 dBc | -87.978 dBc | +2.7 dB | 1.5 dB | no |
+| supply | `supply.sp` | tt | 1.8002 mA | 1.8004 mA | +0.00667 % | 0.5 % | yes |
+| supply | `supply.sp` | ss_hot | 1.7485 mA | 1.7484 mA | -0.00915 % | 0.5 % | yes |
+| supply | `supply.sp` | ff_cold | 1.8639 mA | 1.864 mA | +0.0059 % | 0.5 % | yes |
+| supply | `supply.sp` | sf | 1.7898 mA | 1.79 mA | +0.00726 % | 0.5 % | yes |
+| supply | `supply.sp` | fs | 1.8104 mA | 1.8098 mA | -0.0326 % | 0.5 % | yes |
+| startup | `startup.sp` | tt | -1.041, 6.8411 mV | -1.303, 6.5709 mV | -0.27 mV | 2 mV | yes |
+| startup | `startup.sp` | ss_hot | -12.405, -3.7183 mV | -12.718, -4.0664 mV | -0.348 mV | 2 mV | yes |
+| startup | `startup.sp` | ff_cold | 7.1353, 14.903 mV | 7.0346, 14.808 mV | -0.101 mV | 2 mV | yes |
+| startup | `startup.sp` | sf | 3.5867, 11.864 mV | 3.513, 11.809 mV | -0.0737 mV | 2 mV | yes |
+| startup | `startup.sp` | fs | -6.5711, 0.3068 mV | -7.1974, -0.3864 mV | -0.693 mV | 2 mV | yes |
 <!-- short forms end -->
 
 ### Steady state
@@ -410,40 +410,40 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 `make shortforms` runs each testbench in use once more with one more warm conversion at the five corners, and the gain testbench in both forms. Before commit a7477a1 it did so at ss_hot only, and the gain testbench at tt too. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. At the five corners a fifth moves them by 0.0204 ns at ss_hot and by 0.0669 ns at fs, where the first case rises from 6.15 ns to 6.22 ns, and by 0.018 ns at most at tt, ff_cold and sf (`make shortforms` at commit a7477a1). The fs figure is 9 times the one-off run's of commit 39d3387 on an earlier design, and lies 1.7 ns inside the 8 ns row. Both misses stand in the same row. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four. At the five corners a third warm conversion moves the HD3 testbench's figure by 0.0008 dB at ss_hot, where the row's worst figure lies, and past the 0.3 dB limit at the four others: by 0.865 dB at tt, 3.72 dB at ff_cold, 0.547 dB at sf and 0.451 dB at fs, where the figure lies between −89 dBc and −106 dBc (`make shortforms` at commit a7477a1). This stands as `jinsettle:miss:hd3_warm_up`. The full-scale HD3, supply and gain testbenches stay within their limits at every corner.
 
 <!-- warm-up start -->
-Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit a7477a1, on the schematic, with no `[spice] options` in the sign-off configuration.
+Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 482b5e5, on the schematic, with no `[spice] options` in the sign-off configuration.
 
 | Testbench | Deck | Corner | Warm conversions | Figure | With one more | Largest difference | Limit | Within |
 |---|---|---|---|---|---|---|---|---|
-| gain | `gain.sp` | tt | 3 | -0.037713 % | -0.037875 % | -0.000161 % | 0.002 % | yes |
-| gain | `gain.sp` | ss_hot | 3 | -0.063865 % | -0.063496 % | +0.000369 % | 0.002 % | yes |
-| gain | `gain.sp` | ff_cold | 3 | -0.02349 % | -0.023709 % | -0.000219 % | 0.002 % | yes |
-| gain | `gain.sp` | sf | 3 | -0.030344 % | -0.030408 % | -6.36e-05 % | 0.002 % | yes |
-| gain | `gain.sp` | fs | 3 | -0.047889 % | -0.048045 % | -0.000156 % | 0.002 % | yes |
-| gain | `long/gain.sp` | tt | 3 | -0.025533 % | -0.025532 % | +1.16e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | ss_hot | 3 | -0.045986 % | -0.045992 % | -6.4e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | ff_cold | 3 | -0.018809 % | -0.01881 % | -1.16e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | sf | 3 | -0.026065 % | -0.026064 % | +1.44e-06 % | 0.002 % | yes |
-| gain | `long/gain.sp` | fs | 3 | -0.025271 % | -0.025269 % | +1.52e-06 % | 0.002 % | yes |
-| step | `step.sp` | tt | 4 | 4.7746, 4.7749, 2.9972, 2.9982 ns | 4.7723, 4.7727, 3.0148, 3.0154 ns | +0.0177 ns | 0.02 ns | yes |
-| step | `step.sp` | ss_hot | 4 | 6.3487, 6.3549, 5.1018, 5.1017 ns | 6.3522, 6.3584, 5.1223, 5.1221 ns | +0.0204 ns | 0.02 ns | no |
-| step | `step.sp` | ff_cold | 4 | 4.3326, 4.3318, 2.8905, 2.8955 ns | 4.3317, 4.3309, 2.8836, 2.8884 ns | -0.0071 ns | 0.02 ns | yes |
-| step | `step.sp` | sf | 4 | 5.0386, 5.0351, 3.1285, 3.1324 ns | 5.0381, 5.0347, 3.1201, 3.1242 ns | -0.00836 ns | 0.02 ns | yes |
-| step | `step.sp` | fs | 4 | 6.1485, 6.2324, 3.8049, 3.807 ns | 6.2154, 6.2801, 3.8129, 3.8149 ns | +0.0669 ns | 0.02 ns | no |
-| hd3 | `hd3.sp` | tt | 2 | -103.51 dBc | -102.65 dBc | +0.865 dB | 0.3 dB | no |
-| hd3 | `hd3.sp` | ss_hot | 2 | -76.034 dBc | -76.035 dBc | -0.000784 dB | 0.3 dB | yes |
-| hd3 | `hd3.sp` | ff_cold | 2 | -106.26 dBc | -102.54 dBc | +3.72 dB | 0.3 dB | no |
-| hd3 | `hd3.sp` | sf | 2 | -99.112 dBc | -99.659 dBc | -0.547 dB | 0.3 dB | no |
-| hd3 | `hd3.sp` | fs | 2 | -89.379 dBc | -88.928 dBc | +0.451 dB | 0.3 dB | no |
-| hd3fs | `hd3fs.sp` | tt | 2 | -87.71 dBc | -87.73 dBc | -0.0195 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | ss_hot | 2 | -81.665 dBc | -81.686 dBc | -0.0212 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | ff_cold | 2 | -91.758 dBc | -91.739 dBc | +0.019 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | sf | 2 | -88.998 dBc | -88.994 dBc | +0.00433 dB | 0.3 dB | yes |
-| hd3fs | `hd3fs.sp` | fs | 2 | -85.892 dBc | -85.936 dBc | -0.0433 dB | 0.3 dB | yes |
-| supply | `supply.sp` | tt | 3 | 1.9014 mA | 1.9012 mA | -0.00999 % | 0.1 % | yes |
-| supply | `supply.sp` | ss_hot | 3 | 1.8609 mA | 1.8617 mA | +0.043 % | 0.1 % | yes |
-| supply | `supply.sp` | ff_cold | 3 | 1.955 mA | 1.9538 mA | -0.0604 % | 0.1 % | yes |
-| supply | `supply.sp` | sf | 3 | 1.8937 mA | 1.8939 mA | +0.01 % | 0.1 % | yes |
-| supply | `supply.sp` | fs | 3 | 1.9082 mA | 1.908 mA | -0.00838 % | 0.1 % | yes |
+| gain | `gain.sp` | tt | 3 | -0.028183 % | -0.028185 % | -1.44e-06 % | 0.002 % | yes |
+| gain | `gain.sp` | ss_hot | 3 | -0.040342 % | -0.040281 % | +6.13e-05 % | 0.002 % | yes |
+| gain | `gain.sp` | ff_cold | 3 | -0.021692 % | -0.021727 % | -3.42e-05 % | 0.002 % | yes |
+| gain | `gain.sp` | sf | 3 | -0.027989 % | -0.027988 % | +6e-07 % | 0.002 % | yes |
+| gain | `gain.sp` | fs | 3 | -0.028497 % | -0.02853 % | -3.22e-05 % | 0.002 % | yes |
+| gain | `long/gain.sp` | tt | 3 | -0.026221 % | -0.026222 % | -8e-07 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ss_hot | 3 | -0.047217 % | -0.047217 % | -3.6e-07 % | 0.002 % | yes |
+| gain | `long/gain.sp` | ff_cold | 3 | -0.019513 % | -0.019515 % | -1.28e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | sf | 3 | -0.026813 % | -0.026811 % | +1.56e-06 % | 0.002 % | yes |
+| gain | `long/gain.sp` | fs | 3 | -0.025915 % | -0.025916 % | -1.48e-06 % | 0.002 % | yes |
+| step | `step.sp` | tt | 4 | 4.5521, 4.5462, 4.1359, 4.1397 ns | 4.5525, 4.5466, 4.1348, 4.1385 ns | -0.00117 ns | 0.02 ns | yes |
+| step | `step.sp` | ss_hot | 4 | 4.9305, 4.9235, 5.1074, 5.112 ns | 4.9302, 4.9232, 5.1063, 5.1109 ns | -0.00112 ns | 0.02 ns | yes |
+| step | `step.sp` | ff_cold | 4 | 4.7901, 4.7829, 3.3356, 3.3416 ns | 4.7912, 4.784, 3.3343, 3.3403 ns | -0.00129 ns | 0.02 ns | yes |
+| step | `step.sp` | sf | 4 | 4.6088, 4.6025, 4.1468, 4.1504 ns | 4.6093, 4.603, 4.1456, 4.1492 ns | -0.00118 ns | 0.02 ns | yes |
+| step | `step.sp` | fs | 4 | 4.5169, 4.5113, 4.1162, 4.1208 ns | 4.517, 4.5114, 4.1144, 4.119 ns | -0.00185 ns | 0.02 ns | yes |
+| hd3 | `hd3.sp` | tt | 2 | -99.983 dBc | -99.699 dBc | +0.284 dB | 0.3 dB | yes |
+| hd3 | `hd3.sp` | ss_hot | 2 | -94.811 dBc | -94.607 dBc | +0.203 dB | 0.3 dB | yes |
+| hd3 | `hd3.sp` | ff_cold | 2 | -109.09 dBc | -109.7 dBc | -0.614 dB | 0.3 dB | no |
+| hd3 | `hd3.sp` | sf | 2 | -99.83 dBc | -101.17 dBc | -1.34 dB | 0.3 dB | no |
+| hd3 | `hd3.sp` | fs | 2 | -98.822 dBc | -99.419 dBc | -0.597 dB | 0.3 dB | no |
+| hd3fs | `hd3fs.sp` | tt | 2 | -91.05 dBc | -91.057 dBc | -0.00638 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ss_hot | 2 | -87.02 dBc | -86.989 dBc | +0.0311 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | ff_cold | 2 | -92.962 dBc | -93.109 dBc | -0.148 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | sf | 2 | -90.967 dBc | -90.905 dBc | +0.0621 dB | 0.3 dB | yes |
+| hd3fs | `hd3fs.sp` | fs | 2 | -90.623 dBc | -90.872 dBc | -0.249 dB | 0.3 dB | yes |
+| supply | `supply.sp` | tt | 3 | 1.8004 mA | 1.7998 mA | -0.0294 % | 0.1 % | yes |
+| supply | `supply.sp` | ss_hot | 3 | 1.7484 mA | 1.7486 mA | +0.0114 % | 0.1 % | yes |
+| supply | `supply.sp` | ff_cold | 3 | 1.864 mA | 1.8635 mA | -0.0279 % | 0.1 % | yes |
+| supply | `supply.sp` | sf | 3 | 1.79 mA | 1.7896 mA | -0.019 % | 0.1 % | yes |
+| supply | `supply.sp` | fs | 3 | 1.8098 mA | 1.8102 mA | +0.021 % | 0.1 % | yes |
 <!-- warm-up end -->
 
 Both phases must complete within their 9.75 ns. `make phases` runs the gain testbench with P1 tripled to 29.75 ns and with P2 tripled to 29.75 ns, the other phase and the read point unchanged, at the five corners. A phase that moves the gain error by 0.01 % or more is incomplete. With the OTA of commit 39d3387, P1 moved it by 0.153 % at ss_hot and P2 by 0.0139 %. With the boosted OTA and the transmission gates, P1 moved it by 0.114 % at ss_hot, and P2 by 0.012 % to 0.047 % at all five corners (`make phases` at commit 1d78c10). The design review traced the P1 share to the summing-node reset switch (4 µm, 449 Ω at tt), which did not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16). With the 16 µm reset switch, chosen together with the bootstrapped input switches (Switches), P1 moves the figure by 0.005 % or less at every corner, and P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs. The P2 share comes from the half of the OTA's folding sources that follows its common-mode loop only through the low-pass M15, which is slow against the 9.75 ns of P2 (mdac_ota, Circuit). A faster low-pass completed P2 at tt and fs in one-off runs, but let the loop ring at ss_hot, where the step row read 9.7 ns against 8 ns (mdac_ota, Gain under mismatch). It stands in `signoff/pending` as `jinsettle:miss:p2_incomplete`.
