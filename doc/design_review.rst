@@ -31,7 +31,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
      - The model uses the lumped r_s = r_s,unit / m, reports the cancellation condition, and finds the settling-optimal r_f of its own sweep. The optimiser holds the feedback switch within ±20 % of it.
-     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit bb89693). A one-off run of the step testbench at ss_cold misses there, and stands as ``jinsettle:miss:step_ss_cold``. The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
+     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit bb89693). A one-off run of the step testbench at ss_cold missed there (R18). The feedback switch is now a bootstrapped NMOS that lies 75 % to 83 % below the model's optimum at every corner, and the step testbench settles at ss_cold in 4.71 ns (mdac at schematic level, Switches and Crossings, ``jinsettle switches`` at commit 864b14a). The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
    * - R5
      - The slew-limited form reads 17 % short at m = 1, because the output first moves the wrong way through C_f.
      - medium
@@ -51,7 +51,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - Judged against the end of a 9.5 ns P2, a slow tail reads 7.55 ns where the truth is 8.50 ns, and a dead output reads 0 ns.
      - medium
      - The step testbench judges each case against its output long after the edge, inside one long P2, and ``settle_ns`` is printed only when the settled step lies within 5 % of its intended size. The gain testbench used a 60 ns P2 until its short form, which reads each residue at the end of a normal P2, as the next stage does.
-     - ``benches/step.sp`` judges against the output 30 ns after each edge, and its long form in ``benches/long/`` 60 ns after, with settling figures within 0.037 ns of each other at the five corners. The gain testbench in normal clocking lies 0.0122 %, 0.0179 % and 0.0226 % from its long form with a 60 ns P2 at tt, ss_hot and fs, where P2 does not complete, and within 0.005 % at ff_cold and sf (``jinsettle:miss:gain_short_form``; mdac at schematic level, Short forms, ``make shortforms`` at commit a7477a1). ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
+     - ``benches/step.sp`` judges against the output 30 ns after each edge, and its long form in ``benches/long/`` 60 ns after, with settling figures within 0.037 ns of each other at the five corners. The gain testbench in normal clocking lies 0.0122 %, 0.0179 % and 0.0226 % from its long form with a 60 ns P2 at tt, ss_hot and fs, where P2 does not complete, and within 0.005 % at ff_cold and sf (mdac at schematic level, Short forms, ``make shortforms`` at commit a7477a1). On the present design it lies within 0.0069 % at every corner, and the step testbench within 0.0025 ns (``make shortforms`` at commit 482b5e5). ``benches/post.py`` prints ``settle_ns`` only for a step within 5 % of its intended size. On the ideal stand-in, a dead output and a step 6 % short give no figure and a failed run (``tests/test_benches.py``). The OTA step testbench (``benches/ota_step.sp``) follows the same rules, with tests in ``tests/test_measure.py`` and ``tests/test_ota.py``.
    * - R9
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
@@ -76,7 +76,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The closed-loop step of the OTA cost 65 s of CPU on the schematic and 18 min after RC extraction at the first review. At the second, a CI run on two cores took 42.6 min and 78 core-minutes before the MDAC had any layout, 70 of them in the spec testbenches, and one 20 ns clock cycle of the MDAC cost about 6.6 s of CPU.
      - high
      - Short forms of the testbenches that run fewer clock cycles, each held to its long form at the five corners. CI extracts capacitance only, and RC extraction gets a configuration of its own outside CI. The project's own runner holds ngspice to one thread, as ``signoff`` does, because the second OpenMP thread that it had left running made two runs on two cores about ten times slower.
-     - ``make shortforms`` at the five corners at commit a7477a1: every short form in use lies within its tolerance of its long form but the gain testbench's at tt, ss_hot and fs (0.0122 %, 0.0179 % and 0.0226 % against 0.01 %) and the HD3 testbench's at ff_cold (3.11 dB against 1.5 dB), which stand as ``jinsettle:miss:gain_short_form`` and ``jinsettle:miss:hd3_short_form``. Until then it ran at tt and ss_hot only. At commit 1d78c10 every short form in use lay within its tolerance of its long form but the gain testbench's, which reads 0.0341 % more error than its long form at tt and 0.0414 % more at ss_hot because P2 does not complete (``jinsettle:miss:gain_short_form``). At commit 39d3387 only ss_hot missed, by 0.0131 %. The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 1,895 s of run time at commit 7ec8057, with warm conversions in the gain and step testbenches, and ``jinsettle cputime`` holds those times to the check's wall time (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
+     - ``make shortforms`` at the five corners at commit a7477a1: every short form in use lies within its tolerance of its long form but the gain testbench's at tt, ss_hot and fs (0.0122 %, 0.0179 % and 0.0226 % against 0.01 %) and the HD3 testbench's at ff_cold (3.11 dB against 1.5 dB), Until then it ran at tt and ss_hot only. On the present design (``make shortforms`` at commit 482b5e5) only the HD3 testbench's lies outside, at ss_hot by 1.68 dB, which stands as ``jinsettle:miss:hd3_short_form``. At commit 1d78c10 every short form in use lay within its tolerance of its long form but the gain testbench's, which reads 0.0341 % more error than its long form at tt and 0.0414 % more at ss_hot because P2 does not complete (``jinsettle:miss:gain_short_form``). At commit 39d3387 only ss_hot missed, by 0.0131 %. The full-scale HD3 testbench keeps 32 samples, because its forms of 16 and 13 samples miss at ss_hot (``jinsettle:miss:hd3fs_short_form``; mdac at schematic level, Short forms). The spec check of one ``signoff run`` on two cores took 1,895 s of run time at commit 7ec8057, with warm conversions in the gain and step testbenches, and ``jinsettle cputime`` holds those times to the check's wall time (mdac at schematic level, Run time). The RC configuration and the run times on the extracted block wait for the MDAC layout (``jinsettle:rc:every_row``).
    * - R14
      - The gain error under mismatch missed the Monte Carlo row at −0.476 % (mean −0.193 %, sigma 0.094 % over 40 samples at tt), 2.5 times the sigma of the capacitors alone, with a long negative tail. No device left saturation in the worst samples (4, 32, 33 and 18), whose least margin was 56 mV. The OTA's gain in P2 fell from 69.8 dB to 61.4 dB in sample 4, and one sigma of threshold on one folding-source half moved the gain error by 0.047 %, while every other device moved it by 0.0003 % or less. The halves took their gates from X1A and X1B, so their mismatch left a conductance at X1 of about a third of the first stage's own (``jinsettle margins`` at commit c730be7; mdac_ota, Gain under mismatch).
      - high
@@ -86,7 +86,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The gain testbench read its first conversion while the common-mode loop was still starting, and P1 did not complete at ss_hot. With W warm conversions at zero input before the five measured ones, the sign-off's gain decks of commit 6ede6b4 read −0.332 % at ss_hot for W = 0 and −0.436 %, −0.439 % and −0.440 % for W = 1, 3 and 10, so the static gain row (±0.4 %) misses in steady state. With W = 3, P1 tripled to 29.75 ns gave −0.286 % and P2 tripled −0.425 %, so about 0.15 % is an incomplete P1: the 4 µm summing-node reset switch does not settle about 1.9 pF within P1 at ss_hot (Design review of the MDAC plan, R16).
      - high
      - Both forms of the gain testbench run three warm conversions at zero input before the five that they measure, and both forms of the step testbench run four. ``make shortforms`` checks that one more moves the gain error by less than 0.002 %, and every other testbench's figure by less than a fifth of its short-form tolerance, at the five corners (at tt and ss_hot for the gain testbench and at ss_hot for the others before commit a7477a1). ``make phases`` gives the gain error with P1 and with P2 tripled at the five corners. The summing-node reset switch was not widened alone, because a wider one made the full-scale HD3 worse at ss_hot (R17). It is 16 µm since it was chosen together with the input switches (H1).
-     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 39d3387), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row missed on the schematic at ss_hot until the OTA's repair (R14). With the 16 µm reset switch (H1) the static gain error is −0.064 % at ss_hot (``signoff run`` at commit 2fa7107), and tripling P1 moves it by 0.005 % or less at every corner (``make phases`` at commit cc1ce19). Tripling P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs, which stands as ``jinsettle:miss:p2_incomplete``. At the five corners (``make shortforms`` at commit a7477a1) one more warm conversion moves the gain error by 0.0004 % at most, and moves the step testbench's figures past 0.02 ns at ss_hot and fs (0.0204 ns and 0.0669 ns, ``jinsettle:miss:step_warm_up``) and the HD3 testbench's figure past 0.3 dB at tt, ff_cold, sf and fs, where it lies below −89 dBc (up to 3.72 dB at ff_cold, ``jinsettle:miss:hd3_warm_up``).
+     - The warm-up and phase tables of mdac at schematic level, Steady state (``make shortforms`` and ``make phases`` at commit 39d3387), and their tests in ``tests/test_shortforms.py`` and ``tests/test_phases.py``. With three warm conversions the static gain row missed on the schematic at ss_hot until the OTA's repair (R14). With the 16 µm reset switch (H1) the static gain error is −0.064 % at ss_hot (``signoff run`` at commit 2fa7107), and tripling P1 moves it by 0.005 % or less at every corner (``make phases`` at commit cc1ce19). Tripling P2 still moves it by 0.012 % at tt, 0.017 % at ss_hot and 0.023 % at fs, which stands as ``jinsettle:miss:p2_incomplete``. At the five corners (``make shortforms`` at commit a7477a1) one more warm conversion moves the gain error by 0.0004 % at most, and moved the step testbench's figures past 0.02 ns at ss_hot and fs (0.0204 ns and 0.0669 ns) and the HD3 testbench's figure past 0.3 dB at tt, ff_cold, sf and fs. On the present design (``make shortforms`` at commit 482b5e5) the step testbench moves by 0.0019 ns at most, and the HD3 testbench's figure moves past 0.3 dB at ff_cold, sf and fs, where it lies below −98 dBc (up to 1.34 dB at sf, ``jinsettle:miss:hd3_warm_up``).
    * - R17
      - At ss_hot the full-scale HD3 figure moves out of order with the tone frequency, the sample set and the amplitude: −56.2 dBc at 1 Vpp, −56.7, −57.8 and −53.7 dBc at 0.95, 0.9 and 0.8 Vpp, and −51.6 and −59.0 dBc with 16 and 13 samples. The sampled amplitude is 3 % below the input, and the largest errors of the rebuilt input fall where the input is steepest. A summing-node reset switch of 16 µm or 32 µm, which repairs most of the static gain (R16), reads −51.9 and −52.2 dBc there (Design review of the MDAC plan, R17).
      - high

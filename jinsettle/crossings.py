@@ -121,12 +121,12 @@ def conditions(crossing, row):
     return crossing._replace(**changed)
 
 
-def deck(crossing, bench, run_corner, options=""):
+def deck(crossing, bench, run_corner, options="", folder=None):
     """Deck text of one testbench at one crossing, with the solver options after its title."""
     try:
         text = benches.prepare(f"{bench}.sp", run_corner, benches.MDAC_NETLISTS)
     except corners.CornerError as error:
-        raise CrossingError(f"crossing {crossing.name}, testbench {bench}: {error}") from None
+        raise CrossingError(f"crossing {crossing.name}, testbench {bench}, run folder {folder}: {error}") from None
     if options:
         title, _, body = text.partition("\n")
         text = f"{title}\n.option {options}\n{body}"
@@ -185,7 +185,8 @@ def run(workdir=WORKDIR, crossings=None, limits=corners.LIMITS, workers=None):
             if key not in index:
                 label = f"{row.bench}_{crossing.name}" + "".join(f"_{name}{value}" for name, value in row.at.items())
                 index[key] = len(jobs)
-                jobs.append(spice.Job(label, deck(crossing, row.bench, run_corner, options), workdir / label))
+                jobs.append(spice.Job(label, deck(crossing, row.bench, run_corner, options, workdir / label),
+                                      workdir / label))
             keys.append((crossing, row, run_corner, index[key]))
     print(f"crossings: {len(jobs)} runs at {', '.join(crossing.name for crossing in crossings)}, "
           f"options '{options}'", flush=True)

@@ -320,8 +320,6 @@ The testbenches were checked on an ideal stand-in for the block (`tests/cases/id
 
 ### Short forms
 
-The comparisons of this section and of Steady state ran on the design before the mid-supply switches were boosted and the OTA's currents cut (Mid-supply switches), and `make shortforms`, `make phases` and `make seeds` were not run again on the present design. Their figures, and the rows of `signoff/pending` that quote them, stand for that design.
-
 The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on two cores at commit 19c1a1a (Design review of the MDAC plan, R13 at the second review). The cost of a transient is set by its clock cycles, and each short form runs fewer of them:
 
 - The step testbench judges each case against its output 30 ns after the edge, where the long form waits 60 ns.
@@ -332,13 +330,13 @@ The long forms of the testbenches took 70 of the 78 core-minutes of a CI run on 
 
 Each deck also sets its own solver options: `reltol=1e-4` where the long form had 1e-5 (step, gain and both HD3 testbenches), and a largest time step of 100 ps in the HD3, supply and start-up testbenches and of 200 ps in the gain testbench, where the long forms had 20 ps and 50 ps. The step testbench keeps its 50 ps step, and allows 500 DC iterations (`itl1`) where ngspice allows 100, because its operating point at ss_cold failed with the default at commit 864b14a (`make crossings`). The limit acts on the operating point alone, so it leaves every figure of a run whose operating point converged before as it was. The supply and start-up testbenches keep ngspice's default reltol, as their long forms did. The sign-off configuration has no `[spice] options`, because one set of options does not suit every testbench.
 
-`make shortforms` runs every long form and every short form at the five corners of the specification in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record. Before commit a7477a1 the comparison ran at tt and ss_hot only, while the sign-off runs the short forms at all five corners. At the five corners (`make shortforms` at commit a7477a1) two forms in use lie outside their tolerance: the gain testbench at tt, ss_hot and fs, and the HD3 testbench at ff_cold.
+`make shortforms` runs every long form and every short form at the five corners of the specification in one pool, on the same netlists, and holds each short form to its long form: settling within 0.1 ns, gain error within 0.01 %, HD3 within 1.5 dB, supply within 0.5 % and start-up within 2 mV. The table gives the largest difference over the cases of each testbench. A form outside these is not taken, and the forms in `benches/tried/` are kept in the comparison so that their figures stay on record. Before commit a7477a1 the comparison ran at tt and ss_hot only, while the sign-off runs the short forms at all five corners. At the five corners (`make shortforms` at commit a7477a1) two forms in use lay outside their tolerance: the gain testbench at tt, ss_hot and fs, and the HD3 testbench at ff_cold. With the boosted mid-supply switches and the OTA's currents cut (`make shortforms` at commit 482b5e5, the tables above), one form in use lies outside: the HD3 testbench at ss_hot, its row's worst corner, where the short form reads −94.81 dBc against −93.13 dBc, 1.68 dB apart and on the optimistic side. The gain testbench lies within 0.0069 % at every corner, and the step testbench within 0.0025 ns.
 
-The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. With the transmission gates both of its forms with 16 samples or fewer held at tt and missed at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13 (`make shortforms` at commit 1d78c10), because the figure at ss_hot moved with the tone frequency and with the set of input values that the samples hit. With the bootstrapped switches the row holds by more than 20 dB, but both forms still miss, by 4.0 dB at tt and 2.9 dB at ss_hot with 16 samples and by 2.0 dB and 2.3 dB with 13 samples (`make shortforms` at commit 7ef09e2), so no shorter record stands in for it yet. At the five corners both miss everywhere, the 16-sample form by 3.5 dB to 5.3 dB and the 13-sample form by 1.8 dB to 2.8 dB (`make shortforms` at commit a7477a1). This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench held with 16 samples at 7/16 too at ss_hot (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer. At ff_cold the 13-sample form reads −106.26 dBc against −103.15 dBc for the long form, 3.11 dB apart against 1.5 dB, and the 16-sample form −106.57 dBc, 3.42 dB apart (`make shortforms` at commit a7477a1). There the figure lies 43 dB below the row's −60 dBc, and one more warm conversion moves the short form's figure by 3.72 dB, to −102.54 dBc, 0.61 dB from the long form (Steady state), so at this level the figure follows the start of the record more than the length of the tone. Whether the long form's figure moves with one more warm conversion as well was not run. The 13-sample form is kept, its worst corner ss_hot lies 0.05 dB from the long form, and the miss stands in `signoff/pending` as `jinsettle:miss:hd3_short_form`.
+The full-scale HD3 testbench keeps its 32 samples at 13/32 of the clock, and only its solver options are relaxed. With the transmission gates both of its forms with 16 samples or fewer held at tt and missed at ss_hot, by 4.6 dB with 16 samples at 7/16 and by 2.8 dB with 13 samples at 5/13 (`make shortforms` at commit 1d78c10), because the figure at ss_hot moved with the tone frequency and with the set of input values that the samples hit. With the bootstrapped switches the row holds by more than 20 dB, but both forms still miss, by 4.0 dB at tt and 2.9 dB at ss_hot with 16 samples and by 2.0 dB and 2.3 dB with 13 samples (`make shortforms` at commit 7ef09e2), so no shorter record stands in for it yet. At the five corners both miss everywhere, the 16-sample form by 3.5 dB to 5.3 dB and the 13-sample form by 1.8 dB to 2.8 dB (`make shortforms` at commit a7477a1). On the present design they miss by 1.55 dB to 3.03 dB and 1.78 dB to 2.75 dB (`make shortforms` at commit 482b5e5). This stands in `signoff/pending` as `jinsettle:miss:hd3fs_short_form`. The HD3 testbench held with 16 samples at 7/16 too at ss_hot (`benches/tried/hd3_16.sp`), and the 13-sample form is used because it lies nearer the long form at ss_hot and runs four cycles fewer. At ff_cold the 13-sample form reads −106.26 dBc against −103.15 dBc for the long form, 3.11 dB apart against 1.5 dB, and the 16-sample form −106.57 dBc, 3.42 dB apart (`make shortforms` at commit a7477a1). There the figure lies 43 dB below the row's −60 dBc, and one more warm conversion moves the short form's figure by 3.72 dB, to −102.54 dBc, 0.61 dB from the long form (Steady state), so at this level the figure follows the start of the record more than the length of the tone. Whether the long form's figure moves with one more warm conversion as well was not run. The 13-sample form was kept, because its worst corner ss_hot lay 0.05 dB from the long form. On the present design the miss has moved to ss_hot, at 1.68 dB, while ff_cold lies 0.51 dB apart and the 16-sample form lies 0.40 dB from the long form at ss_hot and misses at ff_cold and sf (`make shortforms` at commit 482b5e5). The 13-sample form is kept for now, and the miss stands in `signoff/pending` as `jinsettle:miss:hd3_short_form`.
 
 The gain testbench keeps five measured conversions in the long form's order. One-off runs at ss_hot with two and three conversions (netlists of commit 19c1a1a, script not kept) read −0.569 % and −0.421 % against −0.332 % with five. All three started cold, with the first measured conversion right after the common-mode start, and so did both forms of the testbench until both got warm conversions (Steady state).
 
-With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it missed at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches and the 16 µm summing-node switch it missed by 0.0122 % at tt and 0.0179 % at ss_hot (`make shortforms` at commit 7ef09e2). At the five corners it misses by 0.0122 % at tt, 0.0179 % at ss_hot and 0.0226 % at fs, and lies within at ff_cold and sf, 0.0047 % and 0.0043 % apart (`make shortforms` at commit a7477a1). The order follows the P2 error of `jinsettle:miss:p2_incomplete`, which is largest at fs. The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form is kept, because it reads the residue as the next stage would and lies on the side of the larger error, and the miss stands in `signoff/pending` as `jinsettle:miss:gain_short_form`. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
+With the warm conversions, the short form of the gain testbench missed its long form at ss_hot: it read −0.439 % against −0.426 %, 0.0131 % apart against the 0.01 % tolerance (`make shortforms` at commit 39d3387). With the boosted OTA it missed at both corners, by 0.0341 % at tt and 0.0414 % at ss_hot (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches and the 16 µm summing-node switch it missed by 0.0122 % at tt and 0.0179 % at ss_hot (`make shortforms` at commit 7ef09e2). At the five corners it misses by 0.0122 % at tt, 0.0179 % at ss_hot and 0.0226 % at fs, and lies within at ff_cold and sf, 0.0047 % and 0.0043 % apart (`make shortforms` at commit a7477a1). The order follows the P2 error of `jinsettle:miss:p2_incomplete`, which is largest at fs. The long form's P2 of 60 ns completes, and a P2 of 9.75 ns does not (Steady state). The short form was kept, because it reads the residue as the next stage would and lies on the side of the larger error. On the present design it lies within the tolerance at every corner, 0.0069 % apart at ss_hot at most (`make shortforms` at commit 482b5e5), so `jinsettle:miss:gain_short_form` has left `signoff/pending`. `make phases` was not run again on this design, so whether P2 now completes is not known. With the OTA of commit 39d3387 the two lay 0.0027 % apart at tt.
 
 Starting the common-mode loop from an ideal servo in the operating point, in place of the hold at VBL, was tried in one-off runs whose script was not kept. An instantaneous servo drove the CMFB node to 3 V within 1 ns and the outputs to ground. One held through a 1 GH inductor stopped the step testbench with a time-step error at tt and ss_hot, and with it the HD3 testbench still needed a cycle before its first sample at ss_hot (−59.0 dBc without one). The hold at VBL, which the long forms use too, was kept.
 
@@ -407,7 +405,7 @@ Each testbench must read the circuit in steady state, so the cycles it measures 
 | supply | 3, at zero input |
 | startup | none, because its figure is the common mode in the tenth cycle after power-up |
 
-`make shortforms` runs each testbench in use once more with one more warm conversion at the five corners, and the gain testbench in both forms. Before commit a7477a1 it did so at ss_hot only, and the gain testbench at tt too. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. At the five corners a fifth moves them by 0.0204 ns at ss_hot and by 0.0669 ns at fs, where the first case rises from 6.15 ns to 6.22 ns, and by 0.018 ns at most at tt, ff_cold and sf (`make shortforms` at commit a7477a1). The fs figure is 9 times the one-off run's of commit 39d3387 on an earlier design, and lies 1.7 ns inside the 8 ns row. Both misses stand in the same row. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four. At the five corners a third warm conversion moves the HD3 testbench's figure by 0.0008 dB at ss_hot, where the row's worst figure lies, and past the 0.3 dB limit at the four others: by 0.865 dB at tt, 3.72 dB at ff_cold, 0.547 dB at sf and 0.451 dB at fs, where the figure lies between −89 dBc and −106 dBc (`make shortforms` at commit a7477a1). This stands as `jinsettle:miss:hd3_warm_up`. The full-scale HD3, supply and gain testbenches stay within their limits at every corner.
+`make shortforms` runs each testbench in use once more with one more warm conversion at the five corners, and the gain testbench in both forms. Before commit a7477a1 it did so at ss_hot only, and the gain testbench at tt too. One more may move a figure by less than a fifth of its short-form tolerance, and the gain error by less than 0.002 %. The step testbench needs four, because at ss_hot the third still moves its figure by 0.029 ns (one-off runs with one to five warm conversions at commit 9a6ffd9, script not kept). From one warm conversion to four, its settling figures fall by up to 0.18 ns at ss_hot, and rise by up to 0.15 ns at fs and 0.034 ns at tt. At fs a fifth moves them by 0.0075 ns (one-off run at commit 39d3387). With the boosted OTA a fifth moved them by 0.0218 ns at ss_hot, just past the 0.02 ns limit (`make shortforms` at commit 1d78c10), and with the bootstrapped input switches by 0.0204 ns (`make shortforms` at commit 7ef09e2), which stands as `jinsettle:miss:step_warm_up`. At the five corners a fifth moves them by 0.0204 ns at ss_hot and by 0.0669 ns at fs, where the first case rises from 6.15 ns to 6.22 ns, and by 0.018 ns at most at tt, ff_cold and sf (`make shortforms` at commit a7477a1). The fs figure is 9 times the one-off run's of commit 39d3387 on an earlier design, and lies 1.7 ns inside the 8 ns row. Both misses stood in the same row. On the present design a fifth moves them by 0.0019 ns at most at the five corners (`make shortforms` at commit 482b5e5), and `jinsettle:miss:step_warm_up` has left `signoff/pending`. The HD3 and supply testbenches ran one warm conversion until commit 663dc45. With the boosted OTA one more moved HD3 by 2.0 dB and the supply current by 0.19 % at ss_hot (`make shortforms` at commit a573f88, whose mark of uncommitted changes stood for edits of the README and the documents alone), and in one-off runs at ss_hot on the design of commit eebb8e2, whose script was not kept, HD3 moved by 0.07 dB from two warm conversions to three and the supply current by 0.06 % from three to four. At the five corners a third warm conversion moves the HD3 testbench's figure by 0.0008 dB at ss_hot, where the row's worst figure lies, and past the 0.3 dB limit at the four others: by 0.865 dB at tt, 3.72 dB at ff_cold, 0.547 dB at sf and 0.451 dB at fs, where the figure lies between −89 dBc and −106 dBc (`make shortforms` at commit a7477a1). On the present design a third moves it by 0.203 dB at ss_hot and 0.284 dB at tt, and past the limit at ff_cold (0.614 dB), sf (1.34 dB) and fs (0.597 dB), where the figure lies between −98.8 dBc and −109.1 dBc (`make shortforms` at commit 482b5e5). This stands as `jinsettle:miss:hd3_warm_up`. The full-scale HD3, supply and gain testbenches stay within their limits at every corner.
 
 <!-- warm-up start -->
 Written by `python3 -m jinsettle.shortforms --doc doc/mdac_schematic.md` at commit 482b5e5, on the schematic, with no `[spice] options` in the sign-off configuration.
