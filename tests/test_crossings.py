@@ -130,7 +130,8 @@ def test_process_the_kit_lacks_stops_before_any_run(monkeypatch, tmp_path, docum
     print("a crossing at process nokit stops the study naming it, before any run, and leaves the document")
     monkeypatch.setattr(crossings, "CROSSINGS", (crossings.corners.Corner("nokit_cold", "nokit", 1.14, -40),))
     monkeypatch.setattr(spice, "run_many", lambda *args, **kwargs: pytest.fail("a run was started"))
-    with pytest.raises(CrossingError, match=r"crossing nokit_cold, testbench step, run folder .*step_nokit_cold: .*mos_nokit"):
+    shown = r"crossing nokit_cold, testbench step, run folder .*step_nokit_cold: .*mos_nokit"
+    with pytest.raises(CrossingError, match=shown):
         crossings.main(["--doc", str(document), "--workdir", str(tmp_path / "work")])
     assert document.read_text() == DOCUMENT
 
