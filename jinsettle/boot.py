@@ -20,7 +20,6 @@ LIMIT = 1.32
 PAIRS = ("gs", "gd", "ds")
 
 
-
 class Circuit(NamedTuple):
     deck: str
     data: str
@@ -178,17 +177,20 @@ def run(workdir=WORKDIR, corner_names=None, netlist=benches.MDAC_NETLISTS[2], wo
     circuits = circuits or list(CIRCUITS)
     decks = list(dict.fromkeys(CIRCUITS[name].deck for name in circuits))
     included = [*benches.MDAC_NETLISTS[:2], netlist]
-    jobs = [spice.Job(f"{deck.removesuffix('.sp')}_{name}", benches.prepare(deck, corners.by_name(name), included),
-                      workdir / f"{deck.removesuffix('.sp')}_{name}")
+
+    def label(deck, corner):
+        return f"{deck.removesuffix('.sp')}_{corner}"
+
+    jobs = [spice.Job(label(deck, name), benches.prepare(deck, corners.by_name(name), included),
+                      workdir / label(deck, name))
             for deck in decks for name in corner_names]
     print(f"boot: {len(jobs)} runs of {', '.join(decks)}", flush=True)
     start = time.time()
     results = spice.run_many(jobs, workers=workers)
     print(f"boot: every run done in {time.time() - start:.0f} s", flush=True)
-    folders = {(job.label): result.folder for job, result in zip(jobs, results)}
+    folders = {job.label: result.folder for job, result in zip(jobs, results)}
     text = netlist.read_text()
-    return {circuit: {name: check(folders[f"{CIRCUITS[circuit].deck.removesuffix('.sp')}_{name}"], text,
-                                  CIRCUITS[circuit])
+    return {circuit: {name: check(folders[label(CIRCUITS[circuit].deck, name)], text, CIRCUITS[circuit])
                       for name in corner_names}
             for circuit in circuits}
 

@@ -66,8 +66,8 @@ MID_SUPPLY = {
 # switch whose resistance grows more than twice at another corner can take that corner past
 # the 8 ns of the settling row.
 SPREAD_CORNER = "tt"
-MID_WORDS = {"feedback": "feedback switches", "vcm": "VCM switches", "short": "output short"}
 SPREAD_LIMIT = 2.0
+MID_WORDS = {"feedback": "feedback switches", "vcm": "VCM switches", "short": "output short"}
 
 POINTS = 21
 PROBE = 0.01
