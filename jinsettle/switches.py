@@ -44,7 +44,6 @@ BOOSTED = {
     "short_boot": Boosted("mdac_lift", "mdac_sw_short", "P1", 1, 0.6, 0.6),
 }
 BOOT = "input_boot"
-BOOT_RANGE = (0.35, 0.85)
 SWITCHES = list(PLAIN) + list(BOOSTED)
 
 # Kinds of the netlists that the sweep renders: every switch plain, or every switch boosted.
