@@ -32,7 +32,7 @@ CAPS_ARRAY = (
     "D D    D    D    D    D",
 )
 INPUT_SWITCHES = ("transmission_gate", "bootstrapped")
-# kinds of the switches that carry levels near mid-supply, plain first
+# kinds of each switch that the sizing file chooses, plain first
 SWITCH_KINDS = {
     "input_switch": INPUT_SWITCHES,
     "feedback_switch": ("transmission_gate", "bootstrapped"),

@@ -115,7 +115,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 75 % to 83 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review findings, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 75 % to 83 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
 
 ### Input switch choice
 
@@ -159,7 +159,7 @@ Neither change alone meets the row at ss_hot. The bootstrapped switches lift tt 
 
 The feedback switch, the VCM switches and the output short carry levels near 0.6 V. At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), a crossing of the operating range that the five corners leave out, neither device of a transmission gate has much more than its threshold there, and the first cut's gates read 10.3 kΩ (feedback), 4.3 kΩ (VCM) and 4.5 kΩ (output short) at 0.6 V against 1.4 kΩ, 0.5 kΩ and 0.5 kΩ at tt (Design review findings, R18). With those gates the step testbench at ss_cold settled the DAC steps in 14.08 ns, and its P1 to P2 steps ended at ±0.544 V, so they gave no figure (one-off run on the design of commit df1e6ef, script not kept, the same figures as the design review's run at commit 3390879).
 
-Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower (one-off run at commit 7cf2b51 with the width changed, script not kept), as the design review found for the reference's optimum (R19). The targets table above puts the 4 µm switch 77 % to 82 % below the model's optimum at every corner, and the model's settling times serve only to rank.
+Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19), and the sweep of the width beyond these two points is not run (`jinsettle:study:feedback_switch_sweep`). The targets table above puts the 4 µm switch 79 % to 83 % below the model's optimum at every corner, and the model's settling times serve only to rank.
 
 Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt.
 
@@ -184,7 +184,7 @@ Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller co
 
 The first sizing of the circuit, with MP of 2 µm, MG1 of 1 µm, MEC of 4 µm by 2 µm and the P2 buffer's last inverter at 16 µm and 32 µm, put devices past 1.32 V at ff_cold: MLP of the feedback circuit at −1.362 V and its MP at +1.359 V, as the fast P2D edge kicked X above VDD and G below VSS, and MP of the output-short circuit at +1.323 V (`jinsettle boot` on a working copy of commit df1e6ef with the new circuits, and one-off runs of `benches/boot_mdac.sp` at ff_cold on variants of the sizing, script not kept). The P2 buffer's last inverter of 4 µm and 8 µm slows that edge, and MP of 3 µm, MEC of 8 µm by 2 µm and MG1 of 0.5 µm bring every device within the limit at ff_cold, the feedback circuit's MG1 at 1.314 V being the closest (Device voltages). A narrower MG1 slows the fall of G at the end of its phase, which only delays the switch's turn-off after the phase has ended.
 
-When a feedback switch turns off, MBA pulls B down while MI is still on, so it draws charge from the output. At ff_cold the output moved by 34 mV in the first 0.2 ns after P2 fell, in a one-off run of `benches/boot_mdac.sp` whose script was not kept. The next stage has taken its sample by then, and the output short clears the outputs in P1, so the residue that the next stage sees does not carry it. A testbench that read the residue after P2 falls would see it.
+When a feedback switch turns off, MBA pulls B down while MI is still on, so it draws charge from the output. At ff_cold the output moved by 34 mV in the first 0.2 ns after P2 fell, in a one-off run of `benches/boot_mdac.sp` on one of the sizing variants above, whose script was not kept. The next stage has taken its sample by then, and the output short clears the outputs in P1, so the residue that the next stage sees does not carry it. A testbench that read the residue after P2 falls would see it.
 
 #### Device voltages
 
@@ -524,7 +524,7 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_schematic.md` from the
 
 Every row holds on the schematic with the boosted mid-supply switches and the OTA's currents cut (Mid-supply switches). The run began on the working copy that was committed as a1c5b43 while it ran, and no netlist changed in between. The DAC steps are the slowest cases of the settling row, 5.11 ns at ss_hot, where they took 6.35 ns with the transmission gates of commit 2fa7107. The static gain error is −0.040 % at ss_hot, where it was −0.064 %. The mismatch row reads −0.126 % to +0.076 %, a mean of −0.025 % and a sigma of 0.034 % over the 40 samples, against −0.136 % to +0.067 % before. HD3 reads −94.8 dBc at ss_hot, where it read −76.0 dBc, and the full-scale HD3 row −87.0 dBc, where it read −81.7 dBc. Neither row moved the wrong way at any corner. The supply row reads 1.823 mA at ff_cold with all eight boosting circuits included, against 1.924 mA before. The start-up row holds at −12.7 mV to +14.8 mV, against −10.4 mV to +17.2 mV. The area row waits for the layout, and the estimate of Mid-supply switches, Area, leaves 7,766 µm² of the row for what is not drawn yet.
 
-The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner. The sign-off run of the boosted switches ran on eight cores beside other runs, so its times were not tabled, and its faults check took 575 s.
+The spec check of the whole table took 2,680 s of run time on two cores at commit 38211ab (Run time). The 40 mismatch runs of the gain testbench take the most in all, 18 s to 29 s each, and the full-scale HD3 testbench the most per run, 117 s to 142 s per corner. The sign-off runs of the boosted switches ran on eight cores beside other runs, so their times were not tabled. `.ci/run` on a fresh clone of commit 482b5e5 took 32 min 36 s of wall time under taskset -c 0,1 while `make shortforms` ran on the six other cores, with the spec check in 1,120 s and the faults check in 520 s. How much of the growth from 1,231 s for the whole `.ci/run` of commit df1e6ef comes from the eight boosting circuits, from the device-voltage testbench of the whole MDAC at six corners in `tests/test_boot.py`, and from the load on the machine was not measured.
 
 ## Crossings
 
