@@ -1,7 +1,6 @@
 """MDAC testbenches at the crossings of the operating range."""
 
 import math
-import re
 import time
 import tomllib
 from pathlib import Path
@@ -145,11 +144,10 @@ def read_figures(row, folder, log):
             text = Path(log).read_text(errors="replace")
         except OSError as error:
             raise CrossingError(f"log missing: {log} ({error.strerror})") from None
-        printed = re.findall(rf"^\s*{re.escape(row.figure)}\s*=\s*(\S+)\s*$", text, re.M)
         try:
-            values = [float(value) for value in printed]
-        except ValueError:
-            raise CrossingError(f"{row.figure} is not a number in {printed}") from None
+            values = spice.printed(text, row.figure)
+        except spice.SpiceError as error:
+            raise CrossingError(f"{log}: {error}") from None
         names = STARTUP_CASES if row.bench == "startup" else (row.bench,)
         if len(values) != len(names):
             raise CrossingError(f"{len(values)} {row.figure} figures in {log} where the testbench prints "

@@ -1,7 +1,6 @@
 """Short forms of the MDAC testbenches held to their long forms."""
 
 import math
-import re
 import time
 import tomllib
 from pathlib import Path
@@ -136,12 +135,10 @@ def _figures(bench, folder, log_text):
     elif bench == "hd3fs":
         values = [post.hd3fs(folder)]
     else:
-        name = TOLERANCES[bench].figure
-        printed = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log_text, re.M)
         try:
-            values = [float(value) for value in printed]
-        except ValueError:
-            raise ShortFormError(f"{folder}: {name} is not a number in {printed}") from None
+            values = spice.printed(log_text, TOLERANCES[bench].figure)
+        except spice.SpiceError as error:
+            raise ShortFormError(f"{folder}: {error}") from None
     return values
 
 

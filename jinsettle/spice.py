@@ -120,6 +120,19 @@ def scan_log(text, figures=(), deck=DECK, log=LOG):
     return values
 
 
+def printed(text, name):
+    """Every value that ngspice output prints for one name as name = value, in order, as numbers."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            try:
+                values.append(float(match.group(2)))
+            except ValueError:
+                raise SpiceError(f"figure {name} is not a number: {match.group(2)!r}") from None
+    return values
+
+
 def _prepare(text, folder, seed):
     spiceinit = spiceinit_path()
     folder = Path(folder)

@@ -258,6 +258,16 @@ def test_bad_logs_raise(case, figure, message):
     assert "case.sp" in str(caught.value) and case in str(caught.value)
 
 
+def test_printed_values_in_order():
+    print("every value printed for a name, in order, and none for a name that was not printed")
+    text = "cm_error_mv = -1.5\nidd_ma = 1.8\ncm_error_mv = 12.25 extra\ncm_error_mvx = 3\n"
+    assert spice.printed(text, "cm_error_mv") == [-1.5, 12.25]
+    assert spice.printed(text, "idd_ma") == [1.8]
+    assert spice.printed(text, "nokit_figure") == []
+    with pytest.raises(SpiceError, match="idd_ma is not a number: 'oops'"):
+        spice.printed("idd_ma = oops\n", "idd_ma")
+
+
 # wrdata
 
 def test_wrdata_layout_from_ngspice(tmp_path):
