@@ -288,7 +288,7 @@ The OTA's currents were therefore cut (mdac_ota, Supply at the crossings). MB1, 
 
 #### Area
 
-The layout of the new circuits is issue 16's. Their area is estimated here from the sizes, each device as (W / ng + 0.6 µm) by (L + 0.9 µm) per finger for its contacts and spacing, and each cap_cmim as its side plus 1.2 µm squared for the spacing of the MIM layer.
+The new circuits are drawn in the MDAC layout, which is not built yet. Their area is estimated here from the sizes, each device as (W / ng + 0.6 µm) by (L + 0.9 µm) per finger for its contacts and spacing, and each cap_cmim as its side plus 1.2 µm squared for the spacing of the MIM layer. The drawn cells' areas are the figures `mdac_ota.area_um2` and `mdac_caps.area_um2` of the `signoff run` on the netlists of a1c5b43, and the estimates were worked from `design/mdac.toml` of that commit with a script that was not kept.
 
 | Part | Count | Estimate (µm²) |
 |---|---|---|
