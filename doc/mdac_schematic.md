@@ -161,7 +161,7 @@ The feedback switch, the VCM switches and the output short carry levels near 0.6
 
 Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19), and the sweep of the width beyond these two points is not run (`jinsettle:study:feedback_switch_sweep`). The targets table above puts the 4 µm switch 79 % to 83 % below the model's optimum at every corner, and the model's settling times serve only to rank.
 
-Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt.
+Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
 
 | Device | Type, W / L (µm) | Function |
 |---|---|---|
