@@ -21,7 +21,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - A CMFB that steers the first stage's folding sources from the output sense has two inversions, so it latches the outputs to a rail.
      - high
      - The switched-capacitor CMFB drives the gates of the output loads M8 (one inversion). The first stage holds its own common mode through its folding sources M3, whose gates were first driven from X1A and X1B in split halves and now come from a common-mode sense of X1 through a mirror (R14).
-     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 14.8 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` on the netlists of commit a1c5b43), and within 15.5 mV at the four crossings (``jinsettle crossings``). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
+     - The common-mode step of the OTA characterisation (``benches/ota_cm.sp``), released once from each rail at the six schematic corners, settles in every case (mdac_ota, Results). ``benches/startup.sp`` ramps VDD with the outputs held at each rail, and the output common mode lies within 14.8 mV of VCM at the end of the tenth P2 at every corner on the schematic (``signoff run`` on the netlists of commit a1c5b43), and within 15.5 mV at the four crossings (``jinsettle crossings`` at commit 58cbc6b). The start-up row held once the CMFB refresh capacitors grew to 150 fF (mdac_ota, Refresh capacitors), and again once the OTA's output loads were centred after the repair of R14.
    * - R3
      - A folded cascode reaches about 44 dB at 1.2 V, so 76 dB of OTA gain is out of reach and the Monte Carlo row lands at 0.305 %.
      - high
@@ -56,12 +56,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The first-stage output sits at the second stage's gate-source voltage, so the folding source and cascode lose headroom at fast and hot.
      - medium
      - Every device keeps 50 mV of saturation margin at every corner, and the crossings run the gain testbench too.
-     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings run the gain testbench, which reads −0.041 % at ff, 85 °C, 1.14 V and wcs (``jinsettle crossings``, mdac at schematic level, Crossings). A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, found the case as predicted: M4A is 39 mV into triode there and the DC gain is 61.6 dB against 64 dB. With the boosters (commit eebb8e2) the gain there is 81.5 dB, but the folding-source halves M3 sit 42 mV in triode, because the booster holds FA low at fast and hot (one-off run, script not kept, not run again on commit ca614cc). It stands in ``signoff/pending`` as ``jinsettle:miss:ota_headroom_ff_hot``.
+     - The saturation margin of the OTA characterisation at six corners (mdac_ota, Results). The case held for M4A at ss_hot (36 mV) until M3 was sized for a higher current density (mdac_ota, Headroom of M3 and M4). The crossings run the gain testbench, which reads −0.041 % at ff, 85 °C, 1.14 V and wcs (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings). A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, found the case as predicted: M4A is 39 mV into triode there and the DC gain is 61.6 dB against 64 dB. With the boosters (commit eebb8e2) the gain there is 81.5 dB, but the folding-source halves M3 sit 42 mV in triode, because the booster holds FA low at fast and hot (one-off run, script not kept, not run again on commit ca614cc). It stands in ``signoff/pending`` as ``jinsettle:miss:ota_headroom_ff_hot``.
    * - R10
      - At mos_ss, -40 °C and 1.14 V a switch near 0.6 V has 2.9 times its tt resistance, which the five locked corners would not show.
      - medium
      - ss_cold joins the schematic corners and the on-resistance study, and the crossings run as soon as the schematic is sized.
-     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study runs ss_cold too. There the feedback gate reads 10.3 kΩ at 0.6 V and the VCM and output-short gates 4.3 kΩ and 4.5 kΩ (mdac at schematic level, Switches, commit bb89693), and a one-off run of the step testbench missed the settling row (R18). With the boosted switches of R18 the crossings run every testbench at ss_cold, and the step settles in 4.71 ns (mdac at schematic level, Crossings). The optimiser is not built yet (``jinsettle:optimiser:five_corners``).
+     - The OTA characterisation runs ss_cold (mdac_ota, Results), where the P1 short of the first stage needed 0.5 µm devices to stay on. The on-resistance study runs ss_cold too. There the feedback gate reads 10.3 kΩ at 0.6 V and the VCM and output-short gates 4.3 kΩ and 4.5 kΩ (mdac at schematic level, Switches, commit bb89693), and a one-off run of the step testbench missed the settling row (R18). With the boosted switches of R18 the crossings run every testbench at ss_cold, and the step settles in 4.71 ns (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings). The optimiser is not built yet (``jinsettle:optimiser:five_corners``).
    * - R11
      - A 0.7 ns time constant needs 0.31 pF to 0.38 pF of Miller capacitance, and slewing then overruns its 1.5 ns line unless the current guard is broken.
      - medium
@@ -96,12 +96,12 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), inside the operating range, the transmission gates that carry levels near 0.6 V are nearly off: the feedback switch reads 10.3 kΩ, the VCM switches 4.3 kΩ and the output short 4.5 kΩ. The step testbench settles the DAC steps in 14.08 ns against 8 ns, and its P1 to P2 steps end at ±0.544 V, so they give no figure (schematic at 3390879, and the same in a one-off run at df1e6ef).
      - high
      - The feedback, VCM and output-short switches are NMOS devices whose gates are lifted by boosting circuits of lv devices and cap_cmim, the feedback switch from its output and the others from VCM. Each kind is chosen from the sweep by the ratio of its largest resistance at six corners to its largest at tt, which width cannot change. The P2 buffer is smaller and the circuits are sized so that every device stays within 1.32 V.
-     - ``jinsettle switches`` at six corners: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings``: the step testbench at ss_cold settles in 4.71 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` holds every device of the eight boosting circuits within 1.32 V at six corners, 1.314 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
+     - ``jinsettle switches`` at six corners at commit 864b14a: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings`` at commit 58cbc6b: the step testbench at ss_cold settles in 4.71 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` at commit 58cbc6b holds every device of the eight boosting circuits within 1.32 V at six corners, 1.314 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
    * - R20
      - At mos_ff and 85 °C with VDD at 1.2 V, the supply row's own condition, the MDAC draws 2.037 mA against 2 mA, and at ss_cold the start-up copy that begins with its outputs at VDD reads −20.8 mV against ±20 mV (schematic at 3390879, and the same in one-off runs at df1e6ef). With the boosting circuits of R18 the supply current at that crossing rose to 2.160 mA.
      - high
      - The OTA's mirrored currents are cut by about 6 % (MB1 of 4.25 µm) and its second stage narrowed with its sense device (M7 of 4.7 µm, M9 of 0.85 µm) so that the cascodes keep their margin, C_c grows to 0.455 pF for the phase margin, MB10 of 1.33 µm keeps the output loads centred, and the CMFB switches grow to 3 µm and 6 µm so that the start-up copies from both rails converge at ss_cold. The boosting circuits count against the same 2 mA.
-     - ``jinsettle crossings``: 1.947 mA at mos_ff, 85 °C and 1.2 V, start-up within −15.3 mV to +15.5 mV at the four crossings, −8.9 mV at ss_cold (mdac at schematic level, Crossings). ``signoff run``: 1.823 mA at most and start-up within −12.7 mV to +14.8 mV at the five corners (Results).
+     - ``jinsettle crossings`` at commit 58cbc6b: 1.947 mA at mos_ff, 85 °C and 1.2 V, start-up within −15.3 mV to +15.5 mV at the four crossings, −8.9 mV at ss_cold (mdac at schematic level, Crossings). ``signoff run``: 1.823 mA at most and start-up within −12.7 mV to +14.8 mV at the five corners (Results).
    * - H1
      - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit bb89693).
      - high
@@ -121,7 +121,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - The reviewer's linear model gave 80° or more of phase margin and no settling margin at ss_hot, so it asked for a smaller C_c, aiming at about 70°. It also found ff at 85 °C with wcs capacitors as slow as ss_hot, a crossing that the plan does not list.
      - medium
      - C_c was not made smaller, because the AC testbench gives 62° at ff_cold, not 80°, and the attempts with less C_c fall under 60° (mdac_ota, Compensation repair). It went up to 0.395 pF once extraction showed 59.7°.
-     - A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, settled every 1 V step in 6.08 ns, within the budget, but left M4A 39 mV into triode with 61.6 dB of gain (R9, ``jinsettle:miss:ota_headroom_ff_hot``). The crossings study runs the MDAC's testbenches there on the schematic, and the step settles in 5.15 ns (mdac at schematic level, Crossings).
+     - A one-off run of the OTA testbenches at ff, 85 °C, 1.14 V and wcs, on the schematic of commit 8f080cc, settled every 1 V step in 6.08 ns, within the budget, but left M4A 39 mV into triode with 61.6 dB of gain (R9, ``jinsettle:miss:ota_headroom_ff_hot``). The crossings study runs the MDAC's testbenches there on the schematic, and the step settles in 5.15 ns (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings).
    * - C4
      - The input pair puts about 250 fF on each summing node, so the real feedback factor is nearer 0.21 than the 0.23 that the AC testbench assumes.
      - medium
@@ -191,7 +191,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium
      - Before a release, ss_cold and the crossings are repeated on the extracted netlist with the step, gain and HD3 testbenches, and each failure is mended or listed.
-     - ``jinsettle crossings`` runs the step, gain, both HD3, supply and start-up testbenches at ss_cold and the three other crossings on the schematic, and every row holds (mdac at schematic level, Crossings). The run on the extracted netlist waits for the MDAC layout, whose rows stay open as ``mdac:spec:*``.
+     - ``jinsettle crossings`` runs the step, gain, both HD3, supply and start-up testbenches at ss_cold and the three other crossings on the schematic, and every row holds (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings). The run on the extracted netlist waits for the MDAC layout, whose rows stay open as ``mdac:spec:*``.
    * - S2
      - The MDAC shorts only its outputs in P1, so the Miller capacitors keep the last residue and push the first-stage outputs apart, and the next P2 first drives towards the old residue.
      - medium
