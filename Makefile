@@ -12,6 +12,8 @@ SIZING := design/mdac.toml
 TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+# cells signed off on their own merge of Magic's netlist
+MERGED := build/merged/mdac_ota.spice
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
@@ -55,7 +57,7 @@ layoutcheck: layouts
 parasitics: build/extracted/mdac_caps.spice
 	$(PYTHON) -m jinsettle.parasitics $<
 
-signoff: views
+signoff: views $(MERGED)
 	$(SIGNOFF) run signoff/mdac.toml -v
 
 characterise: build/cells/mdac_ota.spice
@@ -63,6 +65,9 @@ characterise: build/cells/mdac_ota.spice
 
 build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
 	$(SIGNOFF) extract signoff/mdac.toml $*
+
+build/merged/%.spice: build/extracted/%.spice jinsettle/merge.py | $(INSTALLED)
+	$(PYTHON) -m jinsettle.merge $< $@
 
 shortforms: netlists
 	rm -rf build/shortforms
@@ -95,8 +100,9 @@ choice: netlists
 cputime:
 	$(PYTHON) -m jinsettle.cputime --cores $(CORES) --doc doc/mdac_schematic.md
 
-characterise-extracted: build/extracted/mdac_ota.spice
+characterise-extracted: build/merged/mdac_ota.spice build/extracted/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --extracted --netlist $< --workdir build/ota_extracted --doc doc/ota.md
+	$(PYTHON) -m jinsettle.netlists --magic build/extracted/mdac_ota.spice --merged $< --doc doc/ota.md
 
 pending:
 	@cat signoff/pending

@@ -11,6 +11,8 @@ COMMANDS = {
     "ota": ("ota", "characterise mdac_ota at the schematic corners"),
     "model": ("ideal", "hold the settling model to the ideal netlist and plot settling against r_f"),
     "layoutcheck": ("layoutcheck", "check the capacitor array's dummies and the guard rings in a GDS"),
+    "merge": ("merge", "merge the parallel MOS fingers of an extracted netlist"),
+    "netlists": ("netlists", "the OTA characterisation on Magic's netlist and on its merge, with the CPU time of each"),
     "parasitics": ("parasitics", "capacitance at the summing nodes of the extracted mdac_caps"),
     "spectable": ("spectable", "corner table of the specification rows from the last signoff run"),
     "shortforms": ("shortforms", "run the long and short forms of the MDAC testbenches and compare them"),

@@ -364,6 +364,30 @@ def step_table(results):
     return "\n".join(lines)
 
 
+def shown(row):
+    """Figures of one corner as the tables print them after extraction, as (label, value, decimals)."""
+    small = [row[f"settle_ns_{case}_small"] for case in STEP_CASES]
+    tails = [row[f"tail_ns_{case}"] for case in STEP_CASES]
+    figures = [
+        ("DC gain (dB)", row["gain_db"], 1),
+        ("Unity-gain frequency (MHz)", row["ugf_hz"] / 1e6, 0),
+        ("Loop crossing at β = 0.23 (MHz)", row["loop_crossing_hz"] / 1e6, 0),
+        ("Phase margin at β = 0.23 (°)", row["phase_margin_deg"], 0),
+        ("Supply at 1.2 V (mA)", row["idd_nominal_ma"], 3),
+    ]
+    for label, words in (("vdd", "VDD"), ("vss", "VSS")):
+        figures += [(f"CM step from {words}: settle (ns)", row[f"cm_settle_ns_{label}"], 1),
+                    (f"CM step from {words}: error (mV)", row[f"cm_error_mv_{label}"], 1)]
+    figures += [("First-stage differential after P1 (mV)", row["stage1_after_p1_mv"], 2),
+                ("Output after the next P2 (mV)", row["memory_mv"], 2)]
+    figures += [(f"{case_text(case).replace('-0.5', '−0.5')} (ns)", row[f"settle_ns_{case}"], 2)
+                for case in STEP_CASES]
+    figures += [("Slowest 10 mV copy (ns)", max(small) if all(map(math.isfinite, small)) else math.nan, 2),
+                ("Largest tail time constant (ns)", max(tails) if all(map(math.isfinite, tails)) else math.nan, 2),
+                ("1/(2π f_c) (ns)", 1e9 / (2 * math.pi * row["loop_crossing_hz"]), 2)]
+    return figures
+
+
 def saturation_text(row):
     if not np.isfinite(row["saturation_margin_v"]):
         return "not probed"

@@ -140,7 +140,7 @@ In the step table the largest tail time constant lies within 1.4 times 1/(2π f_
 
 ### After extraction
 
-The same testbenches run on the netlist that `signoff extract` writes from the layout (`make characterise-extracted`). Its devices carry Magic's names, so the saturation margins are not probed there.
+The same testbenches run on the extracted netlist that the sign-off simulates (`make characterise-extracted`). That is Magic's netlist from `signoff extract` with its parallel fingers merged by `jinsettle merge` (Merged netlist). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
 Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 4` at commit 5259954.
@@ -196,6 +196,15 @@ Every budget that this run measures holds. Saturation margins are not probed her
 After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 66° on the schematic to 61°, and the slowest step, the 10 mV copy at ss_hot, settles in 5.45 ns against 5.62 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 663dc45, with C_c at 0.42 pF and the boosters' loads at 16 µA, the extracted OTA missed two budgets, 58.3° at ff_cold and 6.64 ns at ss_hot (Gain under mismatch). The characterisation took 2 min 51 s of wall time on six cores on the schematic (commit ca614cc) and 21 min 16 s on four cores after extraction (commit 5259954).
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 50 ns and 190 ns after release, and the worst error at the sample at the end of the tenth P2 is −9.4 mV at ss_hot (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
+
+### Merged netlist
+
+Magic writes every finger of a device as a device of its own, 315 MOS devices for the 61 of the schematic, and the simulator spends nearly all of an extracted run evaluating their models. `jinsettle merge` (`make build/merged/mdac_ota.spice`) turns each set of parallel fingers into one device: same model, gate and bulk, drain and source either way round, same L and finger W. The merged device keeps the finger width, takes the finger count as `m`, and carries the mean of the fingers' ad, as, pd and ps, each taken from the side of the group's drain. Every capacitor and the port order stay as Magic wrote them. A merge into one device of the summed width gave a wrong step in a one-off run (design review R21), so the finger form is kept.
+
+The sign-off judges the merged netlist itself (`extracted` in `signoff/mdac.toml`). It must match the schematic in lvs and hold at least half of Magic's capacitance. `make characterise-extracted` also runs the characterisation at tt and ss_hot on both netlists, one after the other, and compares every figure that the extracted tables print. A figure agrees where the two, rounded as the tables print them, lie one unit of the last digit apart or less. The CPU time is that of the simulator processes of each run, added up.
+
+<!-- ota netlists table start -->
+<!-- ota netlists table end -->
 
 ## Gain under mismatch
 
