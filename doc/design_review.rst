@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. R18 and R20 were found at the fourth review by running the sign-off's testbenches at the crossings of the operating range that the five corners leave out, and R19 and R21 of that review are not in this table yet. H1 is the miss of the full-scale HD3 row that the switch choice repairs. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. R18 and R20 were found at the fourth review by running the sign-off's testbenches at the crossings of the operating range that the five corners leave out, R21 by timing the OTA's closed-loop step on its extracted netlist, and R19 of that review is not in this table yet. H1 is the miss of the full-scale HD3 row that the switch choice repairs. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - high
      - The OTA's mirrored currents are cut by about 6 % (MB1 of 4.25 µm) and its second stage narrowed with its sense device (M7 of 4.7 µm, M9 of 0.85 µm) so that the cascodes keep their margin, C_c grows to 0.455 pF for the phase margin, MB10 of 1.33 µm keeps the output loads centred, and the CMFB switches grow to 3 µm and 6 µm so that the start-up copies from both rails converge at ss_cold. The boosting circuits count against the same 2 mA.
      - ``jinsettle crossings`` at commit 58cbc6b: 1.947 mA at mos_ff, 85 °C and 1.2 V, start-up within −15.3 mV to +15.5 mV at the four crossings, −8.9 mV at ss_cold (mdac at schematic level, Crossings). ``signoff run``: 1.823 mA at most and start-up within −12.7 mV to +14.8 mV at the five corners (Results).
+   * - R21
+     - Magic writes every finger of a device as a device of its own, 315 MOS devices in the extracted ``mdac_ota`` against the schematic's 61, and the OTA's closed-loop step at tt cost 214 s of CPU on that netlist against 36 s on the schematic (commit 3390879), nearly all of it in evaluating the device models. At that ratio the spec check on the extracted MDAC would need about 12,000 s of runs, about 100 minutes on two cores, against CI's 60.
+     - high
+     - ``jinsettle merge`` turns each set of parallel fingers into one device that keeps the finger width and takes the count as ``m``, with the mean of the fingers' junction areas and perimeters, and leaves every capacitor and the port order as Magic wrote them. ``signoff`` judges ``mdac_ota`` on that netlist (``extracted``), holds it to the schematic in lvs and to Magic's capacitance, and CI builds it before the sign-off. The RC configuration of the whole MDAC keeps Magic's netlist.
+     - ``tests/test_merge.py`` (fingers turned round merge, another L or W stays apart, the sums of W and of each junction kept, unreadable cards and a missing file fail). ``make characterise-extracted`` at commit f25e5e0 ran the OTA characterisation at tt and ss_hot on both netlists: 36 figures, of which 34 agree within one unit of the printed digit and the common-mode step from VSS at ss_hot differs by 0.7 ns on 190.5 ns and 0.3 mV on −8.7 mV (``jinsettle:miss:merged_netlist``). The runs took 1,658 s of CPU on Magic's netlist and 277 s merged (mdac_ota, Merged netlist). The same characterisation at six corners found 57.9° of phase margin at ff_cold after extraction, on both netlists, against 60° (``jinsettle:miss:ota_phase_margin``). The whole MDAC uses the same merge with its layout (``mdac:spec:settling`` and the other rows wait for it).
    * - H1
      - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit bb89693).
      - high

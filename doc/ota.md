@@ -143,34 +143,34 @@ In the step table the largest tail time constant lies within 1.4 times 1/(2π f_
 The same testbenches run on the extracted netlist that the sign-off simulates (`make characterise-extracted`). That is Magic's netlist from `signoff extract` with its parallel fingers merged by `jinsettle merge` (Merged netlist). Its devices carry Magic's names, so the saturation margins are not probed there.
 
 <!-- ota extracted table start -->
-Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md --workers 4` at commit 5259954.
+Written by `python3 -m jinsettle.ota --extracted --netlist build/merged/mdac_ota.spice --workdir build/ota_extracted --doc doc/ota.md` at commit f25e5e0.
 
 | Corner | DC gain (dB) | Unity-gain frequency (MHz) | Loop crossing at β = 0.23 (MHz) | Phase margin at β = 0.23 (°) | Supply at 1.2 V (mA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 86.4 | 865 | 263 | 68 | 1.765 | not probed |
-| ss_hot | 81.3 | 717 | 200 | 72 | 1.754 | not probed |
-| ff_cold | 89.4 | 1051 | 360 | 61 | 1.780 | not probed |
-| sf | 86.1 | 861 | 264 | 68 | 1.759 | not probed |
-| fs | 86.5 | 868 | 262 | 69 | 1.771 | not probed |
-| ss_cold | 85.2 | 987 | 284 | 75 | 1.656 | not probed |
+| tt | 86.2 | 759 | 239 | 66 | 1.519 | not probed |
+| ss_hot | 80.9 | 628 | 181 | 70 | 1.508 | not probed |
+| ff_cold | 89.2 | 921 | 329 | 58 | 1.531 | not probed |
+| sf | 85.9 | 754 | 240 | 65 | 1.513 | not probed |
+| fs | 86.4 | 761 | 239 | 66 | 1.524 | not probed |
+| ss_cold | 85.0 | 875 | 260 | 73 | 1.411 | not probed |
 
 | Corner | CM step from VDD: settle (ns), error (mV) | CM step from VSS: settle (ns), error (mV) | First-stage differential after P1 (mV) | Output after the next P2 (mV) |
 |---|---|---|---|---|
-| tt | 90.0, +1.2 | 71.6, +1.2 | +0.00 | -0.01 |
-| ss_hot | 170.1, -9.9 | 190.1, -10.4 | +0.00 | -0.00 |
-| ff_cold | 70.0, +9.8 | 11.8, +9.9 | +0.00 | -0.01 |
-| sf | 71.8, +2.6 | 71.4, +2.6 | +0.00 | -0.01 |
-| fs | 90.0, -0.8 | 50.1, -0.7 | +0.00 | -0.01 |
-| ss_cold | 190.1, -10.5 | 150.1, -7.6 | +0.00 | +0.00 |
+| tt | 110.1, +2.3 | 130.1, +2.3 | +0.00 | -0.01 |
+| ss_hot | 190.4, -8.5 | 191.2, -9.0 | +0.00 | -0.01 |
+| ff_cold | 70.2, +11.8 | 11.6, +11.9 | +0.00 | -0.00 |
+| sf | 90.2, +5.6 | 90.2, +5.5 | +0.00 | -0.01 |
+| fs | 190.1, -1.3 | 190.1, -1.3 | +0.00 | -0.01 |
+| ss_cold | 190.2, -1.1 | 190.2, -0.9 | +0.01 | -0.00 |
 
 | Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) | Slowest 10 mV copy (ns) | Largest tail time constant (ns) | 1/(2π f_c) (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.73 | 3.75 | 4.14 | 4.02 | 4.13 | 0.67 | 0.61 |
-| ss_hot | 4.85 | 4.84 | 5.31 | 5.16 | 5.45 | 0.66 | 0.80 |
-| ff_cold | 2.82 | 2.84 | 4.25 | 4.23 | 3.29 | 0.62 | 0.44 |
-| sf | 3.76 | 3.80 | 4.18 | 4.07 | 4.15 | 0.70 | 0.60 |
-| fs | 3.66 | 3.67 | 4.06 | 3.93 | 4.07 | 0.63 | 0.61 |
-| ss_cold | 4.36 | 4.41 | 5.05 | 4.96 | 5.03 | 0.64 | 0.56 |
+| tt | 4.00 | 4.04 | 4.76 | 4.61 | 4.52 | 0.83 | 0.66 |
+| ss_hot | 4.99 | 4.99 | 5.32 | 5.04 | 5.38 | 0.95 | 0.88 |
+| ff_cold | 3.33 | 3.32 | 5.11 | 4.99 | 3.64 | 0.76 | 0.48 |
+| sf | 4.02 | 4.06 | 4.79 | 4.64 | 4.59 | 0.86 | 0.66 |
+| fs | 3.98 | 4.01 | 4.74 | 4.59 | 4.47 | 0.82 | 0.67 |
+| ss_cold | 4.45 | 4.53 | 4.60 | 4.46 | 4.95 | 0.76 | 0.61 |
 
 | Corner | Least M4 current in the 1 V steps (µA) | Least M5 current in the 1 V steps (µA) | Least M7 current in the 1 V steps (µA) |
 |---|---|---|---|
@@ -190,10 +190,12 @@ Written by `python3 -m jinsettle.ota --extracted --netlist build/extracted/mdac_
 | fs | not run | not run |
 | ss_cold | not run | not run |
 
-Every budget that this run measures holds. Saturation margins are not probed here.
+Budget misses of this run:
+
+- `jinsettle:miss:ota_phase_margin`: worst 57.9 deg at ff_cold against 60 deg
 <!-- ota extracted table end -->
 
-After extraction every budget that the run measures holds. The phase margin at ff_cold falls from 66° on the schematic to 61°, and the slowest step, the 10 mV copy at ss_hot, settles in 5.45 ns against 5.62 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 663dc45, with C_c at 0.42 pF and the boosters' loads at 16 µA, the extracted OTA missed two budgets, 58.3° at ff_cold and 6.64 ns at ss_hot (Gain under mismatch). The characterisation took 2 min 51 s of wall time on six cores on the schematic (commit ca614cc) and 21 min 16 s on four cores after extraction (commit 5259954).
+After extraction the phase margin at ff_cold falls from 63° on the schematic to 57.9°, under the 60° budget, and this stands as `jinsettle:miss:ota_phase_margin`. Magic's own netlist gives the same 57.9° in a one-off AC run at ff_cold, so the loss comes from the layout and not from the merge. The unity-gain frequency falls by about 10 % at every corner (759 MHz against 844 MHz at tt). In Magic's netlist the wiring adds 42 fF to 56 fF to each folding node (FA, FB) and first-stage output (X1A, X1B), and which of these costs the margin has not been traced. The closed-loop steps still settle within 5.38 ns at every corner, against 6.5 ns, and the slowest is the 10 mV copy at ss_hot. The DAC step up at ff_cold takes 5.11 ns against 4.51 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 5259954, before the currents were cut for the supply row, the extracted OTA kept 61° at ff_cold against 66° on the schematic.
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 50 ns and 190 ns after release, and the worst error at the sample at the end of the tenth P2 is −9.4 mV at ss_hot (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
 
@@ -204,7 +206,59 @@ Magic writes every finger of a device as a device of its own, 315 MOS devices fo
 The sign-off judges the merged netlist itself (`extracted` in `signoff/mdac.toml`). It must match the schematic in lvs and hold at least half of Magic's capacitance. `make characterise-extracted` also runs the characterisation at tt and ss_hot on both netlists, one after the other, and compares every figure that the extracted tables print. A figure agrees where the two, rounded as the tables print them, lie one unit of the last digit apart or less. The CPU time is that of the simulator processes of each run, added up.
 
 <!-- ota netlists table start -->
+Written by `python3 -m jinsettle.netlists --magic build/extracted/mdac_ota.spice --merged build/merged/mdac_ota.spice --doc doc/ota.md` at commit f25e5e0.
+
+| Corner | Figure | Magic's netlist | Merged netlist | Within rounding |
+|---|---|---|---|---|
+| tt | DC gain (dB) | 86.2 | 86.2 | yes |
+| tt | Unity-gain frequency (MHz) | 759 | 759 | yes |
+| tt | Loop crossing at β = 0.23 (MHz) | 239 | 239 | yes |
+| tt | Phase margin at β = 0.23 (°) | 66 | 66 | yes |
+| tt | Supply at 1.2 V (mA) | 1.519 | 1.519 | yes |
+| tt | CM step from VDD: settle (ns) | 110.1 | 110.1 | yes |
+| tt | CM step from VDD: error (mV) | 2.4 | 2.3 | yes |
+| tt | CM step from VSS: settle (ns) | 130.1 | 130.1 | yes |
+| tt | CM step from VSS: error (mV) | 2.4 | 2.3 | yes |
+| tt | First-stage differential after P1 (mV) | 0.00 | 0.00 | yes |
+| tt | Output after the next P2 (mV) | -0.01 | -0.01 | yes |
+| tt | P1 to P2, to +0.5 V (ns) | 4.00 | 4.00 | yes |
+| tt | P1 to P2, to −0.5 V (ns) | 4.04 | 4.04 | yes |
+| tt | DAC step up (ns) | 4.76 | 4.76 | yes |
+| tt | DAC step down (ns) | 4.61 | 4.61 | yes |
+| tt | Slowest 10 mV copy (ns) | 4.52 | 4.52 | yes |
+| tt | Largest tail time constant (ns) | 0.83 | 0.83 | yes |
+| tt | 1/(2π f_c) (ns) | 0.66 | 0.66 | yes |
+| ss_hot | DC gain (dB) | 80.9 | 80.9 | yes |
+| ss_hot | Unity-gain frequency (MHz) | 628 | 628 | yes |
+| ss_hot | Loop crossing at β = 0.23 (MHz) | 181 | 181 | yes |
+| ss_hot | Phase margin at β = 0.23 (°) | 70 | 70 | yes |
+| ss_hot | Supply at 1.2 V (mA) | 1.508 | 1.508 | yes |
+| ss_hot | CM step from VDD: settle (ns) | 190.4 | 190.4 | yes |
+| ss_hot | CM step from VDD: error (mV) | -8.5 | -8.5 | yes |
+| ss_hot | CM step from VSS: settle (ns) | 190.5 | 191.2 | no |
+| ss_hot | CM step from VSS: error (mV) | -8.7 | -9.0 | no |
+| ss_hot | First-stage differential after P1 (mV) | 0.00 | 0.00 | yes |
+| ss_hot | Output after the next P2 (mV) | -0.01 | -0.01 | yes |
+| ss_hot | P1 to P2, to +0.5 V (ns) | 4.99 | 4.99 | yes |
+| ss_hot | P1 to P2, to −0.5 V (ns) | 4.99 | 4.99 | yes |
+| ss_hot | DAC step up (ns) | 5.32 | 5.32 | yes |
+| ss_hot | DAC step down (ns) | 5.04 | 5.04 | yes |
+| ss_hot | Slowest 10 mV copy (ns) | 5.38 | 5.38 | yes |
+| ss_hot | Largest tail time constant (ns) | 0.95 | 0.95 | yes |
+| ss_hot | 1/(2π f_c) (ns) | 0.88 | 0.88 | yes |
+
+| Netlist | MOS devices | Capacitors | CPU time at tt and ss_hot (s) |
+|---|---|---|---|
+| Magic's (mdac_ota.spice, extracted) | 315 | 284 | 1658 |
+| Merged (mdac_ota.spice, merged) | 61 | 284 | 277 |
+
+Figures outside the rounding, listed as `jinsettle:miss:merged_netlist`:
+
+- CM step from VSS: settle (ns) at ss_hot: 190.5 on Magic's netlist against 191.2 merged
+- CM step from VSS: error (mV) at ss_hot: -8.7 on Magic's netlist against -9.0 merged
 <!-- ota netlists table end -->
+
+The merged netlist costs 277 s of CPU at the two corners against 1,658 s for Magic's, 6.0 times less, and every figure agrees but the common-mode step from VSS at ss_hot. That step ends 0.3 mV apart after ten cycles in which the CMFB closes only part of its error each time, and both stay well inside ±20 mV. It stands as `jinsettle:miss:merged_netlist`. `tests/test_netlists.py` holds the CPU count against the count that a child process gives of itself.
 
 ## Gain under mismatch
 
