@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import corners, merge, ota, paths
+from . import doc as docs
 from .errors import Error
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,21 +88,13 @@ def misses(rows):
 
 
 def write_doc(path, rows, costs, corner_names, command):
-    path = Path(path)
-    text = path.read_text()
-    start, end = MARKERS
-    if start not in text or end not in text:
-        raise ComparisonError(f"{path}: table markers {start} and {end} missing")
-    head, rest = text.split(start, 1)
-    _, tail = rest.split(end, 1)
     found = misses(rows)
-    block = [start, f"Written by `{command}` at commit {ota.commit()}.", "", table(rows, costs, corner_names), ""]
+    block = [f"Written by `{command}` at commit {ota.commit()}.", "", table(rows, costs, corner_names), ""]
     if found:
         block += [f"Figures outside the rounding, listed as `{MISS}`:", ""] + [f"- {line}" for line in found]
     else:
         block.append("Every figure of the two netlists lies within one unit of its last printed digit.")
-    block.append(end)
-    path.write_text(head + "\n".join(block) + tail)
+    docs.replace(path, *MARKERS, "\n".join(block), ComparisonError)
 
 
 def main(argv=None):

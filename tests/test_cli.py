@@ -56,6 +56,11 @@ BAD_INPUT = [
     ("crossings", ["--workdir", "{place}/full"], "work folder is not empty, remove it first: {place}/full"),
     ("choice", ["--doc", MDAC_DOC, "--workdir", "{place}/afile/choice"],
      "work folder cannot be made: {place}/afile/choice"),
+    ("merge", ["{place}/absent.spice", "{place}/merged.spice"], "extracted netlist missing: {place}/absent.spice"),
+    ("merge", ["{place}/plain.md", "{place}/merged.spice"], "{place}/plain.md:1: cannot read a card outside"),
+    ("netlists", ["--magic", "{place}/absent.spice", "--workdir", "{place}/work"],
+     "extracted netlist missing: {place}/absent.spice"),
+    ("netlists", ["--corner", "no_such_corner", "--workdir", "{place}/work"], "no corner named 'no_such_corner'"),
 ]
 
 
