@@ -58,16 +58,21 @@ class Device:
         for key in ("w", "l"):
             if key not in self.numbers:
                 raise MergeError(f"{where}: {name} has no {key}")
+        given = [key for key in JUNCTIONS if key in self.numbers]
+        if given and len(given) != len(JUNCTIONS):
+            raise MergeError(f"{where}: {name} gives {', '.join(given)} of {', '.join(JUNCTIONS)}, so the model "
+                             f"would compute the others")
         self.count = self.numbers.get("m", 1.0)
         if self.count != int(self.count) or self.count < 1:
             raise MergeError(f"{where}: {name} has m={parameters['m']}, not a whole count")
 
     def key(self):
-        """Fingers with the same key are parallel: model, gate, bulk, drain and source either way, L, W and
-        every other parameter."""
+        """Fingers with the same key are parallel: model, gate, bulk, drain and source either way, L, W, every
+        other parameter, and junctions given or left to the model."""
         others = tuple(sorted((key, number) for key, number in self.numbers.items()
                               if key not in JUNCTIONS and key != "m"))
-        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)), others)
+        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)), others,
+                "ad" in self.numbers)
 
     def junctions(self, drain):
         """ad, as, pd and ps seen from the group's drain node, swapped where this finger is turned round."""
@@ -145,21 +150,17 @@ def merge(text, source="netlist"):
 
         # subcircuit devices
         name, nodes, model, parameters = card(tokens, number, source)
-        if model in KEPT:
-            count, known = KEPT[model]
-            unknown = sorted(set(parameters) - known)
-            if len(nodes) != count or unknown:
-                raise MergeError(f"{where}: {name} of {model} has {len(nodes)} nodes and parameters "
-                                 f"{', '.join(unknown) or 'known'}, against {count} nodes")
-            out.append(line)
-            continue
-        if model not in MOS:
+        if model not in KEPT and model not in MOS:
             raise MergeError(f"{where}: {name} is a {model}, whose parameters are not known here")
-        unknown = sorted(set(parameters) - MOS_PARAMETERS)
+        count, known = KEPT[model] if model in KEPT else (4, MOS_PARAMETERS)
+        unknown = sorted(set(parameters) - known)
         if unknown:
             raise MergeError(f"{where}: {name} has parameters not known here: {', '.join(unknown)}")
-        if len(nodes) != 4:
-            raise MergeError(f"{where}: {name} of {model} has {len(nodes)} nodes against 4")
+        if len(nodes) != count:
+            raise MergeError(f"{where}: {name} of {model} has {len(nodes)} nodes against {count}")
+        if model in KEPT:
+            out.append(line)
+            continue
         device = Device(name, nodes, model, parameters, where, line)
         devices += 1
         key = device.key()
@@ -188,7 +189,7 @@ def merged_line(group):
             sums[key] += number * device.count
     parameters = dict(first.parameters)
     for key in JUNCTIONS:
-        if key in parameters or any(key in device.parameters for device in group):
+        if key in parameters:
             parameters[key] = f"{sums[key] / count:.9g}"
     parameters["m"] = f"{count:g}"
     words = [first.name, first.drain, first.gate, first.source, first.bulk, first.model]

@@ -81,16 +81,27 @@ def test_other_cards_kept_in_place(merged):
     ("X9 fa INP tail tail sg13_lv_pmos w=2.5u l=0.2x", "not a number"),
     ("X9 fa INP tail sg13_lv_pmos w=2.5u l=0.2u", "3 nodes"),
     ("X9 fa INP rppd w=1u l=2u", "not known"),
+    ("X9 fa INP tail cap_cmim w=1u l=2u", "3 nodes against 2"),
+    ("X9 fa INP cap_cmim w=1u l=2u mf=2", "not known"),
     ("L1 fa INP 1n", "cannot read"),
     ("Cw9 fa INP", "cannot read"),
     ("X9 fa INP tail tail sg13_lv_pmos w=2.5u l=0.2u m=1.5", "whole count"),
     ("X9 fa INP tail tail sg13_lv_pmos w=2.5u =1", "cannot read the parameter"),
+    ("X9 fa INP tail tail sg13_lv_pmos ad=0.4p pd=2u w=2.5u l=0.2u", "would compute the others"),
 ])
 def test_unread_card_fails(line, words):
     print(f"refused: {line}")
     text = CASE.read_text().replace(".ends pair", line + "\n.ends pair")
     with pytest.raises(MergeError, match=words):
         merge.merge(text)
+
+
+def test_fingers_without_junctions_stay_apart_from_those_with():
+    print("a finger that leaves its junctions to the model is not merged with fingers that give them")
+    text = CASE.read_text().replace(".ends pair", "X9 tail INP fa tail sg13_lv_pmos w=2.5u l=0.2u pre_layout=0\n.ends pair")
+    merged, before, after = merge.merge(text)
+    assert (before, after) == (8, 5)
+    assert "X9 tail INP fa tail sg13_lv_pmos w=2.5u l=0.2u pre_layout=0" in merged.splitlines()
 
 
 def test_truncated_netlist_fails():
