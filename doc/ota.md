@@ -203,7 +203,7 @@ The common-mode steps from both rails settle at every corner, so neither loop la
 
 Magic writes every finger of a device as a device of its own, 315 MOS devices for the 61 of the schematic, and the simulator spends nearly all of an extracted run evaluating their models. `jinsettle merge` (`make build/merged/mdac_ota.spice`) turns each set of parallel fingers into one device: same model, gate and bulk, drain and source either way round, same L and finger W. The merged device keeps the finger width, takes the finger count as `m`, and carries the mean of the fingers' ad, as, pd and ps, each taken from the side of the group's drain. Every capacitor and the port order stay as Magic wrote them. A merge into one device of the summed width gave a wrong step in a one-off run (design review R21), so the finger form is kept.
 
-The sign-off judges the merged netlist itself (`extracted` in `signoff/mdac.toml`). It must match the schematic in lvs and hold at least half of Magic's capacitance. `make characterise-extracted` also runs the characterisation at tt and ss_hot on both netlists, one after the other, and compares every figure that the extracted tables print. A figure agrees where the two, rounded as the tables print them, lie one unit of the last digit apart or less. The CPU time is that of the simulator processes of each run, added up.
+The sign-off judges the merged netlist itself (`extracted` in `signoff/mdac.toml`). It must match the schematic in lvs and hold at least half of Magic's capacitance. `mdac_caps` has no MOS devices, so it is signed off on Magic's netlist. `make characterise-extracted` also runs the characterisation at tt and ss_hot on both netlists, one after the other, and compares every figure that the extracted tables print. A figure agrees where the two, rounded as the tables print them, lie one unit of the last digit apart or less. The CPU time is that of the simulator processes of each run, added up.
 
 <!-- ota netlists table start -->
 Written by `python3 -m jinsettle.netlists --magic build/extracted/mdac_ota.spice --merged build/merged/mdac_ota.spice --doc doc/ota.md` at commit f25e5e0.
