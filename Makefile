@@ -63,8 +63,9 @@ signoff: views $(MERGED)
 characterise: build/cells/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --doc doc/ota.md
 
+# Magic's netlist, with the project's own left out, because that one is made from it
 build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
-	$(SIGNOFF) extract signoff/mdac.toml $*
+	$(SIGNOFF) extract -D merged_ota= signoff/mdac.toml $*
 
 build/merged/%.spice: build/extracted/%.spice jinsettle/merge.py | $(INSTALLED)
 	$(PYTHON) -m jinsettle.merge $< $@
