@@ -14,7 +14,6 @@ MOS_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps", "m", "pre_layout"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
 # other subcircuit devices, kept as they are: model: (nodes, parameters)
 KEPT = {"cap_cmim": (2, {"w", "l", "m"})}
-PRIMITIVES = "CR"
 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
@@ -139,7 +138,7 @@ def merge(text, source="netlist"):
             raise MergeError(f"{where}: cannot read a card outside the subcircuit: {stripped}")
 
         # capacitors and resistors
-        if head[0] in PRIMITIVES.lower():
+        if head[0] in ("c", "r"):
             if len(tokens) != 4:
                 raise MergeError(f"{where}: cannot read {stripped}")
             value(tokens[3], where)

@@ -60,7 +60,7 @@ def devices(path):
     """(MOS devices, capacitors) of a netlist, each refused where the netlist cannot be read."""
     text = Path(path).read_text()
     _, count, _ = merge.merge(text, str(path))
-    capacitors = sum(1 for line in text.splitlines() if line[:1] in "Cc")
+    capacitors = sum(1 for line in text.splitlines() if line[:1] in ("C", "c"))
     return count, capacitors
 
 

@@ -340,6 +340,11 @@ def number(value, digits=2):
     return f"{value:.{digits}f}" if math.isfinite(value) else "no figure"
 
 
+def largest(values):
+    """The largest of the step cases, or nan where any of them gave no figure."""
+    return max(values) if all(map(math.isfinite, values)) else math.nan
+
+
 def step_table(results):
     lines = [
         "| Corner | P1 to P2, to +0.5 V (ns) | P1 to P2, to −0.5 V (ns) | DAC step up (ns) | DAC step down (ns) "
@@ -350,8 +355,7 @@ def step_table(results):
         full = [row[f"settle_ns_{case}"] for case in STEP_CASES]
         small = [row[f"settle_ns_{case}_small"] for case in STEP_CASES]
         tails = [row[f"tail_ns_{case}"] for case in STEP_CASES]
-        worst_small = max(small) if all(map(math.isfinite, small)) else math.nan
-        worst_tail = max(tails) if all(map(math.isfinite, tails)) else math.nan
+        worst_small, worst_tail = largest(small), largest(tails)
         crossing = 1e9 / (2 * math.pi * row["loop_crossing_hz"])
         lines.append(f"| {corner} | " + " | ".join(number(value) for value in full)
                      + f" | {number(worst_small)} | {number(worst_tail)} | {number(crossing)} |")
@@ -382,8 +386,8 @@ def shown(row):
                 ("Output after the next P2 (mV)", row["memory_mv"], 2)]
     figures += [(f"{case_text(case).replace('-0.5', '−0.5')} (ns)", row[f"settle_ns_{case}"], 2)
                 for case in STEP_CASES]
-    figures += [("Slowest 10 mV copy (ns)", max(small) if all(map(math.isfinite, small)) else math.nan, 2),
-                ("Largest tail time constant (ns)", max(tails) if all(map(math.isfinite, tails)) else math.nan, 2),
+    figures += [("Slowest 10 mV copy (ns)", largest(small), 2),
+                ("Largest tail time constant (ns)", largest(tails), 2),
                 ("1/(2π f_c) (ns)", 1e9 / (2 * math.pi * row["loop_crossing_hz"]), 2)]
     return figures
 

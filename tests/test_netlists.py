@@ -76,9 +76,12 @@ def test_cpu_time_against_the_child_count():
     assert own <= seconds <= own * 1.2 + 0.1
 
 
-def test_device_count_of_a_netlist():
-    print("the merge case holds seven MOS fingers and two capacitors")
+def test_device_count_of_a_netlist(tmp_path):
+    print("the merge case holds seven MOS fingers and two capacitors, blank lines counting as neither")
     assert netlists.devices(CASE) == (7, 2)
+    spaced = tmp_path / "spaced.spice"
+    spaced.write_text(CASE.read_text().replace("Cw0", "\nCw0"))
+    assert netlists.devices(spaced) == (7, 2)
 
 
 def test_missing_netlist_fails_before_a_run(tmp_path, capsys):
