@@ -195,7 +195,7 @@ Budget misses of this run:
 - `jinsettle:miss:ota_phase_margin`: worst 57.9 deg at ff_cold against 60 deg
 <!-- ota extracted table end -->
 
-After extraction the phase margin at ff_cold falls from 63° on the schematic to 57.9°, under the 60° budget, and this stands as `jinsettle:miss:ota_phase_margin`. Magic's own netlist gives the same 57.9° in a one-off AC run at ff_cold, so the loss comes from the layout and not from the merge. The unity-gain frequency falls by about 10 % at every corner (759 MHz against 844 MHz at tt). In Magic's netlist the wiring adds 42 fF to 56 fF to each folding node (FA, FB) and first-stage output (X1A, X1B). A one-off probe of the merged netlist at ff_cold (commit f25e5e0) dropped the wiring capacitors of one group of nets at a time. Without those of X1A and X1B the margin came back to 62.9°, without those of FA and FB to 62.0°, without those of the tail to 59.6°, and without any to 66.7°. Every other group moved it by 0.9° or less. X1A and X1B run as spines from the switch band past M5, M4 and M3 to the M7 gates and on to the bias row (Layout), so a shorter route for them is the first repair to try. The closed-loop steps still settle within 5.38 ns at every corner, against 6.5 ns, and the slowest is the 10 mV copy at ss_hot. The DAC step up at ff_cold takes 5.11 ns against 4.51 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 5259954, before the currents were cut for the supply row, the extracted OTA kept 61° at ff_cold against 66° on the schematic.
+After extraction the phase margin at ff_cold falls from 63° on the schematic (`make characterise` at commit a1c5b43) to 57.9° (`make characterise-extracted` at commit f25e5e0), under the 60° budget, and this stands as `jinsettle:miss:ota_phase_margin`. Magic's own netlist gives the same 57.9° in a one-off AC run at ff_cold at the same commit, so the loss comes from the layout and not from the merge. The unity-gain frequency falls by about 10 % at every corner (759 MHz against 844 MHz at tt). In Magic's netlist of that commit the wiring adds 42 fF to 56 fF to each folding node (FA, FB) and first-stage output (X1A, X1B). A one-off probe of the merged netlist at ff_cold (commit f25e5e0) dropped the wiring capacitors of one group of nets at a time. Without those of X1A and X1B the margin came back to 62.9°, without those of FA and FB to 62.0°, without those of the tail to 59.6°, and without any to 66.7°. Every other group moved it by 0.9° or less. X1A and X1B run as spines from the switch band past M5, M4 and M3 to the M7 gates and on to the bias row (Layout), so a shorter route for them is the first repair to try. The closed-loop steps still settle within 5.38 ns at every corner, against 6.5 ns, and the slowest is the 10 mV copy at ss_hot. The DAC step up at ff_cold takes 5.11 ns against 4.51 ns on the schematic. The extracted devices carry Magic's names, so the booster step, which needs a source in series with each booster's gate, is not run there. At commit 5259954, before the currents were cut for the supply row, the extracted OTA kept 61° at ff_cold against 66° on the schematic.
 
 The common-mode steps from both rails settle at every corner, so neither loop latches. They enter ±20 mV between 50 ns and 190 ns after release, and the worst error at the sample at the end of the tenth P2 is −9.4 mV at ss_hot (Results). The switched-capacitor CMFB closes only part of the remaining error in each cycle, because the gate capacitance of M8A and M8B on the CMFB node is large against the sense and refresh capacitors.
 
@@ -258,7 +258,7 @@ Figures outside the rounding, listed as `jinsettle:miss:merged_netlist`:
 - CM step from VSS: error (mV) at ss_hot: -8.7 on Magic's netlist against -9.0 merged
 <!-- ota netlists table end -->
 
-The merged netlist costs 277 s of CPU at the two corners against 1,658 s for Magic's, 6.0 times less, and every figure agrees but the common-mode step from VSS at ss_hot. That step ends 0.3 mV apart after ten cycles in which the CMFB closes only part of its error each time, and both stay well inside ±20 mV. It stands as `jinsettle:miss:merged_netlist`. `tests/test_netlists.py` holds the CPU count against the count that a child process gives of itself.
+In that run the merged netlist costs 277 s of CPU at the two corners against 1,658 s for Magic's, 6.0 times less, and every figure agrees but the common-mode step from VSS at ss_hot. That step ends 0.3 mV apart after ten cycles in which the CMFB closes only part of its error each time, and both stay well inside ±20 mV. It stands as `jinsettle:miss:merged_netlist`. `tests/test_netlists.py` holds the CPU count against the count that a child process gives of itself.
 
 ## Gain under mismatch
 
