@@ -7,13 +7,13 @@ CORES ?= 2
 # mismatch seeds of the gain testbench apart from the sign-off's samples 1 to 40
 SEEDS ?= 7013-7024
 CELLS := mdac_ota mdac_caps mdac
-DRAWN := mdac_ota mdac_caps
+DRAWN := mdac_ota mdac_caps mdac
 SIZING := design/mdac.toml
 TEMPLATES := $(wildcard jinsettle/templates/*.j2)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 # cells signed off on their own merge of Magic's netlist
-MERGED := build/merged/mdac_ota.spice
+MERGED := build/merged/mdac_ota.spice build/merged/mdac.spice
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
@@ -41,6 +41,11 @@ build/gds/mdac_%.gds: layout/%.py layout/kit.py $(SIZING) | $(INSTALLED)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
+# the whole MDAC draws the OTA and the array again with their own generators
+build/gds/mdac.gds: layout/mdac.py layout/ota.py layout/caps.py layout/kit.py $(SIZING) $(TEMPLATES) | $(INSTALLED)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/mdac.py $@
+
 pytest model characterise shortforms crossings phases seeds switches boot choice cputime: | $(INSTALLED)
 
 test: views pytest model layoutcheck parasitics signoff
@@ -65,7 +70,7 @@ characterise: build/cells/mdac_ota.spice
 
 # Magic's netlist, with the project's own left out, because that one is made from it
 build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
-	$(SIGNOFF) extract -D merged_ota= signoff/mdac.toml $*
+	$(SIGNOFF) extract -D merged_ota= -D merged_mdac= signoff/mdac.toml $*
 
 build/merged/%.spice: build/extracted/%.spice jinsettle/merge.py | $(INSTALLED)
 	$(PYTHON) -m jinsettle.merge $< $@

@@ -212,9 +212,10 @@ def summing(array):
 
 
 def bottom_plates(array):
-    """Drop each active unit's bottom plate to a Metal4 strip that runs under its column to the bottom edge."""
+    """Drop each active unit's bottom plate to a Metal4 strip that runs under its column to the top edge,
+    away from the summing nodes, which leave at the bottom."""
     block = array.block
-    bottom = snap(-MIM_TO_METAL5 - EXIT)
+    edge = snap((array.rows - 1) * array.pitch + array.side + MIM_TO_METAL5 + EXIT)
     pins = {}
     columns = {}
     for (column, row), name in sorted(array.units.items()):
@@ -230,8 +231,8 @@ def bottom_plates(array):
             plate = array.plate(column, row, "Metal5")
             via_box = db.DBox(x - STRIP / 2, plate.center().y - 1.0, x + STRIP / 2, plate.center().y + 1.0)
             block.via(via_box, "Metal5", "Metal4", alone=False)
-            block.rect("Metal4", db.DBox(x - STRIP / 2, bottom, x + STRIP / 2, via_box.top + 0.05))
-            pins[name] = kit.Terminal("Metal4", kit.snap_box(db.DBox(x - STRIP / 2, bottom, x + STRIP / 2, bottom + 1.0)))
+            block.rect("Metal4", db.DBox(x - STRIP / 2, via_box.bottom - 0.05, x + STRIP / 2, edge))
+            pins[name] = kit.Terminal("Metal4", kit.snap_box(db.DBox(x - STRIP / 2, edge - 1.0, x + STRIP / 2, edge)))
     return pins
 
 

@@ -343,7 +343,8 @@ def constraints(lower, upper, drops):
     for first, second in ((rising, falling), (rising, pads), (pads, falling)):
         for x, net in first:
             for other_x, other in second:
-                if net != other and abs(x - other_x) < COLUMN_SPACE - 1e-9:
+                # Two via arrays of one net that nearly meet break the cut rules, so that pair can never be
+                if abs(x - other_x) < COLUMN_SPACE - 1e-9 and (net != other or abs(x - other_x) > 1e-9):
                     below.setdefault(other, set()).add(net)
     return below
 
@@ -524,7 +525,7 @@ class Drawn:
         inner_top = snap(top + MARGIN)
         self.bottom, self.top = bottom, inner_top + RING
         self.terminals = {}
-        extent = db.DBox(row.left - 0.2, inner_bottom, row.right + 0.2, inner_top)
+        extent = db.DBox(row.left - 0.2, inner_bottom, row.right + 0.9, inner_top)
 
         for item in row.items:
             placed = []
@@ -771,7 +772,7 @@ def draw(path, sizing_path=cells.SIZING):
         y = snap(y - tallest - 0.3)
         for cap, left, _ in shelf:
             posts.update(capacitor(block, cap, left, y + (tallest - cap.side)))
-        y = snap(y - 2.6)
+        y = snap(y - 2.6 - 2.4)
     if y < drawn[0][1].bottom:
         raise ValueError("the boosting caps reach below the second band")
     for entry in entries:
@@ -909,7 +910,7 @@ def periphery(layout):
     for (side, net), ys in reach.items():
         x = spine_x[side, net]
         high = top if net in SIDE_PORTS and net not in labelled else max(ys)
-        block.rect("Metal4", db.DBox(x - 0.145, min(ys) - 0.25, x + 0.145, high))
+        block.rect("Metal4", db.DBox(x - 0.145, min(ys) - 0.145, x + 0.145, high))
         if net in SIDE_PORTS and net not in labelled:
             block.pin(kit.Terminal("Metal4", db.DBox(x - 0.145, top - 1.0, x + 0.145, top)), net)
             labelled.add(net)
