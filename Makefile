@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 CORES ?= 2
 # mismatch seeds of the gain testbench apart from the sign-off's samples 1 to 40
 SEEDS ?= 7013-7024
+# couplings of the whole MDAC under this value are moved to ground
+GROUND_BELOW ?= 1e-16
 CELLS := mdac_ota mdac_caps mdac
 DRAWN := mdac_ota mdac_caps mdac
 SIZING := design/mdac.toml
@@ -18,7 +20,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff characterise characterise-extracted shortforms crossings phases seeds switches boot choice cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff signoff-rc characterise characterise-extracted shortforms crossings phases seeds switches boot choice cputime pending clean
 
 all: views signoff
 
@@ -57,13 +59,17 @@ model:
 	$(PYTHON) -m jinsettle.cli model --workdir build/model --plot build/model_settling.png
 
 layoutcheck: layouts
-	$(PYTHON) -m jinsettle.layoutcheck --array build/gds/mdac_caps.gds --rings build/gds/mdac_ota.gds
+	$(PYTHON) -m jinsettle.layoutcheck --array build/gds/mdac.gds --rings build/gds/mdac.gds
 
-parasitics: build/extracted/mdac_caps.spice
-	$(PYTHON) -m jinsettle.parasitics $<
+parasitics: build/merged/mdac.spice
+	$(PYTHON) -m jinsettle.parasitics --block $<
 
 signoff: views $(MERGED)
 	$(SIGNOFF) run signoff/mdac.toml -v
+
+# every row with wire resistance in the whole MDAC, outside CI: hours on eight cores
+signoff-rc: views
+	$(SIGNOFF) run signoff/mdac_rc.toml -v
 
 characterise: build/cells/mdac_ota.spice
 	$(PYTHON) -m jinsettle.ota --doc doc/ota.md
@@ -74,6 +80,11 @@ build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
 
 build/merged/%.spice: build/extracted/%.spice jinsettle/merge.py | $(INSTALLED)
 	$(PYTHON) -m jinsettle.merge $< $@
+
+# The whole MDAC also moves its smallest couplings to ground, apart from the summing nodes',
+# which cuts a third of its simulation time (mdac document, Extracted block).
+build/merged/mdac.spice: build/extracted/mdac.spice jinsettle/merge.py | $(INSTALLED)
+	$(PYTHON) -m jinsettle.merge $< $@ --ground-below $(GROUND_BELOW) --keep sp sn
 
 shortforms: netlists
 	rm -rf build/shortforms

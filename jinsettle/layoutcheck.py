@@ -2,6 +2,7 @@
 
 import argparse
 import math
+from collections import Counter
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -119,9 +120,14 @@ def units(path):
     if mim.is_empty():
         raise LayoutError(f"{path}: no MIM units")
     boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in mim.each()]
-    sizes = {(round(box.width(), 3), round(box.height(), 3)) for box in boxes}
-    if len(sizes) != 1:
-        raise LayoutError(f"{path}: MIM units of {len(sizes)} sizes, expected one")
+
+    # take the units of the array as the most common MIM size, the block's other caps apart
+    sizes = Counter((round(box.width(), 3), round(box.height(), 3)) for box in boxes)
+    ranked = sizes.most_common()
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        raise LayoutError(f"{path}: MIM units of {len(ranked)} sizes, none of them the most common")
+    size = ranked[0][0]
+    boxes = [box for box in boxes if (round(box.width(), 3), round(box.height(), 3)) == size]
 
     # place each unit on the array grid
     centres = [box.center() for box in boxes]
@@ -219,6 +225,7 @@ def check_rings(path):
     if taps.is_empty():
         failures.append(f"{path}: no tap diffusion, so no guard ring")
 
+    holes = [db.Region(db.Polygon(list(polygon.each_point_hole(0)))) for polygon in taps.each() if polygon.holes() == 1]
     for polygon in taps.each():
         outer = polygon.bbox().to_dtype(dbu)
         place = f"guard ring at ({outer.left:g}, {outer.bottom:g}) to ({outer.right:g}, {outer.top:g})"
@@ -243,8 +250,13 @@ def check_rings(path):
             failures.append(f"{path}: {place} is neither ntap wholly in NWell nor ptap wholly under pSD")
             continue
 
-        # transistors inside of the matching kind
-        inside = devices.inside(db.Region(db.Polygon(list(polygon.each_point_hole(0)))))
+        # transistors inside of the matching kind, leaving those of a ring nested in this one to it
+        own = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        nested = db.Region()
+        for other in holes:
+            if (other - own).is_empty() and not (own - other).is_empty():
+                nested += other
+        inside = devices.inside(own) - devices.inside(nested)
         if inside.is_empty():
             failures.append(f"{path}: {place} ({kind}) holds no transistor")
         for device in inside.each():

@@ -195,20 +195,59 @@ def merged_line(group):
     return " ".join(words + [f"{key}={text}" for key, text in parameters.items()])
 
 
+def ground_couplings(text, below, keep, ground="VSS", source="netlist"):
+    """The netlist with every coupling capacitor under below farad moved to ground at both of its
+    nets, one capacitor per net, as (text, capacitors moved). Couplings of the nets in keep stay."""
+    if not below > 0:
+        raise MergeError(f"a threshold of {below} F moves nothing")
+    cards = logical_lines(text, source)
+    nets = set()
+    for _, line in cards:
+        tokens = line.split()
+        if tokens and tokens[0][0].lower() in "cxr":
+            nets.update(tokens[1:3] if tokens[0][0].lower() in "cr" else tokens[1:-1])
+    missing = sorted(set(keep) - nets)
+    if missing or ground not in nets:
+        raise MergeError(f"{source}: no net {', '.join(missing or [ground])} to keep couplings of or ground to")
+    out, grounded, moved = [], {}, 0
+    for number, line in cards:
+        tokens = line.split()
+        if tokens and tokens[0][0].lower() == "c" and len(tokens) == 4:
+            first, second = tokens[1:3]
+            farad = value(tokens[3], f"{source}:{number}")
+            if farad < below and first not in keep and second not in keep and ground not in (first, second):
+                for net in (first, second):
+                    grounded[net] = grounded.get(net, 0.0) + farad
+                moved += 1
+                continue
+        if tokens and tokens[0].lower() == ".ends":
+            out += [f"Cground{index} {net} {ground} {farad:.6g}" for index, (net, farad) in enumerate(sorted(grounded.items()))]
+        out.append(line)
+    return "\n".join(out) + "\n", moved
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinsettle merge",
                                      description="merge the parallel MOS fingers of an extracted netlist")
     parser.add_argument("netlist", help="netlist from signoff extract")
     parser.add_argument("output", help="merged netlist to write")
+    parser.add_argument("--ground-below", type=float, metavar="FARAD",
+                        help="move coupling capacitors under this value to ground at both nets")
+    parser.add_argument("--keep", nargs="*", default=[], metavar="NET", help="nets whose couplings all stay")
     args = parser.parse_args(argv)
 
     source = paths.readable(args.netlist, "extracted netlist")
     output = paths.writable(args.output, "merged netlist")
     text, before, after = merge(source.read_text(), str(source))
+    note = f"* parallel fingers merged by python3 -m jinsettle.merge from {source.name}"
+    if args.ground_below is not None:
+        text, moved = ground_couplings(text, args.ground_below, args.keep, source=str(source))
+        note += (f"\n* couplings under {args.ground_below:g} F moved to VSS at both nets, apart from those of"
+                 f" {' '.join(args.keep) or 'no net'}")
+        print(f"moved {moved} coupling capacitors under {args.ground_below:g} F to VSS")
 
     # say where the file came from after its own title
     title, _, body = text.partition("\n")
-    note = f"* parallel fingers merged by python3 -m jinsettle.merge from {source.name}"
     output.write_text(f"{title}\n{note}\n{body}" if title.startswith("*") else f"{note}\n{text}")
     print(f"merged {before} MOS devices of {source} into {after} in {output}")
     return 0

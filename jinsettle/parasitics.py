@@ -14,6 +14,13 @@ from .errors import Error
 LIMIT = 0.0005
 PENDING = cells.ROOT / "signoff" / "pending"
 MISS = "jinsettle:miss:caps_summing_parasitics"
+# In the whole MDAC the summing nodes are sp and sn. Besides the 0.05 % line to the outputs and the
+# other side's plates, they may hold 60 fF to quiet nets (VSS and the other summing node).
+BLOCK_NODES = {"sp": "sn", "sn": "sp"}
+QUIET_LIMIT = 60e-15
+QUIET = ("VSS",)
+OUTPUTS = ("OUTP", "OUTN")
+BLOCK_MISS = "jinsettle:miss:summing_parasitics"
 
 
 class ParasiticError(Error, ValueError):
@@ -75,6 +82,69 @@ def summing(pairs, node, own):
     return Summing(node, sum(nets.values()), nets, mine)
 
 
+class Block(NamedTuple):
+    node: str
+    signal: dict
+    quiet: dict
+    other: dict
+
+
+def block_groups(pairs, node):
+    """A summing node of the whole MDAC with its couplings in groups, its own C_f and C_s plates left out:
+    signal (outputs and the other side's plates), quiet (VSS and the other summing node) and other."""
+    if node not in BLOCK_NODES:
+        raise ParasiticError(f"{node} is not a summing node of mdac")
+    side = "p" if node == "sp" else "n"
+    plates = {name.lower() for name in cells.CAPS_PORTS if name.startswith(("CF", "CS"))}
+    own = {plate for plate in plates if plate.endswith(side)}
+    signal, quiet, other = {}, {}, {}
+    for (first, second), farad in pairs.items():
+        if node not in (first, second):
+            continue
+        net = second if first == node else first
+        if net in own:
+            continue
+        if net in OUTPUTS or net in plates:
+            signal[net] = farad
+        elif net in QUIET or net == BLOCK_NODES[node]:
+            quiet[net] = farad
+        else:
+            other[net] = farad
+    if not (signal or quiet or other):
+        raise ParasiticError(f"summing node {node} has no capacitance in the netlist")
+    return Block(node, signal, quiet, other)
+
+
+def block_verdict(found, limit, pending=PENDING):
+    """(passed, lines) of every summing node against both lines: a miss passes only when listed."""
+    lines, missed = [], []
+    for item in found:
+        for group, bound in (("signal", limit), ("quiet", QUIET_LIMIT)):
+            total = sum(getattr(item, group).values())
+            if total > bound:
+                missed.append(f"{item.node} has {total * 1e15:.2f} fF of {group} couplings against {bound * 1e15:.2f} fF")
+    if not missed:
+        return True, ["pass both summing nodes within both lines"]
+    if listed(BLOCK_MISS, pending):
+        return True, [f"listed miss {BLOCK_MISS}: {text}" for text in missed]
+    return False, [f"FAIL {text}, and {BLOCK_MISS} is not in signoff/pending" for text in missed]
+
+
+def block_main(netlist, limit):
+    pairs = read_capacitors(netlist)
+    found = [block_groups(pairs, node) for node in sorted(BLOCK_NODES)]
+    for item in found:
+        print(f"{item.node}: signal {sum(item.signal.values()) * 1e15:.3f} fF (limit {limit * 1e15:.3f} fF), "
+              f"quiet {sum(item.quiet.values()) * 1e15:.3f} fF (limit {QUIET_LIMIT * 1e15:.0f} fF), "
+              f"other {sum(item.other.values()) * 1e15:.3f} fF")
+        for group in ("signal", "quiet", "other"):
+            for net, farad in sorted(getattr(item, group).items(), key=lambda pair: -pair[1]):
+                print(f"  {group:7s} {net:18s} {farad * 1e15:8.3f} fF")
+    passed, lines = block_verdict(found, limit)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
 def worst(found):
     """The summing node with the most capacitance to other nets."""
     return max(found, key=lambda item: item.total)
@@ -89,12 +159,15 @@ def main(argv=None):
                                      description="capacitance at the summing nodes of mdac_caps")
     parser.add_argument("netlist", nargs="?", default=str(cells.ROOT / "build" / "extracted" / "mdac_caps.spice"))
     parser.add_argument("--sizing", default=str(cells.SIZING))
+    parser.add_argument("--block", action="store_true", help="the netlist is the whole MDAC's, summing nodes sp and sn")
     args = parser.parse_args(argv)
 
     sizing = cells.load_sizing(args.sizing)
     c_f = cells.cmim_capacitance(cells.caps_context(sizing, args.sizing)["side"])
     limit = LIMIT * c_f
     paths.readable(PENDING, "pending list")
+    if args.block:
+        return block_main(args.netlist, limit)
     pairs = read_capacitors(args.netlist)
     found = [summing(pairs, node, own) for node, own in sorted(own_plates().items())]
 

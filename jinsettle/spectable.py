@@ -107,9 +107,11 @@ def table(values, spec_rows, corner_names):
     return "\n".join(lines)
 
 
-def write(doc, text, commit):
-    block = (f"Written by `python3 -m jinsettle.spectable --doc {doc}` from the values of "
-             f"`signoff run signoff/mdac.toml` at commit {commit}, on the schematic.\n\n{text}")
+def write(doc, text, commit, extracted=False):
+    option = " --extracted" if extracted else ""
+    view = "on the extracted block" if extracted else "on the schematic"
+    block = (f"Written by `python3 -m jinsettle.spectable --doc {doc}{option}` from the values of "
+             f"`signoff run signoff/mdac.toml` at commit {commit}, {view}.\n\n{text}")
     docs.replace(doc, START, END, block, TableError)
 
 
@@ -118,6 +120,7 @@ def main(argv=None):
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--doc", help="write the table between the markers of this document")
     parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    parser.add_argument("--extracted", action="store_true", help="the run judged the extracted block")
     args = parser.parse_args(argv)
     if args.doc:
         paths.document(args.doc, START, END)
@@ -125,7 +128,7 @@ def main(argv=None):
     text = table(read_values(args.values), rows(), names)
     print(text)
     if args.doc:
-        write(args.doc, text, args.commit or docs.commit())
+        write(args.doc, text, args.commit or docs.commit(), args.extracted)
         print(f"wrote {args.doc}")
     return 0
 

@@ -82,6 +82,8 @@ def flatten(text):
             continue
         if current is not None:
             current[2].append(words)
+    if "mdac" not in subcircuits:
+        raise cells.SizingError("the netlist has no subcircuit mdac")
     name, ports, lines = subcircuits["mdac"]
     netlist = Netlist()
     for words in lines:
@@ -89,6 +91,8 @@ def flatten(text):
         if instance in SEPARATE:
             netlist.separate[instance] = words[1:-1]
             continue
+        if cell not in subcircuits:
+            raise cells.SizingError(f"instance {instance} of mdac is of {cell}, which the netlist does not define")
         _, inner_ports, body = subcircuits[cell]
         mapping = dict(zip(inner_ports, words[1:-1]))
 

@@ -194,7 +194,7 @@ def test_startup_sign_and_scale(tmp_path, offset):
 
 def test_every_deck_has_a_title_and_its_bench_entry():
     print("every MDAC testbench has a title line and a [[bench]] entry")
-    configuration = (cells.ROOT / "signoff" / "mdac.toml").read_text()
+    configuration = (cells.ROOT / "signoff" / "mdac.benches.toml").read_text()
     for name in ("step", "gain", "hd3", "hd3fs", "supply", "startup"):
         path, _ = benches.read(f"{name}.sp")
         assert f'deck = "benches/{name}.sp"' in configuration, name

@@ -19,7 +19,7 @@ CONTACT = 0.16
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layouts")
     paths = {}
-    for name, generator in (("caps", "caps.py"), ("ota", "ota.py")):
+    for name, generator in (("caps", "caps.py"), ("ota", "ota.py"), ("mdac", "mdac.py")):
         print(f"drawing {name} with layout/{generator}")
         paths[name] = folder / f"{name}.gds"
         subprocess.run([sys.executable, str(cells.ROOT / "layout" / generator), str(paths[name])], check=True,
@@ -229,3 +229,43 @@ def test_command_line(built, tmp_path, capsys):
     printed = capsys.readouterr()
     assert printed.out == ""
     assert printed.err == f"jinsettle layoutcheck: layout missing: {tmp_path / 'absent.gds'}\n"
+
+
+def test_block_as_built_passes(built):
+    print("the whole MDAC: its array among the boosting and OTA caps, and its nested rings")
+    report = check_array(built["mdac"])
+    assert report.passed, report.failures
+    assert "8 active and 22 dummy units" in report.checked[0]
+    report = check_rings(built["mdac"])
+    assert report.passed, report.failures
+
+
+def test_island_without_its_ring_fails(built, tmp_path):
+    print("an NWell island of the whole MDAC with its ntap ring removed")
+    layout, top = flat(built["mdac"])
+    activ = db.Region(top.shapes(layer(layout, "Activ")))
+    gates = db.Region(top.shapes(layer(layout, "GatPoly")))
+    rings = [polygon for polygon in activ.merged().not_interacting(gates).each() if polygon.holes() == 1]
+    holes = [db.Region(db.Polygon(list(ring.each_point_hole(0)))) for ring in rings]
+    island = next(ring for ring in rings
+                  if any((db.Region(ring) - hole).is_empty() for hole in holes))
+    shapes = top.shapes(layer(layout, "Activ"))
+    kept = activ - db.Region(island)
+    shapes.clear()
+    shapes.insert(kept)
+    path = tmp_path / "island.gds"
+    layout.write(str(path))
+    report = check_rings(path)
+    assert any("holds a transistor that is not nmos" in failure for failure in report.failures)
+
+
+def test_mim_sizes_with_no_most_common_fail(tmp_path):
+    print("two MIM caps of different sizes, one of each")
+    layout = db.Layout()
+    top = layout.create_cell("two")
+    for box in (db.DBox(0, 0, 10, 10), db.DBox(20, 0, 25, 5)):
+        top.shapes(layer(layout, "MIM")).insert(box.to_itype(layout.dbu))
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    with pytest.raises(LayoutError, match="none of them the most common"):
+        layoutcheck.units(path)

@@ -126,3 +126,56 @@ def test_command_writes_the_netlist(tmp_path):
     assert lines[0] == CASE.read_text().splitlines()[0]
     assert "jinsettle.merge" in lines[1]
     assert len(devices(output.read_text())) == 4
+
+
+COUPLED = """* coupled
+.subckt top A B S VSS
+C1 A B 0.99e-16
+C2 A B 1.01e-16
+C3 A S 0.5e-16
+C4 B VSS 0.5e-16
+C5 B A 0.2e-16
+.ends top
+"""
+
+
+def grounded(text):
+    return {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cground")}
+
+
+def test_couplings_just_under_the_threshold_go_to_ground():
+    print("couplings of 0.99e-16 and 1.01e-16 F against 1e-16 F")
+    text, moved = merge.ground_couplings(COUPLED, 1e-16, ["S"])
+    assert moved == 2
+    assert "C2 A B 1.01e-16" in text and "C1 A B" not in text and "C5 B A" not in text
+    assert grounded(text) == pytest.approx({"A": 1.19e-16, "B": 1.19e-16})
+
+
+def test_kept_nets_and_ground_caps_stay():
+    print("couplings of a kept net and a cap to ground under the threshold")
+    text, _ = merge.ground_couplings(COUPLED, 1e-16, ["S"])
+    assert "C3 A S 0.5e-16" in text and "C4 B VSS 0.5e-16" in text
+
+
+def test_total_capacitance_of_each_net_is_kept():
+    print("each net's capacitance before and after the move, either net listed first")
+    def total(text, net):
+        return sum(float(line.split()[3]) for line in text.splitlines()
+                   if line[:1] == "C" and net in line.split()[1:3])
+    text, _ = merge.ground_couplings(COUPLED, 1e-16, ["S"])
+    for net in ("A", "B"):
+        assert total(text, net) == pytest.approx(total(COUPLED, net))
+
+
+def test_a_kept_net_that_is_not_there_stops_the_move():
+    print("keeping the couplings of SP where the netlist names it sp")
+    with pytest.raises(MergeError, match="no net SP"):
+        merge.ground_couplings(COUPLED, 1e-16, ["SP"])
+
+
+def test_no_threshold_and_a_garbled_value_stop_the_move():
+    print("a threshold of zero, and a capacitor with no number")
+    with pytest.raises(MergeError, match="moves nothing"):
+        merge.ground_couplings(COUPLED, 0.0, [])
+    with pytest.raises(MergeError, match="not a number"):
+        merge.ground_couplings(COUPLED.replace("0.2e-16", "small"), 1e-16, [])

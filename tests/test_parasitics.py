@@ -69,3 +69,43 @@ def test_bad_netlists_raise(tmp_path):
     pairs = read_capacitors(CASES / "pex_caps_no_sump.spice")
     with pytest.raises(ParasiticError, match="SUMP has no capacitance"):
         summing(pairs, "SUMP", OWN["SUMP"])
+
+
+def block_pairs(signal, quiet):
+    return {("OUTN", "sp"): signal, ("cs0n", "sp"): 0.0, ("VSS", "sp"): quiet, ("cfp", "sp"): 5e-15,
+            ("sn", "xota_tail"): 1e-15, ("VSS", "sn"): 1e-15}
+
+
+def test_block_groups_leave_out_own_plates():
+    print("sp of the whole MDAC: its own C_f plate, an output, VSS and an OTA net")
+    item = parasitics.block_groups(block_pairs(0.1e-15, 10e-15), "sp")
+    assert item.signal == {"OUTN": 0.1e-15, "cs0n": 0.0} and item.quiet == {"VSS": 10e-15}
+    assert "cfp" not in item.signal and item.other == {}
+    other = parasitics.block_groups(block_pairs(0.1e-15, 10e-15), "sn")
+    assert other.other == {"xota_tail": 1e-15}
+
+
+def test_block_lines_just_past_each_limit(tmp_path):
+    print("each line at its limit and just past it, on either node")
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    limit = 0.2e-15
+    at = [parasitics.block_groups(block_pairs(limit, parasitics.QUIET_LIMIT), node) for node in ("sp", "sn")]
+    assert parasitics.block_verdict(at, limit, empty)[0]
+    for signal, quiet in ((limit * 1.01, parasitics.QUIET_LIMIT), (limit, parasitics.QUIET_LIMIT * 1.01)):
+        for order in ((0, 1), (1, 0)):
+            found = [parasitics.block_groups(block_pairs(signal, quiet), "sp"),
+                     parasitics.block_groups(block_pairs(0.0, 0.0), "sn")]
+            passed, lines = parasitics.block_verdict([found[index] for index in order], limit, empty)
+            assert not passed and "sp has" in lines[0]
+    listed = tmp_path / "listed"
+    listed.write_text(f"{parasitics.BLOCK_MISS}   over the line\n")
+    assert parasitics.block_verdict([parasitics.block_groups(block_pairs(1e-15, 0.0), "sp")], limit, listed)[0]
+
+
+def test_block_refuses_an_unknown_node_and_a_node_with_nothing():
+    print("a summing node that mdac does not have, and one with no capacitance")
+    with pytest.raises(parasitics.ParasiticError, match="not a summing node"):
+        parasitics.block_groups(block_pairs(0.0, 0.0), "SUMP")
+    with pytest.raises(parasitics.ParasiticError, match="no capacitance"):
+        parasitics.block_groups({("a", "b"): 1e-15}, "sp")
