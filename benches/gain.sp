@@ -48,8 +48,6 @@ s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 .csparam tstop={(warm+5)*period-gap}
 .option reltol=1e-4
 .control
-* one thread per run, which the sign-off does not set itself
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 50p $&tstop 0 200p

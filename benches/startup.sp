@@ -44,8 +44,6 @@ s2n outn2 0 force 0 hold
 
 .csparam tend={cycles*period-0.5n}
 .control
-* one thread per run, which the sign-off does not set itself
-set num_threads=1
 tran 20p $&tend 0 100p
 foreach copy 1 2
   meas tran cm_$copy find v(outp$copy) at=$&tend

@@ -87,8 +87,6 @@ s4 x4.xota.cmfb x4.xota.vbl start 0 hold
 * 100 DC iterations that ngspice allows by default.
 .option reltol=1e-4 itl1=500
 .control
-* one thread per run, which the sign-off does not set itself
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 50p $&tstop 0 50p

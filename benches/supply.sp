@@ -33,8 +33,6 @@ s1 x1.xota.cmfb x1.xota.vbl start 0 hold
 
 .csparam tstart={warm*period} tstop={(warm+periods)*period}
 .control
-* one thread per run, which the sign-off does not set itself
-set num_threads=1
 tran 20p $&tstop 0 100p
 meas tran iavg avg i(vdd) from=$&tstart to=$&tstop
 let idd_ma = -1000 * iavg
