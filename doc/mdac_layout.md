@@ -5,6 +5,7 @@
 ## Floor plan
 
 <!-- floor plan start -->
+The block is 145.1 µm wide and 356.9 µm tall, 51,791 µm² against the 40,000 µm² of the area row (`signoff run` at b498c82). The OTA takes 128.1 µm by 102.7 µm of it and the array 131.7 µm by 111.2 µm, so the bands over the array, 136.8 µm tall, make the row miss. Their channels take 46, 38 and 25 tracks, 69 µm of that height.
 <!-- floor plan end -->
 
 The OTA sits at the bottom with its switch band, and so its outputs, its clocks and VCM, facing down. Under it, three Metal4 rails take OUTP, P1 and VCM out to the left side and OUTN and P2 to the right, and a TopMetal1 rail joins the OTA's supply spines to the VDD spines of both sides. The array sits on the OTA, mirrored left to right, so that SUMP comes down over the OTA's inverting input (INN) and SUMN over INP. Its bottom plates leave at its top edge on Metal4 strips, straight into the first band of switches, and its summing nodes leave at its bottom edge. Nothing but the summing nodes, IBIAS and the ground straps lies between the array and the OTA.
@@ -38,6 +39,14 @@ Every port is labelled in the top cell.
 Each summing node runs on TopMetal1 straight down from the array's bottom edge into the OTA's upper corner, which holds no other metal, and then across to the OTA's input, where a via stack takes it down to the input's Metal2 track. Its top switch, which resets it to VCMI in P1, sits in the same corner, outside the summing line, with its clock P1ED and VCMI coming in on Metal2 from the side spines. No output, reference or clock crosses a summing node. Inside the OTA the horizontal part passes over the OTA's ground and supply spines and its left or right Metal3 spines, and in the gap under the array it passes over IBIAS, which is a quiet net.
 
 <!-- parasitics start -->
+`make parasitics` reads the capacitors at both summing nodes from `build/merged/mdac.spice` (at b498c82), leaving out their own C_f and C_s plates, and holds them to two lines: 0.2 fF (0.05 % of C_f) to the outputs and the other side's plates, and 60 fF to VSS and the other summing node. Both nodes miss both lines, so `jinsettle:miss:summing_parasitics` replaces the array's own row in `signoff/pending`.
+
+| Node | Outputs and the other side's plates (fF) | VSS and the other summing node (fF) | Largest of the rest (fF) |
+|---|---|---|---|
+| sp | 0.509: CS2N 0.268, CFN 0.149, CS1N 0.065, CS0N 0.019, OUTN 0.008 | 67.68: VSS 46.54, sn 21.15 | OTA tail 11.27, OTA FB 7.48, VCMI 2.03 |
+| sn | 0.479: CS2P 0.255, CFP 0.136, CS0P 0.086, OUTP 0.001 | 67.66: VSS 46.52, sp 21.15 | OTA tail 11.24, OTA FA 7.47, VCMI 2.03 |
+
+The plates of the other side are reached inside the array, as in `mdac_caps` alone, and the couplings to the OTA's tail and folding node lie inside the OTA, where its input tracks cross them. The outputs stay under 0.01 fF.
 <!-- parasitics end -->
 
 ## Guard rings
@@ -45,6 +54,7 @@ Each summing node runs on TopMetal1 straight down from the array's bottom edge i
 Every transistor lies in a closed guard ring: ptap round NMOS, ntap in NWell round PMOS, and the boosting circuits' islands as above. `make layoutcheck` checks every ring of the block and the array as placed in it. A transistor in an island counts for the island's ring, not for the substrate ring round it. The array's units are told from the block's other MIM caps as the most common size.
 
 <!-- layoutcheck start -->
+At b498c82 `make layoutcheck` finds 8 active and 22 dummy units on a 6 by 5 grid at 22.4 µm, each active unit with neighbours at the pitch on four sides and a closed dummy ring of 18 places, and 27 closed guard rings with contacts within 1 µm of every point of their centre line, each holding only transistors of its kind.
 <!-- layoutcheck end -->
 
 ## Extracted block
@@ -52,6 +62,20 @@ Every transistor lies in a closed guard ring: ptap round NMOS, ntap in NWell rou
 The sign-off simulates the project's own netlist of the block, `build/merged/mdac.spice`. `jinsettle merge` makes it from Magic's netlist as for the OTA (OTA document, Merged netlist): it joins parallel fingers into one device each. For the whole MDAC it also moves every coupling capacitor under 0.1 fF to VSS at both of its nets, one capacitor per net, which keeps each net's total capacitance. The couplings of the summing nodes all stay.
 
 <!-- extracted start -->
+Magic's netlist of the block at b498c82 has 666 MOS fingers and 3,221 capacitors. The merge leaves 279 MOS devices, and moves 1,593 couplings into 139 capacitors to VSS, so 1,767 capacitors remain. The summing nodes keep all their couplings, so the summing-node figures above are Magic's.
+
+A one-off run of the step testbench's deck at tt from the sign-off's run folder (ngspice alone, with the kit's `.spiceinit` and two threads, script not kept) took 257 s of CPU on the netlist merged without the move and 190 s with it, and printed the same four settling times within 0.006 ns (6.9425, 7.1604, 6.0651 and 6.4346 ns against 6.9434, 7.1661, 6.0618 and 6.4354 ns). Moving the couplings under 0.3 fF or 1 fF instead saved no more. Two whole `signoff run`s on eight cores, at 87dca6f without the move and at b498c82 with it, judged every row alike:
+
+| Row | Without the move | With it |
+|---|---|---|
+| settling (ns, ss_hot) | 7.3717 | 7.3733 |
+| gain error (%, ss_hot) | −0.07595 | −0.07595 |
+| gain error, mismatch (%, tt) | −0.17058 | −0.17055 |
+| HD3 (dBc, ss_hot) | −85.85 | −85.50 |
+| full-scale HD3 (dBc, ff_cold) | −84.886 | −84.945 |
+| supply current (mA, ff_cold) | 1.91112 | 1.91069 |
+| start-up (mV, ff_cold) | 24.001 | 23.744 |
+| spec check wall time on 8 cores (s) | 762 | 636 |
 <!-- extracted end -->
 
 ## Results
