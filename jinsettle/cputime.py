@@ -113,6 +113,7 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, required=True, help="cores the signoff run had")
     parser.add_argument("--doc", help="write the table between the markers of this document")
     parser.add_argument("--commit", help="commit of the run, by default the working tree's")
+    parser.add_argument("--extracted", action="store_true", help="the run judged the extracted block")
     args = parser.parse_args(argv)
     report = Path(args.report) if args.report else Path(args.spec).parent / REPORT
     if args.doc:
@@ -125,9 +126,10 @@ def main(argv=None):
     print(f"cputime: {total:.0f} s in the runs against {wall:.1f} s of wall time on {args.cores} cores "
           f"({100 * difference:+.1f} %)")
     if args.doc:
-        note = (f"Written by `python3 -m jinsettle.cputime --cores {args.cores} --doc {args.doc}` from the run folders "
+        option = " --extracted" if args.extracted else ""
+        note = (f"Written by `python3 -m jinsettle.cputime --cores {args.cores} --doc {args.doc}{option}` from the run folders "
                 f"of `signoff run signoff/mdac.toml` at commit {args.commit or docs.commit()} on {args.cores} cores, "
-                f"on the schematic. The runs add up to {total:.0f} s against {wall:.0f} s of wall time of the spec "
+                f"{'on the extracted block' if args.extracted else 'on the schematic'}. The runs add up to {total:.0f} s against {wall:.0f} s of wall time of the spec "
                 f"check times {args.cores} cores ({100 * difference:+.1f} %).")
         docs.replace(args.doc, START, END, f"{note}\n\n{text}", TimeError)
         print(f"wrote {args.doc}")

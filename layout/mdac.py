@@ -22,9 +22,7 @@ OWN_SPACE = 0.5
 GAP = 0.9
 MARGIN = 0.7
 RING = 0.36
-ISLAND_GAP = 0.6
 SPINE_PITCH = 0.6
-ROW_WIDTH = 128.0
 
 # Instances of the MDAC that other cells draw, or that sit at the summing nodes
 SEPARATE = ("XOTA", "XCAPS", "XTOPP", "XTOPN")
@@ -369,14 +367,14 @@ class Band:
             self.upper.items = []
             self.upper.plan(shapes, start, blocked)
             try:
-                constraints_ok = assign_tracks(self.spans(extended=False), self.below())
+                assign_tracks(self.spans(extended=False), self.below())
             except CycleError as error:
                 found = [column.x for column in self.lower.channel_columns() if column.net in error.nets]
                 if set(found) <= set(blocked):
                     raise
                 blocked += found
                 continue
-            return constraints_ok
+            return
         raise ValueError(f"band {self.index}: no placement without a cycle")
 
     def columns(self):
@@ -427,8 +425,6 @@ class Entry:
     low: float
     high: float
     drops: tuple
-    start: float = None
-    end: float = None
 
 
 def entry_x(net, wanted, low, high, entries, bands, drops):
@@ -457,14 +453,7 @@ def fits_all(band, drops):
 
 
 def fits(band, drop):
-    band.drops.append(drop)
-    try:
-        assign_tracks(band.spans(extended=False), band.below())
-        return True
-    except CycleError:
-        return False
-    finally:
-        band.drops.pop()
+    return fits_all(band, [drop])
 
 
 class Layout:
@@ -496,12 +485,12 @@ class Layout:
         cell.copy_tree(top)
         return cell, pins, top.dbbox()
 
-    def netlist_separate(self, instance):
-        """The one transistor of a separately placed switch instance."""
+    def top_switch(self, instance):
+        """The one transistor of a summing node's top switch, whose instance reads A B EN VSS."""
         nets = self.netlist.separate[instance]
         size = self.sizing["mdac"]["device"]["top"]
-        yield Transistor(instance, "nmos", dict(zip("DGSB", (nets[0], nets[2], nets[1], nets[3]))),
-                         size["w"], size["l"], size["ng"], instance)
+        return Transistor(instance, "nmos", dict(zip("DGSB", (nets[0], nets[2], nets[1], nets[3]))),
+                          size["w"], size["l"], size["ng"], instance)
 
     def place(self, cell, x, y):
         self.block.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
@@ -788,7 +777,7 @@ def draw(path, sizing_path=cells.SIZING):
         if entry.high >= len(bands) and entry.net in TOP_PORTS:
             ys.append(top)
         low, high = min(ys), max(ys)
-        wire = block.rect("Metal4", db.DBox(entry.x - 0.145, low - 0.25, entry.x + 0.145, high + 0.25))
+        block.rect("Metal4", db.DBox(entry.x - 0.145, low - 0.25, entry.x + 0.145, high + 0.25))
         for index in entry.drops:
             if index >= 0:
                 track_y = bands[index].track_y[entry.net]
@@ -796,12 +785,11 @@ def draw(path, sizing_path=cells.SIZING):
                           "Metal2", "Metal4", alone=False, axis="y")
         if entry.net in TOP_PORTS:
             block.pin(kit.Terminal("Metal4", db.DBox(entry.x - 0.145, top - 1.0, entry.x + 0.145, top + 0.25)), entry.net)
-        del wire
 
     layout.frame = {"width": width, "top": top, "ota_dx": ota_dx, "ota_dy": ota_dy, "array_dx": array_dx,
                     "array_dy": array_dy, "array_top": array_top, "ota_top": ota_top, "spine_x": spine_x,
                     "supply_x": supply_x, "bands": bands, "ota_pins": ota_pins, "caps_pins": caps_pins,
-                    "ota_box": ota_box, "caps_box": caps_box}
+                    "caps_box": caps_box}
     periphery(layout)
     return block.write(path)
 
@@ -953,7 +941,7 @@ def summing(layout, note):
         block.via(db.DBox(target.x - 0.145, y - 0.145, target.x + 0.145, y + 0.145), "Metal2", "TopMetal1")
 
         # Place the top switch outside the summing line, gate up
-        device = next(item for item in layout.netlist_separate(switch))
+        device = layout.top_switch(switch)
         shape = layout.shapes(device)
         left = snap(x + sign * 3.0 - (shape.width if sign < 0 else 0.0))
         bottom = snap(y + 4.0)

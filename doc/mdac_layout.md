@@ -83,16 +83,53 @@ A one-off run of the step testbench's deck at tt from the sign-off's run folder 
 `signoff run signoff/mdac.toml` judges each row on the extracted block at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted` from the values of `signoff run signoff/mdac.toml` at commit f71b123, on the extracted block.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
+|---|---|---|---|---|---|---|---|
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 7.1637 | 7.3733 | 7.1805 | 7.3601 | 6.9894 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.05023 | -0.07595 | -0.0312 | -0.05257 | -0.04772 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.170552 to 0.051152 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -91.515 | -85.499 | -94.431 | -91.282 | -91.811 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -88.888 | -97.672 | -84.945 | -89.096 | -88.81 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.89321 | 1.8792 | 1.91069 | 1.8836 | 1.90261 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 18.6606 | 11.9744 | 23.7443 | 23.1558 | 13.8192 | no |
+| core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
+
+That run left out lvs, which reads the area, so the area row is not measured in the table. The whole `signoff run` at b498c82 read 51,791 µm² against 40,000 µm², and the start-up and area rows stand in `signoff/pending` with their figures.
 
 ## Faults on the laid-out block
 
 <!-- faults start -->
+Three planted faults act on the laid-out block, each a patch in `tests/faults/` that the sign-off applies to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `input_pair_narrowed` | the input pair of `mdac_ota` from 14 instances of 10 µm to two of 4 µm, rebuilt, extracted and merged by `make` | the settling row on the extracted block |
+| `shorted_feedback_plate`, `shorted_feedback_plate_in_block` | the array generator joins CFP's top and bottom plates | lvs of `mdac_caps`, and lvs of `mdac` |
+| `cut_cmim_spacing`, `cut_cmim_spacing_in_block` | the array generator moves two units closer than 0.6 µm | drc of `mdac_caps` (MIM.b), and drc of `mdac` |
+
+In the whole `signoff run` at 87dca6f both block faults were caught (lvs of `mdac`: 21 cap_cmim in the layout against 22 in the schematic; drc of `mdac`: MIM.b). The narrowed pair first planted there, three instances of 2 µm, could not be built: `layout/ota.py` shorts INP and INN with three single-finger instances, and draws four instances of two fingers unlike its schematic, which `signoff extract` refuses. Fourteen instances of 4 µm settle in 7.35 ns at ss_hot on the extracted block, no slower than the design's 7.37 ns, against 7.25 ns on the schematic, so at that width the pair does not set the extracted block's settling time. Two instances of 4 µm settle in 21.0 ns at ss_hot on the extracted block, and that is the planted fault. Each of these figures comes from a one-off `signoff sim` of the step testbench at ss_hot in a patched copy of b498c82.
 <!-- faults end -->
 
 ## Run time
 
+The table gives the time of each run of the spec check in one `signoff run signoff/mdac.toml --only spec` on two cores (taskset -c 2,3) at f71b123, while a `.ci/run` ran on two other cores and the RC run on four. The runs of the mismatch samples spread from 32 s to 111 s with that load. The same testbenches on the schematic took 2,680 s in all (mdac at schematic level, Run time), so the extracted block costs 1.8 times the schematic.
+
 <!-- cpu table start -->
+Written by `python3 -m jinsettle.cputime --cores 2 --doc doc/mdac_layout.md --extracted` from the run folders of `signoff run signoff/mdac.toml` at commit f71b123 on 2 cores, on the extracted block. The runs add up to 4715 s against 2400 s of wall time of the spec check times 2 cores (-1.8 %).
+
+| Testbench | Runs | Time per run (s) | Time in all (s) |
+|---|---|---|---|
+| gain, mismatch samples | 40 | 32 to 111 | 1807 |
+| hd3fs, corners | 5 | 209 to 265 | 1128 |
+| step, corners | 5 | 146 to 181 | 806 |
+| hd3, corners | 5 | 67 to 124 | 422 |
+| startup, corners | 5 | 54 to 85 | 326 |
+| gain, corners | 5 | 30 to 35 | 160 |
+| supply, corners | 5 | 13 to 14 | 67 |
+| all | 70 | | 4715 (78.6 min) |
 <!-- cpu table end -->
 
 ## RC extraction
@@ -100,4 +137,5 @@ A one-off run of the step testbench's deck at tt from the sign-off's run folder 
 `make signoff-rc` runs `signoff/mdac_rc.toml`, which includes the same locked limits and testbenches and extracts `mdac` with wire resistance. It runs outside CI.
 
 <!-- rc start -->
+`make signoff-rc` ran at 62829d8, whose block, testbenches and limits are those of this document's tables, on four cores (taskset -c 4-7), beside other runs on the other four. drc, lvs and pex passed, and Magic's RC netlist of `mdac` held 4,788 resistors and 12,079 capacitors, with every finger a device of its own. The spec check started the step testbench at tt, ss_hot, ff_cold and sf. After 56 min none of the four had finished: three were in their transient and sf was still looking for its operating point through gmin stepping. The run was stopped there, so no row has an RC figure. The capacitance-extracted block takes 146 s to 181 s per corner for the same testbench, so the RC netlist costs more than 18 times as much, above the 8 to 16 times of the plan. At that cost the 70 runs of the spec check need more than 17 hours on four cores, and `jinsettle:rc:every_row` stays in `signoff/pending`.
 <!-- rc end -->
