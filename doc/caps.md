@@ -27,7 +27,7 @@ CFP lies at the mean of CS0P, CS1P and CS2P, and CFN at that of the N units. Nei
 
 Each summing node runs on TopMetal1 in two channels that never cross the other's. SUMP runs in the channel left of the active columns and in the channel above the middle row, and SUMN in the channel right of the active columns and below the middle row. Both leave at the bottom edge, between two dummies of the ring. The channels are 6.02 µm wide, one micron more than TopMetal1's width and spacing need, because the extra micron keeps each summing node below 0.2 fF from the other side's C_f plate.
 
-Every bottom plate drops through Via4 to a Metal4 strip under its own column and leaves at the bottom edge. A Metal5 grid on VSS fills every gap between plates, 0.6 µm clear of them. It stands between each summing wire and the bottom plates of the other side, and over the Metal4 strips where they pass under a summing channel. Each dummy ties its top plate to its bottom plate through a TopVia1 just past the edge of its Metal5 plate, and Metal5 bridges join the dummies to VSS. Where a summing node leaves over the ring, the bridge is 1 µm wide.
+Every bottom plate drops through Via4 to a Metal4 strip under its own column and leaves at the top edge, so that the plates and the summing nodes leave the array on opposite sides. A Metal5 grid on VSS fills every gap between plates, 0.6 µm clear of them. It stands between each summing wire and the bottom plates of the other side, and over the Metal4 strips where they pass under a summing channel. Each dummy ties its top plate to its bottom plate through a TopVia1 just past the edge of its Metal5 plate, and Metal5 bridges join the dummies to VSS. Where a summing node leaves over the ring, the bridge is 1 µm wide.
 
 ## Parasitics at the summing nodes
 

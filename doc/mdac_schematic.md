@@ -1,6 +1,6 @@
 # mdac at schematic level
 
-`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`, and `switch_boot` for the boosting circuits), and the static gates of the buffers and decoders are in `gates.spice.j2`. `switch_boot` gives two circuits of the same topology, `mdac_boot` for the input switches and the smaller `mdac_lift` for the feedback, VCM and output-short switches. No element of the cell is ideal. Its layout is not drawn yet, so every row of the specification is judged here on the schematic.
+`mdac` is the gain-4 flip-around MDAC of the pipelined ADC's first stage. It joins the OTA `mdac_ota`, the capacitor array `mdac_caps`, the switches and the clock buffers, and its netlist is rendered from `jinsettle/templates/mdac.spice.j2` and `design/mdac.toml` into `build/cells/mdac.spice`. Each switch type has a template of its own (`switch_tg`, `switch_nmos`, `switch_pmos`, and `switch_boot` for the boosting circuits), and the static gates of the buffers and decoders are in `gates.spice.j2`. `switch_boot` gives two circuits of the same topology, `mdac_boot` for the input switches and the smaller `mdac_lift` for the feedback, VCM and output-short switches. No element of the cell is ideal. This document judges every row on the schematic. The layout and the rows on its extraction are in mdac layout.
 
 | Port | Direction | Function |
 |---|---|---|
