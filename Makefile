@@ -67,7 +67,7 @@ parasitics: build/merged/mdac.spice
 signoff: views $(MERGED)
 	$(SIGNOFF) run signoff/mdac.toml -v
 
-# every row with wire resistance in the whole MDAC, outside CI: hours on eight cores
+# every row with wire resistance in the whole MDAC, outside CI: more than 17 hours on four cores
 signoff-rc: views
 	$(SIGNOFF) run signoff/mdac_rc.toml -v
 
@@ -81,8 +81,8 @@ build/extracted/%.spice: build/cells/%.spice build/gds/%.gds
 build/merged/%.spice: build/extracted/%.spice jinsettle/merge.py | $(INSTALLED)
 	$(PYTHON) -m jinsettle.merge $< $@
 
-# The whole MDAC also moves its smallest couplings to ground, apart from the summing nodes',
-# which cuts a third of its simulation time (mdac document, Extracted block).
+# The whole MDAC also moves its couplings under 0.1 fF to ground, apart from the summing nodes',
+# which took the spec check on eight cores from 762 s to 636 s (mdac layout, Extracted block).
 build/merged/mdac.spice: build/extracted/mdac.spice jinsettle/merge.py | $(INSTALLED)
 	$(PYTHON) -m jinsettle.merge $< $@ --ground-below $(GROUND_BELOW) --keep sp sn
 

@@ -641,7 +641,7 @@ def draw(path, sizing_path=cells.SIZING):
         band.plan(layout.shapes, start, [drop.x for drop in band.drops])
     entries = [Entry(plate, x, -1, 0, (0,)) for plate, x in plate_x.items()]
 
-    # Place the boosting caps in shelves from the top left, their posts clear of the columns below
+    # Place the boosting caps in shelves from the top left, each post where its channel can take it
     booster_band = {}
     for band in bands:
         for column in band.columns():
@@ -811,7 +811,7 @@ def shape_at(layout, layer, point):
 
 def drop_place(layout, track, start, down_to=None, up_to=None):
     """An x nearest start where a Metal4 wire can leave a Metal2 track for a height, with the track
-    stretched along its own line to that x where it must be. Returns x and the stretch, if any."""
+    stretched along its own line to that x where it must be."""
     y = track.center().y
     for count in range(2000):
         for x in (start + count * 0.05, start - count * 0.05):
