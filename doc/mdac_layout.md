@@ -36,7 +36,7 @@ Every port is labelled in the top cell.
 
 ## Summing nodes
 
-Each summing node runs on TopMetal1 straight down from the array's bottom edge into the OTA's upper corner, which holds no other metal, and then across to the OTA's input, where a via stack takes it down to the input's Metal2 track. Its top switch, which resets it to VCMI in P1, sits in the same corner, outside the summing line, with its clock P1ED and VCMI coming in on Metal2 from the side spines. No output, reference or clock crosses a summing node. Inside the OTA the horizontal part passes over the OTA's ground and supply spines and its left or right Metal3 spines, and in the gap under the array it passes over IBIAS, which is a quiet net.
+Each summing node runs on TopMetal1 straight down from the array's bottom edge into the OTA's upper corner, above its second stage, and then across to the OTA's input, where a via stack takes it down to the input's Metal2 track. Its top switch, which resets it to VCMI in P1, sits in the same corner, outside the summing line, with its clock P1ED and VCMI coming in on Metal2 from the side spines. No output, reference or clock crosses a summing node. Inside the OTA the horizontal part passes over the OTA's ground and supply spines and its left or right Metal3 spines, and in the gap under the array it passes over IBIAS, which is a quiet net.
 
 <!-- parasitics start -->
 `make parasitics` reads the capacitors at both summing nodes from `build/merged/mdac.spice` (at b498c82), leaving out their own C_f and C_s plates, and holds them to two lines: 0.2 fF (0.05 % of C_f) to the outputs and the other side's plates, and 60 fF to VSS and the other summing node. Both nodes miss both lines, so `jinsettle:miss:summing_parasitics` replaces the array's own row in `signoff/pending`.
@@ -46,7 +46,7 @@ Each summing node runs on TopMetal1 straight down from the array's bottom edge i
 | sp | 0.509: CS2N 0.268, CFN 0.149, CS1N 0.065, CS0N 0.019, OUTN 0.008 | 67.68: VSS 46.54, sn 21.15 | OTA tail 11.27, OTA FB 7.48, VCMI 2.03 |
 | sn | 0.479: CS2P 0.255, CFP 0.136, CS0P 0.086, OUTP 0.001 | 67.66: VSS 46.52, sp 21.15 | OTA tail 11.24, OTA FA 7.47, VCMI 2.03 |
 
-The plates of the other side are reached inside the array, as in `mdac_caps` alone, and the couplings to the OTA's tail and folding node lie inside the OTA, where its input tracks cross them. The outputs stay under 0.01 fF.
+The other side's plates are reached inside the array, as in `mdac_caps` alone. The couplings to the OTA's tail and folding node are the OTA's own: its merged netlist alone holds 11.1 fF from each input to the tail, 7.5 fF to a folding node and 12.0 fF between the inputs (`build/merged/mdac_ota.spice` at b498c82). The outputs stay under 0.01 fF.
 <!-- parasitics end -->
 
 ## Guard rings
