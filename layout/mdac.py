@@ -13,6 +13,7 @@ import caps  # noqa: E402
 import kit  # noqa: E402
 import ota  # noqa: E402
 from kit import db, snap  # noqa: E402
+from ota import um  # noqa: E402
 from jinsettle import cells  # noqa: E402
 
 WIRE = 0.29
@@ -112,10 +113,6 @@ def flatten(text):
     return netlist
 
 
-def um(value):
-    return f"{value:g}u"
-
-
 @dataclass
 class Shape:
     """Activ size and strip places of a transistor, from its PCell at the origin."""
@@ -126,18 +123,13 @@ class Shape:
 
 
 class Shapes:
-    def __init__(self, block):
-        self.block = block
+    def __init__(self):
         self.known = {}
 
     def __call__(self, device):
         key = (device.kind, device.w, device.l, device.ng)
         if key not in self.known:
-            scratch = kit.Block.__new__(kit.Block)
-            scratch.layout, scratch.library, scratch.count = db.Layout(), self.block.library, {}
-            scratch.layout.dbu = 0.001
-            scratch.top = scratch.layout.create_cell("scratch")
-            placed = scratch.mos(device.kind, 0.0, 0.0, um(device.w), um(device.l), device.ng)
+            placed = kit.Block("scratch").mos(device.kind, 0.0, 0.0, um(device.w), um(device.l), device.ng)
             self.known[key] = Shape(placed.active.width(), placed.active.height(),
                                     [(item.box.left, item.box.right) for item in placed["S"]],
                                     [(item.box.left, item.box.right) for item in placed["D"]])
@@ -461,7 +453,7 @@ class Layout:
         self.sizing = cells.load_sizing(sizing_path)
         self.netlist = flatten(cells.render("mdac", sizing_path))
         self.block = kit.Block("mdac")
-        self.shapes = Shapes(self.block)
+        self.shapes = Shapes()
         self.entries = []
 
     # sub-cells drawn by their own generators, without their labels
@@ -538,7 +530,7 @@ class Drawn:
         part = block.mos(device.kind, left, self.activ, um(device.w), um(device.l), device.ng,
                          "top" if up else "bottom", name=device.name)
         finger = shape.finger
-        reach = 0.35 + max(0.0, 0.6 - finger) / 2
+        reach = ota.gate_reach(finger)
         gate_y = snap(part.active.top + reach if up else part.active.bottom - reach)
         self.terminals[device.name, "G"] = block.route(part["G"], "Metal2", gate_y)
         for key in ("S", "D"):
@@ -552,7 +544,7 @@ class Drawn:
                 self.terminals[device.name, key] = pad
             else:
                 level = snap(part.active.bottom + (0.25 if key == "S" else 0.75) * finger)
-                width = snap(min(0.8, max(WIRE, finger / 2 - 0.25)))
+                width = ota.trunk_width(finger)
                 self.terminals[device.name, key] = block.route(strips, "Metal2", level, width=width)
         return part
 

@@ -23,6 +23,17 @@ def um(value):
     return f"{value:g}u"
 
 
+def trunk_width(finger):
+    """Width of a source or drain trunk across fingers of this height, two of which share a finger."""
+    return snap(min(0.8, max(WIRE, finger / 2 - 0.25)))
+
+
+def gate_reach(finger):
+    """Distance of the gate trunk from the Activ edge. Fingers under 0.6 um bring the drain trunk
+    within a space of the gate lead, so the lead moves out."""
+    return 0.35 + max(0.0, 0.6 - finger) / 2
+
+
 def box_of(boxes):
     total = db.DBox()
     for item in boxes:
@@ -44,7 +55,7 @@ class Row:
             # Fill pSD across the row, since the gaps between instances are under pSD.b
             block.rect("pSD", self.active.enlarged(0.18, 0.30))
         self.finger = self.active.height()
-        self.width = snap(min(0.8, max(WIRE, self.finger / 2 - 0.25)))
+        self.width = trunk_width(self.finger)
 
     def terminals(self, key):
         return [item for device in self.devices for item in device[key]]
@@ -57,8 +68,7 @@ class Row:
 
     @property
     def gate_y(self):
-        # Fingers under 0.6 um bring the drain trunk within a space of the gate lead, so move the lead out
-        reach = 0.35 + max(0.0, 0.6 - self.finger) / 2
+        reach = gate_reach(self.finger)
         return snap(self.active.top + reach if self.gate_side == "top" else self.active.bottom - reach)
 
     def gate(self):
