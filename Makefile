@@ -20,7 +20,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff signoff-rc characterise characterise-extracted shortforms crossings phases seeds switches boot choice cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff signoff-rc characterise characterise-extracted shortforms crossings phases seeds switches boot choice rfsweep cputime pending clean
 
 all: views signoff
 
@@ -48,7 +48,7 @@ build/gds/mdac.gds: layout/mdac.py layout/ota.py layout/caps.py layout/kit.py $(
 	@mkdir -p $(@D)
 	$(PYTHON) layout/mdac.py $@
 
-pytest model characterise shortforms crossings phases seeds switches boot choice cputime: | $(INSTALLED)
+pytest model characterise shortforms crossings phases seeds switches boot choice rfsweep cputime: | $(INSTALLED)
 
 test: views pytest model layoutcheck parasitics signoff
 
@@ -113,6 +113,10 @@ boot: netlists
 choice: netlists
 	rm -rf build/choice
 	$(PYTHON) -m jinsettle.choice --doc doc/mdac_schematic.md
+
+rfsweep: netlists
+	rm -rf build/rfsweep
+	$(PYTHON) -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md --image doc/mdac_rfsweep.png
 
 cputime:
 	$(PYTHON) -m jinsettle.cputime --cores $(CORES) --doc doc/mdac_schematic.md

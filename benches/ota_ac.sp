@@ -47,10 +47,44 @@ foreach dev mb3 mb9 mb10 m0 m1a m1b m5a m5b m6a m6b m8a m8b m10 m11 m14a m14b
   echo vds_$dev = $&vds
   echo vdsat_$dev = $&vdsat
 end
+
+* operating point of the two-stage settling model, A side
+let gm1 = @n.xdut.xm1a.nsg13_lv_pmos[gm]
+let gm2 = @n.xdut.xm7a.nsg13_lv_nmos[gm]
+let gds7 = @n.xdut.xm7a.nsg13_lv_nmos[gds]
+let cjd7 = @n.xdut.xm7a.nsg13_lv_nmos[cjd]
+let gds8 = @n.xdut.xm8a.nsg13_lv_pmos[gds]
+let cjd8 = @n.xdut.xm8a.nsg13_lv_pmos[cjd]
+let gm4 = @n.xdut.xm4a.nsg13_lv_nmos[gm]
+let gmb4 = @n.xdut.xm4a.nsg13_lv_nmos[gmb]
+let gds4 = @n.xdut.xm4a.nsg13_lv_nmos[gds]
+let gm5 = @n.xdut.xm5a.nsg13_lv_pmos[gm]
+let gmb5 = @n.xdut.xm5a.nsg13_lv_pmos[gmb]
+let gds5 = @n.xdut.xm5a.nsg13_lv_pmos[gds]
+let cc = @c.xdut.xcca.c1[capacitance]
+let csense = @c.xdut.xcsa.c1[capacitance]
+let crefresh = @c.xdut.xcra.c1[capacitance]
+echo gm1 = $&gm1
+echo gm2 = $&gm2
+echo gds7 = $&gds7
+echo cjd7 = $&cjd7
+echo gds8 = $&gds8
+echo cjd8 = $&cjd8
+echo gm4 = $&gm4
+echo gmb4 = $&gmb4
+echo gds4 = $&gds4
+echo gm5 = $&gm5
+echo gmb5 = $&gmb5
+echo gds5 = $&gds5
+echo cc = $&cc
+echo csense = $&csense
+echo crefresh = $&crefresh
 end
 
 ac dec 50 1k 10g
 let gain = v(outp) - v(outn)
 wrdata ota_ac.dat gain
+let input = i(binp)
+wrdata ota_input.dat input
 .endc
 .end

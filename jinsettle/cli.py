@@ -24,6 +24,7 @@ COMMANDS = {
     "switches": ("switches", "on-resistance of every switch across its range, the feedback switch against its targets"),
     "boot": ("boot", "device voltages of the bootstrapped input switch at the six schematic corners"),
     "choice": ("choice", "full-scale HD3 with each input and summing-node switch at the five corners"),
+    "rfsweep": ("rfsweep", "settling of the step testbench against the feedback switch's resistance, and the models' optima"),
 }
 
 

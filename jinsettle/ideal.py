@@ -12,6 +12,7 @@ from . import cells, measure, model, paths, spice
 from .errors import Error
 
 TEMPLATE = "ideal_mdac.spice.j2"
+TWO_STAGE_TEMPLATE = "ideal_two_stage.spice.j2"
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -30,6 +31,23 @@ class Stage(NamedTuple):
 
 # documented set of the reference (step response of the MDAC)
 DOCUMENTED = Stage(m=3, r_s=100.0, g_m=11.4e-3, c_o=1e-12, c_pi=114e-15, c_po=270e-15)
+
+
+class TwoStageSet(NamedTuple):
+    m: float
+    r_s: float
+    c_o: float
+    c_pi: float
+    c_load: float
+    ota: model.TwoStage
+
+
+# the MDAC with the OTA's fit at tt, rounded (Settling model, Two-stage OTA)
+TWO_STAGE_SET = TwoStageSet(
+    m=3, r_s=95.0, c_o=400e-15, c_pi=230e-15, c_load=0.5e-12,
+    ota=model.TwoStage(g_m1=2.89e-3, r_1=496e3, c_1=173e-15, g_m2=2.52e-3, r_2=5.64e3, c_2=211e-15,
+                       c_c=455e-15, g_c=2.28e-3, c_p=124e-15, g_fold=2.76e-3, c_fold=500e-15),
+)
 
 BAND = 1e-3
 R_L = 10e6
@@ -60,6 +78,11 @@ COMPARISON_C_O = 0.5e-12
 COMPARISON_BITS = 12
 DOCUMENTED_TIMES = {"r_s": 7.2e-9, "r_f_opt": 3.5e-9}
 
+# two-stage OTA
+TWO_STAGE_MARK = 0.02
+TWO_STAGE_TOP = 3000.0
+TWO_STAGE_POINTS = (("r_f_opt / 2", 0.5), ("r_f_opt", 1.0), ("2 r_f_opt", 2.0))
+
 
 class StudyError(Error, RuntimeError):
     pass
@@ -77,11 +100,38 @@ def render(stage, r_f, files, v_in=1.0, i_bias=None, r_l=R_L, stop=STOP, step=ST
     )
 
 
+def render_two_stage(two_stage, r_f, files, v_in=1.0, stop=STOP, step=STEP):
+    """Deck text of the ideal two-stage netlist that steps once for each feedback resistance."""
+    r_f = [float(value) for value in r_f]
+    if not r_f or len(r_f) != len(files):
+        raise StudyError("each feedback resistance needs one output file")
+    return cells.environment().get_template(TWO_STAGE_TEMPLATE).render(
+        m=two_stage.m, r_s=two_stage.r_s, c_o=two_stage.c_o, c_pi=two_stage.c_pi, c_load=two_stage.c_load,
+        **two_stage.ota._asdict(),
+        r_f=r_f, files=list(files), v_in=v_in, rise=RISE, stop=stop, step=step,
+    )
+
+
 def simulate(stage, r_f, folder, label, v_in=1.0, i_bias=None, workers=None, stop=STOP):
     """Step responses [(t, v_out), ...] of the ideal netlist, one per feedback resistance.
 
     The values are split into one deck per worker.
     """
+    return _simulate(
+        lambda values, files: render(stage, values, files, v_in=v_in, i_bias=i_bias, stop=stop),
+        r_f, folder, label, workers,
+    )
+
+
+def simulate_two_stage(two_stage, r_f, folder, label, v_in=1.0, workers=None, stop=STOP):
+    """Step responses [(t, v_out), ...] of the ideal two-stage netlist, one per feedback resistance."""
+    return _simulate(
+        lambda values, files: render_two_stage(two_stage, values, files, v_in=v_in, stop=stop),
+        r_f, folder, label, workers,
+    )
+
+
+def _simulate(deck, r_f, folder, label, workers):
     r_f = list(r_f)
     if workers is None:
         workers = spice.cores()
@@ -89,7 +139,7 @@ def simulate(stage, r_f, folder, label, v_in=1.0, i_bias=None, workers=None, sto
     jobs = []
     for number, share in enumerate(shares):
         files = [f"out_{index:04d}.dat" for index in share]
-        text = render(stage, [r_f[index] for index in share], files, v_in=v_in, i_bias=i_bias, stop=stop)
+        text = deck([r_f[index] for index in share], files)
         jobs.append(spice.Job(f"{label} deck {number + 1}/{len(shares)}", text, Path(folder) / f"{label}_{number}", ("runs",)))
     runs = spice.run_many(jobs, workers=workers)
 
@@ -239,6 +289,56 @@ def comparison(folder, workers=None):
     return found
 
 
+# two-stage OTA
+
+class TwoStagePoint(NamedTuple):
+    name: str
+    r_f: float
+    model: float
+    simulated: float
+    difference: float
+    problem: str
+
+
+def two_stage_check(folder, workers=None, two_stage=TWO_STAGE_SET):
+    """Settling of the two-stage model and of its ideal netlist at r_f_opt, half and twice it.
+
+    A model that does not settle, or a waveform that gives no settling
+    time, is returned as the point's problem rather than raised.
+    """
+    m, r_s, c_o, c_pi, c_load, ota = two_stage
+    try:
+        computed, _ = model.two_stage_optimum(m, r_s, c_o, c_pi, c_load, ota, BAND, r_s, TWO_STAGE_TOP)
+    except ValueError as error:
+        problem = f"the model finds no optimum r_f from {r_s:g} to {TWO_STAGE_TOP:g} ohm: {error}"
+        return [TwoStagePoint(name, math.nan, math.nan, math.nan, math.nan, problem) for name, _ in TWO_STAGE_POINTS]
+    values = [factor * computed for _, factor in TWO_STAGE_POINTS]
+    waves = simulate_two_stage(two_stage, values, folder, "two_stage", workers=workers)
+
+    found = []
+    for (name, _), r_f, (t, v) in zip(TWO_STAGE_POINTS, values, waves):
+        problems = []
+
+        # predict, with -m V_in as the intended step when the model fails
+        try:
+            intended = model.two_stage_modes(m, r_s, r_f, c_o, c_pi, c_load, ota).final
+            predicted = model.two_stage_settling_time(m, r_s, r_f, c_o, c_pi, c_load, ota, BAND)
+        except ValueError as error:
+            intended, predicted = -m, math.nan
+            problems.append(f"the model does not settle: {error}")
+
+        # measure the netlist
+        try:
+            simulated = simulated_settling(t, v, intended)
+        except measure.MeasureError as error:
+            simulated = math.nan
+            problems.append(f"the netlist gives no settling time: {error}")
+
+        difference = (predicted + EDGE) / simulated - 1 if simulated > 0 else math.nan
+        found.append(TwoStagePoint(name, r_f, predicted, simulated, difference, "; ".join(problems)))
+    return found
+
+
 # report
 
 def verdict(distance, mark):
@@ -322,6 +422,24 @@ def main(argv=None):
         print(
             f"  r_f = {found.name} ({found.r_f:.1f} ohm): model {found.model * 1e9:.2f} ns, "
             f"ideal netlist {found.simulated * 1e9:.2f} ns, documented {found.documented * 1e9:.1f} ns"
+        )
+
+    # two-stage OTA
+    two_stage = TWO_STAGE_SET
+    ota = two_stage.ota
+    print(
+        f"two-stage set: m = {two_stage.m:g}, r_s = {two_stage.r_s:g} ohm, C_o = {two_stage.c_o * 1e15:g} fF, "
+        f"C_pi = {two_stage.c_pi * 1e15:g} fF, c_load = {two_stage.c_load * 1e12:g} pF, "
+        f"g_m1 = {ota.g_m1 * 1e3:g} mS, g_m2 = {ota.g_m2 * 1e3:g} mS, C_c = {ota.c_c * 1e12:g} pF"
+    )
+    for found in two_stage_check(workdir, workers=args.workers):
+        if found.problem:
+            print(f"two-stage check at r_f = {found.name}: {found.problem} MISS")
+            continue
+        print(
+            f"two-stage r_f = {found.name} ({found.r_f:.1f} ohm): model {found.model * 1e9:.3f} ns, "
+            f"ideal netlist {found.simulated * 1e9:.3f} ns, {found.difference:+.2%} "
+            f"(mark {TWO_STAGE_MARK:.0%}) {verdict(found.difference, TWO_STAGE_MARK)}"
         )
 
     _plot(optimum, Path(args.plot))

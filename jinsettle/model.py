@@ -301,11 +301,15 @@ def modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l):
     ])
     drive = np.array([1 / r_s, 0, 0, 0])
 
-    # state matrix and its eigenmodes
+    return _modes(capacitance, conductance, drive, 3)
+
+
+def _modes(capacitance, conductance, drive, output):
+    """Modes of the output node of C dv/dt + G v = B v_in for a unit step of v_in."""
     system = -np.linalg.solve(capacitance, conductance)
     fed = np.linalg.solve(capacitance, drive)
     rates, vectors = np.linalg.eig(system)
-    residues = vectors[3] * np.linalg.solve(vectors, fed)
+    residues = vectors[output] * np.linalg.solve(vectors, fed)
 
     # drop the mode of the summing node's charge, which never reaches the output
     floating = np.abs(rates) < 1e-9 * np.max(np.abs(rates))
@@ -324,8 +328,10 @@ def full_settling_time(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l, error):
     _positive(error=error)
     if error >= 1:
         raise ValueError(f"error must be below 1, got {error}")
-    found = modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l)
+    return _modes_settling(modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l), error)
 
+
+def _modes_settling(found, error):
     def remaining(t):
         return np.real(np.exp(np.outer(t, found.rates)) @ found.weights)
 
@@ -343,12 +349,120 @@ def full_settling_time(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l, error):
 
 def settling_optimum(m, r_s, g_m, c_o, c_pi, c_l, r_l, error, low, high, ratio=1.01):
     """(r_f, settling time) with the least settling on a geometric grid of r_f from low to high."""
+    return _grid_optimum(lambda r_f: full_settling_time(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l, error),
+                         low, high, ratio)
+
+
+def _grid_optimum(settle, low, high, ratio):
     _positive(low=low, high=high)
     if not high > low or not ratio > 1:
         raise ValueError("the grid needs high above low and a ratio above 1")
     count = int(math.floor(math.log(high / low) / math.log(ratio))) + 1
     grid = list(low * ratio ** np.arange(count)) + [high]
-    times = [full_settling_time(m, r_s, value, g_m, c_o, c_pi, c_l, r_l, error) for value in grid]
+    times = [settle(value) for value in grid]
     index = int(np.argmin(times))
     return float(grid[index]), float(times[index])
 
+
+# two-stage OTA
+
+class TwoStage(NamedTuple):
+    """Differential half of the two-stage OTA, in SI units.
+
+    The input pair drives g_m1 v_in into the folding node, which holds C_fold
+    and whose NMOS cascode passes g_fold v(fold) on into X1. X1 holds r_1 and
+    C_1. The second stage pulls g_m2 v(X1) out of the output, which holds r_2
+    and C_2 besides the load. C_c runs from the output to the PMOS cascode's
+    source P, which holds C_p and passes g_c v(P) on into X1.
+    """
+    g_m1: float
+    r_1: float
+    c_1: float
+    g_m2: float
+    r_2: float
+    c_2: float
+    c_c: float
+    g_c: float
+    c_p: float
+    g_fold: float
+    c_fold: float
+
+
+def _two_stage_checked(ota):
+    if not isinstance(ota, TwoStage):
+        raise ValueError(f"ota must be a TwoStage, got {type(ota).__name__}")
+    _positive(**ota._asdict())
+
+
+def two_stage_gain(ota, c_load, frequencies):
+    """Open-loop gain v_out / v_in of the two-stage OTA into c_load at each frequency in Hz.
+
+    The gain is negative at DC, g_m1 g_m2 r_1 r_2 in magnitude."""
+    _two_stage_checked(ota)
+    _not_negative(c_load=c_load)
+    try:
+        frequencies = np.asarray(frequencies, dtype=float)
+    except TypeError:
+        raise ValueError(f"frequencies must be real numbers, got {frequencies!r}") from None
+    if frequencies.size == 0 or np.any(frequencies < 0) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("frequencies must be finite and not negative")
+    found = []
+    for frequency in frequencies.ravel():
+        s = 2j * math.pi * frequency
+        # nodes fold, X1, P and the output
+        matrix = np.array([
+            [ota.g_fold + s * ota.c_fold, 0, 0, 0],
+            [-ota.g_fold, 1 / ota.r_1 + s * ota.c_1, -ota.g_c, 0],
+            [0, 0, ota.g_c + s * (ota.c_p + ota.c_c), -s * ota.c_c],
+            [0, ota.g_m2, -s * ota.c_c, 1 / ota.r_2 + s * (ota.c_2 + c_load + ota.c_c)],
+        ])
+        found.append(np.linalg.solve(matrix, np.array([ota.g_m1, 0, 0, 0]))[3])
+    return np.array(found).reshape(frequencies.shape)
+
+
+def two_stage_modes(m, r_s, r_f, c_o, c_pi, c_load, ota):
+    """Modes of the MDAC's output step with the two-stage OTA.
+
+    The nodes are the bottom plate of C_s, the summing node, the bottom plate
+    of C_f, the output, X1, P and the folding node. c_load is the load outside the OTA, the next
+    stage's sampling capacitor."""
+    m = _ratio(m)
+    _positive(r_s=r_s, r_f=r_f, c_o=c_o, c_pi=c_pi)
+    _not_negative(c_load=c_load)
+    _two_stage_checked(ota)
+    c_s = m * c_o
+    c_out = c_load + ota.c_2
+    capacitance = np.array([
+        [c_s, -c_s, 0, 0, 0, 0, 0],
+        [-c_s, c_s + c_pi + c_o, -c_o, 0, 0, 0, 0],
+        [0, -c_o, c_o, 0, 0, 0, 0],
+        [0, 0, 0, c_out + ota.c_c, 0, -ota.c_c, 0],
+        [0, 0, 0, 0, ota.c_1, 0, 0],
+        [0, 0, 0, -ota.c_c, 0, ota.c_p + ota.c_c, 0],
+        [0, 0, 0, 0, 0, 0, ota.c_fold],
+    ])
+    conductance = np.array([
+        [1 / r_s, 0, 0, 0, 0, 0, 0],
+        [0, 0, 0, 0, 0, 0, 0],
+        [0, 0, 1 / r_f, -1 / r_f, 0, 0, 0],
+        [0, 0, -1 / r_f, 1 / r_f + 1 / ota.r_2, ota.g_m2, 0, 0],
+        [0, 0, 0, 0, 1 / ota.r_1, -ota.g_c, -ota.g_fold],
+        [0, 0, 0, 0, 0, ota.g_c, 0],
+        [0, -ota.g_m1, 0, 0, 0, 0, ota.g_fold],
+    ])
+    drive = np.array([1 / r_s, 0, 0, 0, 0, 0, 0])
+    return _modes(capacitance, conductance, drive, 3)
+
+
+def two_stage_settling_time(m, r_s, r_f, c_o, c_pi, c_load, ota, error):
+    """Last time after the edge at which the step with the two-stage OTA lies outside final +/- error."""
+    _positive(error=error)
+    if error >= 1:
+        raise ValueError(f"error must be below 1, got {error}")
+    return _modes_settling(two_stage_modes(m, r_s, r_f, c_o, c_pi, c_load, ota), error)
+
+
+def two_stage_optimum(m, r_s, c_o, c_pi, c_load, ota, error, low, high, ratio=1.01):
+    """(r_f, settling time) with the least settling of the two-stage MDAC on a geometric grid of r_f."""
+    return _grid_optimum(lambda r_f: two_stage_settling_time(m, r_s, r_f, c_o, c_pi, c_load, ota, error),
+                         low, high, ratio)

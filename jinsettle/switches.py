@@ -124,24 +124,26 @@ class Point(NamedTuple):
     gds_ohms: float
 
 
-def variant(kind, sizing_path=cells.SIZING):
-    """The mdac netlist with every switch of KINDS[kind] and every size as the sizing file sets it."""
-    sizing = copy.deepcopy(cells.load_sizing(sizing_path))
+def variant(kind, sizing_path=cells.SIZING, sizing=None):
+    """The mdac netlist with every switch of KINDS[kind] and every size as the sizing file, or sizing, sets it."""
+    sizing = copy.deepcopy(cells.load_sizing(sizing_path) if sizing is None else sizing)
     sizing.setdefault("mdac", {}).update(KINDS[kind])
     return cells.render("mdac", sizing_path, sizing)
 
 
-def _netlists(folder, sizing_path):
-    """Paths of the OTA, the array and both mdac variants, rendered into the run folder."""
+def netlists(folder, sizing_path, sizing=None):
+    """Paths of the OTA, the array, both mdac variants and the mdac in use, rendered into the run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
     for cell in ("mdac_ota", "mdac_caps"):
         paths[cell] = folder / f"{cell}.spice"
-        paths[cell].write_text(cells.render(cell, sizing_path))
+        paths[cell].write_text(cells.render(cell, sizing_path, sizing))
     for kind in KINDS:
         paths[kind] = folder / f"mdac_{kind}.spice"
-        paths[kind].write_text(variant(kind, sizing_path))
+        paths[kind].write_text(variant(kind, sizing_path, sizing))
+    paths["mdac"] = folder / "mdac.spice"
+    paths["mdac"].write_text(cells.render("mdac", sizing_path, sizing))
     return paths
 
 
@@ -283,7 +285,7 @@ def dc_deck(corner, paths, switch, level, gate=None):
 def dc_point(folder, corner_name, switch, level, gate=None, sizing_path=cells.SIZING):
     """V / I of one switch at one level from its own operating point."""
     folder = Path(folder)
-    paths = _netlists(folder / "netlists", sizing_path)
+    paths = netlists(folder / "netlists", sizing_path)
     run = spice.run_deck(dc_deck(corners.by_name(corner_name), paths, switch, level, gate), folder / "run", ["r"])
     return run.figures["r"]
 
@@ -292,7 +294,7 @@ def sweep(folder, corner_names=None, sizing_path=cells.SIZING, workers=None):
     """Sweep every switch at each corner: ({(switch, corner): Sweep}, [Point], {(switch, corner): gate voltages})."""
     folder = Path(folder)
     corner_names = corner_names or [corner.name for corner in corners.schematic()]
-    paths = _netlists(folder / "netlists", sizing_path)
+    paths = netlists(folder / "netlists", sizing_path)
     jobs = []
     for name in corner_names:
         corner = corners.by_name(name)

@@ -117,6 +117,11 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 75 % to 83 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
 
+### Feedback switch sweep
+
+<!-- rf sweep start -->
+<!-- rf sweep end -->
+
 ### Input switch choice
 
 The tracking error of a bottom plate is its switch resistance times C_u times the input slope. If the resistance across the input range is R0 + R2 v², the error of a tone v = A sin ωt carries a third harmonic of R2 A³ ω C_u / 4, and R2 A² is the spread of the resistance across the range. The predicted HD3 is therefore the spread times C_u times the tone's steepest slope A ω, over 4 A. The prediction uses the full spread, which also holds the odd part of R(v) that the differential input cancels, so it bounds the effect from above. It was compared with the FFT of a tone tracked through such a resistance and agrees within 0.01 dB (`tests/test_switches.py`, run at commit bb89693). The last table of `jinsettle switches` gives it for both input switches against the full-scale testbench's tone. The transmission gate is predicted at −55.2 dBc at ss_hot and −43.3 dBc at ss_cold, and the bootstrapped switch at −74.9 dBc or better, so the bootstrapped switch is chosen.

@@ -72,6 +72,11 @@ The reference's multi-bit analysis (slide "small-signal analysis") gives 7.2 ns 
 
 The model neglects C_pi. A one-off run of the ideal netlist with C_pi = 0 at commit a8a4d89 gave 7.25 ns and 3.37 ns, the model's figures, so the distance between model and netlist comes from C_pi.
 
+## Two-stage OTA
+
+<!-- two-stage fit start -->
+<!-- two-stage fit end -->
+
 ## Running it
 
 `jinsettle model` (or `make model`) runs the four checks on the ideal netlist with one ngspice deck per core, prints the figures above and writes a plot of settling time against r_f, from the model and from the ideal netlist, to `build/model_settling.png`. The run folders are in `build/model/`. The checks take about 16 s of CPU time. The same checks with their pass marks are `tests/test_model_acceptance.py`, and the model's own tests are `tests/test_model.py`.
