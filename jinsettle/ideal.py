@@ -81,7 +81,8 @@ DOCUMENTED_TIMES = {"r_s": 7.2e-9, "r_f_opt": 3.5e-9}
 # two-stage OTA
 TWO_STAGE_MARK = 0.02
 TWO_STAGE_TOP = 3000.0
-TWO_STAGE_POINTS = (("r_f_opt / 2", 0.5), ("r_f_opt", 1.0), ("2 r_f_opt", 2.0))
+# the model's own optimum, half and twice it
+TWO_STAGE_POINTS = (("optimum / 2", 0.5), ("optimum", 1.0), ("2 optimum", 2.0))
 
 
 class StudyError(Error, RuntimeError):
@@ -301,7 +302,7 @@ class TwoStagePoint(NamedTuple):
 
 
 def two_stage_check(folder, workers=None, two_stage=TWO_STAGE_SET):
-    """Settling of the two-stage model and of its ideal netlist at r_f_opt, half and twice it.
+    """Settling of the two-stage model and of its ideal netlist at the model's optimum r_f, half and twice it.
 
     A model that does not settle, or a waveform that gives no settling
     time, is returned as the point's problem rather than raised.

@@ -219,10 +219,12 @@ def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=H
 
 # tables and plot
 
-def point_table(points, corner_names):
-    lines = ["| Width (µm) | " + " | ".join(f"r_f at {c} (Ω) | Settling at {c} (ns) | Slowest case at {c}"
-                                             for c in corner_names) + " |",
-             "|---" * (1 + 3 * len(corner_names)) + "|"]
+def point_table(points, corner_names, predicted=None):
+    """Table of the sweep, with the two-stage model's settling at each point's r_f where predicted holds it."""
+    predicted = predicted or {}
+    lines = ["| Width (µm) | " + " | ".join(f"r_f at {c} (Ω) | Settling at {c} (ns) | Slowest case at {c} | "
+                                             f"Two-stage model at {c} (ns)" for c in corner_names) + " |",
+             "|---" * (1 + 4 * len(corner_names)) + "|"]
     rows = {}
     for corner in corner_names:
         for point in points[corner]:
@@ -232,14 +234,30 @@ def point_table(points, corner_names):
         for corner in corner_names:
             point = rows[width].get(corner)
             if point is None:
-                cells_ += ["", "not run", ""]
-            elif point.worst is None:
+                cells_ += ["", "not run", "", ""]
+                continue
+            if point.worst is None:
                 missing = next(case for case in point.cases if case.settle_ns is None)
                 cells_ += [f"{point.r_f:.0f}", "no figure", f"{missing.name}: {missing.reason}"]
             else:
                 cells_ += [f"{point.r_f:.0f}", f"{point.worst:.2f}", point.slowest.name]
+            model_ns = predicted.get((corner, width))
+            cells_.append("" if model_ns is None else f"{model_ns:.2f}")
         lines.append("| " + " | ".join(cells_) + " |")
     return "\n".join(lines)
+
+
+def model_times(points, fits, references, c_u):
+    """{(corner, width): settling in ns} of the two-stage model at each point's r_f, where it settles."""
+    found = {}
+    for corner, items in points.items():
+        r_s = references[corner][0]
+        for point in items:
+            try:
+                found[corner, point.width] = twostage.settling(fits[corner], r_s, c_u, point.r_f) * 1e9
+            except ValueError:
+                continue
+    return found
 
 
 class Prediction(NamedTuple):
@@ -279,7 +297,9 @@ def prediction_table(predictions):
     return "\n".join(lines)
 
 
-def plot(points, predictions, path):
+def plot(points, predictions, path, curves=None):
+    """Settling against r_f at each corner, with each prediction marked and the two-stage model's curves."""
+    curves = curves or {}
     import matplotlib
 
     matplotlib.use("Agg")
@@ -289,6 +309,9 @@ def plot(points, predictions, path):
     for colour, item in zip(("tab:blue", "tab:red"), predictions):
         timed = sorted((point for point in points[item.corner] if point.worst is not None), key=lambda p: p.r_f)
         axes.plot([p.r_f for p in timed], [p.worst for p in timed], "o-", color=colour, label=f"{item.corner}, step testbench")
+        if item.corner in curves:
+            values, times = curves[item.corner]
+            axes.plot(values, times, "-", color=colour, alpha=0.4, linewidth=1, label=f"{item.corner}, two-stage model")
         marks = (("--", item.reference, "r_f_opt"), (":", item.single, "one-stage model"),
                  ("-.", item.two_stage, "two-stage model"))
         for style, value, name in marks:
@@ -354,10 +377,18 @@ def main(argv=None):
             found, problem = None, str(error)
         predictions.append(Prediction(corner, found, problem, reference, single, two, two_problem, in_use[corner][1]))
 
-    point_text, prediction_text = point_table(points, CORNERS), prediction_table(predictions)
+    point_text = point_table(points, CORNERS, model_times(points, fits, references, c_u))
+    prediction_text = prediction_table(predictions)
     fit_text = twostage.fit_table([fits[corner] for corner in CORNERS])
     print(point_text + "\n\n" + prediction_text + "\n\n" + fit_text)
-    image = plot(points, predictions, workdir / "rfsweep.png")
+    curves = {}
+    for corner in CORNERS:
+        values = np.geomspace(min(p.r_f for p in points[corner]), max(p.r_f for p in points[corner]), 200)
+        shown = [Point(float(value), corner, float(value), ()) for value in values]
+        times = model_times({corner: shown}, fits, references, c_u)
+        curves[corner] = ([point.r_f for point in shown if (corner, point.width) in times],
+                          [times[corner, point.width] for point in shown if (corner, point.width) in times])
+    image = plot(points, predictions, workdir / "rfsweep.png", curves)
     print(f"rfsweep: wrote {image}")
     if args.image:
         Path(args.image).write_bytes(image.read_bytes())

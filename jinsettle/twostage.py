@@ -165,6 +165,11 @@ def fit_corners(folder, corner_names, netlist=NETLIST, workers=None):
     return {name: read(name, run.folder, run.figures) for name, run in zip(corner_names, runs)}
 
 
+def settling(found, r_s, c_u, r_f):
+    """Settling time of the MDAC with the fitted OTA at one r_f."""
+    return model.two_stage_settling_time(UNITS, r_s, r_f, c_u, found.c_pi, MDAC_LOAD, found.ota, BAND)
+
+
 def optimum(found, r_s, c_u, low, high):
     """(r_f, settling time) of the MDAC with the fitted OTA, least on a 1 % grid from low to high."""
     return model.two_stage_optimum(UNITS, r_s, c_u, found.c_pi, MDAC_LOAD, found.ota, BAND, low, high)

@@ -120,6 +120,32 @@ The targets table takes r_s,unit from the VREFP switch at each corner and the OT
 ### Feedback switch sweep
 
 <!-- rf sweep start -->
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 9431cb5-dirty, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
+
+| Width (µm) | r_f at tt (Ω) | Settling at tt (ns) | Slowest case at tt | r_f at ss_hot (Ω) | Settling at ss_hot (ns) | Slowest case at ss_hot |
+|---|---|---|---|---|---|---|
+| 0.31 | 3527 | 21.07 | dacrise | 4844 | 29.05 | dacrise |
+| 0.41 | 2686 | 15.88 | dacrise | 3637 | 22.34 | dacfall |
+| 0.55 | 1963 | 11.73 | dacrise | 2627 | 16.19 | dacrise |
+| 0.73 | 1436 | 9.77 | dacrise | 1906 | 13.16 | dacrise |
+| 0.97 | 1047 | 7.25 | dacfall | 1381 | 9.73 | dacfall |
+| 1.29 | 764 | 5.49 | dacfall | 1003 | 7.24 | dacfall |
+| 1.71 | 560 | 5.05 | dacfall | 734 | 6.06 | dacfall |
+| 2.27 | 413 | 4.75 | dacfall | 539 | 4.99 | dacrise |
+| 3.01 | 306 | 4.60 | dacfall | 398 | 4.75 | p2fall |
+| 4 | 227 | 4.55 | dacfall | 294 | 5.11 | p2fall |
+| 5.3 | 170 | 4.55 | dacfall | 219 | 5.36 | p2fall |
+| 7.04 | 127 | 4.56 | dacfall | 164 | 5.55 | p2fall |
+| 9.35 | 96 | 4.57 | dacfall | 124 | 5.69 | p2fall |
+
+| Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
+|---|---|---|---|---|---|---|---|
+| tt | 176 | 4.55 | 971 (+451%) | 1203 (+583%) | 732 (+315%) | no | 227 (+29%) |
+| ss_hot | 410 | 4.75 | 1186 (+189%) | 1455 (+255%) | 884 (+116%) | no | 294 (-28%) |
+
+- jinsettle:miss:two_stage_optimum at tt: the two-stage model's optimum is 732 ohm (+315.1%) against 176 ohm at transistor level
+- jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 ohm (+115.6%) against 410 ohm at transistor level
+- the switch in use, 4 um, reads 227 ohm at 0.60 V at tt, +28.8% from the optimum, beyond 20%
 <!-- rf sweep end -->
 
 ### Input switch choice

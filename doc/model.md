@@ -74,7 +74,45 @@ The model neglects C_pi. A one-off run of the ideal netlist with C_pi = 0 at com
 
 ## Two-stage OTA
 
+The closed form above holds for a single-stage OTA with C_pi much smaller than C_o. The MDAC's OTA has two stages and C_pi near 0.57 C_u, and its compensation capacitor returns to the source of the PMOS cascode, not to X1 (mdac_ota, Compensation). `TwoStage` holds the differential half of that OTA, and `two_stage_modes` places it in the same network of r_s, r_f, C_s = m C_u, C_pi and the load as `modes`. The input pair drives the folding node, whose NMOS cascode passes the current on into X1. X1 drives the second stage, and C_c returns the output's current through node P and the PMOS cascode into X1.
+
+| Part | Meaning | Taken from |
+|---|---|---|
+| g_m1 | Input pair M1A, into the folding node | Fit, started at the operating point |
+| g_fold, C_fold | Conductance of M4A's source (g_m + g_mb + g_ds), and the folding node's capacitance | Operating point, and fit |
+| r_1, C_1 | Resistance and capacitance of X1 | Fit |
+| g_m2, r_2 | M7A, and 1 / (g_ds of M7A + g_ds of M8A) | Operating point |
+| C_2 | CMFB sense and refresh capacitors, which sit on the output in P2, and the drain junctions of M7A and M8A | Operating point |
+| C_c | XCCA at the corner's capacitor model | Operating point |
+| g_c, C_p | Conductance of M5A's source (g_m + g_mb + g_ds), and the capacitance of node P | Operating point, and fit |
+| C_pi | One input of the OTA, from the current of its source in the AC testbench at 1 MHz, where half the differential drive lies across it | AC testbench |
+
+`jinsettle.twostage` runs `benches/ota_ac.sp` with its probes at each corner, reads the operating point of the A side and the open-loop gain into 1.1 pF, and fits the five parts to the gain in magnitude and phase. The fit uses the AC testbench's points from three decades below the unity-gain frequency up to it, because the MDAC's loop crosses near 240 MHz. It fails and names the corner where the solver stops without converging, where a part ends on its bound, or where the model lies more than 1 dB or 5° from the gain anywhere in that band. A first fit without the folding node, with X1, P and the output only, could not follow the phase above 100 MHz. It left 2.5 dB and 19.5° with C_2 on its 5 pF bound (one-off fit at tt on the working tree of commit 9f2e8cd, script not kept). With the folding node the fit leaves 0.45 dB and 1.8° at tt (table below).
+
+The two-stage model is held to an ideal-element netlist of the same circuit, `jinsettle/templates/ideal_two_stage.spice.j2` (VCCS, resistors and capacitors), rendered for the tt fit rounded to three digits (`ideal.TWO_STAGE_SET`). Its settling to 0.1 % must lie within 2 % of the netlist's at the model's own optimum r_f and at half and twice it. The netlist is a test of the model and never part of a block.
+
+| r_f | Model (ns) | Ideal netlist (ns) | Difference |
+|---|---|---|---|
+| Half the optimum (365.2 Ω) | 4.148 | 4.148 | +0.01 % |
+| Optimum (730.5 Ω) | 2.254 | 2.254 | +0.02 % |
+| Twice the optimum (1460.9 Ω) | 6.837 | 6.837 | +0.01 % |
+
+These figures are from `jinsettle model` at commit 9431cb5 and `tests/test_model_two_stage.py`. A patch that drops C_c from the model's capacitance matrix (`tests/faults/two_stage_cc_dropped.patch`) leaves the model with a growing mode at every r_f from 100 Ω to 730 Ω, so the check fails. `signoff` plants it as the fault `two_stage_cc_dropped`.
+
+`jinsettle rfsweep` (mdac at schematic level, Feedback switch sweep) fits the OTA at tt and ss_hot and puts the model's settling-optimal r_f beside the transistor-level optimum, the reference's r_f_opt and the one-stage model's optimum. The models take r_s from the VREFP switch at the corner, lumped over the three units, and the load outside the OTA as the next stage's 0.5 pF.
+
 <!-- two-stage fit start -->
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md` at commit 9431cb5-dirty, from the AC testbench of mdac_ota and the step testbench on the schematic.
+
+| Corner | g_m1 (mS), operating point | g_m1 (mS), fit | r_1 (kΩ) | C_1 (fF) | g_fold (mS) | C_fold (fF) | g_m2 (mS) | r_2 (kΩ) | C_2 (fF) | C_c (fF) | g_c (mS) | C_p (fF) | C_pi (fF) | Largest error (dB, °) | Unity-gain frequency, AC and model (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.88 | 2.89 | 496 | 173 | 2.76 | 500 | 2.52 | 5.64 | 211 | 455 | 2.28 | 124 | 230 | 0.45, 1.8 | 844, 824 |
+| ss_hot | 2.46 | 2.46 | 369 | 178 | 2.32 | 486 | 2.14 | 5.73 | 232 | 500 | 2.00 | 92 | 219 | 0.31, 1.7 | 697, 685 |
+
+| Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
+|---|---|---|---|---|---|---|---|
+| tt | 176 | 4.55 | 971 (+451%) | 1203 (+583%) | 732 (+315%) | no | 227 (+29%) |
+| ss_hot | 410 | 4.75 | 1186 (+189%) | 1455 (+255%) | 884 (+116%) | no | 294 (-28%) |
 <!-- two-stage fit end -->
 
 ## Running it
