@@ -144,6 +144,10 @@ def distance(value, reference):
     return value / reference - 1
 
 
+def percent(fraction, digits=0):
+    return f"{fraction * 100:+.{digits}f} %"
+
+
 # runs
 
 def switch_at_middle(folder, corner, sizing_path, sizing):
@@ -281,7 +285,7 @@ def prediction_table(predictions):
 
     def against(item, value):
         off = item.off(value)
-        return f"{value:.0f}" if off is None else f"{value:.0f} ({off:+.0%})"
+        return f"{value:.0f}" if off is None else f"{value:.0f} ({percent(off)})"
 
     for item in predictions:
         best = f"{item.optimum.r_f:.0f}" if item.optimum else f"none: {item.problem}"
@@ -403,15 +407,16 @@ def main(argv=None):
             continue
         off = item.off(item.two_stage)
         if off is None or abs(off) > MARK:
-            shown = "none" if item.two_stage is None else f"{item.two_stage:.0f} ohm ({off:+.1%})"
+            shown = "none" if item.two_stage is None else f"{item.two_stage:.0f} Ω ({percent(off, 1)})"
             lines.append(f"jinsettle:miss:two_stage_optimum at {item.corner}: the two-stage model's optimum is {shown} "
-                         f"against {item.optimum.r_f:.0f} ohm at transistor level")
+                         f"against {item.optimum.r_f:.0f} Ω at transistor level")
     tt = predictions[0]
     if tt.optimum is not None:
         off = tt.off(tt.in_use)
         word = "within" if abs(off) <= MARK else "beyond"
-        lines.append(f"the switch in use, {in_use[tt.corner][0]:g} um, reads {tt.in_use:.0f} ohm at "
-                     f"{in_use[tt.corner][2]:.2f} V at {tt.corner}, {off:+.1%} from the optimum, {word} {MARK:.0%}")
+        lines.append(f"the switch in use, {in_use[tt.corner][0]:g} µm, reads {tt.in_use:.0f} Ω at "
+                     f"{in_use[tt.corner][2]:.2f} V at {tt.corner}, {percent(off, 1)} from the optimum, {word} "
+                     f"{MARK * 100:.0f} %")
     for line in lines:
         print(f"rfsweep: {line}")
 

@@ -124,3 +124,29 @@ def test_cases_refuse_an_empty_run():
     with pytest.raises(rfsweep.SweepError):
         rfsweep.cases([])
     assert rfsweep.cases([("dacfall", 4.0, "")])[0].settle_ns == 4.0
+
+
+def test_point_table_shows_each_point():
+    print("the table shows a point without a figure as such, and the model's settling beside the others")
+    points = {"tt": [point(300.0, 5.0, width=2.0), point(600.0, 4.0, width=1.0, missing=True)],
+              "ss_hot": [point(400.0, 5.5, corner="ss_hot", width=2.0)]}
+    text = rfsweep.point_table(points, ("tt", "ss_hot"), {("tt", 2.0): 4.25})
+    lines = text.splitlines()
+    assert len(lines) == 4
+    assert lines[2].startswith("| 1 | 600 | no figure | p2rise: step not within 5 % |  | ")
+    assert lines[2].endswith("|  | not run |  |  |")
+    assert lines[3] == "| 2 | 300 | 5.00 | dacfall | 4.25 | 400 | 5.50 | dacfall |  |"
+
+
+def test_model_times_leave_out_what_does_not_settle(monkeypatch):
+    print("the two-stage model's settling is given at each point where it settles, and left out where it does not")
+
+    def settling(found, r_s, c_u, r_f):
+        if r_f > 1000:
+            raise ValueError("the circuit does not settle for these values")
+        return r_f * 1e-11
+
+    monkeypatch.setattr(rfsweep.twostage, "settling", settling)
+    points = {"tt": [point(300.0, 5.0, width=2.0), point(2000.0, 9.0, width=0.3)]}
+    found = rfsweep.model_times(points, {"tt": None}, {"tt": (95.0, 971.0)}, 400e-15)
+    assert found == {("tt", 2.0): pytest.approx(3.0)}

@@ -83,21 +83,21 @@ A one-off run of the step testbench's deck at tt from the sign-off's run folder 
 `signoff run signoff/mdac.toml` judges each row on the extracted block at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted` from the values of `signoff run signoff/mdac.toml` at commit f71b123, on the extracted block.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted` from the values of `signoff run signoff/mdac.toml` at commit 5069c43, on the extracted block.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 7.1637 | 7.3733 | 7.1805 | 7.3601 | 6.9894 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.05023 | -0.07595 | -0.0312 | -0.05257 | -0.04772 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.170552 to 0.051152 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -91.515 | -85.499 | -94.431 | -91.282 | -91.811 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -88.888 | -97.672 | -84.945 | -89.096 | -88.81 | yes |
-| supply current at 1.2 V | ≤ 2 mA | 1.89321 | 1.8792 | 1.91069 | 1.8836 | 1.90261 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 18.6606 | 11.9744 | 23.7443 | 23.1558 | 13.8192 | no |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 7.0763 | 7.1819 | 7.0393 | 7.2718 | 6.887 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.047 | -0.07559 | -0.02909 | -0.04876 | -0.04496 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.166279 to 0.0540094 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -93.193 | -84.531 | -95.556 | -93.419 | -92.915 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -88.451 | -94.527 | -84.856 | -89.045 | -88.296 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.89322 | 1.87903 | 1.91089 | 1.88383 | 1.90246 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 18.5522 | 12.0135 | 23.7986 | 23.1173 | 13.7752 | no |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-That run left out lvs, which reads the area, so the area row is not measured in the table. The whole `signoff run` at b498c82 read 51,791 µm² against 40,000 µm², and the start-up and area rows stand in `signoff/pending` with their figures.
+The area is read by lvs, not by the spec check whose values the table takes, so the table leaves it as not measured. The same whole `signoff run` at 5069c43 read 51,791 µm² against 40,000 µm², as at b498c82, and the start-up and area rows stand in `signoff/pending` with their figures. The run at 5069c43 is of the feedback switch of 4.5 µm (mdac at schematic level, Feedback switch sweep). With the 4 µm switch the slowest case took 7.16 ns at tt, 7.37 ns at ss_hot, 7.18 ns at ff_cold, 7.36 ns at sf and 6.99 ns at fs (`signoff run --only spec` at f71b123), so the wider switch settles faster at every corner on the extracted block.
 
 ## Faults on the laid-out block
 
