@@ -31,7 +31,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - r_f_opt is not the settling optimum at the MDAC's own load ratio, and the plan's m r_s term was three times too large for one switch per unit.
      - medium
      - The model uses the lumped r_s = r_s,unit / m, reports the cancellation condition, and finds the settling-optimal r_f of its own sweep. The optimiser holds the feedback switch within ±20 % of it.
-     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit bb89693). A one-off run of the step testbench at ss_cold missed there (R18). The feedback switch is now a bootstrapped NMOS that lies 75 % to 83 % below the model's optimum at every corner, and the step testbench settles at ss_cold in 4.71 ns (mdac at schematic level, Switches and Crossings, ``jinsettle switches`` at commit 864b14a). The two-stage extension of the model and the transistor-level sweep of the feedback switch are not built yet (``jinsettle:study:feedback_switch_sweep``).
+     - ``jinsettle.model`` takes r_s as the lumped r_s,unit / m and reports the cancellation condition beside r_f_opt. On the documented set, which meets the condition, the ideal netlist's optimum lies 4.8 % from r_f_opt (Settling model, Acceptance on the ideal netlist, ``jinsettle model`` at commit a8a4d89). ``make switches`` reports, at each of the six schematic corners, how far the feedback switch strays from the reference's r_f_opt and from the settling-optimal r_f of the model with C_pi and r_L across the output range, and what the model predicts for settling there. From the model's optimum it strays by −70 % to −76 % at 0.35 V at four corners, and by +109 % at ss_hot and +909 % at ss_cold at 0.6 V, where the model puts settling at 28.5 ns (mdac at schematic level, Switches, commit bb89693). A one-off run of the step testbench at ss_cold missed there (R18). The feedback switch is now a bootstrapped NMOS that lies 75 % to 83 % below the model's optimum at every corner, and the step testbench settles at ss_cold in 4.71 ns (mdac at schematic level, Switches and Crossings, ``jinsettle switches`` at commit 864b14a). The two-stage extension of the model and the transistor-level sweep of the feedback switch are in R19.
    * - R5
      - The slew-limited form reads 17 % short at m = 1, because the output first moves the wrong way through C_f.
      - medium

@@ -28,7 +28,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 |---|---|---|
 | Input, one per unit | NMOS 20, gate lifted by the boosting circuit of its side | The input, 0.35 V to 0.85 V |
 | Summing node to VCMI | NMOS 16 | VCMI, 0.4 V, and the node's own swing while the input moves |
-| Feedback, one per side | NMOS 4, gate lifted from the output by its own boosting circuit | The output, 0.35 V to 0.85 V |
+| Feedback, one per side | NMOS 4.5, gate lifted from the output by its own boosting circuit | The output, 0.35 V to 0.85 V |
 | VREFN, one per unit | NMOS 6 | 0.35 V |
 | VREFP, one per unit | PMOS 14 | 0.85 V |
 | VCM, one per unit and side | NMOS 6, gate lifted from VCM by one boosting circuit per unit | 0.6 V |
@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 864b14a, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 570f97f, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -53,7 +53,7 @@ On-resistance in Ω, least to greatest across the range:
 | VCM | 0.60 | 497 | 1160 | 251 | 533 | 440 | 4329 |
 | Output short | 0.60 | 539 | 1255 | 277 | 584 | 476 | 4542 |
 | Input, bootstrapped NMOS | 0.35 to 0.85 | 42 to 51 | 54 to 66 | 35 to 42 | 44 to 53 | 41 to 49 | 48 to 62 |
-| Feedback, bootstrapped NMOS | 0.35 to 0.85 | 207 to 244 | 267 to 321 | 179 to 206 | 213 to 255 | 203 to 238 | 238 to 302 |
+| Feedback, bootstrapped NMOS | 0.35 to 0.85 | 184 to 217 | 237 to 284 | 159 to 183 | 188 to 226 | 180 to 212 | 210 to 267 |
 | VCM, boosted NMOS | 0.60 | 171 | 222 | 142 | 177 | 165 | 209 |
 | Output short, boosted NMOS | 0.60 | 119 | 154 | 99 | 124 | 116 | 141 |
 
@@ -69,7 +69,7 @@ At the middle of each range at tt:
 | VCM | 0.60 | 496.7 | 529.8 |
 | Output short | 0.60 | 538.8 | 573.3 |
 | Input, bootstrapped NMOS | 0.60 | 46.4 | 47.0 |
-| Feedback, bootstrapped NMOS | 0.60 | 227.0 | 231.5 |
+| Feedback, bootstrapped NMOS | 0.60 | 200.9 | 204.8 |
 | VCM, boosted NMOS | 0.60 | 170.6 | 174.7 |
 | Output short, boosted NMOS | 0.60 | 119.4 | 121.1 |
 
@@ -77,12 +77,12 @@ The feedback switch in use (Feedback, bootstrapped NMOS) against its targets:
 
 | Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 95 | 971 | -79 % at 0.35 V | 1203 | 2.11 | 207 | 0.35 | -83 % | 5.45 |
-| ss_hot | 119 | 1186 | -77 % at 0.35 V | 1455 | 2.64 | 267 | 0.35 | -82 % | 6.59 |
-| ff_cold | 74 | 788 | -77 % at 0.35 V | 978 | 1.79 | 179 | 0.35 | -82 % | 4.46 |
-| sf | 83 | 940 | -77 % at 0.35 V | 1176 | 2.17 | 213 | 0.35 | -82 % | 5.39 |
-| fs | 108 | 1009 | -80 % at 0.35 V | 1224 | 2.18 | 203 | 0.35 | -83 % | 5.54 |
-| ss_cold | 118 | 946 | -75 % at 0.35 V | 1118 | 1.88 | 238 | 0.35 | -79 % | 4.86 |
+| tt | 95 | 971 | -81 % at 0.35 V | 1203 | 2.11 | 184 | 0.35 | -85 % | 5.49 |
+| ss_hot | 119 | 1186 | -80 % at 0.35 V | 1455 | 2.64 | 237 | 0.35 | -84 % | 6.64 |
+| ff_cold | 74 | 788 | -80 % at 0.35 V | 978 | 1.79 | 159 | 0.35 | -84 % | 4.49 |
+| sf | 83 | 940 | -80 % at 0.35 V | 1176 | 2.17 | 188 | 0.35 | -84 % | 5.43 |
+| fs | 108 | 1009 | -82 % at 0.35 V | 1224 | 2.18 | 180 | 0.35 | -85 % | 5.57 |
+| ss_cold | 118 | 946 | -78 % at 0.35 V | 1118 | 1.88 | 210 | 0.35 | -81 % | 4.90 |
 
 The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
 
@@ -102,7 +102,7 @@ The mid-supply switches, plain and boosted, at the corner of their largest resis
 | Switch | Kind | Largest R at tt (Ω) | Largest R (Ω) | At | Ratio | Limit | Chosen |
 |---|---|---|---|---|---|---|---|
 | Feedback | plain | 1388 | 10310 | ss_cold | 7.43 | 2 | no |
-| Feedback | boosted | 244 | 321 | ss_hot | 1.31 | 2 | yes |
+| Feedback | boosted | 217 | 284 | ss_hot | 1.31 | 2 | yes |
 | VCM | plain | 497 | 4329 | ss_cold | 8.72 | 2 | no |
 | VCM | boosted | 171 | 222 | ss_hot | 1.30 | 2 | yes |
 | Output short | plain | 539 | 4542 | ss_cold | 8.43 | 2 | no |
@@ -115,37 +115,37 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4 µm, which reads 179 Ω to 321 Ω across the output range at the six corners and lies 75 % to 83 % below both the reference's r_f_opt and the model's optimum. The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), and the transistor-level sweep of the feedback switch width is not run yet beyond the one point of Mid-supply switches (`jinsettle:study:feedback_switch_sweep`).
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4.5 µm, which reads 159 Ω to 284 Ω across the output range at the six corners and lies 78 % to 85 % below both the reference's r_f_opt and the model's optimum (`jinsettle switches` at commit 570f97f). The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), which the next section measures.
 
 ### Feedback switch sweep
 
 <!-- rf sweep start -->
-Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 9431cb5-dirty, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 570f97f-dirty, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
 
-| Width (µm) | r_f at tt (Ω) | Settling at tt (ns) | Slowest case at tt | r_f at ss_hot (Ω) | Settling at ss_hot (ns) | Slowest case at ss_hot |
-|---|---|---|---|---|---|---|
-| 0.31 | 3527 | 21.07 | dacrise | 4844 | 29.05 | dacrise |
-| 0.41 | 2686 | 15.88 | dacrise | 3637 | 22.34 | dacfall |
-| 0.55 | 1963 | 11.73 | dacrise | 2627 | 16.19 | dacrise |
-| 0.73 | 1436 | 9.77 | dacrise | 1906 | 13.16 | dacrise |
-| 0.97 | 1047 | 7.25 | dacfall | 1381 | 9.73 | dacfall |
-| 1.29 | 764 | 5.49 | dacfall | 1003 | 7.24 | dacfall |
-| 1.71 | 560 | 5.05 | dacfall | 734 | 6.06 | dacfall |
-| 2.27 | 413 | 4.75 | dacfall | 539 | 4.99 | dacrise |
-| 3.01 | 306 | 4.60 | dacfall | 398 | 4.75 | p2fall |
-| 4 | 227 | 4.55 | dacfall | 294 | 5.11 | p2fall |
-| 5.3 | 170 | 4.55 | dacfall | 219 | 5.36 | p2fall |
-| 7.04 | 127 | 4.56 | dacfall | 164 | 5.55 | p2fall |
-| 9.35 | 96 | 4.57 | dacfall | 124 | 5.69 | p2fall |
+| Width (µm) | r_f at tt (Ω) | Settling at tt (ns) | Slowest case at tt | Two-stage model at tt (ns) | r_f at ss_hot (Ω) | Settling at ss_hot (ns) | Slowest case at ss_hot | Two-stage model at ss_hot (ns) |
+|---|---|---|---|---|---|---|---|---|
+| 0.31 | 3527 | 21.07 | dacrise | 15.72 | 4844 | 29.05 | dacrise | 20.91 |
+| 0.41 | 2686 | 15.88 | dacrise | 11.52 | 3637 | 22.34 | dacfall | 15.22 |
+| 0.55 | 1963 | 11.73 | dacrise | 9.40 | 2627 | 16.19 | dacrise | 12.36 |
+| 0.73 | 1436 | 9.77 | dacrise | 6.75 | 1906 | 13.16 | dacrise | 8.86 |
+| 0.96 | 1059 | 7.29 | dacfall | 4.60 | 1397 | 9.81 | dacfall | 6.14 |
+| 1.28 | 771 | 5.50 | dacfall | 2.56 | 1011 | 7.26 | dacfall | 3.94 |
+| 1.7 | 563 | 5.06 | dacfall | 3.06 | 739 | 6.09 | dacfall | 4.15 |
+| 2.26 | 415 | 4.76 | dacfall | 4.05 | 541 | 5.00 | dacrise | 5.08 |
+| 3 | 307 | 4.60 | dacfall | 4.26 | 399 | 4.75 | p2fall | 5.56 |
+| 3.98 | 228 | 4.55 | dacfall | 4.50 | 296 | 5.11 | p2fall | 5.87 |
+| 5.28 | 171 | 4.55 | dacfall | 4.72 | 220 | 5.36 | p2fall | 6.07 |
+| 7.01 | 128 | 4.56 | dacfall | 4.85 | 165 | 5.55 | p2fall | 6.21 |
+| 9.31 | 97 | 4.57 | dacfall | 4.92 | 124 | 5.69 | p2fall | 6.31 |
 
 | Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
 |---|---|---|---|---|---|---|---|
-| tt | 176 | 4.55 | 971 (+451%) | 1203 (+583%) | 732 (+315%) | no | 227 (+29%) |
-| ss_hot | 410 | 4.75 | 1186 (+189%) | 1455 (+255%) | 884 (+116%) | no | 294 (-28%) |
+| tt | 176 | 4.55 | 971 (+452 %) | 1203 (+583 %) | 732 (+315 %) | no | 201 (+14 %) |
+| ss_hot | 411 | 4.74 | 1186 (+188 %) | 1455 (+254 %) | 884 (+115 %) | no | 260 (-37 %) |
 
-- jinsettle:miss:two_stage_optimum at tt: the two-stage model's optimum is 732 ohm (+315.1%) against 176 ohm at transistor level
-- jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 ohm (+115.6%) against 410 ohm at transistor level
-- the switch in use, 4 um, reads 227 ohm at 0.60 V at tt, +28.8% from the optimum, beyond 20%
+- jinsettle:miss:two_stage_optimum at tt: the two-stage model's optimum is 732 Ω (+315.4 %) against 176 Ω at transistor level
+- jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 Ω (+115.1 %) against 411 Ω at transistor level
+- the switch in use, 4.5 µm, reads 201 Ω at 0.60 V at tt, +14.1 % from the optimum, within 20 %
 <!-- rf sweep end -->
 
 ### Input switch choice
@@ -190,7 +190,7 @@ Neither change alone meets the row at ss_hot. The bootstrapped switches lift tt 
 
 The feedback switch, the VCM switches and the output short carry levels near 0.6 V. At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), a crossing of the operating range that the five corners leave out, neither device of a transmission gate has much more than its threshold there, and the first cut's gates read 10.3 kΩ (feedback), 4.3 kΩ (VCM) and 4.5 kΩ (output short) at 0.6 V against 1.4 kΩ, 0.5 kΩ and 0.5 kΩ at tt (Design review findings, R18). With those gates the step testbench at ss_cold settled the DAC steps in 14.08 ns, and its P1 to P2 steps ended at ±0.544 V, so they gave no figure (one-off run on the design of commit df1e6ef, script not kept, the same figures as the design review's run at commit 3390879).
 
-Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19), and the sweep of the width beyond these two points is not run (`jinsettle:study:feedback_switch_sweep`). The targets table above puts the 4 µm switch 79 % to 83 % below the model's optimum at every corner, and the model's settling times serve only to rank.
+Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19). The sweep of the width (Feedback switch sweep) found both: at tt the settling hardly changes below about 300 Ω, and at ss_hot it grows below about 400 Ω, and it set the width to 4.5 µm.
 
 Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
 

@@ -102,7 +102,7 @@ These figures are from `jinsettle model` at commit 9431cb5 and `tests/test_model
 `jinsettle rfsweep` (mdac at schematic level, Feedback switch sweep) fits the OTA at tt and ss_hot and puts the model's settling-optimal r_f beside the transistor-level optimum, the reference's r_f_opt and the one-stage model's optimum. The models take r_s from the VREFP switch at the corner, lumped over the three units, and the load outside the OTA as the next stage's 0.5 pF.
 
 <!-- two-stage fit start -->
-Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md` at commit 9431cb5-dirty, from the AC testbench of mdac_ota and the step testbench on the schematic.
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md` at commit 570f97f-dirty, from the AC testbench of mdac_ota and the step testbench on the schematic.
 
 | Corner | g_m1 (mS), operating point | g_m1 (mS), fit | r_1 (kΩ) | C_1 (fF) | g_fold (mS) | C_fold (fF) | g_m2 (mS) | r_2 (kΩ) | C_2 (fF) | C_c (fF) | g_c (mS) | C_p (fF) | C_pi (fF) | Largest error (dB, °) | Unity-gain frequency, AC and model (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -111,12 +111,10 @@ Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc
 
 | Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
 |---|---|---|---|---|---|---|---|
-| tt | 176 | 4.55 | 971 (+451%) | 1203 (+583%) | 732 (+315%) | no | 227 (+29%) |
-| ss_hot | 410 | 4.75 | 1186 (+189%) | 1455 (+255%) | 884 (+116%) | no | 294 (-28%) |
+| tt | 176 | 4.55 | 971 (+452 %) | 1203 (+583 %) | 732 (+315 %) | no | 201 (+14 %) |
+| ss_hot | 411 | 4.74 | 1186 (+188 %) | 1455 (+254 %) | 884 (+115 %) | no | 260 (-37 %) |
 <!-- two-stage fit end -->
 
 ## Running it
 
-`jinsettle model` (or `make model`) runs the four checks on the ideal netlist with one ngspice deck per core, prints the figures above and writes a plot of settling time against r_f, from the model and from the ideal netlist, to `build/model_settling.png`. The run folders are in `build/model/`. The checks take about 16 s of CPU time. The same checks with their pass marks are `tests/test_model_acceptance.py`, and the model's own tests are `tests/test_model.py`.
-
-The closed form holds for a single-stage OTA with C_pi much smaller than C_o. The MDAC has a two-stage OTA and C_pi near 0.4 C_u, so the feedback switch of the MDAC is judged by a transistor-level sweep, which is not built yet (`jinsettle:study:feedback_switch_sweep`).
+`jinsettle model` (or `make model`) runs the four checks and the two-stage check on the ideal netlists with one ngspice deck per core, prints the figures above and writes a plot of settling time against r_f, from the model and from the ideal netlist, to `build/model_settling.png`. The run folders are in `build/model/`. The checks of the one-stage model take about 16 s of CPU time. The same checks with their pass marks are `tests/test_model_acceptance.py` and `tests/test_model_two_stage.py`, the model's own tests are `tests/test_model.py`, and the fit's are `tests/test_twostage.py`.
