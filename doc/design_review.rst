@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. R18 and R20 were found at the fourth review by running the sign-off's testbenches at the crossings of the operating range that the five corners leave out, R21 by timing the OTA's closed-loop step on its extracted netlist, and R19 of that review is not in this table yet. H1 is the miss of the full-scale HD3 row that the switch choice repairs. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
+The design review of the MDAC plan, made before any transistor-level circuit existed, left eleven findings (R1 to R11). A second reading of the plan added three cases (S1 to S3). R12 was found by simulation of the built OTA. Its fix changed the OTA's compensation, and a review of the changed section alone, by a reviewer given only the specification and that section, left seven findings (C1 to C7). C8 is a question that the reviewer raised and did not compute. R13 was found by timing the simulations of the extracted OTA and of a CI run. R14, R16 and R17 were found at the third review by rerunning the sign-off's own testbenches of the MDAC schematic, and R15 of that review is not in this table yet. R18 and R20 were found at the fourth review by running the sign-off's testbenches at the crossings of the operating range that the five corners leave out, R19 by a probe of the feedback switch's width on the step testbench, and R21 by timing the OTA's closed-loop step on its extracted netlist. H1 is the miss of the full-scale HD3 row that the switch choice repairs. The fix of R14 changed the OTA's first-stage common-mode loop and added gain boosting, and a review of the changed section alone, by a reviewer given only the specification and that section, left eight findings (G1 to G8). That reviewer saw C_c at 0.42 pF and the boosters' loads at about 16 µA, which are 0.44 pF and about 22 µA since commit ca614cc. The reviewer saw C_c at 0.39 pF, and the one-off runs cited in rows C3, C6 and C8 are of that design at commit 8f080cc. C_c is 0.395 pF since, because 0.39 pF gave 59.7° of phase margin after extraction. The table gives each finding's failing case, its severity, the fix, and the testbench, test or run that covers it. Where that part is not built yet, the row names it and says so, and the matching row of ``signoff/pending`` stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - high
      - The feedback, VCM and output-short switches are NMOS devices whose gates are lifted by boosting circuits of lv devices and cap_cmim, the feedback switch from its output and the others from VCM. Each kind is chosen from the sweep by the ratio of its largest resistance at six corners to its largest at tt, which width cannot change. The P2 buffer is smaller and the circuits are sized so that every device stays within 1.32 V.
      - ``jinsettle switches`` at six corners at commit 864b14a: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings`` at commit 58cbc6b: the step testbench at ss_cold settles in 4.71 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` at commit 58cbc6b holds every device of the eight boosting circuits within 1.32 V at six corners, 1.314 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
+   * - R19
+     - At tt a boosted feedback NMOS of 1 µm (1,221 Ω at 0.6 V) settles in 7.32 ns, and one of 2 µm (560 Ω) and 5.2 µm (194 Ω) in 4.16 ns and 3.92 ns, so the fastest r_f lies well below the reference's r_f_opt (891 Ω) and the single-stage model's optimum (1,078 Ω), and the optimiser's target would steer the switch the wrong way (probe with an ideal gate drive at 3390879).
+     - medium
+     - The transistor-level sweep of the feedback switch runs before the optimiser, and the settling model gains the two-stage OTA with its folding node and its compensation to the PMOS cascode's source, fitted to the OTA's AC testbench and held to an ideal two-stage netlist. The switch was widened from 4 µm to 4.5 µm, within 20 % of the sweep's optimum at tt and no further, because a wider switch is slower at ss_hot.
+     - ``jinsettle rfsweep`` at 570f97f (mdac at schematic level, Feedback switch sweep): the optimum lies at 176 Ω (4.55 ns) at tt and 411 Ω (4.74 ns) at ss_hot, against 732 Ω and 884 Ω for the two-stage model, 971 Ω and 1,186 Ω for r_f_opt, and 1,203 Ω and 1,455 Ω for the one-stage model. The two-stage model misses the 20 % mark at both corners and stands as ``jinsettle:miss:two_stage_optimum``. The fit leaves 0.45 dB and 1.8° at tt (Settling model, Two-stage OTA), and the model lies within 0.02 % of its ideal netlist (``tests/test_model_two_stage.py``, fault ``two_stage_cc_dropped``). ``signoff run`` at 5069c43 with the 4.5 µm switch: settling 6.89 ns to 7.27 ns on the extracted block (mdac layout, Results).
    * - R20
      - At mos_ff and 85 °C with VDD at 1.2 V, the supply row's own condition, the MDAC draws 2.037 mA against 2 mA, and at ss_cold the start-up copy that begins with its outputs at VDD reads −20.8 mV against ±20 mV (schematic at 3390879, and the same in one-off runs at df1e6ef). With the boosting circuits of R18 the supply current at that crossing rose to 2.160 mA.
      - high

@@ -32,6 +32,7 @@ WIDTH_GRID = 0.01
 
 # A prediction, or the switch in use, lies this far from the transistor-level optimum at most.
 MARK = 0.20
+MISS = "jinsettle:miss:two_stage_optimum"
 
 
 class SweepError(Error, ValueError):
@@ -408,7 +409,7 @@ def main(argv=None):
         off = item.off(item.two_stage)
         if off is None or abs(off) > MARK:
             shown = "none" if item.two_stage is None else f"{item.two_stage:.0f} Ω ({percent(off, 1)})"
-            lines.append(f"jinsettle:miss:two_stage_optimum at {item.corner}: the two-stage model's optimum is {shown} "
+            lines.append(f"{MISS} at {item.corner}: the two-stage model's optimum is {shown} "
                          f"against {item.optimum.r_f:.0f} Ω at transistor level")
     tt = predictions[0]
     if tt.optimum is not None:

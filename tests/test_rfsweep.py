@@ -150,3 +150,9 @@ def test_model_times_leave_out_what_does_not_settle(monkeypatch):
     points = {"tt": [point(300.0, 5.0, width=2.0), point(2000.0, 9.0, width=0.3)]}
     found = rfsweep.model_times(points, {"tt": None}, {"tt": (95.0, 971.0)}, 400e-15)
     assert found == {("tt", 2.0): pytest.approx(3.0)}
+
+
+def test_two_stage_miss_is_listed():
+    print(f"{rfsweep.MISS}, which the sweep prints where the model lies beyond 20 %, stands in signoff/pending")
+    pending = (cells.ROOT / "signoff" / "pending").read_text().split()
+    assert rfsweep.MISS in pending

@@ -119,6 +119,14 @@ The targets table takes r_s,unit from the VREFP switch at each corner and the OT
 
 ### Feedback switch sweep
 
+`jinsettle rfsweep` (`make rfsweep`) resizes the bootstrapped feedback switch so that its resistance at the middle of the output swing (0.6 V) at tt spans 0.1 to 3 times the reference's r_f_opt there, in 13 widths on a geometric grid, and runs the step testbench as the sign-off runs it, on the schematic, with each width at tt and ss_hot. Each point's r_f is read at 0.6 V from the sweep of the boosting circuit with the switch of the same width at the same corner (On-resistance across the signal). Its figure is the slowest of the testbench's four cases. The transistor-level optimum is the least figure, refined by a parabola in log r_f through it and its two neighbours. A point whose step gives no figure is shown as such and never taken, and a least at either end of the range stops the command with a request to widen the range. The command also fits the two-stage OTA at both corners (Settling model, Two-stage OTA), gives the model's settling at each point's r_f beside the testbench's, and writes the plot below, in which the pale lines are the two-stage model and the vertical lines mark each prediction.
+
+The first run spanned 0.2 to 3 times r_f_opt in 11 widths, and found the least at tt at its widest switch (193 Ω, 4.55 ns), so the range now starts at 0.1 (one-off call of `rfsweep.run` on the working tree of commit 9f2e8cd, script not kept). `make rfsweep` at commit 9431cb5, with the feedback switch of 4 µm, then put the optimum at 176 Ω (4.55 ns) at tt and 410 Ω (4.75 ns) at ss_hot. The 4 µm switch read 227 Ω at tt, 28.8 % above the optimum, so it was widened.
+
+At tt the settling lies within 0.05 ns from 97 Ω to 307 Ω, while at ss_hot, the slowest corner of the settling row on the extracted block, every switch wider than the optimum there is slower on the schematic: 5.11 ns at 296 Ω (3.98 µm) and 5.36 ns at 220 Ω (5.28 µm). The switch was therefore widened only to 4.5 µm, which reads 201 Ω at tt, 14.1 % above the optimum, and not to the 5.2 µm of the optimum. On the extracted block the 4.5 µm switch settles faster than the 4 µm switch at every corner, by 0.09 ns to 0.19 ns, and every row is as before (mdac layout, Results, `signoff run` at 5069c43). The table below is from the run with the 4.5 µm switch, whose code is that of commit 570f97f, with only documents changed in the working tree.
+
+![Settling against the feedback switch's resistance at tt and ss_hot](mdac_rfsweep.png)
+
 <!-- rf sweep start -->
 Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 570f97f-dirty, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
 
@@ -147,6 +155,8 @@ Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 
 - jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 Ω (+115.1 %) against 411 Ω at transistor level
 - the switch in use, 4.5 µm, reads 201 Ω at 0.60 V at tt, +14.1 % from the optimum, within 20 %
 <!-- rf sweep end -->
+
+Every prediction lies far above the transistor-level optimum, beyond the 20 % mark: the two-stage model by 315 % at tt and 115 % at ss_hot, the reference's r_f_opt by 452 % and 188 %, and the one-stage model by 583 % and 254 %. From 97 Ω to 307 Ω the two-stage model's settling follows the testbench's within 8 % at tt, and from 124 Ω to 399 Ω within 17 % at ss_hot. Its optimum is a deep notch near 730 Ω at tt, where the zero of the feed-through path through C_f nearly cancels the slow pole, and the testbench shows no such notch with its 1 V steps, in which the OTA slews. A one-off probe ran the step testbench at tt with every step a tenth of its size (references at 0.6 V ± 25 mV, inputs of ±12.5 mV, 0.1 V steps out), reltol at 1e-5 and the band at 0.1 mV, on 10 of the widths (script not kept, code of commit 570f97f). Its slowest cases took 6.32 ns at 97 Ω, 5.19 ns at 563 Ω, 4.36 ns at 771 Ω, 5.27 ns at 1059 Ω and 7.61 ns at 1436 Ω, so the small-step optimum lies near 766 Ω by the same parabola, 4 % from the two-stage model's 732 Ω. The model therefore predicts where small steps settle fastest, and the slewing of the full 1 V step moves the optimum to a quarter of that resistance. The two-stage optimum therefore stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`, with both figures at each corner. The optimiser, when built, holds the switch to the sweep's optimum, because the architecture takes the two-stage model's optimum only where it lies within 20 % of the transistor-level one.
 
 ### Input switch choice
 
@@ -562,34 +572,34 @@ The spec check of the whole table took 2,680 s of run time on two cores at commi
 The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
 
 <!-- crossings start -->
-Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 58cbc6b-dirty, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 5f0dc98, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
 
 | Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.7103 ns; dacrise 4.706 ns; p2rise 4.6455 ns; p2fall 4.6436 ns | 4.7103 ns (dacfall) | ≤ 8 ns | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.029413 % | -0.029413 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -92.562 dBc | -92.562 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.662 dBc | -82.662 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6728 mA | 1.6728 mA | ≤ 2 mA | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -8.9397 mV; from_ground -0.9778 mV | -8.9397 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.1499 ns; dacrise 5.1492 ns; p2rise 4.6028 ns; p2fall 4.5956 ns | 5.1499 ns (dacfall) | ≤ 8 ns | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.041459 % | -0.041459 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -93.8 dBc | -93.8 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -87.802 dBc | -87.802 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9467 mA | 1.9467 mA | ≤ 2 mA | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -11.582 mV; from_ground -3.3065 mV | -11.582 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 5.137 ns; dacrise 5.1299 ns; p2rise 4.1988 ns; p2fall 4.1986 ns | 5.137 ns (dacfall) | ≤ 8 ns | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.044677 % | -0.044677 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -93.787 dBc | -93.787 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -86.698 dBc | -86.698 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.7337 ns; dacrise 4.7298 ns; p2rise 4.788 ns; p2fall 4.7889 ns | 4.7889 ns (p2fall) | ≤ 8 ns | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.029145 % | -0.029145 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -93.898 dBc | -93.898 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.355 dBc | -82.355 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6726 mA | 1.6726 mA | ≤ 2 mA | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -9.0495 mV; from_ground -1.0737 mV | -9.0495 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.1331 ns; dacrise 5.1324 ns; p2rise 4.4751 ns; p2fall 4.4663 ns | 5.1331 ns (dacfall) | ≤ 8 ns | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.041486 % | -0.041486 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -93.81 dBc | -93.81 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -87.752 dBc | -87.752 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9478 mA | 1.9478 mA | ≤ 2 mA | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -11.6 mV; from_ground -3.3527 mV | -11.6 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 4.4988 ns; dacrise 4.4988 ns; p2rise 4.1207 ns; p2fall 4.1211 ns | 4.4988 ns (dacfall) | ≤ 8 ns | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.044775 % | -0.044775 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -94.324 dBc | -94.324 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -86.606 dBc | -86.606 dBc | ≤ -60 dBc | yes |
 | ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7778 mA | 1.7778 mA | ≤ 2 mA | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -15.302 mV; from_ground -6.8754 mV | -15.302 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 4.8223 ns; dacrise 4.8077 ns; p2rise 3.7779 ns; p2fall 3.7752 ns | 4.8223 ns (dacfall) | ≤ 8 ns | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020864 % | -0.020864 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -106.38 dBc | -106.38 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.256 dBc | -93.256 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.827 mA | 1.827 mA | ≤ 2 mA | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.4981 mV; from_ground 15.546 mV | 15.546 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -15.346 mV; from_ground -6.951 mV | -15.346 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 4.781 ns; dacrise 4.7647 ns; p2rise 3.8373 ns; p2fall 3.8337 ns | 4.781 ns (dacfall) | ≤ 8 ns | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020744 % | -0.020744 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -107.9 dBc | -107.9 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.232 dBc | -93.232 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8268 mA | 1.8268 mA | ≤ 2 mA | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.4934 mV; from_ground 15.546 mV | 15.546 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
 
-The run's mark of uncommitted changes stood for the device-voltage table that `make boot` had just written into this document. Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.71 ns or less, and its P1 to P2 steps now give their figure. The supply current reads 1.947 mA at ff_hot with VDD at 1.2 V, 53 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.5 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).
+The table is of the feedback switch of 4.5 µm (Feedback switch sweep). Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.79 ns or less, against 4.71 ns with the 4 µm switch (`make crossings` at commit 58cbc6b), and its P1 to P2 steps give their figure. The supply current reads 1.948 mA at ff_hot with VDD at 1.2 V, 52 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.5 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).

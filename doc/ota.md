@@ -77,7 +77,7 @@ The sizes in `design/mdac.toml` started from the following hand calculation, wit
 | `benches/ota_memory.sp` | The same loop after 15 cycles. One P2 leaves a −0.5 V residue, and the P2 after the next P1 should read zero. | First-stage differential voltage at the end of P1, and the output at the end of the next P2 |
 | `benches/ota_boost.sp` | The circuit of the AC testbench, in a transient, on a copy of the netlist with a source in series with the gate of each booster (M13A, M13B) that steps by 1 mV at 20 ns | How far each folding node follows the step (80 % or more, a booster loop gain of 4 or more), its settling time to 1 % of its own step, and its overshoot |
 
-A step figure is given only where the step lies within 5 % of its intended size, so a dead or latched output gives "no figure" and a listed miss, never a time. The tail time constant is the time taken by the last decade of error, (t(±1 mV) − t(±10 mV)) / ln 10, and it is shown beside 1/(2π f_c) from the AC testbench. A slow doublet shows as a tail well above 1/(2π f_c) even where the step meets its budget. The step testbench's summing nodes carry the input pair's gate capacitance and its load differs from the AC testbench's, so the two do not give the same time constant. A clean loop shows a tail about 1.1 times 1/(2π f_c) in the results, and the doublet of the first design showed 2.4 times (Compensation repair).
+With its probes the AC testbench also prints the operating point of M1A, M4A, M5A, M7A, M8A and the compensation and CMFB capacitors, and writes the current of the INP source, which the two-stage settling model is fitted to (Settling model, Two-stage OTA). A step figure is given only where the step lies within 5 % of its intended size, so a dead or latched output gives "no figure" and a listed miss, never a time. The tail time constant is the time taken by the last decade of error, (t(±1 mV) − t(±10 mV)) / ln 10, and it is shown beside 1/(2π f_c) from the AC testbench. A slow doublet shows as a tail well above 1/(2π f_c) even where the step meets its budget. The step testbench's summing nodes carry the input pair's gate capacitance and its load differs from the AC testbench's, so the two do not give the same time constant. A clean loop shows a tail about 1.1 times 1/(2π f_c) in the results, and the doublet of the first design showed 2.4 times (Compensation repair).
 
 Devices meant to be in triode or off are left out of the saturation margin: MB8, M15, the switches and the clock buffers. The budgets are those of the plan's OTA table: 70 dB of DC gain at tt and 64 dB at every corner, 60° of phase margin, 50 mV of saturation margin, every case of the step testbench settled in 6.5 ns or less, 1.8 mA or less from VDD at 1.2 V, a common-mode step that settles from both rails, and less than 1 mV left in the P2 after a residue. The booster step must not overshoot by more than 25 %, which stands for about 45° of phase margin in the booster's own loop, and this budget is the project's own. A miss stands in `signoff/pending` as `jinsettle:miss:NAME` with its figure.
 
