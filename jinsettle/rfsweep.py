@@ -33,6 +33,8 @@ WIDTH_GRID = 0.01
 # A prediction, or the switch in use, lies this far from the transistor-level optimum at most.
 MARK = 0.20
 MISS = "jinsettle:miss:two_stage_optimum"
+# reason of the cases of a step run that ngspice did not finish
+RUN_FAILED = "run failed"
 
 
 class SweepError(Error, ValueError):
@@ -212,7 +214,7 @@ def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=H
     for (width, corner), switch_run, step_run in zip(keys, switch_runs, step_runs):
         sweep, _, _ = switches.read_boot(switch_run.folder, corner, "feedback_boot")
         if isinstance(step_run, Exception):
-            found = (Case(name, None, f"run failed: {step_run}") for name in post.STEP_CASES)
+            found = (Case(name, None, f"{RUN_FAILED}: {step_run}") for name in post.STEP_CASES)
         else:
             try:
                 found = cases(post.step(step_run.folder))
@@ -220,6 +222,13 @@ def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=H
                 found = (Case(name, None, str(error)) for name in post.STEP_CASES)
         points[corner].append(Point(width, corner, float(sweep.ohms[middle]), tuple(found)))
     return points, references, in_use, widths_um
+
+
+def failed_runs(points):
+    """A line for each point whose step run ngspice did not finish."""
+    return [f"the step run of {point.width:g} µm at {corner} failed"
+            for corner, items in points.items() for point in items
+            if any(case.reason.startswith(RUN_FAILED) for case in point.cases)]
 
 
 # tables and plot
@@ -399,8 +408,9 @@ def main(argv=None):
         Path(args.image).write_bytes(image.read_bytes())
         print(f"rfsweep: wrote {args.image}")
 
-    # verdicts
-    status, lines = 0, []
+    # verdicts, where a failed run fails the command even though its point is only left out of the optimum
+    lines = failed_runs(points)
+    status = 1 if lines else 0
     for item in predictions:
         if item.optimum is None:
             lines.append(f"{item.corner}: no transistor-level optimum: {item.problem}")

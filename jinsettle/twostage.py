@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import benches, cells, corners, model, spice
+from . import benches, cells, corners, measure, model, spice
 from .errors import Error
 
 NETLIST = cells.ROOT / "build" / "cells" / "mdac_ota.spice"
@@ -67,15 +67,11 @@ def _checked(corner, values):
 
 
 def unity(frequencies, gain):
-    """Frequency where |gain| falls through 1, interpolated in log-log."""
-    magnitude = np.abs(gain)
-    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if below.size == 0:
-        raise FitError("the gain never falls through 1")
-    k = int(below[0])
-    x = np.log(frequencies[k:k + 2])
-    y = np.log(magnitude[k:k + 2])
-    return float(math.exp(x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+    """Frequency where |gain| falls through 1, as the OTA characterisation reads it."""
+    try:
+        return measure.unity_gain_frequency(frequencies, gain)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def input_capacitance(frequencies, current, at=INPUT_AT):

@@ -156,3 +156,10 @@ def test_two_stage_miss_is_listed():
     print(f"{rfsweep.MISS}, which the sweep prints where the model lies beyond 20 %, stands in signoff/pending")
     pending = (cells.ROOT / "signoff" / "pending").read_text().split()
     assert rfsweep.MISS in pending
+
+
+def test_failed_run_is_named():
+    print("a step run that ngspice did not finish is named, and a step without a figure is not")
+    failed = Point(0.5, "tt", 2000.0, tuple(Case(name, None, f"{rfsweep.RUN_FAILED}: exited with 1") for name in CASES))
+    points = {"tt": [point(300.0, 5.0), point(600.0, 4.0, missing=True), failed]}
+    assert rfsweep.failed_runs(points) == ["the step run of 0.5 µm at tt failed"]

@@ -38,7 +38,7 @@ def test_unity_gain_frequency_by_hand():
     frequencies = np.logspace(3, 11, 801)
     gain = 1000 / (1 + 1j * frequencies / 1e6)
     assert twostage.unity(frequencies, gain) == pytest.approx(1e9 * math.sqrt(1 - 1e-6), rel=1e-3)
-    with pytest.raises(twostage.FitError, match="never falls"):
+    with pytest.raises(twostage.FitError, match="stays at or above 1"):
         twostage.unity(frequencies, 1e6 / (1 + 1j * frequencies / 1e12))
 
 
