@@ -123,7 +123,7 @@ The targets table takes r_s,unit from the VREFP switch at each corner and the OT
 
 The first run spanned 0.2 to 3 times r_f_opt in 11 widths, and found the least at tt at its widest switch (193 Ω, 4.55 ns), so the range now starts at 0.1 (one-off call of `rfsweep.run` on the working tree of commit 9f2e8cd, script not kept). `make rfsweep` at commit 9431cb5, with the feedback switch of 4 µm, then put the optimum at 176 Ω (4.55 ns) at tt and 410 Ω (4.75 ns) at ss_hot. The 4 µm switch read 227 Ω at tt, 28.8 % above the optimum, so it was widened.
 
-At tt the settling lies within 0.05 ns from 97 Ω to 307 Ω, while at ss_hot, the slowest corner of the settling row on the extracted block, every switch wider than the optimum there is slower on the schematic: 5.11 ns at 296 Ω (3.98 µm) and 5.36 ns at 220 Ω (5.28 µm). The switch was therefore widened only to 4.5 µm, which reads 201 Ω at tt, 14.1 % above the optimum, and not to the 5.2 µm of the optimum. On the extracted block the 4.5 µm switch settles faster than the 4 µm switch at every corner, by 0.09 ns to 0.19 ns, and every row is as before (mdac layout, Results, `signoff run` at 5069c43). The table below is from the run with the 4.5 µm switch, whose code is that of commit 570f97f, with only documents changed in the working tree.
+At tt the settling lies within 0.05 ns from 97 Ω to 307 Ω, while at ss_hot, the slowest corner of the settling row on the extracted block with the 4 µm switch, every switch wider than the optimum there is slower on the schematic: 5.11 ns at 296 Ω (3.98 µm) and 5.36 ns at 220 Ω (5.28 µm). The switch was therefore widened only to 4.5 µm, which reads 201 Ω at tt, 14.1 % above the optimum, and not to the 5.2 µm of the optimum. On the extracted block the 4.5 µm switch settles faster than the 4 µm switch at every corner, by 0.09 ns to 0.19 ns, and every row is as before (mdac layout, Results, `signoff run` at 5069c43). The table below is from the run with the 4.5 µm switch, whose code is that of commit 570f97f, with only documents changed in the working tree.
 
 ![Settling against the feedback switch's resistance at tt and ss_hot](mdac_rfsweep.png)
 
@@ -156,7 +156,7 @@ Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 
 - the switch in use, 4.5 µm, reads 201 Ω at 0.60 V at tt, +14.1 % from the optimum, within 20 %
 <!-- rf sweep end -->
 
-Every prediction lies far above the transistor-level optimum, beyond the 20 % mark: the two-stage model by 315 % at tt and 115 % at ss_hot, the reference's r_f_opt by 452 % and 188 %, and the one-stage model by 583 % and 254 %. From 97 Ω to 307 Ω the two-stage model's settling follows the testbench's within 8 % at tt, and from 124 Ω to 399 Ω within 17 % at ss_hot. Its optimum is a deep notch near 730 Ω at tt, where the zero of the feed-through path through C_f nearly cancels the slow pole, and the testbench shows no such notch with its 1 V steps, in which the OTA slews. A one-off probe ran the step testbench at tt with every step a tenth of its size (references at 0.6 V ± 25 mV, inputs of ±12.5 mV, 0.1 V steps out), reltol at 1e-5 and the band at 0.1 mV, on 10 of the widths (script not kept, code of commit 570f97f). Its slowest cases took 6.32 ns at 97 Ω, 5.19 ns at 563 Ω, 4.36 ns at 771 Ω, 5.27 ns at 1059 Ω and 7.61 ns at 1436 Ω, so the small-step optimum lies near 766 Ω by the same parabola, 4 % from the two-stage model's 732 Ω. The model therefore predicts where small steps settle fastest, and the slewing of the full 1 V step moves the optimum to a quarter of that resistance. The two-stage optimum therefore stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`, with both figures at each corner. The optimiser, when built, holds the switch to the sweep's optimum, because the architecture takes the two-stage model's optimum only where it lies within 20 % of the transistor-level one.
+Every prediction lies far above the transistor-level optimum, beyond the 20 % mark: the two-stage model by 315 % at tt and 115 % at ss_hot, the reference's r_f_opt by 452 % and 188 %, and the one-stage model by 583 % and 254 %. From 97 Ω to 307 Ω the two-stage model's settling follows the testbench's within 8 % at tt, and from 124 Ω to 399 Ω within 17 % at ss_hot. Its optimum is a deep notch near 730 Ω at tt, where the zero of the feed-through path through C_f nearly cancels the slow pole, and the testbench shows no such notch with its 1 V steps, in which the OTA slews. A one-off probe ran the step testbench at tt with every step a tenth of its size (references at 0.6 V ± 25 mV, differential inputs of ±12.5 mV, 0.1 V steps out), reltol at 1e-5 and the band at 0.1 mV, on 10 of the widths (script not kept, code of commit 570f97f). Its slowest cases took 6.32 ns at 97 Ω, 5.19 ns at 563 Ω, 4.36 ns at 771 Ω, 5.27 ns at 1059 Ω and 7.61 ns at 1436 Ω, so the small-step optimum lies near 766 Ω by the same parabola, 4 % from the two-stage model's 732 Ω. The model therefore predicts where small steps settle fastest, and the slewing of the full 1 V step moves the optimum to a quarter of that resistance. The two-stage optimum stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`, with both figures at each corner. The optimiser, when built, holds the switch to the sweep's optimum, because the architecture takes the two-stage model's optimum only where it lies within 20 % of the transistor-level one.
 
 ### Input switch choice
 

@@ -115,7 +115,9 @@ Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc
 | ss_hot | 411 | 4.74 | 1186 (+188 %) | 1455 (+254 %) | 884 (+115 %) | no | 260 (-37 %) |
 <!-- two-stage fit end -->
 
-The fit follows the AC testbench within 0.45 dB and 1.8° at both corners, with g_m1 within 0.5 % of the input pair's operating point, and its unity-gain frequency lies 1.7 % to 2.4 % below the testbench's. Its settling-optimal r_f lies 315 % above the optimum of the step testbench at tt and 115 % above it at ss_hot, against the 20 % mark, and stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`. The model's optimum is a notch where the zero of the feed-through path through C_f nearly cancels the slow pole. The step testbench's 1 V steps slew, which removes the notch, while steps a tenth that size put the transistor-level optimum near 766 Ω at tt, 4 % from the model's 732 Ω (mdac at schematic level, Feedback switch sweep). The model thus ranks r_f for small steps, and the sweep, not the model, sets the feedback switch.
+The fit follows the AC testbench within 0.45 dB and 1.8° at both corners, with g_m1 within 0.5 % of the input pair's operating point, and its unity-gain frequency lies 1.7 % to 2.4 % below the testbench's. Its settling-optimal r_f lies 315 % above the optimum of the step testbench at tt and 115 % above it at ss_hot, against the 20 % mark, and stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`. The model's optimum is a notch where the zero of the feed-through path through C_f nearly cancels the slow pole. The notch does not show with the step testbench's 1 V steps, in which the OTA slews, while steps a tenth that size put the transistor-level optimum near 766 Ω at tt, 4 % from the model's 732 Ω (mdac at schematic level, Feedback switch sweep). The model thus ranks r_f for small steps, and the sweep, not the model, sets the feedback switch.
+
+The fit converges at the other four schematic corners too, within 0.67 dB and 1.8°, most at ss_cold, where the model's unity-gain frequency lies 3.2 % below the testbench's 978 MHz (one-off call of `twostage.fit_corners` at ff_cold, sf, fs and ss_cold, code of commit c77d48d, script not kept).
 
 ## Running it
 
