@@ -325,13 +325,14 @@ def _modes(capacitance, conductance, drive, output):
 
 def full_settling_time(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l, error):
     """Last time after the edge at which the step of the circuit with C_pi and r_L lies outside final +/- error."""
-    _positive(error=error)
-    if error >= 1:
-        raise ValueError(f"error must be below 1, got {error}")
     return _modes_settling(modes(m, r_s, r_f, g_m, c_o, c_pi, c_l, r_l), error)
 
 
 def _modes_settling(found, error):
+    _positive(error=error)
+    if error >= 1:
+        raise ValueError(f"error must be below 1, got {error}")
+
     def remaining(t):
         return np.real(np.exp(np.outer(t, found.rates)) @ found.weights)
 
@@ -394,29 +395,41 @@ def _two_stage_checked(ota):
     _positive(**ota._asdict())
 
 
+def _two_stage_matrices(ota, c_load):
+    """C and G of the OTA's own nodes (output, X1, P, fold) with c_load on the output, and the input's column of G.
+
+    The gain and the MDAC's modes both take the OTA from here. The output's
+    current into r_f is left to the caller."""
+    _two_stage_checked(ota)
+    capacitance = np.array([
+        [c_load + ota.c_2 + ota.c_c, 0, -ota.c_c, 0],
+        [0, ota.c_1, 0, 0],
+        [-ota.c_c, 0, ota.c_p + ota.c_c, 0],
+        [0, 0, 0, ota.c_fold],
+    ])
+    conductance = np.array([
+        [1 / ota.r_2, ota.g_m2, 0, 0],
+        [0, 1 / ota.r_1, -ota.g_c, -ota.g_fold],
+        [0, 0, ota.g_c, 0],
+        [0, 0, 0, ota.g_fold],
+    ])
+    return capacitance, conductance, np.array([0, 0, 0, -ota.g_m1])
+
+
 def two_stage_gain(ota, c_load, frequencies):
     """Open-loop gain v_out / v_in of the two-stage OTA into c_load at each frequency in Hz.
 
     The gain is negative at DC, g_m1 g_m2 r_1 r_2 in magnitude."""
-    _two_stage_checked(ota)
     _not_negative(c_load=c_load)
+    capacitance, conductance, pair = _two_stage_matrices(ota, c_load)
     try:
         frequencies = np.asarray(frequencies, dtype=float)
     except TypeError:
         raise ValueError(f"frequencies must be real numbers, got {frequencies!r}") from None
     if frequencies.size == 0 or np.any(frequencies < 0) or not np.all(np.isfinite(frequencies)):
         raise ValueError("frequencies must be finite and not negative")
-    found = []
-    for frequency in frequencies.ravel():
-        s = 2j * math.pi * frequency
-        # nodes fold, X1, P and the output
-        matrix = np.array([
-            [ota.g_fold + s * ota.c_fold, 0, 0, 0],
-            [-ota.g_fold, 1 / ota.r_1 + s * ota.c_1, -ota.g_c, 0],
-            [0, 0, ota.g_c + s * (ota.c_p + ota.c_c), -s * ota.c_c],
-            [0, ota.g_m2, -s * ota.c_c, 1 / ota.r_2 + s * (ota.c_2 + c_load + ota.c_c)],
-        ])
-        found.append(np.linalg.solve(matrix, np.array([ota.g_m1, 0, 0, 0]))[3])
+    found = [np.linalg.solve(conductance + 2j * math.pi * frequency * capacitance, -pair)[0]
+             for frequency in frequencies.ravel()]
     return np.array(found).reshape(frequencies.shape)
 
 
@@ -424,41 +437,29 @@ def two_stage_modes(m, r_s, r_f, c_o, c_pi, c_load, ota):
     """Modes of the MDAC's output step with the two-stage OTA.
 
     The nodes are the bottom plate of C_s, the summing node, the bottom plate
-    of C_f, the output, X1, P and the folding node. c_load is the load outside the OTA, the next
-    stage's sampling capacitor."""
+    of C_f, the output, X1, P and the folding node. c_load is the load outside
+    the OTA, the next stage's sampling capacitor."""
     m = _ratio(m)
     _positive(r_s=r_s, r_f=r_f, c_o=c_o, c_pi=c_pi)
     _not_negative(c_load=c_load)
-    _two_stage_checked(ota)
     c_s = m * c_o
-    c_out = c_load + ota.c_2
-    capacitance = np.array([
-        [c_s, -c_s, 0, 0, 0, 0, 0],
-        [-c_s, c_s + c_pi + c_o, -c_o, 0, 0, 0, 0],
-        [0, -c_o, c_o, 0, 0, 0, 0],
-        [0, 0, 0, c_out + ota.c_c, 0, -ota.c_c, 0],
-        [0, 0, 0, 0, ota.c_1, 0, 0],
-        [0, 0, 0, -ota.c_c, 0, ota.c_p + ota.c_c, 0],
-        [0, 0, 0, 0, 0, 0, ota.c_fold],
-    ])
-    conductance = np.array([
-        [1 / r_s, 0, 0, 0, 0, 0, 0],
-        [0, 0, 0, 0, 0, 0, 0],
-        [0, 0, 1 / r_f, -1 / r_f, 0, 0, 0],
-        [0, 0, -1 / r_f, 1 / r_f + 1 / ota.r_2, ota.g_m2, 0, 0],
-        [0, 0, 0, 0, 1 / ota.r_1, -ota.g_c, -ota.g_fold],
-        [0, 0, 0, 0, 0, ota.g_c, 0],
-        [0, -ota.g_m1, 0, 0, 0, 0, ota.g_fold],
-    ])
+    inner_c, inner_g, pair = _two_stage_matrices(ota, c_load)
+
+    # the feedback network on nodes 0 to 3, the OTA on nodes 3 to 6 with the output shared
+    capacitance = np.zeros((7, 7))
+    conductance = np.zeros((7, 7))
+    capacitance[:3, :3] = [[c_s, -c_s, 0], [-c_s, c_s + c_pi + c_o, -c_o], [0, -c_o, c_o]]
+    capacitance[3:, 3:] = inner_c
+    conductance[0, 0] = 1 / r_s
+    conductance[2:4, 2:4] = [[1 / r_f, -1 / r_f], [-1 / r_f, 1 / r_f]]
+    conductance[3:, 3:] += inner_g
+    conductance[3:, 1] = pair
     drive = np.array([1 / r_s, 0, 0, 0, 0, 0, 0])
     return _modes(capacitance, conductance, drive, 3)
 
 
 def two_stage_settling_time(m, r_s, r_f, c_o, c_pi, c_load, ota, error):
     """Last time after the edge at which the step with the two-stage OTA lies outside final +/- error."""
-    _positive(error=error)
-    if error >= 1:
-        raise ValueError(f"error must be below 1, got {error}")
     return _modes_settling(two_stage_modes(m, r_s, r_f, c_o, c_pi, c_load, ota), error)
 
 

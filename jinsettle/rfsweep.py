@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import benches, cells, corners, measure, model, paths, post, spice, switches, twostage
+from . import benches, cells, corners, measure, paths, post, spice, switches, twostage
 from . import doc as docs
 from .errors import Error
 
@@ -163,29 +163,33 @@ def switch_at_middle(folder, corner, sizing_path, sizing):
     jobs.append(spice.Job(f"{corner} plain", switches.plain_deck(corners.by_name(corner), paths), folder / "plain",
                           figures))
     boot, plain = spice.run_many(jobs, workers=2)
-    sweep, _, _ = switches.read_boot(boot.folder, corner, "feedback_boot")
-    middle = switches.POINTS // 2
     vrefp = next(item for item in switches.read_plain(plain.folder, corner) if item.switch == "vrefp")
-    return float(sweep.ohms[middle]), float(sweep.levels[middle]), vrefp.high
+    return (*middle_of(boot.folder, corner), vrefp.high)
+
+
+def middle_of(folder, corner):
+    """(resistance, level) of the boosted feedback switch's sweep at the middle of its range."""
+    sweep, _, _ = switches.read_boot(folder, corner, "feedback_boot")
+    middle = switches.POINTS // 2
+    return float(sweep.ohms[middle]), float(sweep.levels[middle])
 
 
 def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=HIGH, count=POINTS, workers=None):
-    """Run the sweep: (points by corner, the reference at each corner, the switch in use at each corner, widths)."""
+    """Run the sweep: (points by corner, switches.one_stage at each corner, the switch in use at each corner, widths)."""
     workdir = Path(workdir)
     sizing = cells.load_sizing(sizing_path)
+    c_u = cells.cmim_capacitance(cells.caps_context(sizing, sizing_path)["side"])
     device = "fbb"
     if cells.mdac_context(sizing, sizing_path)["feedback_switch"] != "bootstrapped":
         raise SweepError(f"{sizing_path}: the sweep resizes the bootstrapped feedback switch, which is not in use")
     width_now = float(sizing["mdac"]["device"][device]["w"])
 
-    # the switch in use, r_s and r_f_opt at each corner
+    # the switch in use, and r_s, r_f_opt and the one-stage model's optimum at each corner
     in_use, references = {}, {}
     for corner in corner_names:
         r_f, level, r_vrefp = switch_at_middle(workdir / f"in_use_{corner}", corner, sizing_path, sizing)
-        r_s = model.lumped_resistance(r_vrefp, switches.UNITS)
-        g_m, _ = switches.ota_at(corner)
         in_use[corner] = (width_now, r_f, level)
-        references[corner] = (r_s, model.rf_opt(switches.UNITS, r_s, g_m))
+        references[corner] = switches.one_stage(corner, r_vrefp, c_u)
     widths_um = widths(width_now, in_use[corner_names[0]][1], references[corner_names[0]][1], low, high, count)
     print(f"rfsweep: widths {', '.join(f'{w:g}' for w in widths_um)} um at {', '.join(corner_names)}", flush=True)
 
@@ -210,9 +214,8 @@ def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=H
     print(f"rfsweep: every run done in {time.time() - start:.0f} s", flush=True)
 
     points = {corner: [] for corner in corner_names}
-    middle = switches.POINTS // 2
     for (width, corner), switch_run, step_run in zip(keys, switch_runs, step_runs):
-        sweep, _, _ = switches.read_boot(switch_run.folder, corner, "feedback_boot")
+        r_f, _ = middle_of(switch_run.folder, corner)
         if isinstance(step_run, Exception):
             found = (Case(name, None, f"{RUN_FAILED}: {step_run}") for name in post.STEP_CASES)
         else:
@@ -220,7 +223,7 @@ def run(workdir, sizing_path=cells.SIZING, corner_names=CORNERS, low=LOW, high=H
                 found = cases(post.step(step_run.folder))
             except (post.PostError, measure.MeasureError) as error:
                 found = (Case(name, None, str(error)) for name in post.STEP_CASES)
-        points[corner].append(Point(width, corner, float(sweep.ohms[middle]), tuple(found)))
+        points[corner].append(Point(width, corner, r_f, tuple(found)))
     return points, references, in_use, widths_um
 
 
@@ -261,16 +264,22 @@ def point_table(points, corner_names, predicted=None):
     return "\n".join(lines)
 
 
+def model_ns(found, r_s, c_u, r_f):
+    """Settling of the MDAC with the fitted OTA at one r_f in ns, or None where the model does not settle."""
+    try:
+        return twostage.settling(found, r_s, c_u, r_f) * 1e9
+    except ValueError:
+        return None
+
+
 def model_times(points, fits, references, c_u):
     """{(corner, width): settling in ns} of the two-stage model at each point's r_f, where it settles."""
     found = {}
     for corner, items in points.items():
-        r_s = references[corner][0]
         for point in items:
-            try:
-                found[corner, point.width] = twostage.settling(fits[corner], r_s, c_u, point.r_f) * 1e9
-            except ValueError:
-                continue
+            value = model_ns(fits[corner], references[corner][0], c_u, point.r_f)
+            if value is not None:
+                found[corner, point.width] = value
     return found
 
 
@@ -375,11 +384,7 @@ def main(argv=None):
 
     predictions = []
     for corner in CORNERS:
-        r_s, reference = references[corner]
-        g_m, r_l = switches.ota_at(corner)
-        c_l = model.load(switches.LOAD, switches.OTA_CPO)
-        single, _ = model.settling_optimum(switches.UNITS, r_s, g_m, c_u, switches.OTA_CPI, c_l, r_l,
-                                           switches.BAND, r_s, 8 * reference)
+        r_s, reference, single, _ = references[corner]
         two, two_problem = None, ""
         try:
             two, _ = twostage.optimum(fits[corner], r_s, c_u, r_s, 8 * reference)
@@ -398,10 +403,8 @@ def main(argv=None):
     curves = {}
     for corner in CORNERS:
         values = np.geomspace(min(p.r_f for p in points[corner]), max(p.r_f for p in points[corner]), 200)
-        shown = [Point(float(value), corner, float(value), ()) for value in values]
-        times = model_times({corner: shown}, fits, references, c_u)
-        curves[corner] = ([point.r_f for point in shown if (corner, point.width) in times],
-                          [times[corner, point.width] for point in shown if (corner, point.width) in times])
+        settled = [(value, model_ns(fits[corner], references[corner][0], c_u, value)) for value in values]
+        curves[corner] = tuple(zip(*[pair for pair in settled if pair[1] is not None])) or ((), ())
     image = plot(points, predictions, workdir / "rfsweep.png", curves)
     print(f"rfsweep: wrote {image}")
     if args.image:

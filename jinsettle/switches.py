@@ -349,6 +349,19 @@ def ota_at(corner):
     return g_m, 10 ** (gain_db / 20) / g_m
 
 
+def one_stage(corner, r_vrefp, c_u):
+    """(r_s, r_f_opt, optimum r_f, settling there) of the one-stage model at a corner.
+
+    r_s is the VREFP switch's r_vrefp lumped over the m units, and the optimum is
+    sought from r_s to eight times r_f_opt."""
+    g_m, r_l = ota_at(corner)
+    r_s = model.lumped_resistance(r_vrefp, UNITS)
+    reference = model.rf_opt(UNITS, r_s, g_m)
+    optimum, optimum_time = model.settling_optimum(UNITS, r_s, g_m, c_u, OTA_CPI, model.load(LOAD, OTA_CPO), r_l,
+                                                   BAND, r_s, 8 * reference)
+    return r_s, reference, optimum, optimum_time
+
+
 def targets(sweeps, c_u, feedback_switch="feedback"):
     """The feedback switch's largest relative distance from r_f_opt and from the model's settling-optimal r_f at each corner.
 
@@ -358,11 +371,8 @@ def targets(sweeps, c_u, feedback_switch="feedback"):
         if switch != feedback_switch:
             continue
         g_m, r_l = ota_at(corner)
-        r_s = model.lumped_resistance(sweeps["vrefp", corner].high, UNITS)
         c_l = model.load(LOAD, OTA_CPO)
-        reference = model.rf_opt(UNITS, r_s, g_m)
-        optimum, optimum_time = model.settling_optimum(UNITS, r_s, g_m, c_u, OTA_CPI, c_l, r_l, BAND, r_s,
-                                                       8 * reference)
+        r_s, reference, optimum, optimum_time = one_stage(corner, sweeps["vrefp", corner].high, c_u)
         from_reference = feedback.ohms / reference - 1
         farthest = int(np.argmax(np.abs(from_reference)))
         distances = feedback.ohms / optimum - 1

@@ -7,17 +7,12 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import benches, cells, corners, measure, model, spice
+from . import benches, cells, corners, measure, model, spice, switches
 from .errors import Error
 
 NETLIST = cells.ROOT / "build" / "cells" / "mdac_ota.spice"
 FIGURES = ("gm1", "gm2", "gds7", "cjd7", "gds8", "cjd8", "gm4", "gmb4", "gds4", "gm5", "gmb5", "gds5", "cc",
            "csense", "crefresh")
-# AC testbench load per side, and the load of the MDAC outside the OTA, the next stage's sampling capacitor
-AC_LOAD = 1.1e-12
-MDAC_LOAD = 0.5e-12
-UNITS = 3
-BAND = 1e-3
 
 # The fit spans three decades up to the unity-gain frequency, which holds the loop crossing
 # of the MDAC. The input capacitance is read at INPUT_AT, where the servo is open.
@@ -85,7 +80,7 @@ def input_capacitance(frequencies, current, at=INPUT_AT):
     return float(value)
 
 
-def fit(corner, frequencies, gain, values, c_pi, load=AC_LOAD):
+def fit(corner, frequencies, gain, values, c_pi, load=switches.OTA_LOAD):
     """The two-stage OTA whose open-loop gain into load best matches the AC testbench's.
 
     g_m2, r_2, C_2, C_c, g_c and g_fold are taken from the operating point, C_2 as
@@ -163,12 +158,14 @@ def fit_corners(folder, corner_names, netlist=NETLIST, workers=None):
 
 def settling(found, r_s, c_u, r_f):
     """Settling time of the MDAC with the fitted OTA at one r_f."""
-    return model.two_stage_settling_time(UNITS, r_s, r_f, c_u, found.c_pi, MDAC_LOAD, found.ota, BAND)
+    return model.two_stage_settling_time(switches.UNITS, r_s, r_f, c_u, found.c_pi, switches.LOAD, found.ota,
+                                         switches.BAND)
 
 
 def optimum(found, r_s, c_u, low, high):
     """(r_f, settling time) of the MDAC with the fitted OTA, least on a 1 % grid from low to high."""
-    return model.two_stage_optimum(UNITS, r_s, c_u, found.c_pi, MDAC_LOAD, found.ota, BAND, low, high)
+    return model.two_stage_optimum(switches.UNITS, r_s, c_u, found.c_pi, switches.LOAD, found.ota, switches.BAND,
+                                   low, high)
 
 
 def fit_table(fits):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from jinsettle import model, twostage
+from jinsettle import model, switches, twostage
 
 # operating point of mdac_ota at tt, from benches/ota_ac.sp
 VALUES = {"gm1": 2.88e-3, "gm2": 2.517e-3, "gds7": 1.037e-4, "cjd7": 2.6e-15, "gds8": 7.37e-5, "cjd8": 8.6e-15,
@@ -25,7 +25,7 @@ def known():
 
 def test_fit_recovers_a_known_ota():
     print("the fit of a response made by the model itself gives back its parts")
-    gain = -model.two_stage_gain(known(), twostage.AC_LOAD, FREQUENCIES)
+    gain = -model.two_stage_gain(known(), switches.OTA_LOAD, FREQUENCIES)
     found = twostage.fit("tt", FREQUENCIES, gain, VALUES, 230e-15)
     for name in ("g_m1", "r_1", "c_1", "c_p", "c_fold"):
         assert getattr(found.ota, name) == pytest.approx(getattr(known(), name), rel=1e-3), name
@@ -58,14 +58,14 @@ def test_input_capacitance_by_hand():
 def test_fit_refuses_a_bad_operating_point(name, value):
     print(f"an operating point with {name} = {value!r} is refused")
     values = dict(VALUES, **{name: value})
-    gain = -model.two_stage_gain(known(), twostage.AC_LOAD, FREQUENCIES)
+    gain = -model.two_stage_gain(known(), switches.OTA_LOAD, FREQUENCIES)
     with pytest.raises(twostage.FitError, match=name):
         twostage.fit("tt", FREQUENCIES, gain, values, 230e-15)
 
 
 def test_fit_refuses_a_garbled_response():
     print("a response with a NaN, or shorter than its frequencies, is refused")
-    gain = -model.two_stage_gain(known(), twostage.AC_LOAD, FREQUENCIES)
+    gain = -model.two_stage_gain(known(), switches.OTA_LOAD, FREQUENCIES)
     broken = gain.copy()
     broken[10] = np.nan
     with pytest.raises(twostage.FitError, match="garbled"):
@@ -76,7 +76,7 @@ def test_fit_refuses_a_garbled_response():
 
 def test_fit_that_cannot_follow_names_its_corner():
     print("a response that no part of the model can follow stops the fit and names the corner")
-    gain = -model.two_stage_gain(known(), twostage.AC_LOAD, FREQUENCIES) * np.exp(-1j * FREQUENCIES / 2e8)
+    gain = -model.two_stage_gain(known(), switches.OTA_LOAD, FREQUENCIES) * np.exp(-1j * FREQUENCIES / 2e8)
     with pytest.raises(twostage.FitError, match="fit at ss_hot does not converge"):
         twostage.fit("ss_hot", FREQUENCIES, gain, VALUES, 230e-15)
 

@@ -87,7 +87,7 @@ The closed form above holds for a single-stage OTA with C_pi much smaller than C
 | g_c, C_p | Conductance of M5A's source (g_m + g_mb + g_ds), and the capacitance of node P | Operating point, and fit |
 | C_pi | One input of the OTA, from the current of its source in the AC testbench at 1 MHz, where half the differential drive lies across it | AC testbench |
 
-`jinsettle.twostage` runs `benches/ota_ac.sp` with its probes at each corner, reads the operating point of the A side and the open-loop gain into 1.1 pF, and fits the five parts to the gain in magnitude and phase. The fit uses the AC testbench's points from three decades below the unity-gain frequency up to it, because the MDAC's loop crosses near 240 MHz. It fails and names the corner where the solver stops without converging, where a part ends on its bound, or where the model lies more than 1 dB or 5° from the gain anywhere in that band. A first fit without the folding node, with X1, P and the output only, could not follow the phase above 100 MHz. It left 2.5 dB and 19.5° with C_2 on its 5 pF bound (one-off fit at tt on the working tree of commit 9f2e8cd, script not kept). With the folding node the fit leaves 0.45 dB and 1.8° at tt (table below).
+`jinsettle.twostage` runs `benches/ota_ac.sp` with its probes at each corner, reads the operating point of the A side and the open-loop gain into 1.1 pF, and fits the five parts to the gain in magnitude and phase. The fit uses the AC testbench's points from three decades below the unity-gain frequency up to it, because the MDAC's loop crosses near 240 MHz (mdac_ota, Results, loop crossing at β = 0.23 at tt). It fails and names the corner where the solver stops without converging, where a part ends on its bound, or where the model lies more than 1 dB or 5° from the gain anywhere in that band. A first fit without the folding node, with X1, P and the output only, could not follow the phase above 100 MHz. It left 2.5 dB and 19.5° with C_2 on its 5 pF bound (one-off fit at tt on the working tree of commit 9f2e8cd, script not kept). With the folding node the fit leaves 0.45 dB and 1.8° at tt (table below).
 
 The two-stage model is held to an ideal-element netlist of the same circuit, `jinsettle/templates/ideal_two_stage.spice.j2` (VCCS, resistors and capacitors), rendered for the tt fit rounded to three digits (`ideal.TWO_STAGE_SET`). Its settling to 0.1 % must lie within 2 % of the netlist's at the model's own optimum r_f and at half and twice it. The netlist is a test of the model and never part of a block.
 
@@ -97,7 +97,7 @@ The two-stage model is held to an ideal-element netlist of the same circuit, `ji
 | Optimum (730.5 Ω) | 2.254 | 2.254 | +0.02 % |
 | Twice the optimum (1460.9 Ω) | 6.837 | 6.837 | +0.01 % |
 
-These figures are from `jinsettle model` at commit 9431cb5 and `tests/test_model_two_stage.py`. A patch that drops C_c from the model's capacitance matrix (`tests/faults/two_stage_cc_dropped.patch`) leaves the model with a growing mode at every r_f from 100 Ω to 730 Ω, so the check fails. `signoff` plants it as the fault `two_stage_cc_dropped`.
+These figures are from `jinsettle model` at commit 9431cb5 and `tests/test_model_two_stage.py`. The open-loop gain that the fit uses and the MDAC's modes take the OTA's matrices from one function (`model._two_stage_matrices`), so the fit and the acceptance hold the same circuit. A patch that drops C_c from those matrices (`tests/faults/two_stage_cc_dropped.patch`) leaves the model with a growing mode at every r_f from 100 Ω to 3000 Ω, so the check fails. `signoff` plants it as the fault `two_stage_cc_dropped`.
 
 `jinsettle rfsweep` (mdac at schematic level, Feedback switch sweep) fits the OTA at tt and ss_hot and puts the model's settling-optimal r_f beside the transistor-level optimum, the reference's r_f_opt and the one-stage model's optimum. The models take r_s from the VREFP switch at the corner, lumped over the three units, and the load outside the OTA as the next stage's 0.5 pF.
 
