@@ -20,7 +20,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # stamp of the Python packages, made again whenever pyproject.toml changes
 INSTALLED := build/.installed
 
-.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff signoff-rc characterise characterise-extracted shortforms crossings phases seeds switches boot choice rfsweep cputime pending clean
+.PHONY: all views netlists layouts test pytest model layoutcheck parasitics signoff signoff-rc characterise characterise-extracted shortforms crossings crossings-extracted phases seeds switches boot choice rfsweep cputime pending clean
 
 all: views signoff
 
@@ -93,6 +93,10 @@ shortforms: netlists
 crossings: netlists
 	rm -rf build/crossings
 	$(PYTHON) -m jinsettle.crossings --doc doc/mdac_schematic.md
+
+crossings-extracted: build/merged/mdac.spice | $(INSTALLED)
+	rm -rf build/crossings_extracted
+	$(PYTHON) -m jinsettle.crossings --extracted $< --doc doc/mdac_layout.md
 
 phases: netlists
 	rm -rf build/phases

@@ -1,16 +1,20 @@
 """MDAC testbenches at the crossings of the operating range."""
 
 import math
+import re
 import time
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from . import benches, cells, corners, measure, post, shortforms, spectable, spice
+from . import benches, cells, corners, measure, paths, post, shortforms, spectable, spice
 from . import doc as docs
 from .errors import Error
 
 WORKDIR = cells.ROOT / "build" / "crossings"
+EXTRACTED_WORKDIR = cells.ROOT / "build" / "crossings_extracted"
+# the merged extracted netlist of the whole MDAC that the sign-off simulates
+EXTRACTED = cells.ROOT / "build" / "merged" / "mdac.spice"
 START = "<!-- crossings start -->"
 END = "<!-- crossings end -->"
 BENCHES = ("step", "gain", "hd3", "hd3fs", "supply", "startup")
@@ -120,12 +124,49 @@ def conditions(crossing, row):
     return crossing._replace(**changed)
 
 
-def deck(crossing, bench, run_corner, options="", folder=None):
-    """Deck text of one testbench at one crossing, with the solver options after its title."""
+# a net inside a cell inside an instance of the MDAC, as a testbench probes it (x1.xota.cmfb)
+INNER = re.compile(r"\b(x\w*)\.((?:x\w*\.)+)(\w+)\b", re.IGNORECASE)
+
+
+def nets(netlist):
+    """Lower-case names of every net that a device line of a flat netlist names."""
+    found = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xmcrdlv" and not line.startswith("."):
+            found.update(word.lower() for word in words[1:] if "=" not in word)
+    return found
+
+
+def flat_probes(text, netlist):
+    """Deck text with every probe of a net inside a cell of the MDAC renamed as the extracted netlist flattens it
+    (x1.xota.cmfb to x1.xota_cmfb). A renamed net that the netlist lacks raises CrossingError."""
+    known = nets(netlist)
+
+    def rename(match):
+        inner = match.group(2).replace(".", "_") + match.group(3)
+        if inner.lower() not in known:
+            raise CrossingError(f"the extracted netlist has no net {inner}, which the testbench probes as "
+                                f"{match.group(0)}")
+        return f"{match.group(1)}.{inner}"
+
+    return INNER.sub(rename, text)
+
+
+def deck(crossing, bench, run_corner, options="", folder=None, extracted=None):
+    """Deck text of one testbench at one crossing, with the solver options after its title. With extracted, the
+    path of a flat netlist of the MDAC, the deck includes that netlist alone and probes it by its flat names."""
+    where = f"crossing {crossing.name}, testbench {bench}, run folder {folder}"
+    netlists = [extracted] if extracted else benches.MDAC_NETLISTS
     try:
-        text = benches.prepare(f"{bench}.sp", run_corner, benches.MDAC_NETLISTS)
-    except corners.CornerError as error:
-        raise CrossingError(f"crossing {crossing.name}, testbench {bench}, run folder {folder}: {error}") from None
+        text = benches.prepare(f"{bench}.sp", run_corner, netlists)
+    except (corners.CornerError, benches.BenchError) as error:
+        raise CrossingError(f"{where}: {error}") from None
+    if extracted:
+        try:
+            text = flat_probes(text, Path(extracted).read_text(errors="replace"))
+        except CrossingError as error:
+            raise CrossingError(f"{where}: {extracted}: {error}") from None
     if options:
         title, _, body = text.partition("\n")
         text = f"{title}\n.option {options}\n{body}"
@@ -167,8 +208,9 @@ def worst(cases, low, high):
     return min(valued, key=lambda case: spectable.margin(case.value, low, high))
 
 
-def run(workdir=WORKDIR, crossings=None, limits=corners.LIMITS, workers=None):
-    """[Verdict] of every row of the testbenches at every crossing, all runs in one pool."""
+def run(workdir=WORKDIR, crossings=None, limits=corners.LIMITS, workers=None, extracted=None):
+    """[Verdict] of every row of the testbenches at every crossing, all runs in one pool, on the schematic or,
+    with extracted, on that flat netlist of the MDAC."""
     workdir = Path(workdir)
     crossings = tuple(crossings or CROSSINGS)
     spec_rows = rows(limits)
@@ -183,10 +225,11 @@ def run(workdir=WORKDIR, crossings=None, limits=corners.LIMITS, workers=None):
             if key not in index:
                 label = f"{row.bench}_{crossing.name}" + "".join(f"_{name}{value}" for name, value in row.at.items())
                 index[key] = len(jobs)
-                jobs.append(spice.Job(label, deck(crossing, row.bench, run_corner, options, workdir / label),
-                                      workdir / label))
+                jobs.append(spice.Job(label, deck(crossing, row.bench, run_corner, options, workdir / label,
+                                                  extracted), workdir / label))
             keys.append((crossing, row, run_corner, index[key]))
-    print(f"crossings: {len(jobs)} runs at {', '.join(crossing.name for crossing in crossings)}, "
+    view = f"the extracted netlist {extracted}" if extracted else "the schematic"
+    print(f"crossings: {len(jobs)} runs at {', '.join(crossing.name for crossing in crossings)} on {view}, "
           f"options '{options}'", flush=True)
     start = time.time()
     results = spice.run_many(jobs, workers=workers, strict=False)
@@ -239,16 +282,27 @@ def table(verdicts):
 def main(argv=None):
     parser = docs.study_parser("crossings", "every sign-off testbench at the crossings that the locked corners "
                                "leave out", WORKDIR)
+    parser.set_defaults(workdir=None)
+    parser.add_argument("--extracted", nargs="?", const=str(EXTRACTED), metavar="NETLIST",
+                        help=f"run on this flat extracted netlist of the MDAC (default {EXTRACTED})")
     args = parser.parse_args(argv)
-    verdicts = run(docs.prepare(args, START, END))
+    if args.workdir is None:
+        args.workdir = str(EXTRACTED_WORKDIR if args.extracted else WORKDIR)
+    extracted = paths.readable(args.extracted, "extracted netlist") if args.extracted else None
+    verdicts = run(docs.prepare(args, START, END), extracted=extracted)
     text = table(verdicts)
     print(text)
     if args.doc:
         options = shortforms.solver_options()
         shown = f"with `.option {options}` from `[spice] options`" if options else "with no `[spice] options`"
-        docs.write(args, f"python3 -m jinsettle.crossings --doc {args.doc}", START, END,
-                   f"on the schematic, nominal without mismatch, with the decks of `benches/` {shown}.", text,
-                   CrossingError)
+        if extracted:
+            command = f"python3 -m jinsettle.crossings --extracted {args.extracted} --doc {args.doc}"
+            view = f"on the extracted block (`{args.extracted}`)"
+        else:
+            command = f"python3 -m jinsettle.crossings --doc {args.doc}"
+            view = "on the schematic"
+        docs.write(args, command, START, END,
+                   f"{view}, nominal without mismatch, with the decks of `benches/` {shown}.", text, CrossingError)
 
     # one line per case outside its limits or without a figure
     misses = [f"crossings: {item.crossing} {item.row.name}: {miss}" for item in verdicts for miss in item.misses]

@@ -195,3 +195,83 @@ def test_table_and_exit_status(monkeypatch, tmp_path, document, capsys):
     printed = capsys.readouterr().out
     assert printed.count("no figure: ") == 4 + 4
     assert "crossings: ff_cold_wcs settling: step1 no figure: " in printed
+
+
+FLAT = """* mdac, extracted
+.subckt mdac INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS P1 P1E P2 UP0 UP1 UP2 DN0 DN1 DN2 VDD VSS
+X1 OUTN xota_cmfb VDD VDD sg13_lv_pmos w=4.5u l=0.26u m=12
+X22 xota_rtb xota_p1d xota_vbl VSS sg13_lv_nmos w=3u l=0.13u
+Cw1 xota_cmfb VSS 1e-15
+.ends mdac
+"""
+
+
+@pytest.fixture
+def flat(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text(FLAT)
+    return path
+
+
+def test_extracted_decks_probe_flat_names(monkeypatch, tmp_path, flat):
+    print("on the extracted netlist every deck includes it alone and probes the OTA's nets by their flat names")
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def run_many(jobs, workers=None, strict=True):
+        seen.extend(jobs)
+        raise Stop
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    with pytest.raises(Stop):
+        crossings.run(tmp_path / "work", extracted=flat)
+    assert len(seen) == 24
+    for job in seen:
+        includes = [line for line in job.text.splitlines() if line.startswith(".include")]
+        assert includes == [f".include {flat.resolve()}"], job.label
+        assert ".xota." not in job.text, job.label
+    (step,) = [job for job in seen if job.label == "step_ss_cold"]
+    assert "s4 x4.xota_cmfb x4.xota_vbl start 0 hold" in step.text
+
+
+def test_extracted_netlist_without_a_probed_net_stops(tmp_path, flat):
+    print("a probed net that the extracted netlist lacks stops the study before any run, naming it")
+    flat.write_text(FLAT.replace("xota_vbl", "xota_vb"))
+    with pytest.raises(CrossingError, match=r"testbench step, .*no net xota_vbl, .* as x1\.xota\.vbl"):
+        crossings.run(tmp_path / "work", extracted=flat)
+
+
+def test_flat_probes_leave_other_names():
+    print("only nets inside a cell of an instance are renamed, and a net two cells down joins both with _")
+    text = "s1 x1.xota.cmfb x1.xota.vbl start 0 hold\nv(x1.cfp) v(x1.xliftfbp.xa.t) 1.5e-9 x1.p1d\n"
+    netlist = "X1 xota_cmfb xota_vbl xliftfbp_xa_t VSS nmos\n"
+    assert crossings.flat_probes(text, netlist) == ("s1 x1.xota_cmfb x1.xota_vbl start 0 hold\n"
+                                                    "v(x1.cfp) v(x1.xliftfbp_xa_t) 1.5e-9 x1.p1d\n")
+
+
+def test_extracted_netlist_missing_stops_before_any_run(monkeypatch, tmp_path, document):
+    print("an extracted netlist that is not there stops the study naming it, and leaves the document")
+    monkeypatch.setattr(spice, "run_many", lambda *args, **kwargs: pytest.fail("a run was started"))
+    with pytest.raises(crossings.paths.PathError, match="extracted netlist missing: .*absent.spice"):
+        crossings.main(["--extracted", str(tmp_path / "absent.spice"), "--doc", str(document),
+                        "--workdir", str(tmp_path / "work")])
+    assert document.read_text() == DOCUMENT
+
+
+def test_extracted_table_names_the_netlist(monkeypatch, tmp_path, document, flat):
+    print("the table of the extracted block names its netlist and command, and a miss exits 1")
+    monkeypatch.setattr(spice, "run_many", stand_in())
+    values = {"step": [8.2, 6.0, 5.0, 5.1], "gain": [0.1], "hd3": [-70.0], "hd3fs": [-65.0], "supply": [1.5],
+              "startup": [-2.0, 3.0]}
+    monkeypatch.setattr(crossings, "read_figures", lambda row, folder, log: [
+        Case(f"{row.bench}{index}", value) for index, value in enumerate(values[row.bench])])
+    found = crossings.main(["--extracted", str(flat), "--doc", str(document), "--workdir", str(tmp_path / "work"),
+                            "--commit", "abc1234"])
+    assert found == 1
+    text = document.read_text()
+    assert f"`python3 -m jinsettle.crossings --extracted {flat} --doc {document}` at commit abc1234, on the " \
+           f"extracted block (`{flat}`)" in text
+    assert "| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | step0 8.2 ns; step1 6 ns; step2 5 ns; " \
+           "step3 5.1 ns | 8.2 ns (step0) | ≤ 8 ns | no |" in text
