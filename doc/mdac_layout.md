@@ -99,6 +99,13 @@ Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted`
 
 The area is read by lvs, not by the spec check whose values the table takes, so the table leaves it as not measured. The same whole `signoff run` at 5069c43 read 51,791 µm² against 40,000 µm², as at b498c82, and the start-up and area rows stand in `signoff/pending` with their figures. The run at 5069c43 is of the feedback switch of 4.5 µm (mdac at schematic level, Feedback switch sweep). With the 4 µm switch the slowest case took 7.16 ns at tt, 7.37 ns at ss_hot, 7.18 ns at ff_cold, 7.36 ns at sf and 6.99 ns at fs (`signoff run --only spec` at f71b123), so the wider switch settles faster at every corner on the extracted block.
 
+## Crossings
+
+The five corners of the specification leave out four crossings of its operating range (mdac at schematic level, Crossings). `make crossings-extracted` runs every testbench of the specification at them on `build/merged/mdac.spice`, the netlist that the sign-off simulates, and judges each figure against its row of the locked limits, as `make crossings` does on the schematic. The testbenches probe the OTA's CMFB node by the name that the extraction gives it (`x1.xota_cmfb` for `x1.xota.cmfb`), and a probed net that the netlist lacks stops the study before its first run. The study stays outside CI, because it adds four corners to the spec check's five.
+
+<!-- crossings start -->
+<!-- crossings end -->
+
 ## Faults on the laid-out block
 
 <!-- faults start -->
