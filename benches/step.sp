@@ -84,8 +84,10 @@ s4 x4.xota.cmfb x4.xota.vbl start 0 hold
 
 .csparam t_p2={t_p2} t_dac={t_dac} window={window} tstop={t_dac+window}
 * The operating point of the four copies at ss_cold needs more than the
-* 100 DC iterations that ngspice allows by default.
-.option reltol=1e-4 itl1=500
+* 100 DC iterations that ngspice allows by default, and on the extracted
+* block a shunt of 1 Tohm from every node to ground, where gmin and source
+* stepping both fail. The shunt draws under 1 pA from any node.
+.option reltol=1e-4 itl1=500 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,7 @@ CIRCUITS = {
         ("x3", "mdac_sw_in", ("in", "pl3", "g", "0")),
     )),
     "feedback": Circuit("boot_mdac.sp", "boot_mdac.dat", (
-        ("x1.xliftfbp", "mdac_lift", ("outp", "x1.gfbp", "x1.p2d", "x1.p2b", "vdd", "0")),
+        ("x1.xliftfbp", "mdac_lift_fb", ("outp", "x1.gfbp", "x1.p2d", "x1.p2b", "vdd", "0")),
         ("x1.xfbp", "mdac_sw_fb", ("x1.cfp", "outp", "x1.gfbp", "0")),
     )),
     "vcm": Circuit("boot_mdac.sp", "boot_mdac.dat", (

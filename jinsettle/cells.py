@@ -138,7 +138,7 @@ def _devices(cell, section, path, where):
 
 def mdac_context(sizing, path=SIZING):
     mdac = _section(sizing, "mdac", path)
-    for key in (*SWITCH_KINDS, "cboot", "clift"):
+    for key in (*SWITCH_KINDS, "cboot", "clift", "clift_fb"):
         if key not in mdac:
             raise SizingError(f"{path}: missing sizing key 'mdac.{key}'")
     for key, kinds in SWITCH_KINDS.items():
@@ -146,7 +146,8 @@ def mdac_context(sizing, path=SIZING):
             raise SizingError(f"{path}: mdac.{key} is '{mdac[key]}', where one of {', '.join(kinds)} is needed")
     return {"ports": " ".join(MDAC_PORTS), "dev": _devices("mdac", mdac, path, "mdac"),
             **{key: mdac[key] for key in SWITCH_KINDS},
-            "cboot_side": cmim_side_um(mdac["cboot"]), "clift_side": cmim_side_um(mdac["clift"])}
+            "cboot_side": cmim_side_um(mdac["cboot"]), "clift_side": cmim_side_um(mdac["clift"]),
+            "clift_fb_side": cmim_side_um(mdac["clift_fb"])}
 
 
 def series_source(netlist, device, source):

@@ -39,7 +39,7 @@ class Boosted(NamedTuple):
 # output-short circuits take VCM as their input.
 BOOSTED = {
     "input_boot": Boosted("mdac_boot", "mdac_sw_in", "P1", 4, 0.35, 0.85),
-    "feedback_boot": Boosted("mdac_lift", "mdac_sw_fb", "P2", 1, 0.35, 0.85),
+    "feedback_boot": Boosted("mdac_lift_fb", "mdac_sw_fb", "P2", 1, 0.35, 0.85),
     "vcm_boot": Boosted("mdac_lift", "mdac_sw_cm", "P2", 2, 0.6, 0.6),
     "short_boot": Boosted("mdac_lift", "mdac_sw_short", "P1", 1, 0.6, 0.6),
 }

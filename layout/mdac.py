@@ -562,8 +562,6 @@ RIGHT_ORDER = ("P1ED", "VCMI", "OUTN", "P2")
 BOTTOM = {"OUTP": 2.2, "P1": 1.6, "VCM": 1.0, "OUTN": 2.2, "P2": 1.6}
 SIDE_PORTS = ("OUTP", "P1", "VCM", "IBIAS", "VCMI", "OUTN", "P2")
 CAP_GAP = 2.6
-# the cmim PCell's TopMetal1 plate lies this far inside its MIM
-TOP_PLATE_INSET = 0.115
 
 
 def capacitor(block, cap, left, bottom):
@@ -575,6 +573,8 @@ def capacitor(block, cap, left, bottom):
 
     # Bring the top plate down on TopMetal1 past the bottom plate, flush with its edge
     x = snap(placed["top"][0].box.left + 0.82)
+    if abs(x - cap_posts(cap, left)[cap.top]) > 1e-6:
+        raise ValueError(f"the top plate post of {cap.name} is not where its entry was planned")
     block.rect("TopMetal1", db.DBox(x - 0.82, post_y - 0.82, x + 0.82, mim.bottom + 1.0))
     block.via(db.DBox(x - 0.21, post_y - 0.21, x + 0.21, post_y + 0.21), "Metal4", "TopMetal1")
 
@@ -585,8 +585,16 @@ def capacitor(block, cap, left, bottom):
     return {cap.top: (x, post_y), cap.bottom: (bottom_x, post_y)}
 
 
+def top_plate_inset(side, known={}):
+    """How far the cmim PCell's TopMetal1 plate lies inside its MIM, which moves with the cap's size."""
+    if side not in known:
+        placed = kit.Block("scratch").cmim(0.0, 0.0, um(side), um(side))
+        known[side] = placed["top"][0].box.left - placed.mim.left
+    return known[side]
+
+
 def cap_posts(cap, left):
-    return {cap.top: snap(left + TOP_PLATE_INSET + 0.82), cap.bottom: snap(left + cap.side - 1.2)}
+    return {cap.top: snap(left + top_plate_inset(cap.side) + 0.82), cap.bottom: snap(left + cap.side - 1.2)}
 
 
 def draw(path, sizing_path=cells.SIZING):

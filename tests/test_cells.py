@@ -128,6 +128,7 @@ def test_mdac_has_no_ideal_element(kind, tmp_path):
     assert used <= defined | {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "mdac_ota", "mdac_caps"}
     assert ("mdac_boot" in defined) == (kind == "bootstrapped")
     assert ("mdac_lift" in defined) == (kind == "bootstrapped")
+    assert ("mdac_lift_fb" in defined) == (kind == "bootstrapped")
 
 
 @pytest.mark.parametrize("line, replacement, message", [
@@ -135,6 +136,7 @@ def test_mdac_has_no_ideal_element(kind, tmp_path):
     ('input_switch = "bootstrapped"', 'input_switch = "nokit_switch"', "nokit_switch"),
     ("cboot = 1.5e-12", "", "mdac.cboot"),
     ("clift = 0.3e-12", "", "mdac.clift"),
+    ("clift_fb = 0.6e-12", "", "mdac.clift_fb"),
     ('feedback_switch = "bootstrapped"', "", "mdac.feedback_switch"),
     ('feedback_switch = "bootstrapped"', 'feedback_switch = "boosted"', "mdac.feedback_switch is 'boosted'"),
     ('vcm_switch = "boosted"', 'vcm_switch = "nokit_switch"', "mdac.vcm_switch is 'nokit_switch'"),

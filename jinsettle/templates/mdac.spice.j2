@@ -16,12 +16,15 @@
 {{ tg.subckt("mdac_sw_in", dev.inn, dev.inp) }}
 {{ gates.inverter("mdac_buf_p1", dev.bufn, dev.bufp) }}
 {%- endif %}
-{%- if feedback_switch == "bootstrapped" or vcm_switch == "boosted" or short_switch == "boosted" %}
+{%- if vcm_switch == "boosted" or short_switch == "boosted" %}
 {{ boot.driver("mdac_lift", dev.liftcharge, dev.liftlow, dev.lifthold, dev.liftin, dev.liftpass,
                dev.liftfollow, dev.liftrelease, dev.liftcascode, dev.liftoff, dev.liftlaten, dev.liftlatep, dev.liftlatecap, dev.liftload,
                clift_side) }}
 {%- endif %}
 {%- if feedback_switch == "bootstrapped" %}
+{{ boot.driver("mdac_lift_fb", dev.liftcharge, dev.liftlow, dev.lifthold, dev.liftin, dev.liftpass,
+               dev.liftfollow, dev.liftrelease, dev.liftcascode, dev.liftoff, dev.liftlaten, dev.liftlatep, dev.liftlatecap, dev.liftload,
+               clift_fb_side) }}
 {{ nsw.subckt("mdac_sw_fb", dev.fbb) }}
 {%- else %}
 {{ tg.subckt("mdac_sw_fb", dev.fbn, dev.fbp) }}
@@ -90,7 +93,7 @@ XSHORT OUTP OUTN P1D P1B VDD VSS mdac_sw_short
 {%- endif %}
 {%- for side in ("P", "N") %}
 {%- if feedback_switch == "bootstrapped" %}
-XLIFTFB{{ side }} OUT{{ side }} GFB{{ side }} P2D P2B VDD VSS mdac_lift
+XLIFTFB{{ side }} OUT{{ side }} GFB{{ side }} P2D P2B VDD VSS mdac_lift_fb
 XFB{{ side }} CF{{ side }} OUT{{ side }} GFB{{ side }} VSS mdac_sw_fb
 {%- else %}
 XFB{{ side }} CF{{ side }} OUT{{ side }} P2D P2B VDD VSS mdac_sw_fb
