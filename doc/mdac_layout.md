@@ -104,34 +104,34 @@ The area is read by lvs, not by the spec check whose values the table takes, so 
 The five corners of the specification leave out four crossings of its operating range (mdac at schematic level, Crossings). `make crossings-extracted` runs every testbench of the specification at them on `build/merged/mdac.spice`, the netlist that the sign-off simulates, and judges each figure against its row of the locked limits, as `make crossings` does on the schematic. The testbenches probe the OTA's CMFB node by the name that the extraction gives it (`x1.xota_cmfb` for `x1.xota.cmfb`), and a probed net that the netlist lacks stops the study before its first run. The study stays outside CI, because it adds four corners to the spec check's five.
 
 <!-- crossings start -->
-Written by `python3 -m jinsettle.crossings --extracted build/merged/mdac.spice --doc doc/mdac_layout.md` at commit adf62a2, on the extracted block (`build/merged/mdac.spice`), nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+Written by `python3 -m jinsettle.crossings --extracted build/merged/mdac.spice --doc doc/mdac_layout.md` at commit 88feca5, on the extracted block (`build/merged/mdac.spice`), nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
 
 | Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 6.6503 ns; dacrise 8.1525 ns; p2rise 6.2808 ns; p2fall 6.3147 ns | 8.1525 ns (dacrise) | ≤ 8 ns | no |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.067894 % | -0.067894 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -76.915 dBc | -76.915 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.352 dBc | -82.352 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.7694 mA | 1.7694 mA | ≤ 2 mA | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd 1.604 mV; from_ground 8.6038 mV | 8.6038 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 7.2036 ns; dacrise 7.3684 ns; p2rise 5.6745 ns; p2fall 6.0955 ns | 7.3684 ns (dacrise) | ≤ 8 ns | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.064404 % | -0.064404 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -89.337 dBc | -89.337 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -95.708 dBc | -95.708 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 2.0415 mA | 2.0415 mA | ≤ 2 mA | no |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd 3.6292 mV; from_ground 11.323 mV | 11.323 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 8.5737 ns; dacrise 8.6922 ns; p2rise 7.9394 ns; p2fall 8.1603 ns | 8.6922 ns (dacrise) | ≤ 8 ns | no |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.040209 % | -0.040209 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -83.891 dBc | -83.891 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -85.664 dBc | -85.664 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.8728 mA | 1.8728 mA | ≤ 2 mA | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd 1.0392 mV; from_ground 9.4263 mV | 9.4263 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 6.2368 ns; dacrise 6.4143 ns; p2rise 5.6103 ns; p2fall 5.9031 ns | 6.4143 ns (dacrise) | ≤ 8 ns | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.02586 % | -0.02586 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -98.421 dBc | -98.421 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -87.195 dBc | -87.195 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.9166 mA | 1.9166 mA | ≤ 2 mA | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 17.684 mV; from_ground 24.48 mV | 24.48 mV (from_ground) | ≥ -20 and ≤ 20 mV | no |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 6.595 ns; dacrise 7.1292 ns; p2rise 6.2745 ns; p2fall 6.3818 ns | 7.1292 ns (dacrise) | ≤ 8 ns | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.035063 % | -0.035063 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -82.833 dBc | -82.833 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -78.829 dBc | -78.829 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.7787 mA | 1.7787 mA | ≤ 2 mA | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd 1.3647 mV; from_ground 8.3456 mV | 8.3456 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 6.8038 ns; dacrise 7.0411 ns; p2rise 5.6757 ns; p2fall 6.0952 ns | 7.0411 ns (dacrise) | ≤ 8 ns | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.059119 % | -0.059119 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -89.24 dBc | -89.24 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -93.212 dBc | -93.212 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 2.0507 mA | 2.0507 mA | ≤ 2 mA | no |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd 3.7022 mV; from_ground 11.364 mV | 11.364 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 6.9932 ns; dacrise 7.165 ns; p2rise 7.5545 ns; p2fall 7.7171 ns | 7.7171 ns (p2fall) | ≤ 8 ns | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.053281 % | -0.053281 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -112.99 dBc | -112.99 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -97.227 dBc | -97.227 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.8821 mA | 1.8821 mA | ≤ 2 mA | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd 0.7601 mV; from_ground 9.1265 mV | 9.1265 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 6.1625 ns; dacrise 6.3722 ns; p2rise 5.5856 ns; p2fall 5.84 ns | 6.3722 ns (dacrise) | ≤ 8 ns | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020599 % | -0.020599 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -103.13 dBc | -103.13 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -85.931 dBc | -85.931 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.926 mA | 1.926 mA | ≤ 2 mA | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 17.661 mV; from_ground 24.464 mV | 24.464 mV (from_ground) | ≥ -20 and ≤ 20 mV | no |
 <!-- crossings end -->
 
 Four rows miss at the crossings on the extracted block, where every row holds on the schematic. The settling row misses at ss with bcs passives (8.69 ns) and at ss_cold (8.15 ns), the supply row at ff_hot with VDD at 1.2 V (2.0415 mA), and the start-up row at ff_cold with wcs passives (24.48 mV), as at the locked ff_cold corner. Each stands in `signoff/pending` as a `jinsettle:miss:` row.
