@@ -202,13 +202,13 @@ The feedback switch, the VCM switches and the output short carry levels near 0.6
 
 Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19). The sweep of the width (Feedback switch sweep) found both: at tt the settling hardly changes below about 300 Ω, and at ss_hot it grows below about 400 Ω, and it set the width to 4.5 µm.
 
-Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
+Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switches' circuits, `mdac_lift_fb`, have the same devices and a C_B of 0.6 pF (`clift_fb`). In the layout the gate and top plate of each carry 56 fF to 69 fF of wiring, and with 0.3 pF the extracted block's feedback gate sat only 0.8 V to 0.9 V above the output and moved with it, which took the settling row past 8 ns at two crossings (mdac layout, Crossings). The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
 
 | Device | Type, W / L (µm) | Function |
 |---|---|---|
 | MT | PMOS 2 / 0.13 | Charges C_B while G is low |
 | MBA, MBB | NMOS 2 / 0.13, 4 / 0.13 | Pull B down, hold B while G takes its charge |
-| CB | cap_cmim 0.3 pF | Boosting capacitor |
+| CB | cap_cmim 0.3 pF, 0.6 pF in `mdac_lift_fb` | Boosting capacitor |
 | MP | PMOS 3 / 0.13 | Joins G to T |
 | MX1, MX2 | NMOS 1 / 0.13 | Keep the gate of MP on B |
 | MI | NMOS 2 / 0.13 | Takes B to the input |
@@ -219,7 +219,7 @@ Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller co
 
 | Switch | Devices | Boosting circuits |
 |---|---|---|
-| Feedback | NMOS 4 / 0.13, one per side | 2, input OUTP or OUTN, enable P2D |
+| Feedback | NMOS 4.5 / 0.13, one per side | 2 (`mdac_lift_fb`), input OUTP or OUTN, enable P2D |
 | VCM | NMOS 6 / 0.13 in two fingers, one per unit and side | 3, input VCM, enable CMD of the unit |
 | Output short | NMOS 8 / 0.13 in two fingers | 1, input VCM, enable P1D |
 
@@ -232,7 +232,7 @@ When a feedback switch turns off, MBA pulls B down while MI is still on, so it d
 `jinsettle boot` checks every boosting circuit of the block. `benches/boot.sp` holds the input switches' circuits as above. `benches/boot_mdac.sp` runs one MDAC in normal clocking with the ideal sub-ADC of the full-scale HD3 testbench and an input that steps once per period through ±0.5 V, ±0.0624 V and 0 V differential, so that the outputs and plates swing across their range between unlike codes and unit 0 passes in and out of mid code. It writes every node of the P side's feedback circuit, of unit 0's VCM circuit and of the output-short circuit, and the command reads each device's three voltages from them. One circuit of each kind is checked, because the others are copies on the same nets of the other side or unit.
 
 <!-- boot table start -->
-Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 58cbc6b, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
+Written by `python3 -m jinsettle.boot --doc doc/mdac_schematic.md` at commit 0829501, on `build/cells/mdac.spice`. Each cell is the voltage of largest magnitude of the device and the pair it is across, in V.
 
 Input switches, from `boot.sp`:
 
@@ -262,20 +262,20 @@ Feedback switch, from `boot_mdac.sp`:
 | Device | tt | ss_hot | ff_cold | sf | fs | ss_cold |
 |---|---|---|---|---|---|---|
 | X1.XLIFTFBP.XMEC | +1.211 (gs) | +1.152 (gs) | +1.271 (gs) | +1.212 (gs) | +1.210 (gs) | +1.152 (gs) |
-| X1.XLIFTFBP.XMLN | -1.231 (gd) | -1.174 (gd) | -1.288 (gd) | -1.228 (gd) | -1.233 (gd) | -1.178 (gd) |
-| X1.XLIFTFBP.XMLP | -1.244 (ds) | -1.182 (ds) | -1.305 (ds) | -1.243 (ds) | -1.245 (ds) | -1.178 (gs) |
+| X1.XLIFTFBP.XMLN | -1.230 (gd) | -1.174 (gd) | -1.288 (gd) | -1.228 (gd) | -1.233 (gd) | -1.178 (gd) |
+| X1.XLIFTFBP.XMLP | -1.243 (ds) | -1.181 (ds) | -1.303 (ds) | -1.242 (ds) | -1.244 (ds) | -1.179 (gs) |
 | X1.XLIFTFBP.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
-| X1.XLIFTFBP.XMT | -1.247 (gd) | -1.189 (gd) | -1.303 (gd) | -1.244 (gd) | -1.249 (gd) | -1.195 (gd) |
+| X1.XLIFTFBP.XMT | -1.249 (gd) | -1.191 (gd) | -1.305 (gd) | -1.247 (gd) | -1.251 (gd) | -1.196 (gd) |
 | X1.XLIFTFBP.XMBA | +1.269 (gs) | +1.232 (gs) | +1.311 (gs) | +1.267 (gs) | +1.270 (gs) | +1.262 (gs) |
-| X1.XLIFTFBP.XMBB | +1.217 (gd) | +1.158 (gd) | +1.277 (gd) | +1.216 (gd) | +1.217 (gd) | +1.158 (gd) |
-| X1.XLIFTFBP.XMP | -1.247 (ds) | -1.189 (ds) | -1.303 (ds) | -1.244 (ds) | -1.249 (ds) | -1.195 (ds) |
-| X1.XLIFTFBP.XMX1 | -1.240 (gd) | -1.175 (gd) | -1.303 (gd) | -1.241 (gd) | -1.239 (gd) | -1.183 (gd) |
+| X1.XLIFTFBP.XMBB | +1.217 (gd) | +1.158 (gd) | +1.277 (gd) | +1.215 (gd) | +1.217 (gd) | +1.158 (gd) |
+| X1.XLIFTFBP.XMP | -1.249 (ds) | -1.191 (ds) | -1.305 (ds) | -1.247 (ds) | -1.251 (ds) | -1.196 (ds) |
+| X1.XLIFTFBP.XMX1 | -1.240 (gd) | -1.175 (gd) | -1.303 (gd) | -1.241 (gd) | -1.239 (gd) | -1.184 (gd) |
 | X1.XLIFTFBP.XMX2 | -1.225 (gd) | -1.168 (gd) | +1.284 (ds) | -1.224 (gd) | -1.227 (gd) | -1.172 (gd) |
-| X1.XLIFTFBP.XMI | +1.168 (gd) | +1.117 (gd) | +1.209 (gd) | +1.159 (gd) | +1.173 (gd) | +1.119 (gd) |
-| X1.XLIFTFBP.XMXD | -1.231 (gs) | -1.175 (gs) | -1.289 (gs) | -1.228 (gs) | -1.234 (gs) | -1.178 (gs) |
-| X1.XLIFTFBP.XMG2 | +1.245 (gd) | +1.186 (gd) | +1.298 (gd) | +1.243 (gd) | +1.246 (gd) | +1.194 (gs) |
-| X1.XLIFTFBP.XMG1 | +1.271 (gd) | +1.233 (gd) | +1.314 (gd) | +1.268 (gd) | +1.272 (gd) | +1.263 (gd) |
-| X1.XFBP.XN | +1.076 (gd) | +1.038 (gd) | +1.113 (gd) | +1.080 (gd) | +1.073 (gd) | +1.041 (gd) |
+| X1.XLIFTFBP.XMI | +1.224 (gd) | +1.165 (gd) | +1.276 (gd) | +1.215 (gd) | +1.232 (gd) | +1.165 (gd) |
+| X1.XLIFTFBP.XMXD | -1.231 (gs) | -1.175 (gs) | -1.289 (gs) | -1.228 (gs) | -1.234 (gs) | -1.179 (gs) |
+| X1.XLIFTFBP.XMG2 | +1.245 (gd) | +1.187 (gd) | +1.298 (gd) | +1.243 (gd) | +1.247 (gd) | +1.259 (ds) |
+| X1.XLIFTFBP.XMG1 | +1.271 (gd) | +1.234 (gd) | +1.314 (gd) | +1.268 (gd) | +1.273 (gd) | +1.263 (gd) |
+| X1.XFBP.XN | +1.137 (gd) | +1.090 (gd) | +1.184 (gd) | +1.139 (gd) | +1.135 (gd) | +1.092 (gd) |
 
 VCM switches of unit 0, from `boot_mdac.sp`:
 
@@ -285,18 +285,18 @@ VCM switches of unit 0, from `boot_mdac.sp`:
 | X1.XLIFTCM0.XMLN | -1.211 (gd) | -1.153 (gd) | -1.271 (gd) | -1.211 (gd) | -1.212 (gd) | -1.159 (gd) |
 | X1.XLIFTCM0.XMLP | -1.236 (ds) | -1.176 (ds) | -1.294 (ds) | -1.234 (ds) | -1.238 (ds) | -1.170 (ds) |
 | X1.XLIFTCM0.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.203 (gs) | +1.203 (gs) | +1.143 (gs) |
-| X1.XLIFTCM0.XMT | -1.220 (gd) | -1.165 (gd) | -1.280 (gd) | -1.222 (gd) | -1.221 (gd) | -1.166 (gd) |
+| X1.XLIFTCM0.XMT | -1.219 (gd) | -1.164 (gd) | -1.279 (gd) | -1.220 (gd) | -1.220 (gd) | -1.165 (gd) |
 | X1.XLIFTCM0.XMBA | +1.219 (gs) | +1.157 (gd) | +1.280 (gs) | +1.220 (gd) | +1.217 (gs) | +1.163 (gs) |
 | X1.XLIFTCM0.XMBB | +1.203 (gs) | +1.143 (gs) | +1.263 (gd) | +1.203 (gs) | +1.203 (gd) | +1.143 (gs) |
-| X1.XLIFTCM0.XMP | +1.224 (gd) | +1.166 (gd) | +1.284 (gd) | +1.226 (gd) | +1.223 (gd) | +1.173 (gd) |
-| X1.XLIFTCM0.XMX1 | -1.224 (gd) | -1.166 (gd) | -1.284 (gd) | -1.226 (gd) | -1.223 (gd) | -1.173 (gd) |
+| X1.XLIFTCM0.XMP | +1.224 (gd) | +1.165 (gd) | +1.285 (gd) | +1.226 (gd) | +1.223 (gd) | +1.173 (gd) |
+| X1.XLIFTCM0.XMX1 | -1.224 (gd) | -1.165 (gd) | -1.285 (gd) | -1.226 (gd) | -1.223 (gd) | -1.173 (gd) |
 | X1.XLIFTCM0.XMX2 | +1.216 (ds) | +1.154 (ds) | +1.277 (ds) | +1.216 (ds) | +1.215 (ds) | +1.163 (ds) |
-| X1.XLIFTCM0.XMI | +1.115 (gd) | +1.068 (gd) | +1.124 (gd) | +1.111 (gd) | +1.115 (gd) | +1.071 (gd) |
-| X1.XLIFTCM0.XMXD | -1.224 (ds) | -1.163 (ds) | -1.287 (ds) | -1.227 (ds) | -1.224 (ds) | -1.167 (ds) |
-| X1.XLIFTCM0.XMG2 | +1.218 (gs) | +1.164 (gs) | +1.275 (gd) | +1.219 (gd) | +1.220 (gd) | +1.165 (gd) |
+| X1.XLIFTCM0.XMI | +1.115 (gd) | +1.068 (gd) | +1.123 (gd) | +1.112 (gd) | +1.115 (gd) | +1.071 (gd) |
+| X1.XLIFTCM0.XMXD | -1.224 (ds) | -1.163 (ds) | -1.291 (ds) | -1.227 (ds) | -1.223 (ds) | -1.167 (ds) |
+| X1.XLIFTCM0.XMG2 | +1.218 (gd) | +1.163 (gd) | +1.274 (gd) | +1.216 (gs) | +1.219 (gs) | +1.164 (gd) |
 | X1.XLIFTCM0.XMG1 | +1.226 (gd) | +1.163 (gd) | +1.286 (gd) | +1.227 (gd) | +1.224 (gd) | +1.169 (gd) |
-| X1.XRCM0P.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
-| X1.XRCM0N.XN | +1.025 (gs) | +0.992 (gs) | +1.048 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
+| X1.XRCM0P.XN | +1.025 (gs) | +0.992 (gs) | +1.049 (gd) | +1.030 (gs) | +1.021 (gs) | +0.995 (gs) |
+| X1.XRCM0N.XN | +1.025 (gs) | +0.992 (gs) | +1.050 (gd) | +1.030 (gs) | +1.021 (gd) | +0.995 (gs) |
 
 Output short, from `boot_mdac.sp`:
 
@@ -306,17 +306,17 @@ Output short, from `boot_mdac.sp`:
 | X1.XLIFTSH.XMLN | -1.244 (gd) | -1.186 (gd) | -1.299 (gd) | -1.241 (gd) | -1.246 (gd) | -1.193 (gd) |
 | X1.XLIFTSH.XMLP | -1.245 (ds) | -1.186 (gs) | -1.303 (ds) | -1.243 (ds) | -1.248 (ds) | -1.194 (gs) |
 | X1.XLIFTSH.XMLC | +1.203 (gs) | +1.143 (gs) | +1.263 (gs) | +1.204 (gs) | +1.203 (gs) | +1.144 (gs) |
-| X1.XLIFTSH.XMT | -1.231 (gd) | -1.174 (gd) | -1.289 (gd) | -1.232 (gd) | -1.230 (gd) | -1.176 (gd) |
+| X1.XLIFTSH.XMT | -1.232 (gd) | -1.177 (gd) | -1.289 (gd) | -1.234 (gd) | -1.232 (gd) | -1.178 (gd) |
 | X1.XLIFTSH.XMBA | +1.265 (gs) | +1.223 (gs) | +1.309 (gs) | +1.263 (gs) | +1.265 (gs) | +1.246 (gs) |
 | X1.XLIFTSH.XMBB | +1.214 (gd) | +1.154 (gd) | +1.274 (gd) | +1.214 (gd) | +1.214 (gd) | +1.153 (gd) |
-| X1.XLIFTSH.XMP | +1.244 (gd) | +1.181 (gd) | +1.305 (gd) | +1.246 (gd) | +1.242 (gd) | +1.190 (gd) |
-| X1.XLIFTSH.XMX1 | -1.244 (gd) | -1.181 (gd) | -1.305 (gd) | -1.246 (gd) | -1.242 (gd) | -1.190 (gd) |
+| X1.XLIFTSH.XMP | +1.246 (gd) | +1.182 (gd) | +1.307 (gd) | +1.247 (gd) | +1.244 (gd) | +1.191 (gd) |
+| X1.XLIFTSH.XMX1 | -1.246 (gd) | -1.182 (gd) | -1.307 (gd) | -1.247 (gd) | -1.244 (gd) | -1.191 (gd) |
 | X1.XLIFTSH.XMX2 | -1.238 (gd) | -1.180 (gd) | +1.295 (ds) | -1.236 (gd) | -1.240 (gd) | -1.187 (gd) |
-| X1.XLIFTSH.XMI | +1.143 (gd) | +1.096 (gd) | +1.178 (gd) | +1.138 (gd) | +1.144 (gd) | +1.099 (gd) |
+| X1.XLIFTSH.XMI | +1.143 (gd) | +1.096 (gd) | +1.179 (gd) | +1.138 (gd) | +1.145 (gd) | +1.100 (gd) |
 | X1.XLIFTSH.XMXD | -1.245 (gs) | -1.186 (gs) | -1.300 (gs) | -1.242 (gs) | -1.247 (gs) | -1.194 (gs) |
-| X1.XLIFTSH.XMG2 | +1.226 (gd) | +1.171 (gs) | +1.283 (gd) | +1.228 (gs) | +1.227 (gs) | +1.173 (gd) |
-| X1.XLIFTSH.XMG1 | +1.266 (gd) | +1.225 (gd) | +1.309 (gs) | +1.265 (gd) | +1.266 (gd) | +1.247 (gd) |
-| X1.XSHORT.XN | +1.151 (gd) | +1.127 (gd) | +1.166 (gd) | +1.151 (gd) | +1.149 (gd) | +1.136 (gd) |
+| X1.XLIFTSH.XMG2 | +1.228 (gd) | +1.173 (gd) | +1.283 (gd) | +1.230 (gs) | +1.228 (gd) | +1.174 (gd) |
+| X1.XLIFTSH.XMG1 | +1.267 (gd) | +1.226 (gd) | +1.310 (gd) | +1.266 (gd) | +1.267 (gd) | +1.248 (gd) |
+| X1.XSHORT.XN | +1.161 (gd) | +1.134 (gd) | +1.178 (gd) | +1.162 (gd) | +1.159 (gd) | +1.139 (gd) |
 <!-- boot table end -->
 
 The margin is thin at ff_cold. The input switches' MLP reads 1.309 V there when ENL dips below VSS as B falls at the end of P1, and it read 1.317 V before the output short's boosting circuit joined P1D (`jinsettle boot` at commit d09b1d1). In one-off runs of `benches/boot.sp`, whose script was not kept, an 8 µm by 4 µm capacitor on ENL with a 1 µm inverter lowered MLP's figure by 1.5 mV but left B 115 mV short of the input 2 ns into P1 at ss_hot, where the design has it within 1 mV. The feedback circuit's MG1 reads 1.314 V at ff_cold and the output-short circuit's MBA 1.309 V.
