@@ -572,34 +572,34 @@ The spec check of the whole table took 2,680 s of run time on two cores at commi
 The five corners of the specification leave out four crossings of its operating range, -40 °C to 85 °C at 1.14 V to 1.26 V: ss_cold, where switches that carry levels near mid-supply are weakest, ff_hot (mos_ff, wcs, 1.14 V, 85 °C), and ss_hot and ff_cold each with the opposite passive corner. `jinsettle crossings` (`make crossings`) runs every testbench of the specification at each of them as the sign-off runs it, the supply testbench with VDD at 1.2 V as its row says, and judges each figure against its row of the locked limits. The mismatch row is judged at tt alone and is not run here. A case that misses or gives no figure makes the command exit 1 and stands in `signoff/pending` under its own name. The crossings stay outside CI, because they add four corners to the spec check's five.
 
 <!-- crossings start -->
-Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 5f0dc98, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
+Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commit 2a147d5, on the schematic, nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
 
 | Crossing | Conditions (process, VDD, temperature, passives) | Row | Figures (all cases) | Worst | Limit | Met |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.7337 ns; dacrise 4.7298 ns; p2rise 4.788 ns; p2fall 4.7889 ns | 4.7889 ns (p2fall) | ≤ 8 ns | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.029145 % | -0.029145 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -93.898 dBc | -93.898 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.355 dBc | -82.355 dBc | ≤ -60 dBc | yes |
-| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6726 mA | 1.6726 mA | ≤ 2 mA | yes |
-| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -9.0495 mV; from_ground -1.0737 mV | -9.0495 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.1331 ns; dacrise 5.1324 ns; p2rise 4.4751 ns; p2fall 4.4663 ns | 5.1331 ns (dacfall) | ≤ 8 ns | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.041486 % | -0.041486 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -93.81 dBc | -93.81 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -87.752 dBc | -87.752 dBc | ≤ -60 dBc | yes |
-| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9478 mA | 1.9478 mA | ≤ 2 mA | yes |
-| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -11.6 mV; from_ground -3.3527 mV | -11.6 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 4.4988 ns; dacrise 4.4988 ns; p2rise 4.1207 ns; p2fall 4.1211 ns | 4.4988 ns (dacfall) | ≤ 8 ns | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.044775 % | -0.044775 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -94.324 dBc | -94.324 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -86.606 dBc | -86.606 dBc | ≤ -60 dBc | yes |
-| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7778 mA | 1.7778 mA | ≤ 2 mA | yes |
-| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -15.346 mV; from_ground -6.951 mV | -15.346 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 4.781 ns; dacrise 4.7647 ns; p2rise 3.8373 ns; p2fall 3.8337 ns | 4.781 ns (dacfall) | ≤ 8 ns | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020744 % | -0.020744 % | ≥ -0.4 and ≤ 0.4 % | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -107.9 dBc | -107.9 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.232 dBc | -93.232 dBc | ≤ -60 dBc | yes |
-| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8268 mA | 1.8268 mA | ≤ 2 mA | yes |
-| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.4934 mV; from_ground 15.546 mV | 15.546 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | settling | dacfall 4.7646 ns; dacrise 4.7614 ns; p2rise 4.9033 ns; p2fall 4.906 ns | 4.906 ns (p2fall) | ≤ 8 ns | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | gain_error | -0.028561 % | -0.028561 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3 | -93.58 dBc | -93.58 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | hd3_full_scale | -82.313 dBc | -82.313 dBc | ≤ -60 dBc | yes |
+| ss_cold | ss, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.6786 mA | 1.6786 mA | ≤ 2 mA | yes |
+| ss_cold | ss, 1.14 V, -40 °C, res and cap wcs | startup | from_vdd -9.1045 mV; from_ground -1.15 mV | -9.1045 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | settling | dacfall 5.1119 ns; dacrise 5.111 ns; p2rise 4.37 ns; p2fall 4.359 ns | 5.1119 ns (dacfall) | ≤ 8 ns | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | gain_error | -0.041357 % | -0.041357 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3 | -94.194 dBc | -94.194 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | hd3_full_scale | -87.886 dBc | -87.886 dBc | ≤ -60 dBc | yes |
+| ff_hot | ff, 1.2 V, 85 °C, res and cap wcs | supply_current | 1.9525 mA | 1.9525 mA | ≤ 2 mA | yes |
+| ff_hot | ff, 1.14 V, 85 °C, res and cap wcs | startup | from_vdd -11.599 mV; from_ground -3.3633 mV | -11.599 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | settling | dacfall 4.4989 ns; dacrise 4.4991 ns; p2rise 3.9902 ns; p2fall 3.9913 ns | 4.4991 ns (dacrise) | ≤ 8 ns | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | gain_error | -0.044678 % | -0.044678 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3 | -94.297 dBc | -94.297 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | hd3_full_scale | -86.532 dBc | -86.532 dBc | ≤ -60 dBc | yes |
+| ss_hot_bcs | ss, 1.2 V, 85 °C, res and cap bcs | supply_current | 1.7841 mA | 1.7841 mA | ≤ 2 mA | yes |
+| ss_hot_bcs | ss, 1.14 V, 85 °C, res and cap bcs | startup | from_vdd -15.387 mV; from_ground -7.0098 mV | -15.387 mV (from_vdd) | ≥ -20 and ≤ 20 mV | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | settling | dacfall 4.7442 ns; dacrise 4.7264 ns; p2rise 3.8827 ns; p2fall 3.8789 ns | 4.7442 ns (dacfall) | ≤ 8 ns | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | gain_error | -0.020542 % | -0.020542 % | ≥ -0.4 and ≤ 0.4 % | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3 | -105.93 dBc | -105.93 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | hd3_full_scale | -93.87 dBc | -93.87 dBc | ≤ -60 dBc | yes |
+| ff_cold_wcs | ff, 1.2 V, -40 °C, res and cap wcs | supply_current | 1.8329 mA | 1.8329 mA | ≤ 2 mA | yes |
+| ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.543 mV; from_ground 15.579 mV | 15.579 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
 
-The table is of the feedback switch of 4.5 µm (Feedback switch sweep). Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.79 ns or less, against 4.71 ns with the 4 µm switch (`make crossings` at commit 58cbc6b), and its P1 to P2 steps give their figure. The supply current reads 1.948 mA at ff_hot with VDD at 1.2 V, 52 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.5 mV. Before the change, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20).
+The table is of the feedback switch of 4.5 µm (Feedback switch sweep) with the boosting capacitors of 0.6 pF (Mid-supply switches). Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.91 ns or less, and its P1 to P2 steps give their figure. The supply current reads 1.953 mA at ff_hot with VDD at 1.2 V, 47 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.6 mV. Before the mid-supply switches were boosted, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20). On the extracted block the crossings give other figures (mdac layout, Crossings).
