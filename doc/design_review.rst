@@ -96,7 +96,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At ss_cold (mos_ss, wcs, 1.14 V, −40 °C), inside the operating range, the transmission gates that carry levels near 0.6 V are nearly off: the feedback switch reads 10.3 kΩ, the VCM switches 4.3 kΩ and the output short 4.5 kΩ. The step testbench settles the DAC steps in 14.08 ns against 8 ns, and its P1 to P2 steps end at ±0.544 V, so they give no figure (schematic at 3390879, and the same in a one-off run at df1e6ef).
      - high
      - The feedback, VCM and output-short switches are NMOS devices whose gates are lifted by boosting circuits of lv devices and cap_cmim, the feedback switch from its output and the others from VCM. Each kind is chosen from the sweep by the ratio of its largest resistance at six corners to its largest at tt, which width cannot change. The P2 buffer is smaller and the circuits are sized so that every device stays within 1.32 V.
-     - ``jinsettle switches`` at six corners at commit 864b14a: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings`` at commit 58cbc6b: the step testbench at ss_cold settles in 4.71 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` at commit 58cbc6b holds every device of the eight boosting circuits within 1.32 V at six corners, 1.314 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). The crossings on the extracted netlist wait for the MDAC layout.
+     - ``jinsettle switches`` at six corners at commit 864b14a: the transmission gates grow 7.4 to 8.7 times from tt, the boosted switches 1.29 to 1.31 times. ``jinsettle crossings`` at commit 58cbc6b: the step testbench at ss_cold settles in 4.71 ns with every case giving its figure, and every row holds at the four crossings (mdac at schematic level, Crossings). ``jinsettle boot`` at commit 58cbc6b holds every device of the eight boosting circuits within 1.32 V at six corners, 1.314 V at most (Mid-supply switches, Device voltages). ``signoff run`` keeps every row met at the five corners, settling at 5.11 ns (Results). ``make crossings-extracted`` runs them on the extracted block (R24).
    * - R19
      - At tt a boosted feedback NMOS of 1 µm (1,221 Ω at 0.6 V) settles in 7.32 ns, and one of 2 µm (560 Ω) and 5.2 µm (194 Ω) in 4.16 ns and 3.92 ns, so the fastest r_f lies well below the reference's r_f_opt (891 Ω) and the single-stage model's optimum (1,078 Ω), and the optimiser's target would steer the switch the wrong way (probe with an ideal gate drive at 3390879).
      - medium
@@ -112,6 +112,11 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - high
      - ``jinsettle merge`` turns each set of parallel fingers into one device that keeps the finger width and takes the count as ``m``, with the mean of the fingers' junction areas and perimeters, and leaves every capacitor and the port order as Magic wrote them. ``signoff`` judges ``mdac_ota`` on that netlist (``extracted``), holds it to the schematic in lvs and to Magic's capacitance, and CI builds it before the sign-off. The RC configuration of the whole MDAC keeps Magic's netlist.
      - ``tests/test_merge.py`` (fingers turned round merge, another L or W stays apart, the sums of W and of each junction kept, unreadable cards and a missing file fail). ``make characterise-extracted`` at commit f25e5e0 ran the OTA characterisation at tt and ss_hot on both netlists: 36 figures, of which 34 agree within one unit of the printed digit and the common-mode step from VSS at ss_hot differs by 0.7 ns on 190.5 ns and 0.3 mV on −8.7 mV (``jinsettle:miss:merged_netlist``). The runs took 1,658 s of CPU on Magic's netlist and 277 s merged (mdac_ota, Merged netlist). The same characterisation at six corners found 57.9° of phase margin at ff_cold after extraction, on both netlists, against 60° (``jinsettle:miss:ota_phase_margin``). The whole MDAC uses the same merge with its layout (``mdac:spec:settling`` and the other rows wait for it).
+   * - R24
+     - The extracted block settles in 8.69 ns at ss_hot_bcs and 8.15 ns at ss_cold (adf62a2).
+     - high
+     - The feedback switches' boosting capacitors are 0.6 pF, for their gates' wiring.
+     - ``make crossings-extracted`` at 88feca5: 7.72 ns at worst.
    * - H1
      - The full-scale HD3 row missed on the schematic at −57.1 dBc at ss_hot and −59.97 dBc at sf against −60 dBc, with 80 µm transmission gates at the inputs and the 4 µm summing-node reset switch (``signoff run`` at commit 5259954). Gates of 20 µm, 40 µm and 80 µm gave −53.6, −58.5 and −62.7 dBc at tt, so width alone does not reach ss_hot. The transmission gate's resistance spreads from 27 Ω to 164 Ω across the input range at ss_hot and from 30 Ω to 568 Ω at ss_cold (mdac at schematic level, Switches, commit bb89693).
      - high
@@ -201,7 +206,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - mos_ss at -40 °C and 1.14 V is run only on the schematic. If layout stretches settling by the same 1.23 as at ss_hot, the block reads 8.6 ns there while every row passes.
      - medium
      - Before a release, ss_cold and the crossings are repeated on the extracted netlist with the step, gain and HD3 testbenches, and each failure is mended or listed.
-     - ``jinsettle crossings`` runs the step, gain, both HD3, supply and start-up testbenches at ss_cold and the three other crossings on the schematic, and every row holds (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings). The run on the extracted netlist waits for the MDAC layout, whose rows stay open as ``mdac:spec:*``.
+     - ``jinsettle crossings`` runs the step, gain, both HD3, supply and start-up testbenches at ss_cold and the three other crossings on the schematic, and every row holds (``jinsettle crossings`` at commit 58cbc6b, mdac at schematic level, Crossings). ``make crossings-extracted`` runs them on the extracted block (R24).
    * - S2
      - The MDAC shorts only its outputs in P1, so the Miller capacitors keep the last residue and push the first-stage outputs apart, and the next P2 first drives towards the old residue.
      - medium

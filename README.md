@@ -1,6 +1,6 @@
 # jinsettle
 
-jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the whole MDAC is drawn, clean in the kit's DRC and LVS, and `signoff` judges every row of the specification on its extraction at the five corners, and the settling model is held to an ideal netlist. On the schematic every row holds at the five corners and at the four crossings of the operating range that they leave out. On the extracted block the start-up and area rows miss at the five corners. At the crossings the extracted block misses the settling row at ss with bcs passives and at ss_cold, the supply row at ff_hot and the start-up row at ff_cold with wcs passives. Each miss stands in `signoff/pending` with its figures, beside the misses that the project's own tests and studies list.
+jinsettle sizes switched-capacitor gain stages for settling and linearity on IHP SG13G2 at 1.2 V, and proves each sizing on a laid-out block. The first block is the gain-4 MDAC of a 10-bit pipelined ADC: a fully differential flip-around stage with four 400 fF units per side, around a two-stage OTA with a gain-boosted folded-cascode first stage and a switched-capacitor CMFB. A PGA with gains of 1, 2, 4 and 8 follows. So far the whole MDAC is drawn, clean in the kit's DRC and LVS, and `signoff` judges every row of the specification on its extraction at the five corners, and the settling model is held to an ideal netlist. On the schematic every row holds at the five corners and at the four crossings of the operating range that they leave out. On the extracted block the start-up and area rows miss at the five corners, and at the crossings the supply row misses at ff_hot and the start-up row at ff_cold with wcs passives. Each miss stands in `signoff/pending` with its figures, beside the misses that the project's own tests and studies list.
 
 The netlists are rendered from jinja2 templates and the sizing file `design/mdac.toml`, and the layouts are drawn from the same file with klayout.db and the PDK's SG13_dev PCells. The OTA is described in the mdac_ota document, the capacitor array in mdac_caps, the MDAC and its testbenches in mdac at schematic level, its layout and extracted results in mdac layout, the settling model in Settling model, and the findings of the design review, with what covers each, in Design review findings. All six are in `doc/`.
 

@@ -5,7 +5,7 @@
 ## Floor plan
 
 <!-- floor plan start -->
-The block is 145.1 µm wide and 356.9 µm tall, 51,791 µm² against the 40,000 µm² of the area row (`signoff run` at b498c82). The OTA takes 128.1 µm by 102.7 µm of it and the array 131.7 µm by 111.2 µm, so the bands over the array, 136.8 µm tall, make the row miss. Their channels take 46, 38 and 25 tracks, 69 µm of that height.
+The block is 145.1 µm wide and 358.8 µm tall, 52,074 µm² against the 40,000 µm² of the area row (`signoff run` at 88feca5). The OTA takes 128.1 µm by 102.7 µm of it and the array 131.7 µm by 111.2 µm, so the bands over the array, 138.8 µm tall, make the row miss. Their channels take 46, 41 and 25 tracks, 71 µm of that height (the generator's own track plan at 88feca5).
 <!-- floor plan end -->
 
 The OTA sits at the bottom with its switch band, and so its outputs, its clocks and VCM, facing down. Under it, three Metal4 rails take OUTP, P1 and VCM out to the left side and OUTN and P2 to the right, and a TopMetal1 rail joins the OTA's supply spines to the VDD spines of both sides. The array sits on the OTA, mirrored left to right, so that SUMP comes down over the OTA's inverting input (INN) and SUMN over INP. Its bottom plates leave at its top edge on Metal4 strips, straight into the first band of switches, and its summing nodes leave at its bottom edge. Nothing but the summing nodes, IBIAS and the ground straps lies between the array and the OTA.
@@ -83,21 +83,21 @@ A one-off run of the step testbench's deck at tt from the sign-off's run folder 
 `signoff run signoff/mdac.toml` judges each row on the extracted block at the five corners of the specification. The table gives the worst value of each row at each corner, and for the mismatch row the mean minus and plus three sigma of 40 samples at tt.
 
 <!-- spec table start -->
-Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted` from the values of `signoff run signoff/mdac.toml` at commit 5069c43, on the extracted block.
+Written by `python3 -m jinsettle.spectable --doc doc/mdac_layout.md --extracted` from the values of `signoff run signoff/mdac.toml` at commit 88feca5, on the extracted block.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Met |
 |---|---|---|---|---|---|---|---|
-| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 7.0763 | 7.1819 | 7.0393 | 7.2718 | 6.887 | yes |
-| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.047 | -0.07559 | -0.02909 | -0.04876 | -0.04496 | yes |
-| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.166279 to 0.0540094 |  |  |  |  | yes |
-| HD3 at 1 Vpp differential output | ≤ -60 dBc | -93.193 | -84.531 | -95.556 | -93.419 | -92.915 | yes |
-| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -88.451 | -94.527 | -84.856 | -89.045 | -88.296 | yes |
-| supply current at 1.2 V | ≤ 2 mA | 1.89322 | 1.87903 | 1.91089 | 1.88383 | 1.90246 | yes |
-| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 18.5522 | 12.0135 | 23.7986 | 23.1173 | 13.7752 | no |
+| settling to 0.1 % of a 1 V differential output step | ≤ 8 ns | 6.9072 | 7.0347 | 6.2751 | 7.0825 | 6.7075 | yes |
+| static gain error | ≥ -0.4 and ≤ 0.4 % | -0.03522 | -0.06681 | -0.02167 | -0.03552 | -0.03479 | yes |
+| gain error, mean plus and minus 3 sigma of 40 mismatch samples | ≥ -0.3 and ≤ 0.3 % | -0.140454 to 0.0460934 |  |  |  |  | yes |
+| HD3 at 1 Vpp differential output | ≤ -60 dBc | -97.811 | -84.268 | -99.712 | -98.555 | -97.101 | yes |
+| HD3 of a full-scale 1 Vpp differential input, reconstructed from the residue and the DAC code | ≤ -60 dBc | -86.392 | -88.033 | -84.354 | -86.565 | -86.591 | yes |
+| supply current at 1.2 V | ≤ 2 mA | 1.9021 | 1.88829 | 1.92014 | 1.89314 | 1.91118 | yes |
+| output common mode 10 clock cycles after power-up, against VCM | ≥ -20 and ≤ 20 mV | 18.6742 | 11.8496 | 23.792 | 23.1536 | 13.8095 | no |
 | core area | ≤ 40000 um2 |  |  |  |  |  | not measured |
 <!-- spec table end -->
 
-The area is read by lvs, not by the spec check whose values the table takes, so the table leaves it as not measured. The same whole `signoff run` at 5069c43 read 51,791 µm² against 40,000 µm², as at b498c82, and the start-up and area rows stand in `signoff/pending` with their figures. The run at 5069c43 is of the feedback switch of 4.5 µm (mdac at schematic level, Feedback switch sweep). With the 4 µm switch the slowest case took 7.16 ns at tt, 7.37 ns at ss_hot, 7.18 ns at ff_cold, 7.36 ns at sf and 6.99 ns at fs (`signoff run --only spec` at f71b123), so the wider switch settles faster at every corner on the extracted block.
+The area is read by lvs, not by the spec check whose values the table takes, so the table leaves it as not measured. The same whole `signoff run` at 88feca5 read 52,074 µm² against 40,000 µm², and the start-up and area rows stand in `signoff/pending` with their figures. The run is of the feedback switch of 4.5 µm (mdac at schematic level, Feedback switch sweep) with boosting capacitors of 0.6 pF (mdac at schematic level, Mid-supply switches). With capacitors of 0.3 pF the slowest case took 7.08 ns at tt, 7.18 ns at ss_hot, 7.04 ns at ff_cold, 7.27 ns at sf and 6.89 ns at fs (`signoff run` at 5069c43), so the larger capacitors settle faster at every corner.
 
 ## Crossings
 
@@ -134,7 +134,7 @@ Written by `python3 -m jinsettle.crossings --extracted build/merged/mdac.spice -
 | ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 17.661 mV; from_ground 24.464 mV | 24.464 mV (from_ground) | ≥ -20 and ≤ 20 mV | no |
 <!-- crossings end -->
 
-Four rows miss at the crossings on the extracted block, where every row holds on the schematic. The settling row misses at ss with bcs passives (8.69 ns) and at ss_cold (8.15 ns), the supply row at ff_hot with VDD at 1.2 V (2.0415 mA), and the start-up row at ff_cold with wcs passives (24.48 mV), as at the locked ff_cold corner. Each stands in `signoff/pending` as a `jinsettle:miss:` row.
+On the extracted block the settling row holds at every crossing, at 7.72 ns at worst (the P1 to P2 step to −0.5 V at ss with bcs passives). Two rows miss there, where every row holds on the schematic: the supply row at ff_hot with VDD at 1.2 V (2.0507 mA) and the start-up row at ff_cold with wcs passives (24.46 mV), as at the locked ff_cold corner. Each stands in `signoff/pending` as a `jinsettle:miss:` row. The feedback switches' boosting capacitors are sized for the wiring that the layout adds to their gates (mdac at schematic level, Mid-supply switches).
 
 ## Faults on the laid-out block
 

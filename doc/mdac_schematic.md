@@ -39,7 +39,7 @@ Each switch is a kit device or a pair of them, and every gate is driven from the
 `jinsettle switches` (`make switches`) holds each switch on with 10 mV across it and moves the voltage that it carries across its range in 21 points, at the six schematic corners. The plain switches are swept in a DC sweep of the cell's own switch subcircuits, each as a transmission gate where the cell may take one. The boosted switches need their clock, so each is swept in a transient of its boosting circuit and the switches that the circuit drives in the cell, with the input on a new level in each clock cycle and the resistance read 0.75 ns before the phase falls. The VCM and output-short circuits take VCM as their input, so their range is the one level of 0.6 V. The command also writes a plot of resistance against voltage for each switch type into `build/switches/plots`, with one line per corner. The transmission gates of the first cut are swept beside the boosted switches, because each choice rests on the two.
 
 <!-- switch sweep start -->
-Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit 570f97f, with 21 points across each range and 10 mV across each switch.
+Written by `python3 -m jinsettle.switches --doc doc/mdac_schematic.md` at commit fa87f23, with 21 points across each range and 10 mV across each switch.
 
 On-resistance in Ω, least to greatest across the range:
 
@@ -53,7 +53,7 @@ On-resistance in Ω, least to greatest across the range:
 | VCM | 0.60 | 497 | 1160 | 251 | 533 | 440 | 4329 |
 | Output short | 0.60 | 539 | 1255 | 277 | 584 | 476 | 4542 |
 | Input, bootstrapped NMOS | 0.35 to 0.85 | 42 to 51 | 54 to 66 | 35 to 42 | 44 to 53 | 41 to 49 | 48 to 62 |
-| Feedback, bootstrapped NMOS | 0.35 to 0.85 | 184 to 217 | 237 to 284 | 159 to 183 | 188 to 226 | 180 to 212 | 210 to 267 |
+| Feedback, bootstrapped NMOS | 0.35 to 0.85 | 164 to 187 | 210 to 244 | 142 to 158 | 167 to 194 | 163 to 184 | 184 to 223 |
 | VCM, boosted NMOS | 0.60 | 171 | 222 | 142 | 177 | 165 | 209 |
 | Output short, boosted NMOS | 0.60 | 119 | 154 | 99 | 124 | 116 | 141 |
 
@@ -69,7 +69,7 @@ At the middle of each range at tt:
 | VCM | 0.60 | 496.7 | 529.8 |
 | Output short | 0.60 | 538.8 | 573.3 |
 | Input, bootstrapped NMOS | 0.60 | 46.4 | 47.0 |
-| Feedback, bootstrapped NMOS | 0.60 | 200.9 | 204.8 |
+| Feedback, bootstrapped NMOS | 0.60 | 178.0 | 180.4 |
 | VCM, boosted NMOS | 0.60 | 170.6 | 174.7 |
 | Output short, boosted NMOS | 0.60 | 119.4 | 121.1 |
 
@@ -77,12 +77,12 @@ The feedback switch in use (Feedback, bootstrapped NMOS) against its targets:
 
 | Corner | r_s (Ω) | r_f_opt (Ω) | Farthest from it | Model optimum (Ω) | Settling there (ns) | Farthest feedback r_f (Ω) | At (V) | Distance | Settling there (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 95 | 971 | -81 % at 0.35 V | 1203 | 2.11 | 184 | 0.35 | -85 % | 5.49 |
-| ss_hot | 119 | 1186 | -80 % at 0.35 V | 1455 | 2.64 | 237 | 0.35 | -84 % | 6.64 |
-| ff_cold | 74 | 788 | -80 % at 0.35 V | 978 | 1.79 | 159 | 0.35 | -84 % | 4.49 |
-| sf | 83 | 940 | -80 % at 0.35 V | 1176 | 2.17 | 188 | 0.35 | -84 % | 5.43 |
-| fs | 108 | 1009 | -82 % at 0.35 V | 1224 | 2.18 | 180 | 0.35 | -85 % | 5.57 |
-| ss_cold | 118 | 946 | -78 % at 0.35 V | 1118 | 1.88 | 210 | 0.35 | -81 % | 4.90 |
+| tt | 95 | 971 | -83 % at 0.35 V | 1203 | 2.11 | 164 | 0.35 | -86 % | 5.52 |
+| ss_hot | 119 | 1186 | -82 % at 0.35 V | 1455 | 2.64 | 210 | 0.35 | -86 % | 6.68 |
+| ff_cold | 74 | 788 | -82 % at 0.35 V | 978 | 1.79 | 142 | 0.35 | -85 % | 4.52 |
+| sf | 83 | 940 | -82 % at 0.35 V | 1176 | 2.17 | 167 | 0.35 | -86 % | 5.46 |
+| fs | 108 | 1009 | -84 % at 0.35 V | 1224 | 2.18 | 163 | 0.35 | -87 % | 5.60 |
+| ss_cold | 118 | 946 | -81 % at 0.35 V | 1118 | 1.88 | 184 | 0.35 | -84 % | 4.94 |
 
 The input switches' spread against the full-scale tone of 0.5 Vpp on each side at 20.31 MHz and C_u = 400.2 fF:
 
@@ -102,7 +102,7 @@ The mid-supply switches, plain and boosted, at the corner of their largest resis
 | Switch | Kind | Largest R at tt (Ω) | Largest R (Ω) | At | Ratio | Limit | Chosen |
 |---|---|---|---|---|---|---|---|
 | Feedback | plain | 1388 | 10310 | ss_cold | 7.43 | 2 | no |
-| Feedback | boosted | 217 | 284 | ss_hot | 1.31 | 2 | yes |
+| Feedback | boosted | 187 | 244 | ss_hot | 1.31 | 2 | yes |
 | VCM | plain | 497 | 4329 | ss_cold | 8.72 | 2 | no |
 | VCM | boosted | 171 | 222 | ss_hot | 1.30 | 2 | yes |
 | Output short | plain | 539 | 4542 | ss_cold | 8.43 | 2 | no |
@@ -202,7 +202,7 @@ The feedback switch, the VCM switches and the output short carry levels near 0.6
 
 Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19). The sweep of the width (Feedback switch sweep) found both: at tt the settling hardly changes below about 300 Ω, and at ss_hot it grows below about 400 Ω, and it set the width to 4.5 µm.
 
-Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switches' circuits, `mdac_lift_fb`, have the same devices and a C_B of 0.6 pF (`clift_fb`). In the layout the gate and top plate of each carry 56 fF to 69 fF of wiring, and with 0.3 pF the extracted block's feedback gate sat only 0.8 V to 0.9 V above the output and moved with it, which took the settling row past 8 ns at two crossings (mdac layout, Crossings). The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
+Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switches' circuits, `mdac_lift_fb`, have the same devices and a C_B of 0.6 pF (`clift_fb`), because in the layout the gate and top plate of each carry 56 fF to 69 fF of wiring that the schematic lacks, and C_B shrinks by a tenth at bcs while the wiring does not. A C_B of 0.3 pF leaves the extracted gate only 0.8 V to 0.9 V above the output, moving with it in a step, and the extracted block's settling row at 8.69 ns at ss with bcs passives and 8.15 ns at ss_cold (`make crossings-extracted` at adf62a2, and a one-off run of the step testbench that wrote the gate, script not kept). The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
 
 | Device | Type, W / L (µm) | Function |
 |---|---|---|
