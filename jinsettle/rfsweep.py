@@ -379,6 +379,9 @@ def main(argv=None):
         paths.document(args.model_doc, MODEL_START, MODEL_END)
     workdir = docs.prepare(args, START, END)
 
+    # take the commit before the plot is copied into the tree, which would mark it changed
+    args.commit = args.commit or docs.commit()
+
     points, references, in_use, _ = run(workdir, args.sizing, CORNERS, args.low, args.high, args.points, args.workers)
     fits = twostage.fit_corners(workdir / "fit", CORNERS, workers=args.workers)
 
