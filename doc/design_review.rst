@@ -101,7 +101,7 @@ The design review of the MDAC plan, made before any transistor-level circuit exi
      - At tt a boosted feedback NMOS of 1 µm (1,221 Ω at 0.6 V) settles in 7.32 ns, and one of 2 µm (560 Ω) and 5.2 µm (194 Ω) in 4.16 ns and 3.92 ns, so the fastest r_f lies well below the reference's r_f_opt (891 Ω) and the single-stage model's optimum (1,078 Ω), and the optimiser's target would steer the switch the wrong way (probe with an ideal gate drive at 3390879).
      - medium
      - The transistor-level sweep of the feedback switch runs before the optimiser, and the settling model gains the two-stage OTA with its folding node and its compensation to the PMOS cascode's source, fitted to the OTA's AC testbench and held to an ideal two-stage netlist. The switch was widened from 4 µm to 4.5 µm, within 20 % of the sweep's optimum at tt and no further, because a wider switch is slower at ss_hot.
-     - ``jinsettle rfsweep`` at 570f97f (mdac at schematic level, Feedback switch sweep): the optimum lies at 176 Ω (4.55 ns) at tt and 411 Ω (4.74 ns) at ss_hot, against 732 Ω and 884 Ω for the two-stage model, 971 Ω and 1,186 Ω for r_f_opt, and 1,203 Ω and 1,455 Ω for the one-stage model. The two-stage model misses the 20 % mark at both corners and stands as ``jinsettle:miss:two_stage_optimum``. The fit leaves 0.45 dB and 1.8° at tt (Settling model, Two-stage OTA), and the model lies within 0.02 % of its ideal netlist (``tests/test_model_two_stage.py``, fault ``two_stage_cc_dropped``). ``signoff run`` at 5069c43 with the 4.5 µm switch: settling 6.89 ns to 7.27 ns on the extracted block (mdac layout, Results).
+     - ``jinsettle rfsweep`` at 8b0ccfa (mdac at schematic level, Feedback switch sweep): the optimum lies at 178 Ω (4.54 ns) at tt and 413 Ω (4.71 ns) at ss_hot, against 732 Ω and 884 Ω for the two-stage model, 971 Ω and 1,186 Ω for r_f_opt, and 1,203 Ω and 1,455 Ω for the one-stage model. The two-stage model misses the 20 % mark at both corners and stands as ``jinsettle:miss:two_stage_optimum``. The fit leaves 0.45 dB and 1.8° at tt (Settling model, Two-stage OTA), and the model lies within 0.02 % of its ideal netlist (``tests/test_model_two_stage.py``, fault ``two_stage_cc_dropped``). ``signoff run`` at 88feca5 with the 4.5 µm switch and its 0.6 pF boosting capacitors: settling 6.28 ns to 7.08 ns on the extracted block (mdac layout, Results).
    * - R20
      - At mos_ff and 85 °C with VDD at 1.2 V, the supply row's own condition, the MDAC draws 2.037 mA against 2 mA, and at ss_cold the start-up copy that begins with its outputs at VDD reads −20.8 mV against ±20 mV (schematic at 3390879, and the same in one-off runs at df1e6ef). With the boosting circuits of R18 the supply current at that crossing rose to 2.160 mA.
      - high

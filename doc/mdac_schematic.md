@@ -115,7 +115,7 @@ The middle table compares V / I with 1 / g_ds of the same operating point, and t
 
 ### Feedback switch against its targets
 
-The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4.5 µm, which reads 159 Ω to 284 Ω across the output range at the six corners and lies 78 % to 85 % below both the reference's r_f_opt and the model's optimum (`jinsettle switches` at commit 570f97f). The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), which the next section measures.
+The targets table takes r_s,unit from the VREFP switch at each corner and the OTA's g_m and r_L from its unity-gain frequency into 1.1 pF and its DC gain at that corner (mdac_ota, Results, commit a1c5b43). The model is the one-stage OTA with C_pi and r_L of the Settling model, so its settling times are far shorter than the MDAC's and serve only to rank the values of r_f. The table is of the feedback switch in use, the bootstrapped NMOS of 4.5 µm, which reads 142 Ω to 244 Ω across the output range at the six corners and lies 81 % to 87 % below both the reference's r_f_opt and the model's optimum (`jinsettle switches` at commit fa87f23). The transmission gate of the first cut read 209 Ω to 10.3 kΩ, and the model put its settling at 28.5 ns at ss_cold against 1.75 ns at the optimum (`jinsettle switches` at commit bb89693). The model's optimum lies far from the transistor-level one (Design review of the MDAC plan, R19), which the next section measures.
 
 ### Feedback switch sweep
 
@@ -123,40 +123,40 @@ The targets table takes r_s,unit from the VREFP switch at each corner and the OT
 
 The first run spanned 0.2 to 3 times r_f_opt in 11 widths, and found the least at tt at its widest switch (193 Ω, 4.55 ns), so the range now starts at 0.1 (one-off call of `rfsweep.run` on the working tree of commit 9f2e8cd, script not kept). `make rfsweep` at commit 9431cb5, with the feedback switch of 4 µm, then put the optimum at 176 Ω (4.55 ns) at tt and 410 Ω (4.75 ns) at ss_hot. The 4 µm switch read 227 Ω at tt, 28.8 % above the optimum, so it was widened.
 
-At tt the settling lies within 0.05 ns from 97 Ω to 307 Ω, while at ss_hot, the slowest corner of the settling row on the extracted block with the 4 µm switch, every switch wider than the optimum there is slower on the schematic: 5.11 ns at 296 Ω (3.98 µm) and 5.36 ns at 220 Ω (5.28 µm). The switch was therefore widened only to 4.5 µm, which reads 201 Ω at tt, 14.1 % above the optimum, and not to the 5.2 µm of the optimum. On the extracted block the 4.5 µm switch settles faster than the 4 µm switch at every corner, by 0.09 ns to 0.19 ns, and every row is as before (mdac layout, Results, `signoff run` at 5069c43). The table below is from the run with the 4.5 µm switch, whose code is that of commit 570f97f, with only documents changed in the working tree.
+At tt the settling lies within 0.07 ns from 94 Ω to 314 Ω, while at ss_hot, the slowest corner of the settling row on the extracted block with the 4 µm switch, every switch wider than the optimum there is slower on the schematic: 5.09 ns at 298 Ω and 5.35 ns at 220 Ω. The switch was therefore widened only to 4.5 µm, which read 201 Ω at tt, 14.1 % above the optimum, with the boosting capacitors of 0.3 pF, and not to the 5.2 µm of the optimum then (`make rfsweep` at commit 570f97f). With the boosting capacitors of 0.6 pF (Mid-supply switches) the same switch reads 178 Ω at tt, at the optimum. The table below is from the run at commit 8b0ccfa, with the 4.5 µm switch and its 0.6 pF boosting capacitors.
 
 ![Settling against the feedback switch's resistance at tt and ss_hot](mdac_rfsweep.png)
 
 <!-- rf sweep start -->
-Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 570f97f-dirty, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md` at commit 8b0ccfa, on the schematic, with `step.sp` as the sign-off runs it, 13 widths of the bootstrapped feedback switch from 0.1 to 3 times r_f_opt at tt.
 
 | Width (µm) | r_f at tt (Ω) | Settling at tt (ns) | Slowest case at tt | Two-stage model at tt (ns) | r_f at ss_hot (Ω) | Settling at ss_hot (ns) | Slowest case at ss_hot | Two-stage model at ss_hot (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0.31 | 3527 | 21.07 | dacrise | 15.72 | 4844 | 29.05 | dacrise | 20.91 |
-| 0.41 | 2686 | 15.88 | dacrise | 11.52 | 3637 | 22.34 | dacfall | 15.22 |
-| 0.55 | 1963 | 11.73 | dacrise | 9.40 | 2627 | 16.19 | dacrise | 12.36 |
-| 0.73 | 1436 | 9.77 | dacrise | 6.75 | 1906 | 13.16 | dacrise | 8.86 |
-| 0.96 | 1059 | 7.29 | dacfall | 4.60 | 1397 | 9.81 | dacfall | 6.14 |
-| 1.28 | 771 | 5.50 | dacfall | 2.56 | 1011 | 7.26 | dacfall | 3.94 |
-| 1.7 | 563 | 5.06 | dacfall | 3.06 | 739 | 6.09 | dacfall | 4.15 |
-| 2.26 | 415 | 4.76 | dacfall | 4.05 | 541 | 5.00 | dacrise | 5.08 |
-| 3 | 307 | 4.60 | dacfall | 4.26 | 399 | 4.75 | p2fall | 5.56 |
-| 3.98 | 228 | 4.55 | dacfall | 4.50 | 296 | 5.11 | p2fall | 5.87 |
-| 5.28 | 171 | 4.55 | dacfall | 4.72 | 220 | 5.36 | p2fall | 6.07 |
-| 7.01 | 128 | 4.56 | dacfall | 4.85 | 165 | 5.55 | p2fall | 6.21 |
-| 9.31 | 97 | 4.57 | dacfall | 4.92 | 124 | 5.69 | p2fall | 6.31 |
+| 0.27 | 3542 | 21.05 | dacrise | 15.76 | 4866 | 29.08 | dacrise | 20.96 |
+| 0.37 | 2668 | 15.75 | dacrise | 11.48 | 3605 | 22.17 | dacfall | 15.15 |
+| 0.48 | 2038 | 11.89 | dacrise | 9.76 | 2723 | 16.44 | dacrise | 12.82 |
+| 0.64 | 1490 | 9.99 | dacrise | 6.93 | 1972 | 13.56 | dacrise | 9.09 |
+| 0.85 | 1088 | 7.38 | dacfall | 4.67 | 1430 | 9.94 | dacfall | 6.22 |
+| 1.13 | 794 | 5.54 | dacfall | 2.68 | 1037 | 7.32 | dacfall | 3.98 |
+| 1.51 | 577 | 5.08 | dacfall | 3.03 | 751 | 6.17 | dacrise | 4.07 |
+| 2 | 425 | 4.76 | dacfall | 4.02 | 551 | 5.01 | dacrise | 5.05 |
+| 2.65 | 314 | 4.61 | dacfall | 4.25 | 405 | 4.71 | p2fall | 5.54 |
+| 3.52 | 231 | 4.55 | dacfall | 4.49 | 298 | 5.09 | p2fall | 5.86 |
+| 4.68 | 171 | 4.54 | dacfall | 4.72 | 220 | 5.35 | p2fall | 6.07 |
+| 6.21 | 127 | 4.56 | dacfall | 4.85 | 163 | 5.55 | p2fall | 6.21 |
+| 8.25 | 94 | 4.57 | dacfall | 4.92 | 121 | 5.69 | p2fall | 6.32 |
 
 | Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
 |---|---|---|---|---|---|---|---|
-| tt | 176 | 4.55 | 971 (+452 %) | 1203 (+583 %) | 732 (+315 %) | no | 201 (+14 %) |
-| ss_hot | 411 | 4.74 | 1186 (+188 %) | 1455 (+254 %) | 884 (+115 %) | no | 260 (-37 %) |
+| tt | 178 | 4.54 | 971 (+447 %) | 1203 (+577 %) | 732 (+312 %) | no | 178 (+0 %) |
+| ss_hot | 413 | 4.71 | 1186 (+187 %) | 1455 (+252 %) | 884 (+114 %) | no | 229 (-45 %) |
 
-- jinsettle:miss:two_stage_optimum at tt: the two-stage model's optimum is 732 Ω (+315.4 %) against 176 Ω at transistor level
-- jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 Ω (+115.1 %) against 411 Ω at transistor level
-- the switch in use, 4.5 µm, reads 201 Ω at 0.60 V at tt, +14.1 % from the optimum, within 20 %
+- jinsettle:miss:two_stage_optimum at tt: the two-stage model's optimum is 732 Ω (+311.9 %) against 178 Ω at transistor level
+- jinsettle:miss:two_stage_optimum at ss_hot: the two-stage model's optimum is 884 Ω (+114.0 %) against 413 Ω at transistor level
+- the switch in use, 4.5 µm, reads 178 Ω at 0.60 V at tt, +0.2 % from the optimum, within 20 %
 <!-- rf sweep end -->
 
-Every prediction lies far above the transistor-level optimum, beyond the 20 % mark: the two-stage model by 315 % at tt and 115 % at ss_hot, the reference's r_f_opt by 452 % and 188 %, and the one-stage model by 583 % and 254 %. From 97 Ω to 307 Ω the two-stage model's settling follows the testbench's within 8 % at tt, and from 124 Ω to 399 Ω within 17 % at ss_hot. Its optimum is a deep notch near 730 Ω at tt, where the zero of the feed-through path through C_f nearly cancels the slow pole, and the testbench shows no such notch with its 1 V steps, in which the OTA slews. A one-off probe ran the step testbench at tt with every step a tenth of its size (references at 0.6 V ± 25 mV, differential inputs of ±12.5 mV, 0.1 V steps out), reltol at 1e-5 and the band at 0.1 mV, on 10 of the widths (script not kept, code of commit 570f97f). Its slowest cases took 6.32 ns at 97 Ω, 5.19 ns at 563 Ω, 4.36 ns at 771 Ω, 5.27 ns at 1059 Ω and 7.61 ns at 1436 Ω, so the small-step optimum lies near 766 Ω by the same parabola, 4 % from the two-stage model's 732 Ω. The model therefore predicts where small steps settle fastest, and the slewing of the full 1 V step moves the optimum to a quarter of that resistance. The two-stage optimum stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`, with both figures at each corner. The optimiser, when built, holds the switch to the sweep's optimum, because the architecture takes the two-stage model's optimum only where it lies within 20 % of the transistor-level one.
+Every prediction lies far above the transistor-level optimum, beyond the 20 % mark: the two-stage model by 312 % at tt and 114 % at ss_hot, the reference's r_f_opt by 447 % and 187 %, and the one-stage model by 577 % and 252 %. From 94 Ω to 314 Ω the two-stage model's settling follows the testbench's within 8 % at tt, and from 121 Ω to 405 Ω within 18 % at ss_hot. Its optimum is a deep notch near 730 Ω at tt, where the zero of the feed-through path through C_f nearly cancels the slow pole, and the testbench shows no such notch with its 1 V steps, in which the OTA slews. A one-off probe ran the step testbench at tt with every step a tenth of its size (references at 0.6 V ± 25 mV, differential inputs of ±12.5 mV, 0.1 V steps out), reltol at 1e-5 and the band at 0.1 mV, on 10 of the widths (script not kept, code of commit 570f97f). Its slowest cases took 6.32 ns at 97 Ω, 5.19 ns at 563 Ω, 4.36 ns at 771 Ω, 5.27 ns at 1059 Ω and 7.61 ns at 1436 Ω, so the small-step optimum lies near 766 Ω by the same parabola, 4 % from the two-stage model's 732 Ω. The model therefore predicts where small steps settle fastest, and the slewing of the full 1 V step moves the optimum to a quarter of that resistance. The two-stage optimum stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`, with both figures at each corner. The optimiser, when built, holds the switch to the sweep's optimum, because the architecture takes the two-stage model's optimum only where it lies within 20 % of the transistor-level one.
 
 ### Input switch choice
 

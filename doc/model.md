@@ -102,7 +102,7 @@ These figures are from `jinsettle model` at commit 9431cb5 and `tests/test_model
 `jinsettle rfsweep` (mdac at schematic level, Feedback switch sweep) fits the OTA at tt and ss_hot and puts the model's settling-optimal r_f beside the transistor-level optimum, the reference's r_f_opt and the one-stage model's optimum. The models take r_s from the VREFP switch at the corner, lumped over the three units, and the load outside the OTA as the next stage's 0.5 pF.
 
 <!-- two-stage fit start -->
-Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md` at commit 570f97f-dirty, from the AC testbench of mdac_ota and the step testbench on the schematic.
+Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc doc/model.md` at commit 8b0ccfa, from the AC testbench of mdac_ota and the step testbench on the schematic.
 
 | Corner | g_m1 (mS), operating point | g_m1 (mS), fit | r_1 (kΩ) | C_1 (fF) | g_fold (mS) | C_fold (fF) | g_m2 (mS) | r_2 (kΩ) | C_2 (fF) | C_c (fF) | g_c (mS) | C_p (fF) | C_pi (fF) | Largest error (dB, °) | Unity-gain frequency, AC and model (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -111,11 +111,11 @@ Written by `python3 -m jinsettle.rfsweep --doc doc/mdac_schematic.md --model-doc
 
 | Corner | Transistor-level optimum (Ω) | Settling there (ns) | Reference's r_f_opt (Ω) | One-stage model (Ω) | Two-stage model (Ω) | Two-stage model within 20 % | Switch in use (Ω) |
 |---|---|---|---|---|---|---|---|
-| tt | 176 | 4.55 | 971 (+452 %) | 1203 (+583 %) | 732 (+315 %) | no | 201 (+14 %) |
-| ss_hot | 411 | 4.74 | 1186 (+188 %) | 1455 (+254 %) | 884 (+115 %) | no | 260 (-37 %) |
+| tt | 178 | 4.54 | 971 (+447 %) | 1203 (+577 %) | 732 (+312 %) | no | 178 (+0 %) |
+| ss_hot | 413 | 4.71 | 1186 (+187 %) | 1455 (+252 %) | 884 (+114 %) | no | 229 (-45 %) |
 <!-- two-stage fit end -->
 
-The fit follows the AC testbench within 0.45 dB and 1.8° at both corners, with g_m1 within 0.5 % of the input pair's operating point, and its unity-gain frequency lies 1.7 % to 2.4 % below the testbench's. Its settling-optimal r_f lies 315 % above the optimum of the step testbench at tt and 115 % above it at ss_hot, against the 20 % mark, and stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`. The model's optimum is a notch where the zero of the feed-through path through C_f nearly cancels the slow pole. The notch does not show with the step testbench's 1 V steps, in which the OTA slews, while steps a tenth that size put the transistor-level optimum near 766 Ω at tt, 4 % from the model's 732 Ω (mdac at schematic level, Feedback switch sweep). The model thus ranks r_f for small steps, and the sweep, not the model, sets the feedback switch.
+The fit follows the AC testbench within 0.45 dB and 1.8° at both corners, with g_m1 within 0.5 % of the input pair's operating point, and its unity-gain frequency lies 1.7 % to 2.4 % below the testbench's. Its settling-optimal r_f lies 312 % above the optimum of the step testbench at tt and 114 % above it at ss_hot, against the 20 % mark, and stands as `jinsettle:miss:two_stage_optimum` in `signoff/pending`. The model's optimum is a notch where the zero of the feed-through path through C_f nearly cancels the slow pole. The notch does not show with the step testbench's 1 V steps, in which the OTA slews, while steps a tenth that size put the transistor-level optimum near 766 Ω at tt, 4 % from the model's 732 Ω (mdac at schematic level, Feedback switch sweep). The model thus ranks r_f for small steps, and the sweep, not the model, sets the feedback switch.
 
 The fit converges at the other four schematic corners too, within 0.67 dB and 1.8°, most at ss_cold, where the model's unity-gain frequency lies 3.2 % below the testbench's 978 MHz (one-off call of `twostage.fit_corners` at ff_cold, sf, fs and ss_cold, code of commit c77d48d, script not kept).
 
