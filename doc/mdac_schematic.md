@@ -162,7 +162,7 @@ Every prediction lies far above the transistor-level optimum, beyond the 20 % ma
 
 The tracking error of a bottom plate is its switch resistance times C_u times the input slope. If the resistance across the input range is R0 + R2 v², the error of a tone v = A sin ωt carries a third harmonic of R2 A³ ω C_u / 4, and R2 A² is the spread of the resistance across the range. The predicted HD3 is therefore the spread times C_u times the tone's steepest slope A ω, over 4 A. The prediction uses the full spread, which also holds the odd part of R(v) that the differential input cancels, so it bounds the effect from above. It was compared with the FFT of a tone tracked through such a resistance and agrees within 0.01 dB (`tests/test_switches.py`, run at commit bb89693). The last table of `jinsettle switches` gives it for both input switches against the full-scale testbench's tone. The transmission gate is predicted at −55.2 dBc at ss_hot and −43.3 dBc at ss_cold, and the bootstrapped switch at −74.9 dBc or better, so the bootstrapped switch is chosen.
 
-Each side has one boosting circuit that drives the gates of its four input switches (`jinsettle/templates/switch_boot.spice.j2`). While P1 is low, MT charges the top plate T of C_B (1.5 pF of cap_cmim) to VDD and MBA and MBB hold the bottom plate B on VSS, and the gate G sits on VSS through MG1 and its cascode MG2. When P1D rises, MX2 takes X to B, so MP joins G to T and G takes its charge from C_B. MBB stays on until ENL, a complement of P1D that falls late, turns it off, and MI then takes B to the input, which lifts G to the input plus 1.03 V to 1.05 V at tt and 0.99 V to 1.02 V at ss_hot (the sweep of `jinsettle switches`). MX1 keeps X on B while B follows the input. When P1B rises, MBA pulls B down, which brings T and G down with it, MXD lifts X so that MP opens once B has fallen, and MG1 pulls G to VSS through MG2. The PMOS devices MT and MP sit in an N-well on T. A MOS capacitor on P1D and one on ENL keep the kick of each edge, which couples through the driving gate, within the device limits, and the P1 buffer of the cell is sized for this load.
+Each side has one boosting circuit that drives the gates of its four input switches (`jinsettle/templates/switch_boot.spice.j2`). While P1 is low, MT charges the top plate T of C_B (1.5 pF of cap_cmim) to VDD and MBA and MBB hold the bottom plate B on VSS, and the gate G sits on VSS through MG1 and its cascode MG2. When P1D rises, MX2 takes X to B, so MP joins G to T and G takes its charge from C_B. MBB stays on until ENL, a complement of P1D that falls late, turns it off, and MI then takes B to the input, which lifts G to the input plus 1.03 V to 1.05 V at tt and 0.99 V to 1.02 V at ss_hot (the sweep of `jinsettle switches`). MX1 keeps X on B while B follows the input. When P1B rises, MBA pulls B down, which brings T and G down with it, MXD lifts X so that MP opens once B has fallen, and MG1 pulls G to VSS through MG2. The PMOS devices MT and MP sit in an N-well on T. A MOS capacitor on P1D and one on ENL keep the kick of each edge, which couples through the driving gate, within 1.32 V gate-source, gate-drain and drain-source, and the P1 buffer of the cell is sized for this load. The boosted gates, and MG2's junction on the same node, sit above the kit's 1.6 V gate-bulk, drain-bulk and source-bulk ratings (VGB_MAX, VDB_MAX and VSB_MAX of its lv MOS models) against the grounded substrate, by design of the bootstrapped switch. No run of the project checks those three voltages.
 
 | Device | Type, W / L (µm) | Drain, gate, source | Function |
 |---|---|---|---|
