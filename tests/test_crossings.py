@@ -99,8 +99,8 @@ def test_missing_limits_file_raises(tmp_path):
         crossings.run(tmp_path / "work", limits=tmp_path / "absent.toml")
 
 
-def test_jobs_of_every_testbench_at_every_crossing(monkeypatch, tmp_path):
-    print("one deck per testbench per crossing, with the crossing's models and temperature, and 1.2 V for supply")
+def jobs_of(monkeypatch, workdir, **options):
+    """The jobs that the study hands to the pool, which stops it there."""
     seen = []
 
     class Stop(Exception):
@@ -112,7 +112,13 @@ def test_jobs_of_every_testbench_at_every_crossing(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run_many", run_many)
     with pytest.raises(Stop):
-        crossings.run(tmp_path)
+        crossings.run(workdir, **options)
+    return seen
+
+
+def test_jobs_of_every_testbench_at_every_crossing(monkeypatch, tmp_path):
+    print("one deck per testbench per crossing, with the crossing's models and temperature, and 1.2 V for supply")
+    seen = jobs_of(monkeypatch, tmp_path)
     assert len(seen) == len(crossings.CROSSINGS) * len(crossings.BENCHES) == 24
     assert len({job.folder for job in seen}) == 24
     for crossing in crossings.CROSSINGS:
@@ -215,18 +221,7 @@ def flat(tmp_path):
 
 def test_extracted_decks_probe_flat_names(monkeypatch, tmp_path, flat):
     print("on the extracted netlist every deck includes it alone and probes the OTA's nets by their flat names")
-    seen = []
-
-    class Stop(Exception):
-        pass
-
-    def run_many(jobs, workers=None, strict=True):
-        seen.extend(jobs)
-        raise Stop
-
-    monkeypatch.setattr(spice, "run_many", run_many)
-    with pytest.raises(Stop):
-        crossings.run(tmp_path / "work", extracted=flat)
+    seen = jobs_of(monkeypatch, tmp_path / "work", extracted=flat)
     assert len(seen) == 24
     for job in seen:
         includes = [line for line in job.text.splitlines() if line.startswith(".include")]
