@@ -86,7 +86,8 @@ s4 x4.xota.cmfb x4.xota.vbl start 0 hold
 * The operating point of the four copies at ss_cold needs more than the
 * 100 DC iterations that ngspice allows by default, and on the extracted
 * block a shunt of 1 Tohm from every node to ground, where gmin and source
-* stepping both fail. The shunt draws under 1 pA from any node.
+* stepping both fail. The shunt draws about 2 pA at most, from the
+* boosted gates.
 .option reltol=1e-4 itl1=500 rshunt=1e12
 .control
 set wr_singlescale

@@ -101,7 +101,7 @@ The area is read by lvs, not by the spec check whose values the table takes, so 
 
 ## Crossings
 
-The five corners of the specification leave out four crossings of its operating range (mdac at schematic level, Crossings). `make crossings-extracted` runs every testbench of the specification at them on `build/merged/mdac.spice`, the netlist that the sign-off simulates, and judges each figure against its row of the locked limits, as `make crossings` does on the schematic. The testbenches probe the OTA's CMFB node by the name that the extraction gives it (`x1.xota_cmfb` for `x1.xota.cmfb`), and a probed net that the netlist lacks stops the study before its first run. The study stays outside CI, because it adds four corners to the spec check's five.
+The five corners of the specification leave out four crossings of its operating range (mdac at schematic level, Crossings). `make crossings-extracted` runs every testbench of the specification at them on `build/merged/mdac.spice`, the netlist that the sign-off simulates, and judges each figure against its row of the locked limits, as `make crossings` does on the schematic. The testbenches reach the OTA's CMFB and VBL nodes by the names that the extraction gives them (`x1.xota_cmfb` for `x1.xota.cmfb`), and a probed net that the netlist lacks stops the study before its first run. The study stays outside CI, because it adds four corners to the spec check's five.
 
 <!-- crossings start -->
 Written by `python3 -m jinsettle.crossings --extracted build/merged/mdac.spice --doc doc/mdac_layout.md` at commit 88feca5, on the extracted block (`build/merged/mdac.spice`), nominal without mismatch, with the decks of `benches/` with no `[spice] options`.
