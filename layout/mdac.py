@@ -1,5 +1,6 @@
 # mdac layout
 
+import functools
 import os
 import sys
 import tempfile
@@ -571,26 +572,25 @@ def capacitor(block, cap, left, bottom):
     mim = placed.mim
     post_y = snap(mim.bottom - 1.45)
 
+    posts = cap_posts(cap, left)
+
     # Bring the top plate down on TopMetal1 past the bottom plate, flush with its edge
-    x = snap(placed["top"][0].box.left + 0.82)
-    if abs(x - cap_posts(cap, left)[cap.top]) > 1e-6:
-        raise ValueError(f"the top plate post of {cap.name} is not where its entry was planned")
+    x = posts[cap.top]
     block.rect("TopMetal1", db.DBox(x - 0.82, post_y - 0.82, x + 0.82, mim.bottom + 1.0))
     block.via(db.DBox(x - 0.21, post_y - 0.21, x + 0.21, post_y + 0.21), "Metal4", "TopMetal1")
 
     # Bring the bottom plate down on Metal5
-    bottom_x = snap(mim.right - 1.2)
+    bottom_x = posts[cap.bottom]
     block.rect("Metal5", db.DBox(bottom_x - 0.4, post_y - 0.4, bottom_x + 0.4, mim.bottom - 0.3))
     block.via(db.DBox(bottom_x - 0.15, post_y - 0.15, bottom_x + 0.15, post_y + 0.15), "Metal4", "Metal5")
     return {cap.top: (x, post_y), cap.bottom: (bottom_x, post_y)}
 
 
-def top_plate_inset(side, known={}):
+@functools.cache
+def top_plate_inset(side):
     """How far the cmim PCell's TopMetal1 plate lies inside its MIM, which moves with the cap's size."""
-    if side not in known:
-        placed = kit.Block("scratch").cmim(0.0, 0.0, um(side), um(side))
-        known[side] = placed["top"][0].box.left - placed.mim.left
-    return known[side]
+    placed = kit.Block("scratch").cmim(0.0, 0.0, um(side), um(side))
+    return placed["top"][0].box.left - placed.mim.left
 
 
 def cap_posts(cap, left):

@@ -16,15 +16,16 @@
 {{ tg.subckt("mdac_sw_in", dev.inn, dev.inp) }}
 {{ gates.inverter("mdac_buf_p1", dev.bufn, dev.bufp) }}
 {%- endif %}
-{%- if vcm_switch == "boosted" or short_switch == "boosted" %}
-{{ boot.driver("mdac_lift", dev.liftcharge, dev.liftlow, dev.lifthold, dev.liftin, dev.liftpass,
+{%- macro lift(name, side) -%}
+{{ boot.driver(name, dev.liftcharge, dev.liftlow, dev.lifthold, dev.liftin, dev.liftpass,
                dev.liftfollow, dev.liftrelease, dev.liftcascode, dev.liftoff, dev.liftlaten, dev.liftlatep, dev.liftlatecap, dev.liftload,
-               clift_side) }}
+               side) }}
+{%- endmacro %}
+{%- if vcm_switch == "boosted" or short_switch == "boosted" %}
+{{ lift("mdac_lift", clift_side) }}
 {%- endif %}
 {%- if feedback_switch == "bootstrapped" %}
-{{ boot.driver("mdac_lift_fb", dev.liftcharge, dev.liftlow, dev.lifthold, dev.liftin, dev.liftpass,
-               dev.liftfollow, dev.liftrelease, dev.liftcascode, dev.liftoff, dev.liftlaten, dev.liftlatep, dev.liftlatecap, dev.liftload,
-               clift_fb_side) }}
+{{ lift("mdac_lift_fb", clift_fb_side) }}
 {{ nsw.subckt("mdac_sw_fb", dev.fbb) }}
 {%- else %}
 {{ tg.subckt("mdac_sw_fb", dev.fbn, dev.fbp) }}
