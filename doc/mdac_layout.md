@@ -5,7 +5,7 @@
 ## Floor plan
 
 <!-- floor plan start -->
-The block is 145.1 µm wide and 358.8 µm tall, 52,074 µm² against the 40,000 µm² of the area row (`signoff run` at 88feca5). The OTA takes 128.1 µm by 102.7 µm of it and the array 131.7 µm by 111.2 µm, so the bands over the array, 138.8 µm tall, make the row miss. Their channels take 46, 41 and 25 tracks, 71 µm of that height (the generator's own track plan at 88feca5).
+The block is 145.1 µm wide and 358.8 µm tall, 52,074 µm² against the 40,000 µm² of the area row (`signoff run` at 88feca5). The OTA takes 128.1 µm by 102.7 µm of it and the array 131.7 µm by 111.2 µm, so the bands over the array, 138.8 µm tall, make the row miss. Their channels take 46, 41 and 25 tracks, 71 µm of that height (read from the generator's track plan at 88feca5 by a one-off script, not kept).
 <!-- floor plan end -->
 
 The OTA sits at the bottom with its switch band, and so its outputs, its clocks and VCM, facing down. Under it, three Metal4 rails take OUTP, P1 and VCM out to the left side and OUTN and P2 to the right, and a TopMetal1 rail joins the OTA's supply spines to the VDD spines of both sides. The array sits on the OTA, mirrored left to right, so that SUMP comes down over the OTA's inverting input (INN) and SUMN over INP. Its bottom plates leave at its top edge on Metal4 strips, straight into the first band of switches, and its summing nodes leave at its bottom edge. Nothing but the summing nodes, IBIAS and the ground straps lies between the array and the OTA.
@@ -134,7 +134,7 @@ Written by `python3 -m jinsettle.crossings --extracted build/merged/mdac.spice -
 | ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 17.661 mV; from_ground 24.464 mV | 24.464 mV (from_ground) | ≥ -20 and ≤ 20 mV | no |
 <!-- crossings end -->
 
-On the extracted block the settling row holds at every crossing, at 7.72 ns at worst (the P1 to P2 step to −0.5 V at ss with bcs passives). Two rows miss there, where every row holds on the schematic: the supply row at ff_hot with VDD at 1.2 V (2.0507 mA) and the start-up row at ff_cold with wcs passives (24.46 mV), as at the locked ff_cold corner. Each stands in `signoff/pending` as a `jinsettle:miss:` row. The feedback switches' boosting capacitors are sized for the wiring that the layout adds to their gates (mdac at schematic level, Mid-supply switches).
+On the extracted block the settling row holds at every crossing, at 7.72 ns at worst (the P1 to P2 step to −0.5 V at ss with bcs passives). Two rows miss there, where every row holds on the schematic: the supply row at ff_hot with VDD at 1.2 V (2.0507 mA) and the start-up row at ff_cold with wcs passives (24.46 mV), as at the locked ff_cold corner. These figures are from the table's run, `make crossings-extracted` at 88feca5. Each stands in `signoff/pending` as a `jinsettle:miss:` row. The feedback switches' boosting capacitors are sized for the wiring that the layout adds to their gates (mdac at schematic level, Mid-supply switches).
 
 ## Faults on the laid-out block
 

@@ -202,7 +202,7 @@ The feedback switch, the VCM switches and the output short carry levels near 0.6
 
 Width sets a switch's resistance at every corner alike, so it cannot mend a resistance that grows sevenfold from tt to ss_cold. The kind of each mid-supply switch is therefore chosen from the sweep by the ratio of its largest resistance at any of the six corners to its largest at tt, which does not depend on width. A switch stays plain where the ratio is 2 or less, because tt settles in under 5 ns and a switch that grows more than twice can take another corner past the 8 ns of the settling row. The last table of the sweep gives the ratios: 7.4 to 8.7 for the transmission gates at ss_cold, and 1.29 to 1.31 for the boosted switches at ss_hot. The limit of 2 was set with this change, not taken from the specification. The width of each boosted switch is then set by the step testbench. A bootstrapped feedback switch of 5 µm settled the DAC steps at ss_hot in 6.00 ns against 5.75 ns with 4 µm, so the wider switch is slower there (one-off run at commit 7cf2b51 with the width changed, script not kept). The probe of the design review with an ideal gate drive found the opposite trend at tt (Design review of the MDAC plan, R19). The sweep of the width (Feedback switch sweep) found both: at tt the settling hardly changes below about 300 Ω, and at ss_hot it grows below about 400 Ω, and it set the width to 4.5 µm.
 
-Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switches' circuits, `mdac_lift_fb`, have the same devices and a C_B of 0.6 pF (`clift_fb`), because in the layout the gate and top plate of each carry 56 fF to 69 fF of wiring that the schematic lacks, and C_B shrinks by a tenth at bcs while the wiring does not. A C_B of 0.3 pF leaves the extracted gate only 0.8 V to 0.9 V above the output, moving with it in a step, and the extracted block's settling row at 8.69 ns at ss with bcs passives and 8.15 ns at ss_cold (`make crossings-extracted` at adf62a2, and a one-off run of the step testbench that wrote the gate, script not kept). The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
+Each boosted switch is an NMOS whose gate is lifted by `mdac_lift`, a smaller copy of the input switches' boosting circuit (Input switch choice) with C_B of 0.3 pF. The feedback switches' circuits, `mdac_lift_fb`, have the same devices and a C_B of 0.6 pF (`clift_fb`), because in the layout the gate and top plate of each carry 56 fF to 69 fF of wiring that the schematic lacks (the capacitors of `build/merged/mdac.spice` at 88feca5, summed by a one-off script, not kept), and C_B shrinks by a tenth at bcs while the wiring does not. A C_B of 0.3 pF leaves the extracted gate only 0.8 V to 0.9 V above the output, moving with it in a step, and the extracted block's settling row at 8.69 ns at ss with bcs passives and 8.15 ns at ss_cold (`make crossings-extracted` at adf62a2, and a one-off run of the step testbench that wrote the gate, script not kept). The feedback switch follows the output, so each side has a circuit of its own whose input is its output, and MI takes B to OUTP or OUTN. The VCM switches and the output short carry VCM, so their circuits take VCM as their input. One circuit per unit drives that unit's VCM switches on both sides, enabled by the unit's decoder through an inverter of its own (NMOS 2 µm, PMOS 4 µm), and one drives the output short from P1D. The sweep lifts each gate by 1.01 V to 1.07 V above its input at tt (`tests/test_switches.py` run at commit 4458ae5).
 
 | Device | Type, W / L (µm) | Function |
 |---|---|---|
@@ -602,4 +602,4 @@ Written by `python3 -m jinsettle.crossings --doc doc/mdac_schematic.md` at commi
 | ff_cold_wcs | ff, 1.26 V, -40 °C, res and cap wcs | startup | from_vdd 8.543 mV; from_ground 15.579 mV | 15.579 mV (from_ground) | ≥ -20 and ≤ 20 mV | yes |
 <!-- crossings end -->
 
-The table is of the feedback switch of 4.5 µm (Feedback switch sweep) with the boosting capacitors of 0.6 pF (Mid-supply switches). Every row holds at every crossing with the boosted mid-supply switches. The step testbench at ss_cold settles every case in 4.91 ns or less, and its P1 to P2 steps give their figure. The supply current reads 1.953 mA at ff_hot with VDD at 1.2 V, 47 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.6 mV. Before the mid-supply switches were boosted, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20). On the extracted block the crossings give other figures (mdac layout, Crossings).
+The table is of the feedback switch of 4.5 µm (Feedback switch sweep) with the boosting capacitors of 0.6 pF (Mid-supply switches). Every row holds at every crossing with the boosted mid-supply switches. In the table's run (`make crossings` at commit 2a147d5) the step testbench at ss_cold settles every case in 4.91 ns or less, and its P1 to P2 steps give their figure. The supply current reads 1.953 mA at ff_hot with VDD at 1.2 V, 47 µA inside the row, and the start-up row's closest case is the copy from ground at ff_cold with wcs passives, at 15.6 mV. Before the mid-supply switches were boosted, one-off runs of the same testbenches (script not kept) read 14.08 ns with no figure for the P1 to P2 steps at ss_cold, 2.037 mA at ff_hot and −20.8 mV of start-up at ss_cold (Design review findings, R18 and R20). On the extracted block the crossings give other figures (mdac layout, Crossings).
